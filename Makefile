@@ -1,0 +1,59 @@
+# aspen-bounce: Liberty of the sg13g2_io pads from ngspice
+#   make            the default cell list at typ, build/lib/typ/aspen_bounce_typ.lib
+#   make test       the unit tests
+#   make sample     the CI sample, build/sample/typ/aspen_bounce_typ.lib
+#   make netlist    the kit CDL converted again, build/netlist/sg13g2_io.sp
+#   make signoff    signoff run on the CI sample
+
+PYTHON ?= python3
+CORNERS ?= typ
+CELLS ?= config/cells.txt
+SAMPLE_CELLS := config/ci_sample.txt
+WORKERS ?=
+DATE := $(shell date +%F)
+
+VENV := .venv
+PY := $(VENV)/bin/python
+SETUP := $(VENV)/.installed
+SOURCES := $(wildcard aspen_bounce/*.py aspen_bounce/decks/*.j2)
+export PDK := ihp-sg13g2
+
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it must hold the ihp-sg13g2 kit)
+endif
+
+.PHONY: all test sample netlist signoff check clean
+.DELETE_ON_ERROR:
+
+all: $(foreach corner,$(CORNERS),build/lib/$(corner)/aspen_bounce_$(corner).lib)
+
+$(SETUP): pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+test: $(SETUP)
+	$(PY) -m pytest -q
+
+check: $(SETUP)
+	$(PY) -m aspen_bounce.cli check --cells $(CELLS)
+
+netlist: $(SETUP)
+	$(PY) -m aspen_bounce.netlist --out build/netlist/sg13g2_io.sp
+
+# One library per corner and cell list; ngspice results come from build/cache when nothing changed
+define library
+$(1)/aspen_bounce_$(2).lib: $(SETUP) $(SOURCES) $(3) config/corners.toml netlist/sg13g2_io.sp
+	$(PY) -m aspen_bounce.cli characterise --corner $(2) --cells $(3) --out $(1) --date $(DATE) $(if $(WORKERS),--workers $(WORKERS))
+	$(PY) -m aspen_bounce.liberty merge --header $(1)/header.lib --out $$@ $$$$(cat $(1)/cells.list)
+endef
+$(foreach corner,$(CORNERS),$(eval $(call library,build/lib/$(corner),$(corner),$(CELLS))))
+$(eval $(call library,build/sample/typ,typ,$(SAMPLE_CELLS)))
+
+sample: build/sample/typ/aspen_bounce_typ.lib
+
+signoff: sample netlist
+	signoff run signoff/aspen_bounce.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,112 @@
+"""Pins and arcs of the pad cells, and the kit's table grids for them."""
+
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+from .config import ConfigError
+
+SUPPLIES = {"core": ("vdd", "vss"), "pad": ("iovdd", "iovss")}
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+@dataclass(frozen=True)
+class Pin:
+    name: str
+    direction: str
+    domain: str
+
+    @property
+    def power(self):
+        return SUPPLIES[self.domain][0]
+
+    @property
+    def ground(self):
+        return SUPPLIES[self.domain][1]
+
+
+@dataclass(frozen=True)
+class Arc:
+    related: str
+    pin: str
+    sense: str
+    settle: float
+    step: float
+    added_slews: tuple = ()
+    kind: str = "combinational"
+
+    @property
+    def name(self):
+        return f"{self.related}-{self.pin}"
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    ports: tuple
+    pins: tuple
+    arcs: tuple
+    ties: dict = field(default_factory=dict)
+
+    def pin(self, name):
+        return next(pin for pin in self.pins if pin.name == name)
+
+
+# The receiver's first stage switches well below the pad's 50% point, so the pad-to-p2c rise
+# delay changes sign inside the kit's 0.48 to 1.2 ns slew interval. The added slews keep
+# linear interpolation within 2 ps there (typ sweep at 0.024 pF: 0 ps near 0.59 ns).
+RECEIVER_SLEWS = (0.36e-9, 0.9e-9)
+
+CELLS = {
+    "sg13g2_IOPadIn": Cell(
+        "sg13g2_IOPadIn",
+        ports=("iovdd", "iovss", "p2c", "pad", "vdd", "vss"),
+        pins=(Pin("pad", "input", "pad"), Pin("p2c", "output", "core")),
+        arcs=(Arc("pad", "p2c", "positive_unate", settle=4e-9, step=5e-12, added_slews=RECEIVER_SLEWS),),
+    ),
+    "sg13g2_IOPadOut4mA": Cell(
+        "sg13g2_IOPadOut4mA",
+        ports=("c2p", "iovdd", "iovss", "pad", "vdd", "vss"),
+        pins=(Pin("c2p", "input", "core"), Pin("pad", "output", "pad")),
+        arcs=(Arc("c2p", "pad", "positive_unate", settle=30e-9, step=20e-12),),
+    ),
+    "sg13g2_IOPadOut30mA": Cell(
+        "sg13g2_IOPadOut30mA",
+        ports=("c2p", "iovdd", "iovss", "pad", "vdd", "vss"),
+        pins=(Pin("c2p", "input", "core"), Pin("pad", "output", "pad")),
+        arcs=(Arc("c2p", "pad", "positive_unate", settle=15e-9, step=20e-12),),
+    ),
+}
+
+
+def cell(name):
+    if name not in CELLS:
+        raise ConfigError(f"{name} is in the kit but has no bench definition in aspen_bounce/cells.py yet")
+    return CELLS[name]
+
+
+@lru_cache(maxsize=8)
+def kit_library(path):
+    from liberty.parser import parse_liberty
+
+    return parse_liberty(Path(path).read_text())
+
+
+def kit_grid(kit_lib, cell_name, arc):
+    """Slew and load indices (seconds, farads) of the kit's cell_rise table for this arc."""
+    library = kit_library(str(kit_lib))
+    try:
+        group = library.get_group("cell", cell_name).get_group("pin", arc.pin)
+    except (KeyError, AttributeError, IndexError):
+        raise ConfigError(f"{kit_lib} has no pin {arc.pin} on {cell_name}") from None
+    for timing in group.get_groups("timing"):
+        if str(timing["related_pin"]).strip('"') == arc.related:
+            from .liberty import library_value, read_header
+
+            header = read_header(Path(kit_lib))
+            table = timing.get_group("cell_rise")
+            time, load = library_value(1.0, "time", header), library_value(1.0, "capacitance", header)
+            slews = [float(value) / time for value in table.get_array("index_1")[0]]
+            loads = [float(value) / load for value in table.get_array("index_2")[0]]
+            return slews, loads
+    raise ConfigError(f"{kit_lib} has no {arc.related} to {arc.pin} timing on {cell_name}")

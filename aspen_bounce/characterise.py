@@ -1,0 +1,204 @@
+"""Arc tables and pin capacitance of a list of cells at one corner."""
+
+import json
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import benches, measure
+from .cells import TABLES, cell as cell_definition, kit_grid
+from .config import KIT, kit_root
+
+# Grid refinement: a midpoint whose linear interpolation misses ngspice by more than half the
+# arc bound splits its interval. Rounds are limited by count; the last round only checks.
+REFINE_SHARE = 0.5
+REFINE_ROUNDS = 3
+ARC_PERCENT = 5.0
+ARC_FLOOR = 2e-12
+
+
+@dataclass
+class ArcJob:
+    cell: object
+    arc: object
+    slews: list
+    loads: list
+    label: str
+    values: dict = field(default_factory=dict)
+    checked: dict = field(default_factory=dict)
+
+    def between(self):
+        """Worst midpoint error per table over the intervals of the final grid."""
+        worst = {}
+        for axis, index in (("slew", self.slews), ("load", self.loads)):
+            for low, high in zip(index, index[1:]):
+                for table, found in self.checked.get((axis, low, high), {}).items():
+                    if table not in worst or found["share"] > worst[table]["share"]:
+                        worst[table] = found
+        return worst
+
+    def missing(self):
+        return [benches.Point(0, slew, load, self.arc.settle)
+                for slew in self.slews for load in self.loads if (slew, load) not in self.values]
+
+
+def midpoints(job):
+    """Points between grid lines that have not been checked yet, each with its two neighbours."""
+    found = []
+    for axis, index, other in (("slew", job.slews, job.loads), ("load", job.loads, job.slews)):
+        for low, high in zip(index, index[1:]):
+            if (axis, low, high) in job.checked:
+                continue
+            middle = (low + high) / 2
+            for across in other:
+                point = (middle, across) if axis == "slew" else (across, middle)
+                ends = ((low, across), (high, across)) if axis == "slew" else ((across, low), (across, high))
+                found.append((axis, low, high, point, ends))
+    return found
+
+
+def run_points(runner, corner, netlist_text, jobs_points, tag):
+    """Simulate the given points of each arc job; returns {job index: {(slew, load): tables}}."""
+    decks, plan = [], []
+    for number, (job, points) in enumerate(jobs_points):
+        if not points:
+            continue
+        made = benches.arc_decks(job.cell, job.arc, corner, netlist_text, points, f"{job.label}/{tag}")
+        decks += made
+        plan.append((number, job, points, made))
+    results = runner.run(decks, label=f"{corner.name} {tag}") if decks else []
+    found, offset = {}, 0
+    for number, job, points, made in plan:
+        part = results[offset:offset + len(made)]
+        offset += len(made)
+        found[number] = benches.arc_results(job.cell, job.arc, corner, made, points, part)
+    return found
+
+
+def refine(runner, corner, netlist_text, jobs, log=print):
+    for round_number in range(REFINE_ROUNDS + 1):
+        last = round_number == REFINE_ROUNDS
+        candidates = [midpoints(job) for job in jobs]
+        if not any(candidates):
+            return
+        requests = [(job, [benches.Point(0, *entry[3], job.arc.settle) for entry in entries])
+                    for job, entries in zip(jobs, candidates)]
+        simulated = run_points(runner, corner, netlist_text, requests, f"between{round_number}")
+        grew = False
+        for number, (job, entries) in enumerate(zip(jobs, candidates)):
+            added = {"slew": set(), "load": set()}
+            for axis, low, high, point, ends in entries:
+                interval = job.checked.setdefault((axis, low, high), {})
+                truth = simulated[number][point]
+                for table in TABLES:
+                    guess = (job.values[ends[0]][table] + job.values[ends[1]][table]) / 2
+                    error = abs(guess - truth[table])
+                    share = error / measure.bound(truth[table], ARC_PERCENT, ARC_FLOOR)
+                    if table not in interval or share > interval[table]["share"]:
+                        interval[table] = {"share": share, "error_s": error, "slew": point[0],
+                                           "load": point[1], "round": round_number}
+                    if share > REFINE_SHARE and not last:
+                        added[axis].add(point[0] if axis == "slew" else point[1])
+            for axis, index in (("slew", job.slews), ("load", job.loads)):
+                if added[axis]:
+                    index[:] = sorted(set(index) | added[axis])
+                    grew = True
+            for point in entries:
+                job.values.setdefault(point[3], simulated[number][point[3]])
+        if grew:
+            log(f"{corner.name}: grids grew in round {round_number}: "
+                + ", ".join(f"{job.label} {len(job.slews)}x{len(job.loads)}" for job in jobs))
+            found = run_points(runner, corner, netlist_text, [(job, job.missing()) for job in jobs], f"grid{round_number + 1}")
+            for number, job in enumerate(jobs):
+                job.values.update(found.get(number, {}))
+        else:
+            return
+
+
+def characterise(names, corner, runner, netlist_text, out_dir, log=print):
+    """Write out_dir/cells/CELL.json for each cell; returns the arcs that missed their bound."""
+    kit_lib = kit_root(KIT) / "libs.ref/sg13g2_io/lib" / f"{corner.kit_liberty}.lib"
+    cells = [cell_definition(name) for name in names]
+    jobs = []
+    for cell in cells:
+        for arc in cell.arcs:
+            slews, loads = kit_grid(kit_lib, cell.name, arc)
+            slews = sorted(set(slews) | set(arc.added_slews))
+            jobs.append(ArcJob(cell, arc, slews, list(loads), f"arc/{corner.name}/{cell.name}/{arc.name}"))
+
+    capacitance_decks = []
+    for cell in cells:
+        for pin in cell.pins:
+            if pin.direction != "input":
+                continue
+            loads = {other.name: min(job.loads[0] for job in jobs if job.cell is cell and job.arc.pin == other.name)
+                     for other in cell.pins if other.direction == "output"}
+            capacitance_decks.append((cell, pin, benches.capacitance_deck(
+                cell, pin.name, corner, netlist_text, f"capacitance/{corner.name}/{cell.name}/{pin.name}", loads)))
+
+    found = run_points(runner, corner, netlist_text, [(job, job.missing()) for job in jobs], "grid0")
+    for number, job in enumerate(jobs):
+        job.values.update(found.get(number, {}))
+    capacitance_results = runner.run([deck for _, _, deck in capacitance_decks], label=f"{corner.name} capacitance")
+    refine(runner, corner, netlist_text, jobs, log)
+
+    misses = []
+    out = Path(out_dir) / "cells"
+    out.mkdir(parents=True, exist_ok=True)
+    for cell in cells:
+        record = {"cell": cell.name, "corner": corner.name, "area": kit_area(cell.name),
+                  "comment": [], "pins": []}
+        report = {"cell": cell.name, "corner": corner.name, "arcs": {}}
+        for pin in cell.pins:
+            entry = {"name": pin.name, "direction": pin.direction, "voltage": pin.domain,
+                     "power": pin.power, "ground": pin.ground}
+            if pin.domain == "pad":
+                entry["is_pad"] = True
+            for (owner, capacitance_pin, deck), values in zip(capacitance_decks, capacitance_results):
+                if owner is cell and capacitance_pin is pin:
+                    entry.update(measure.capacitance(values, benches.swing(corner, pin), where=deck.name))
+            related = [job for job in jobs if job.cell is cell and job.arc.related == pin.name]
+            if related:
+                entry["max_transition"] = max(job.slews[-1] for job in related)
+            timings = []
+            for job in jobs:
+                if job.cell is not cell or job.arc.pin != pin.name:
+                    continue
+                entry["function"] = job.arc.related
+                entry["max_capacitance"] = job.loads[-1]
+                between = job.between()
+                worst = max(between.values(), key=lambda item: item["share"], default=None)
+                report["arcs"][job.arc.name] = {"slews": job.slews, "loads": job.loads, "between": between}
+                if worst is not None and worst["share"] > 1:
+                    misses.append((job.label, worst))
+                    continue
+                timings.append({
+                    "related_pin": job.arc.related, "timing_sense": job.arc.sense,
+                    "timing_type": job.arc.kind, "template": "delay_template_7x6_16",
+                    "index_1": job.slews, "index_2": job.loads,
+                    "tables": {table: [[job.values[(slew, load)][table] for load in job.loads] for slew in job.slews]
+                               for table in TABLES},
+                })
+            if timings:
+                entry["timing"] = timings
+            record["pins"].append(entry)
+        if cell.name == "sg13g2_IOPadIn":
+            record["comment"].append("pad capacitance is that of the plain CDL netlist; the kit's figure "
+                                     "seems to hold layout parasitics")
+        (out / f"{cell.name}.json").write_text(json.dumps(record, indent=1) + "\n")
+        checks = Path(out_dir) / "checks"
+        checks.mkdir(parents=True, exist_ok=True)
+        (checks / f"{cell.name}.json").write_text(json.dumps(report, indent=1) + "\n")
+        log(f"{corner.name}: wrote {out / cell.name}.json")
+    return misses
+
+
+def kit_area(name):
+    """Cell area in um2 from the kit's LEF SIZE, which the kit's Liberty also uses."""
+    import re
+
+    text = (kit_root(KIT) / "libs.ref/sg13g2_io/lef/sg13g2_io.lef").read_text()
+    found = re.search(rf"^MACRO {re.escape(name)}\s*$(.*?)^END {re.escape(name)}", text, re.M | re.S)
+    size = found and re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", found.group(1))
+    if not size:
+        raise ValueError(f"the kit's LEF has no SIZE for {name}")
+    return float(size.group(1)) * float(size.group(2))

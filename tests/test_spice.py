@@ -1,0 +1,205 @@
+import json
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from aspen_bounce.spice import (
+    Deck,
+    Runner,
+    SpiceError,
+    cache_key,
+    subcircuits,
+    values_from_log,
+)
+
+CASES = Path(__file__).parent / "cases" / "spice"
+NGSPICE = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+
+
+def deck(case, expected, name=None):
+    return Deck(name or f"rc/{case}", (CASES / f"{case}.sp").read_text(), expected)
+
+
+def runner(tmp_path, lines=None, **options):
+    log = lines.append if lines is not None else (lambda line: None)
+    return Runner(cache_dir=tmp_path / "cache", run_dir=tmp_path / "run", workers=2,
+                  log=log, **options)
+
+
+def cache_files(tmp_path):
+    return sorted((tmp_path / "cache").glob("*.json"))
+
+
+# Runs
+
+def test_good_deck_then_cache(tmp_path):
+    lines = []
+    good = deck("rc_two_values", ["t50", "vmax"])
+    [values] = runner(tmp_path, lines).run([good], label="rc")
+    assert values["t50"] == pytest.approx(1.2345e-9, rel=0.01)
+    assert values["vmax"] == pytest.approx(0.999922, abs=1e-5)
+    assert lines == ["rc 1/1 decks, 0 from cache: rc/rc_two_values"]
+
+    [entry_path] = cache_files(tmp_path)
+    entry = json.loads(entry_path.read_text())
+    assert entry["deck"] == "rc/rc_two_values"
+    assert entry["key"] == entry_path.stem
+    assert entry["values"] == values
+
+    # Second run never starts ngspice
+    shutil.rmtree(tmp_path / "run")
+    assert runner(tmp_path, lines).run([good], label="rc") == [values]
+    assert lines[-1] == "rc 1/1 decks, 1 from cache: rc/rc_two_values"
+    assert not (tmp_path / "run").exists()
+
+
+def test_garbled_cache_entry_runs_again(tmp_path):
+    good = deck("rc_two_values", ["t50", "vmax"])
+    [values] = runner(tmp_path).run([good])
+    [entry_path] = cache_files(tmp_path)
+    entry_path.write_text('{"deck": "rc/rc_two_values", "key": ')
+
+    lines = []
+    assert runner(tmp_path, lines).run([good]) == [values]
+    assert lines[-1].endswith("0 from cache: rc/rc_two_values")
+    assert json.loads(entry_path.read_text())["values"] == values
+
+
+def test_garbled_deck_fails_and_good_one_is_cached(tmp_path):
+    lines = []
+    decks = [deck("rc_garbled", ["vmax"]), deck("rc_two_values", ["t50", "vmax"])]
+    with pytest.raises(SpiceError) as caught:
+        runner(tmp_path, lines).run(decks)
+    message = str(caught.value)
+    assert "1 of 2 decks failed" in message
+    assert "rc/rc_garbled" in message and "rc/rc_two_values" not in message
+    saved = tmp_path / "run" / "failed" / "rc_rc_garbled.log"
+    assert str(saved) in message
+    assert "could not find a valid modelname" in saved.read_text()
+    assert (tmp_path / "run" / "failed" / "rc_rc_garbled.sp").read_text() == decks[0].text
+    assert len(lines) == 2
+
+    [entry_path] = cache_files(tmp_path)
+    assert json.loads(entry_path.read_text())["deck"] == "rc/rc_two_values"
+
+
+def test_failed_measure(tmp_path):
+    with pytest.raises(SpiceError, match=r"rc/rc_measure_fails: .*failed"):
+        runner(tmp_path).run([deck("rc_measure_fails", ["t"])])
+    assert cache_files(tmp_path) == []
+
+
+def test_missing_value(tmp_path):
+    with pytest.raises(SpiceError, match="vmax not printed") as caught:
+        runner(tmp_path).run([deck("rc_one_value", ["t50", "vmax"])])
+    assert "rc_rc_one_value.log" in str(caught.value)
+    assert cache_files(tmp_path) == []
+
+
+def test_no_thread_count_fails_before_running(tmp_path):
+    decks = [deck("rc_two_values", ["t50", "vmax"]), deck("rc_no_threads", ["t50"])]
+    with pytest.raises(SpiceError, match="rc/rc_no_threads: .*num_threads=1"):
+        runner(tmp_path).run(decks)
+    assert not (tmp_path / "run").exists()
+    assert cache_files(tmp_path) == []
+
+
+def test_guard_kills_a_long_run(tmp_path):
+    with pytest.raises(SpiceError, match=r"rc/rc_long: killed after the 0.5 s"):
+        runner(tmp_path, guard_s=0.5).run([deck("rc_long", ["vmax"])])
+    assert cache_files(tmp_path) == []
+
+
+def test_default_workers_follow_affinity():
+    assert Runner(log=None).workers == len(os.sched_getaffinity(0))
+
+
+# Log parsing
+
+def test_value_printed_by_meas_and_echo():
+    log = "t50                 =  1.238909e-09\nt50 = 1.23891E-09\n"
+    assert values_from_log(log, ["t50"]) == {"t50": 1.238909e-09}
+
+
+@pytest.mark.parametrize("first, second", [("1.23891e-09", "1.23893e-09"),
+                                           ("1.23893e-09", "1.23891e-09"),
+                                           ("1.238909e-09", "1.23892E-09")])
+def test_value_printed_twice_differently(first, second):
+    with pytest.raises(SpiceError, match="t50 printed as"):
+        values_from_log(f"t50 = {first}\nt50 = {second}\n", ["t50"])
+
+
+@pytest.mark.parametrize("printed", ["nan", "inf", "-inf", "", "1e999", "1.2.3"])
+def test_value_not_a_number(printed):
+    with pytest.raises(SpiceError, match="t50 printed as"):
+        values_from_log(f"t50 = {printed}\n", ["t50"])
+
+
+@pytest.mark.parametrize("line", ["Error: no such vector out", "Fatal error in model load",
+                                  "doAnalyses: TRAN:  Timestep too small; time = 1e-9",
+                                  "tran simulation(s) aborted",
+                                  "Warning: 'r1 in out' is not a valid resistor instance line"])
+def test_error_lines(line):
+    with pytest.raises(SpiceError):
+        values_from_log(f"{line}\nt50 = 1e-9\n", ["t50"])
+
+
+# Cache key
+
+@pytest.fixture
+def models(tmp_path):
+    return Path(shutil.copytree(NGSPICE / "models", tmp_path / "models"))
+
+
+def test_key_follows_included_model_files(tmp_path, models):
+    text = "* corner\n.lib cornerMOSlv.lib mos_tt\n.end\n"
+    spiceinit = NGSPICE / ".spiceinit"
+    before = cache_key(text, models, spiceinit)
+    assert cache_key(text, models, spiceinit) == before
+
+    with (models / "sg13g2_moshv_mod.lib").open("a") as unreached:
+        unreached.write("* not in mos_tt of cornerMOSlv.lib\n")
+    assert cache_key(text, models, spiceinit) == before
+
+    with (models / "sg13g2_moslv_mod.lib").open("a") as reached:
+        reached.write("* included by mos_tt\n")
+    after = cache_key(text, models, spiceinit)
+    assert after != before
+
+    copied_init = tmp_path / "spiceinit"
+    copied_init.write_text(spiceinit.read_text() + "* one more line\n")
+    assert cache_key(text, models, copied_init) != after
+    assert cache_key(text.replace("mos_tt", "mos_ss"), models, spiceinit) != after
+
+
+@pytest.mark.parametrize("line, message", [(".lib nokit.lib mos_tt", "nokit.lib not found"),
+                                           (".lib cornerMOSlv.lib mos_nokit",
+                                            "section mos_nokit not found")])
+def test_key_missing_model(models, line, message):
+    with pytest.raises(SpiceError, match=message):
+        cache_key(f"* corner\n{line}\n.end\n", models, NGSPICE / ".spiceinit")
+
+
+def test_key_missing_osdi(tmp_path, models):
+    spiceinit = tmp_path / "spiceinit"
+    spiceinit.write_text("osdi '$PDK_ROOT/$PDK/libs.tech/ngspice/osdi/nokit.osdi'\n")
+    with pytest.raises(SpiceError, match="nokit.osdi"):
+        cache_key("* no models\n.end\n", models, spiceinit)
+
+
+# Subcircuits
+
+def test_subcircuits_reached_callees_first():
+    text = subcircuits((CASES / "subcircuits.sp").read_text(), ["io_top"])
+    heads = [line.split()[1] for line in text.splitlines() if line.lower().startswith(".subckt")]
+    assert heads == ["io_leaf", "io_mid", "io_top"]
+    assert "io_unrelated" not in text
+    assert "+ w=2u l=0.13u ng=1 m=1" in text
+    assert text.count(".ENDS io_leaf") == 1
+
+
+def test_subcircuits_unknown_name():
+    with pytest.raises(SpiceError, match="nokit_cell"):
+        subcircuits((CASES / "subcircuits.sp").read_text(), ["io_top", "nokit_cell"])

@@ -1,0 +1,68 @@
+import pytest
+
+from aspen_bounce import measure
+from aspen_bounce.characterise import ArcJob
+
+INDEX_1 = [1.0, 2.0, 4.0]
+INDEX_2 = [10.0, 20.0, 40.0]
+TABLE = [[1.0, 2.0, 3.0], [4.0, 5.0, 7.0], [6.0, 11.0, 13.0]]
+
+
+def test_interpolation_in_the_last_interval_of_both_axes():
+    # u = (3 - 2) / 2 = 0.5 and v = (25 - 20) / 20 = 0.25 on corners 5, 11, 7, 13
+    expected = 0.375 * 5 + 0.375 * 11 + 0.125 * 7 + 0.125 * 13
+    assert measure.interpolate(INDEX_1, INDEX_2, TABLE, 3.0, 25.0) == pytest.approx(expected)
+    assert expected == pytest.approx(8.5)
+
+
+def test_interpolation_off_the_grid_in_one_axis_at_a_time():
+    assert measure.interpolate(INDEX_1, INDEX_2, TABLE, 1.5, 10.0) == pytest.approx(2.5)
+    assert measure.interpolate(INDEX_1, INDEX_2, TABLE, 1.0, 15.0) == pytest.approx(1.5)
+    assert measure.interpolate(INDEX_1, INDEX_2, TABLE, 4.0, 40.0) == pytest.approx(13.0)
+
+
+def test_interpolation_keeps_rows_on_index_1():
+    transposed = [list(row) for row in zip(*TABLE)]
+    assert measure.interpolate(INDEX_1, INDEX_2, transposed, 3.0, 25.0) != pytest.approx(8.5)
+
+
+@pytest.mark.parametrize("x, y", [(0.5, 10.0), (4.5, 10.0), (1.0, 9.0), (1.0, 41.0)])
+def test_interpolation_outside_the_table_fails(x, y):
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.interpolate(INDEX_1, INDEX_2, TABLE, x, y)
+
+
+def test_interpolation_rejects_a_garbled_table():
+    with pytest.raises(measure.MeasureError, match="shape"):
+        measure.interpolate(INDEX_1, INDEX_2, TABLE[:2], 1.5, 15.0)
+    with pytest.raises(measure.MeasureError, match="rise"):
+        measure.interpolate([1.0, 1.0, 4.0], INDEX_2, TABLE, 1.5, 15.0)
+
+
+def test_bound_is_five_percent_or_two_picoseconds():
+    assert measure.bound(40e-12) == pytest.approx(2e-12)
+    assert measure.bound(100e-12) == pytest.approx(5e-12)
+    assert measure.bound(-100e-12) == pytest.approx(5e-12)
+    assert 2.01e-12 > measure.bound(40.1e-12)
+    assert 5.01e-12 > measure.bound(100e-12)
+
+
+def job_with(shares):
+    job = ArcJob(cell=None, arc=None, slews=[1.0, 2.0, 3.0], loads=[10.0, 20.0], label="test")
+    for (low, high), share in zip([(1.0, 2.0), (2.0, 3.0)], shares):
+        job.checked[("slew", low, high)] = {"cell_rise": {"share": share, "error_s": share * 2e-12,
+                                                          "slew": (low + high) / 2, "load": 10.0, "round": 0}}
+    return job
+
+
+@pytest.mark.parametrize("shares", [(0.3, 0.8), (0.8, 0.3)])
+def test_worst_between_point_in_both_orders(shares):
+    assert job_with(shares).between()["cell_rise"]["share"] == 0.8
+
+
+def test_split_intervals_no_longer_count():
+    job = job_with((0.3, 1.4))
+    job.slews[:] = [1.0, 2.0, 2.5, 3.0]
+    job.checked[("slew", 2.0, 2.5)] = {"cell_rise": {"share": 0.2, "error_s": 0.4e-12, "slew": 2.25,
+                                                     "load": 10.0, "round": 1}}
+    assert job.between()["cell_rise"]["share"] == 0.3
