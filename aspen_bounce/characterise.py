@@ -56,7 +56,7 @@ def midpoints(job):
     return found
 
 
-def run_points(runner, corner, netlist_text, jobs_points, tag):
+def run_points(runner, corner, netlist_text, jobs_points, tag, count):
     """Simulate the given points of each arc job; returns {job index: {(slew, load): tables}}."""
     decks, plan = [], []
     for number, (job, points) in enumerate(jobs_points):
@@ -66,6 +66,8 @@ def run_points(runner, corner, netlist_text, jobs_points, tag):
         decks += made
         plan.append((number, job, points, made))
     results = runner.run(decks, label=f"{corner.name} {tag}") if decks else []
+    count["decks"] += len(decks)
+    count["points"] += sum(len(points) for _, _, points, _ in plan)
     found, offset = {}, 0
     for number, job, points, made in plan:
         part = results[offset:offset + len(made)]
@@ -74,7 +76,7 @@ def run_points(runner, corner, netlist_text, jobs_points, tag):
     return found
 
 
-def refine(runner, corner, netlist_text, jobs, log=print):
+def refine(runner, corner, netlist_text, jobs, count, log=print):
     for round_number in range(REFINE_ROUNDS + 1):
         last = round_number == REFINE_ROUNDS
         candidates = [midpoints(job) for job in jobs]
@@ -82,7 +84,7 @@ def refine(runner, corner, netlist_text, jobs, log=print):
             return
         requests = [(job, [benches.Point(0, *entry[3], job.arc.settle) for entry in entries])
                     for job, entries in zip(jobs, candidates)]
-        simulated = run_points(runner, corner, netlist_text, requests, f"between{round_number}")
+        simulated = run_points(runner, corner, netlist_text, requests, f"between{round_number}", count)
         grew = False
         for number, (job, entries) in enumerate(zip(jobs, candidates)):
             added = {"slew": set(), "load": set()}
@@ -107,7 +109,7 @@ def refine(runner, corner, netlist_text, jobs, log=print):
         if grew:
             log(f"{corner.name}: grids grew in round {round_number}: "
                 + ", ".join(f"{job.label} {len(job.slews)}x{len(job.loads)}" for job in jobs))
-            found = run_points(runner, corner, netlist_text, [(job, job.missing()) for job in jobs], f"grid{round_number + 1}")
+            found = run_points(runner, corner, netlist_text, [(job, job.missing()) for job in jobs], f"grid{round_number + 1}", count)
             for number, job in enumerate(jobs):
                 job.values.update(found.get(number, {}))
         else:
@@ -135,12 +137,14 @@ def characterise(names, corner, runner, netlist_text, out_dir, log=print):
             capacitance_decks.append((cell, pin, benches.capacitance_deck(
                 cell, pin.name, corner, netlist_text, f"capacitance/{corner.name}/{cell.name}/{pin.name}", loads)))
 
-    found = run_points(runner, corner, netlist_text, [(job, job.missing()) for job in jobs], "grid0")
+    count = {"decks": len(capacitance_decks), "points": len(capacitance_decks)}
+    found = run_points(runner, corner, netlist_text, [(job, job.missing()) for job in jobs], "grid0", count)
     for number, job in enumerate(jobs):
         job.values.update(found.get(number, {}))
     capacitance_results = runner.run([deck for _, _, deck in capacitance_decks], label=f"{corner.name} capacitance")
-    refine(runner, corner, netlist_text, jobs, log)
+    refine(runner, corner, netlist_text, jobs, count, log)
 
+    log(f"{corner.name}: {count['decks']} ngspice decks of {count['points']} points, cached or run")
     misses = []
     out = Path(out_dir) / "cells"
     out.mkdir(parents=True, exist_ok=True)

@@ -1,0 +1,166 @@
+Design review
+=============
+
+The plan had one review round before design work began. This page keeps the project's copy of
+its findings. Each row gives the failing case, the fix, and what covers it in this repository:
+a test, a build run, or the row of signoff/pending that says the part is not built yet.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 22 6 20 25
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - noise_immunity_high has no crossing between 0 V and a full swing at short widths
+     - IOPadIn at typ: a full 3.3 V negative pulse of 0.1 to 2 ns leaves p2c at 1.18 V or
+       more, because the receiver's first stage pulls up through a weak hv PMOS on 1.2 V.
+       Treating that as an error failed every build.
+     - high
+     - One full-swing run before bisecting. Widths it does not flip are recorded as immune,
+       and each table's width index starts at the narrowest width a full swing flips.
+     - Not built yet: ``plan:noise:noise_immunity``.
+   * - 2
+     - A global sub! node shorts the grounds of every pad in multi-pad benches
+     - SSN with N = 8 on PGA1: 2.4 Ohm joins die iovss to an ideal vss, Q = 0.08, no ringing,
+       and most ground current bypasses the package inductor.
+     - high
+     - sub! is global inside one pad and local between pads. vdd and vss get their own
+       package connection in every package bench.
+     - ``tests/test_netlist.py`` (two pad instances share only their ports; the kit's pad cells
+       have no sub port). The N = 8 PGA1 ringing test waits for the SSN study:
+       ``plan:study:ssn``.
+   * - 3
+     - The receiver_nmos_long fault re-characterises everything or can't be caught
+     - With the cache keyed on the whole netlist, every deck misses after the patch, and a
+       rebuilt library agrees with the patched netlist again.
+     - high
+     - The fault's build is the converter alone. Decks paste in only the subcircuits they
+       instantiate, so the cache key follows each deck's own subcircuits.
+     - ``tests/test_spice.py::test_subcircuits_reached_callees_first``. The fault entry itself
+       is not planted yet: ``plan:fault:receiver_nmos_long``.
+   * - 4
+     - Six corners in one signoff configuration, one corner built in CI
+     - Five unbuilt corners make signoff fail on missing files.
+     - high
+     - signoff/aspen_bounce.toml holds typ and the CI sample only. The slow and fast corners
+       get their own configuration, and the full library goes through make signoff-full.
+     - The CI run of signoff/aspen_bounce.toml. The corners and make signoff-full are not built
+       yet: ``plan:corner:*``, ``plan:signoff:full_library``.
+   * - 5
+     - The immunity budget counted only the four starting widths
+     - 24 curves fitted apart would take about 3,168 runs.
+     - high
+     - One fit per table over log width and load, brackets from the neighbouring result, and a
+       cap of 16 points.
+     - Not built yet: ``plan:noise:noise_immunity``.
+   * - 6
+     - Nothing simulates the driver-off pad capacitance or the bidirectional input arc
+     - signoff measures input pins only and drives no inout pad, so a bench that left c2p_en
+       high passed CI.
+     - high
+     - Own QA rows against a small-signal AC run and direct ngspice, with a planted bench
+       that leaves the driver on.
+     - Not built yet: ``plan:qa:pad_capacitance``, ``plan:qa:bidirectional_input``,
+       ``plan:fault:capacitance_driver_on``.
+   * - 7
+     - CI's characterisation share does not hold at 3 s a run
+     - 840 arc runs alone are up to 42 core-minutes.
+     - medium
+     - Both edges in one transient, a small CI sample, and a grid that shrinks before a cell or
+       arc kind is dropped.
+     - The CI timing on two cores, given in each closing note. Each point here is one
+       transient with both edges.
+   * - 8
+     - The receiver's delay changes sign inside a kit slew interval
+     - p2c rise is about the stage delay minus 0.4 times the slew. Where it crosses zero the
+       bound is 2 ps, and the kit curve's midpoint misses by about 6 ps.
+     - medium
+     - The pad-to-p2c grid gains slews around the sign change, in CI too.
+     - Slews 0.36 and 0.9 ns are added, and the grid refinement adds more where a midpoint
+       misses by half the bound (build/lib/typ/checks). At typ and 0.024 pF the sign change
+       lies near 0.59 ns, later than the review's 0.29 ns. signoff's arcs check compares a
+       point between grid points. The fixed unseen-point QA is not built yet:
+       ``plan:qa:unseen_points``.
+   * - 9
+     - Yosys can't map with a library of buffers alone
+     - ``abc -liberty`` on a two-buffer library aborts.
+     - medium
+     - The small design places pads with iopadmap and maps its logic with sg13g2_stdcell.
+     - Not built yet: ``plan:qa:readers``.
+   * - 10
+     - The disable arc measured the testbench's pull resistor
+     - TriOut16mA at 0.02 ns: the 1 kOhm pull adds 0.13 to 1.08 ns across the load index.
+     - medium
+     - Delay to the driver's pad current falling to 10% of its held value.
+     - Not built yet: ``plan:arc:three_state_disable``, ``plan:qa:disable_arcs``.
+   * - 11
+     - The cache key missed model cards, OSDI files and .spiceinit
+     - A kit update of a model file left every key unchanged.
+     - medium
+     - The key follows every include of the named sections and adds the .spiceinit, each OSDI
+       file and ``ngspice -v``.
+     - ``tests/test_spice.py::test_key_follows_included_model_files``,
+       ``test_key_missing_model`` and ``test_key_missing_osdi``.
+
+Points settled without a fault
+------------------------------
+
+The review also settled points that need no fix. The chapter 3 figures recompute
+(R^2 - 4L/C = -2.0e4 Ohm^2, T_d' = 0.4443 ns); they return with the skew study
+(``plan:study:skew``). OpenSTA and Yosys read noise tables inside a timing group with no
+warning, which ``tests/test_liberty.py::test_noise_table_joins_its_arc_in_volts`` shows for our
+writer. The writer faults are each caught by a signoff check; they are planted with the cells
+they need (``plan:fault:*``). The enable and disable senses match the kit's, and come with the
+tri-state cell. Between grid points the kit's other tables interpolate within 1.1%; our own
+midpoint checks give the figure for our tables in build/lib/typ/checks. An RC-only SPEF for the
+timed path moves it by 17 ps against the full package RLC, which the timed path will use
+(``plan:qa:timed_path``).
+
+Second review
+-------------
+
+A second reading of the plan, with nothing simulated, raised three cases about the
+switching-noise study. That study is not built yet, so each case is kept as a rule in the row of
+signoff/pending that the study must meet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 30 37
+
+   * - #
+     - Case
+     - Status
+     - Rule and row
+   * - 1
+     - Package benches drive c2p from board ground while die vss follows the iovss bounce
+       through the pads' substrate ties, so the level shifter triggers early and hides
+       pushout, and a large bounce can switch a quiet pad.
+     - Holds; not built yet. One Out30mA at typ with all four die rails lifted 0.5 V against
+       the board and c2p falling on a 1.25 ns ramp from board ground triggered 0.52 ns early
+       (the whole bounce over the 0.96 V/ns slope). With c2p held at 1.2 V against the board,
+       the pad switched falsely from 0.7 V of bounce on. A c2p source stacked on the die rails
+       gave the unbounced delay within 0.1 ps. The run lifted the rails together, so it shows
+       the reference error and not how far die vss follows iovss in an N-driver bench. The
+       decks are in doc/review/ (run from that folder with the kit's .spiceinit beside them).
+     - c2p is driven from a source referenced to on-die vdd and vss and timed between those
+       rails: ``plan:study:ssn_core_reference``.
+   * - 2
+     - Bounce, inductor current, pushout and quiet-driver amplitude have no one-point check,
+       so a peak-to-peak or wrong-edge measure could ship wrong by a factor of 2.
+     - Not built yet.
+     - One-point checks against L dI/dt + R I and separate decks, bounded well inside a
+       factor of 2: ``plan:study:ssn_value_checks``.
+   * - 3
+     - Pushout taken against one output switching in the same package is zero at N = 1, so
+       library delay plus pushout misses the single-output part.
+     - Not built yet.
+     - The baseline is the same bench and path on ideal supplies, and N = 1 is reported as
+       its own row: ``plan:study:pushout_baseline``.
