@@ -93,7 +93,7 @@ def node(name):
 
 def uses_substrate(cells, tops):
     """Building blocks that reach sub!, directly or through the blocks below them."""
-    reach = {name for name, (_, body) in cells.items() if any("sub!" in words for words in body)}
+    reach = {name for name, (_, body) in cells.items() if any(reaches(words) for words in body)}
     changed = True
     while changed:
         changed = False
@@ -106,6 +106,11 @@ def uses_substrate(cells, tops):
                     changed = True
                     break
     return reach - set(tops)
+
+
+def reaches(words):
+    """A card on sub!, as a node or as the bulk of an rppd resistor ($SUB=sub!)."""
+    return any(word == "sub!" or word.lower() == "$sub=sub!" for word in words)
 
 
 def callee(words):
@@ -134,6 +139,9 @@ def convert_card(words, cells, reach):
             raise NetlistError(f"unknown diode model {model} in {card}")
         if values.get("m", "1") != "1":
             raise NetlistError(f"{card}: a diode multiplier other than 1 is not supported")
+        missing = [name for name in ("w", "l") if name not in values]
+        if missing:
+            raise NetlistError(f"{card} has no {', '.join(missing)}")
         model = ANTENNA if model == "dantenna" else model
         return f"{instance_name(clean(words[0]))} {node(anode)} {node(cathode)} {model} w={values['w']} l={values['l']}"
     if kind == "R":
@@ -142,6 +150,9 @@ def convert_card(words, cells, reach):
         bulk = next((word.split("=", 1)[1] for word in words if word.upper().startswith("$SUB=")), None)
         if "$[res_rppd]" not in words or bulk is None:
             raise NetlistError(f"only rppd resistors with a $SUB terminal are supported: {card}")
+        missing = [name for name in ("w", "l") if name not in values]
+        if missing:
+            raise NetlistError(f"{card} has no {', '.join(missing)}")
         text = " ".join(f"{name}={values[name]}" for name in RPPD_PARAMETERS if name in values)
         return f"{instance_name(clean(words[0]))} {node(first)} {node(second)} {node(bulk)} rppd {text}"
     if kind == "X":
@@ -155,7 +166,7 @@ def convert_card(words, cells, reach):
         if name in ("ptap1", "ntap1"):
             if "r" not in values:
                 raise NetlistError(f"{card} has no r")
-            return f"{instance_name(words[0])} {' '.join(map(node, nodes))} {name} r={values['r']}"
+            return f"{instance_name(clean(words[0]))} {' '.join(map(node, nodes))} {name} r={values['r']}"
         if name not in cells:
             raise NetlistError(f"{card} instantiates {name}, which the CDL does not define")
         ports = cells[name][0]

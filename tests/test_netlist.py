@@ -173,12 +173,20 @@ def test_kit_substrate_ports(kit_netlist, cell, has_sub):
     ("unknown_card.cdl", r"unsupported card C0 "),
     ("undefined_block.cdl", r"instantiates missing_block, which the CDL does not define"),
     ("node_count.cdl", r"gives 3 nodes to buffer, which has 2 ports"),
+    ("node_count_short.cdl", r"gives 1 nodes to buffer, which has 2 ports"),
     ("no_ends.cdl", r"\.SUBCKT pad_a has no \.ENDS"),
     ("mos_no_w.cdl", r"MN0 .* has no w$"),
+    ("diode_no_w.cdl", r"DD0 .* has no w$"),
+    ("rppd_no_w.cdl", r"RR0 .* has no w$"),
 ])
 def test_bad_input(case, message):
     with pytest.raises(NetlistError, match=message):
         converted(case, ["pad_a"])
+
+
+def test_bracketed_tie_name_is_cleaned():
+    text = convert(".SUBCKT pad_a a\nXR0<1> a sub! / ptap1 r=20\n.ENDS\n", ["pad_a"], diodes_text())
+    assert "XR0_1 a sub ptap1 r=20" in text
 
 
 def test_top_not_in_cdl():
@@ -244,7 +252,7 @@ def with_antenna(netlist_text, model, definition):
     end = netlist_text.index(".ends dantenna_tt0\n") + len(".ends dantenna_tt0\n")
     rest = netlist_text[:start] + netlist_text[end:]
     rest = re.sub(r" dantenna_tt0 w=", f" {model} w=", rest)
-    assert "dantenna_tt0" not in rest
+    assert not re.search(r"^[^*].*dantenna_tt0", rest, re.M)
     return rest + definition + "\n"
 
 
