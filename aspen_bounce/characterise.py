@@ -1,6 +1,7 @@
 """Arc tables and pin capacitance of a list of cells at one corner."""
 
 import json
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -104,8 +105,8 @@ def refine(runner, corner, netlist_text, jobs, count, log=print):
                 if added[axis]:
                     index[:] = sorted(set(index) | added[axis])
                     grew = True
-            for point in entries:
-                job.values.setdefault(point[3], simulated[number][point[3]])
+            for entry in entries:
+                job.values.setdefault(entry[3], simulated[number][entry[3]])
         if grew:
             log(f"{corner.name}: grids grew in round {round_number}: "
                 + ", ".join(f"{job.label} {len(job.slews)}x{len(job.loads)}" for job in jobs))
@@ -198,8 +199,6 @@ def characterise(names, corner, runner, netlist_text, out_dir, log=print):
 
 def kit_area(name):
     """Cell area in um2 from the kit's LEF SIZE, which the kit's Liberty also uses."""
-    import re
-
     text = (kit_root(KIT) / "libs.ref/sg13g2_io/lef/sg13g2_io.lef").read_text()
     found = re.search(rf"^MACRO {re.escape(name)}\s*$(.*?)^END {re.escape(name)}", text, re.M | re.S)
     size = found and re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", found.group(1))

@@ -79,6 +79,12 @@ def parameters(words, card):
     return found
 
 
+def require(values, names, card):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise NetlistError(f"{' '.join(card)} has no {', '.join(missing)}")
+
+
 def clean(name):
     return re.sub(r"[<>\[\]]", "_", name).rstrip("_")
 
@@ -127,9 +133,7 @@ def convert_card(words, cells, reach):
         if model not in MOS_MODELS:
             raise NetlistError(f"unknown MOS model {model} in {card}")
         values = parameters(words[6:], words)
-        missing = [name for name in ("w", "l") if name not in values]
-        if missing:
-            raise NetlistError(f"{card} has no {', '.join(missing)}")
+        require(values, ("w", "l"), words)
         text = " ".join(f"{name}={values[name]}" for name in MOS_PARAMETERS if name in values)
         return f"{instance_name(clean(words[0]))} {node(drain)} {node(gate)} {node(source)} {node(bulk)} {model} {text}"
     if kind == "D":
@@ -139,9 +143,7 @@ def convert_card(words, cells, reach):
             raise NetlistError(f"unknown diode model {model} in {card}")
         if values.get("m", "1") != "1":
             raise NetlistError(f"{card}: a diode multiplier other than 1 is not supported")
-        missing = [name for name in ("w", "l") if name not in values]
-        if missing:
-            raise NetlistError(f"{card} has no {', '.join(missing)}")
+        require(values, ("w", "l"), words)
         model = ANTENNA if model == "dantenna" else model
         return f"{instance_name(clean(words[0]))} {node(anode)} {node(cathode)} {model} w={values['w']} l={values['l']}"
     if kind == "R":
@@ -150,9 +152,7 @@ def convert_card(words, cells, reach):
         bulk = next((word.split("=", 1)[1] for word in words if word.upper().startswith("$SUB=")), None)
         if "$[res_rppd]" not in words or bulk is None:
             raise NetlistError(f"only rppd resistors with a $SUB terminal are supported: {card}")
-        missing = [name for name in ("w", "l") if name not in values]
-        if missing:
-            raise NetlistError(f"{card} has no {', '.join(missing)}")
+        require(values, ("w", "l"), words)
         text = " ".join(f"{name}={values[name]}" for name in RPPD_PARAMETERS if name in values)
         return f"{instance_name(clean(words[0]))} {node(first)} {node(second)} {node(bulk)} rppd {text}"
     if kind == "X":
@@ -164,8 +164,7 @@ def convert_card(words, cells, reach):
             nodes = words[1:words.index(name)]
             values = parameters(words[words.index(name) + 1:], words)
         if name in ("ptap1", "ntap1"):
-            if "r" not in values:
-                raise NetlistError(f"{card} has no r")
+            require(values, ("r",), words)
             return f"{instance_name(clean(words[0]))} {' '.join(map(node, nodes))} {name} r={values['r']}"
         if name not in cells:
             raise NetlistError(f"{card} instantiates {name}, which the CDL does not define")

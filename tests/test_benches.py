@@ -28,7 +28,7 @@ def runner(tmp_path):
 
 
 def test_arc_bench_on_a_synthetic_waveform(runner):
-    # The output is a fixed PWL source, so every figure follows from the input ramp by hand:
+    # The output is a fixed PWL source, so every figure follows from the input ramp as written here:
     # c2p 50% at 0.1 + 0.25/2 = 0.225 ns rising and 5.35 + 0.125 = 5.475 ns falling.
     point = benches.Point(0, 0.2e-9, 1e-12, FAKE_DRIVER.arcs[0].settle)
     assert point.first_end == pytest.approx(5.35e-9)
