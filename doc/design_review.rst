@@ -85,7 +85,8 @@ Findings
      - medium
      - The pad-to-p2c grid gains slews around the sign change, in CI too.
      - Slews 0.36 and 0.9 ns are added, and the grid refinement adds more where a midpoint
-       misses by half the bound (build/lib/typ/checks). At typ and 0.024 pF the sign change
+       misses by half the bound (build/lib/typ/checks; ``tests/test_refine.py`` holds the
+       split rule just past and just inside that limit). At typ and 0.024 pF the sign change
        lies near 0.59 ns, later than the review's 0.29 ns. signoff's arcs check compares a
        point between grid points. The fixed unseen-point QA is not built yet:
        ``plan:qa:unseen_points``.

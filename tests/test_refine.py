@@ -1,0 +1,58 @@
+import pytest
+
+from aspen_bounce import characterise
+from aspen_bounce.config import Corner
+from aspen_bounce.cells import TABLES, Arc
+from aspen_bounce.characterise import ArcJob
+
+NS, PS, PF = 1e-9, 1e-12, 1e-12
+ARC = Arc("a", "y", "positive_unate", settle=1e-9, step=1e-12)
+TYP = Corner("typ", "tt", 1.2, 3.3, 25.0, "sg13g2_io_typ_1p2V_3p3V_25C")
+
+
+def fake_run(shape):
+    """A run_points stand-in whose every table follows shape(slew in ns, load in pF) in ps."""
+    def run(runner, corner, netlist_text, jobs_points, tag, count):
+        count["points"] += sum(len(points) for _, points in jobs_points)
+        return {number: {(point.slew, point.load): {table: shape(point.slew / NS, point.load / PF) * PS
+                                                    for table in TABLES}
+                         for point in points}
+                for number, (_, points) in enumerate(jobs_points)}
+    return run
+
+
+def refined(monkeypatch, shape):
+    monkeypatch.setattr(characterise, "run_points", fake_run(shape))
+    job = ArcJob(cell=None, arc=ARC, slews=[0.0, 1 * NS, 2 * NS], loads=[1 * PF, 2 * PF], label="test")
+    count = {"decks": 0, "points": 0}
+    job.values.update(characterise.run_points(None, TYP, "", [(job, job.missing())], "grid0", count)[0])
+    characterise.refine(None, TYP, "", [job], count, log=lambda line: None)
+    return job
+
+
+# A parabola c x^2 misses linear interpolation by c/4 at the middle of a 1 ns interval. Values
+# stay under 40 ps, so the bound is the 2 ps floor and a split needs more than 1 ps.
+
+def test_midpoint_just_past_half_the_bound_splits(monkeypatch):
+    job = refined(monkeypatch, lambda slew, load: 10 + 4.04 * slew ** 2)
+    assert 0.5 * NS in job.slews and len(job.loads) == 2
+    assert job.between()["cell_rise"]["share"] < 0.5
+
+
+def test_midpoint_just_inside_half_the_bound_stays(monkeypatch):
+    job = refined(monkeypatch, lambda slew, load: 10 + 3.96 * slew ** 2)
+    assert job.slews == [0.0, 1 * NS, 2 * NS]
+    assert job.between()["cell_rise"]["share"] == pytest.approx(0.99 / 2, rel=1e-6)
+
+
+def test_load_axis_splits_on_its_own(monkeypatch):
+    job = refined(monkeypatch, lambda slew, load: 10 + 8 * (load - 1) ** 2)
+    assert job.slews == [0.0, 1 * NS, 2 * NS]
+    assert 1.5 * PF in job.loads
+
+
+def test_a_kink_that_three_rounds_cannot_mend_is_a_miss(monkeypatch):
+    job = refined(monkeypatch, lambda slew, load: 10 + 300 * abs(slew - 0.3))
+    assert len(job.slews) <= 3 + 1 + 2 + 4
+    assert job.between()["cell_rise"]["share"] > 1
+
