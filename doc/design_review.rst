@@ -123,7 +123,9 @@ they need (``plan:fault:*``). The enable and disable senses match the kit's, and
 tri-state cell. Between grid points the kit's other tables interpolate within 1.1%; our own
 midpoint checks give the figure for our tables in build/lib/typ/checks. An RC-only SPEF for the
 timed path moves it by 17 ps against the full package RLC, which the timed path will use
-(``plan:qa:timed_path``).
+(``plan:qa:timed_path``). The case 3 run below gives a reason to check that figure when the timed
+path is built: with ideal supplies, an Out30mA driving 10 pF through the DIP signal path crossed
+1.65 V at the board 56 ps later on its falling edge than the same pad into one lumped 15 pF.
 
 Second review
 -------------
@@ -162,6 +164,12 @@ signoff/pending that the study must meet.
    * - 3
      - Pushout taken against one output switching in the same package is zero at N = 1, so
        library delay plus pushout misses the single-output part.
-     - Not built yet.
+     - Holds; not built yet. One Out30mA at typ in the DIP package (every supply and the
+       signal path through 4 mOhm, 7 nH and 5 pF, 10 pF on the board, c2p from the die rails
+       with a 0.1 ns slew) against the same bench on ideal supplies: the board node's 50%
+       crossing moved by +69 ps on the rising edge and +44 ps on the falling edge, about 3%
+       of the delay, which a same-package baseline hides. Timed against die iovss instead of
+       board ground the falling edge reads 12 ps early, so the table must name its
+       reference. Decks: doc/review/case3_*.sp.
      - The baseline is the same bench and path on ideal supplies, and N = 1 is reported as
        its own row: ``plan:study:pushout_baseline``.
