@@ -92,6 +92,13 @@ def kit_library(path):
     return parse_liberty(Path(path).read_text())
 
 
+@lru_cache(maxsize=8)
+def kit_header(path):
+    from .liberty import read_header
+
+    return read_header(Path(path))
+
+
 def kit_grid(kit_lib, cell_name, arc):
     """Slew and load indices (seconds, farads) of the kit's cell_rise table for this arc."""
     library = kit_library(str(kit_lib))
@@ -101,9 +108,9 @@ def kit_grid(kit_lib, cell_name, arc):
         raise ConfigError(f"{kit_lib} has no pin {arc.pin} on {cell_name}") from None
     for timing in group.get_groups("timing"):
         if str(timing["related_pin"]).strip('"') == arc.related:
-            from .liberty import library_value, read_header
+            from .liberty import library_value
 
-            header = read_header(Path(kit_lib))
+            header = kit_header(str(kit_lib))
             table = timing.get_group("cell_rise")
             time, load = library_value(1.0, "time", header), library_value(1.0, "capacitance", header)
             slews = [float(value) / time for value in table.get_array("index_1")[0]]

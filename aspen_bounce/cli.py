@@ -39,6 +39,7 @@ def main(argv=None):
         return 0
 
     from . import liberty
+    from .cells import kit_header
     from .characterise import characterise as run
     from .config import LIBERTY
     from .spice import Runner
@@ -49,7 +50,7 @@ def main(argv=None):
     runner = Runner(cache_dir=args.cache, run_dir=args.runs, workers=args.workers)
     misses = run(names, corner, runner, args.netlist.read_text(), args.out)
     kit_lib = config.kit_root(args.kit) / LIBERTY / f"{corner.kit_liberty}.lib"
-    header = liberty.read_header(kit_lib)
+    header = kit_header(str(kit_lib))
     (args.out / "header.lib").write_text(liberty.header_text(header, f"aspen_bounce_{corner.name}", args.date))
     written = []
     for name in names:
