@@ -29,6 +29,12 @@ ERROR_LINE = re.compile(
     r"|failed|not a valid .* line",
     re.IGNORECASE,
 )
+# ngspice falls back from Newton to gmin stepping, then source stepping, then a transient op.
+# A fallback that failed is harmless once a later one prints its completion.
+FALLBACK_FAILED = re.compile(r"^\s*warning:\s*(dynamic gmin|true gmin|spice3 gmin|source) stepping failed\s*$",
+                             re.IGNORECASE)
+FALLBACK_DONE = re.compile(r"^\s*note:\s*(\w+ )?(gmin|source) stepping completed\s*$"
+                           r"|^\s*note:\s*transient op finished successfully\s*$", re.IGNORECASE)
 CONTROL = re.compile(r"^\s*\.control\b(.*?)^\s*\.endc\b", re.IGNORECASE | re.MULTILINE | re.DOTALL)
 ONE_THREAD = re.compile(r"^\s*set\s+num_threads\s*=\s*1\s*$", re.IGNORECASE | re.MULTILINE)
 
@@ -298,7 +304,18 @@ def _same_value(tokens):
 
 def values_from_log(log_text: str, expected: list[str]) -> dict[str, float]:
     """Expected values printed in an ngspice log, or SpiceError on any failure in it."""
-    problems = [line.strip() for line in log_text.splitlines() if ERROR_LINE.search(line)]
+    problems = []
+    unresolved = None
+    for line in log_text.splitlines():
+        if FALLBACK_FAILED.match(line):
+            unresolved = line.strip()
+        elif FALLBACK_DONE.match(line):
+            unresolved = None
+        elif ERROR_LINE.search(line):
+            problems.append(line.strip())
+    # spice3 source stepping (srcsteps > 1) prints no completion, so such a deck fails here
+    if unresolved:
+        problems.append(f"{unresolved}, and no later fallback completed")
     if len(problems) > 3:
         problems = problems[:3] + [f"and {len(problems) - 3} more error lines"]
 

@@ -38,7 +38,7 @@ def test_good_deck_then_cache(tmp_path):
     lines = []
     good = deck("rc_two_values", ["t50", "vmax"])
     [values] = runner(tmp_path, lines).run([good], label="rc")
-    assert values["t50"] == pytest.approx(1.2345e-9, rel=0.01)
+    assert values["t50"] == pytest.approx(1.2345e-9, rel=0.01, abs=0)
     assert values["vmax"] == pytest.approx(0.999922, abs=1e-5)
     assert lines == ["rc 1/1 decks, 0 from cache: rc/rc_two_values"]
 
@@ -144,6 +144,50 @@ def test_value_not_a_number(printed):
 def test_error_lines(line):
     with pytest.raises(SpiceError):
         values_from_log(f"{line}\nt50 = 1e-9\n", ["t50"])
+
+
+# Operating-point fallbacks
+
+def case_log(name):
+    return (CASES / f"{name}.log").read_text()
+
+
+def test_failed_gmin_stepping_then_source_stepping_passes():
+    assert values_from_log(case_log("op_source_stepping"), ["va"]) == {"va": 0.2416491}
+
+
+@pytest.mark.parametrize("name, message", [
+    ("op_fallbacks_fail_quietly", "source stepping failed, and no later fallback completed"),
+    ("op_all_fallbacks_fail", "operating point could not be simulated"),
+    ("op_timestep_too_small", "Timestep too small"),
+    ("op_value_missing", "va not printed"),
+])
+def test_failing_operating_point_logs(name, message):
+    with pytest.raises(SpiceError, match=message):
+        values_from_log(case_log(name), ["va"])
+
+
+@pytest.mark.parametrize("completion", ["Note: Dynamic gmin stepping completed",
+                                        "Note: True gmin stepping completed",
+                                        "Note: spice3 gmin stepping completed",
+                                        "Note: Transient op finished successfully"])
+def test_each_completion_note_ends_a_failed_fallback(completion):
+    log = f"Warning: Dynamic gmin stepping failed\n{completion}\nva = 0.25\n"
+    assert values_from_log(log, ["va"]) == {"va": 0.25}
+
+
+def test_a_fallback_that_fails_after_a_completion_still_fails():
+    log = "Warning: Dynamic gmin stepping failed\nNote: Source stepping completed\n" \
+          "Warning: source stepping failed\nva = 0.25\n"
+    with pytest.raises(SpiceError, match="no later fallback completed"):
+        values_from_log(log, ["va"])
+
+
+def test_operating_point_decks_in_ngspice(tmp_path):
+    [values] = runner(tmp_path).run([deck("op_source_stepping", ["va"], "op/good")])
+    assert values["va"] == pytest.approx(0.2416491, rel=1e-6)
+    with pytest.raises(SpiceError, match="op/bad: .*operating point could not be simulated"):
+        runner(tmp_path).run([deck("op_all_fallbacks_fail", ["va"], "op/bad")])
 
 
 # Cache key

@@ -34,7 +34,7 @@ the cores this process may use).
 | tool | used for |
 |---|---|
 | ngspice 45 | every simulation, with the kit's .spiceinit and OSDI models |
-| OpenSTA (`sta`), Yosys | reading the written Liberty (tests and sign-off) |
+| OpenSTA (`sta`), Yosys | reading the written Liberty (sign-off) |
 | `signoff` | the project's sign-off: `signoff run signoff/aspen_bounce.toml` |
 
 `signoff` judges the library against fresh ngspice runs of the same netlist. Only a run whose
@@ -61,6 +61,11 @@ the table's slew index, a settle time, the opposite ramp and a second settle. De
 swing. Core pins swing 0 to vdd and the pad 0 to vddio. A point fails when the output has not
 settled within 2% of its rail before the next edge, when a crossing is missing or out of order,
 or when ngspice reports any error. No value is ever defaulted.
+
+ngspice falls back from Newton to gmin stepping, then source stepping, then a transient
+operating point, and warns of each fallback that fails. Such a warning stops a run only when no
+later fallback prints its completion. ngspice's spice3 source stepping (option srcsteps above 1)
+prints none, so a deck that sets it and needs it fails.
 
 Grids start from the kit's table indices. The pad-to-p2c arc gains slews at 0.36 ns and 0.9 ns,
 because the receiver switches well below the pad's 50% point and its rise delay changes sign
