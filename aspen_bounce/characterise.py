@@ -118,7 +118,7 @@ def refine(runner, corner, netlist_text, jobs, count, log=print):
 
 
 def characterise(names, corner, runner, netlist_text, out_dir, log=print):
-    """Write out_dir/cells/CELL.json for each cell; returns the arcs that missed their bound."""
+    """Write out_dir/cells/CELL.json for each cell and out_dir/misses.json; returns the misses."""
     kit_lib = kit_root(KIT) / "libs.ref/sg13g2_io/lib" / f"{corner.kit_liberty}.lib"
     cells = [cell_definition(name) for name in names]
     jobs = []
@@ -194,6 +194,8 @@ def characterise(names, corner, runner, netlist_text, out_dir, log=print):
         checks.mkdir(parents=True, exist_ok=True)
         (checks / f"{cell.name}.json").write_text(json.dumps(report, indent=1) + "\n")
         log(f"{corner.name}: wrote {out / cell.name}.json")
+    listing = [{"arc": label, **worst} for label, worst in misses]
+    (Path(out_dir) / "misses.json").write_text(json.dumps(listing, indent=1) + "\n")
     return misses
 
 

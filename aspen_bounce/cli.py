@@ -58,13 +58,15 @@ def main(argv=None):
         path.write_text(liberty.cell_text(json.loads(path.with_suffix(".json").read_text()), header))
         written.append(str(path))
     (args.out / "cells.list").write_text("\n".join(written) + "\n")
-    listing = args.out / "misses.json"
-    listing.write_text(json.dumps([{"arc": label, **worst} for label, worst in misses], indent=1) + "\n")
     for label, worst in misses:
-        print(f"aspen-bounce: {label} left out of the library: worst between-point error "
-              f"{worst['error_s'] * 1e12:.2f} ps ({worst['share']:.2f} of the bound) "
-              f"at {worst['slew'] * 1e9:.4g} ns, {worst['load'] * 1e12:.4g} pF", file=sys.stderr)
+        print(miss_message(label, worst), file=sys.stderr)
     return 0
+
+
+def miss_message(label, worst):
+    return (f"aspen-bounce: {label} left out of the library: worst between-point error "
+            f"{worst['error_s'] * 1e12:.2f} ps ({worst['share']:.2f} of the bound) "
+            f"at {worst['slew'] * 1e9:.4g} ns, {worst['load'] * 1e12:.4g} pF")
 
 
 if __name__ == "__main__":

@@ -117,8 +117,9 @@ Points settled without a fault
 The review also settled points that need no fix. The chapter 3 figures recompute
 (R^2 - 4L/C = -2.0e4 Ohm^2, T_d' = 0.4443 ns); they return with the skew study
 (``plan:study:skew``). OpenSTA and Yosys read noise tables inside a timing group with no
-warning, which ``tests/test_liberty.py::test_noise_table_joins_its_arc_in_volts`` shows for our
-writer. The writer faults are each caught by a signoff check; they are planted with the cells
+warning. signoff's liberty check reads every library we write in both tools, and
+``tests/test_liberty.py::test_noise_table_joins_its_arc_in_volts`` shows that our writer puts the
+noise tables into their arc's timing group. The writer faults are each caught by a signoff check; they are planted with the cells
 they need (``plan:fault:*``). The enable and disable senses match the kit's, and come with the
 tri-state cell. Between grid points the kit's other tables interpolate within 1.1%; our own
 midpoint checks give the figure for our tables in build/lib/typ/checks. An RC-only SPEF for the
@@ -159,8 +160,10 @@ signoff/pending that the study must meet.
      - Bounce, inductor current, pushout and quiet-driver amplitude have no one-point check,
        so a peak-to-peak or wrong-edge measure could ship wrong by a factor of 2.
      - Not built yet.
-     - One-point checks against L dI/dt + R I and separate decks, bounded well inside a
-       factor of 2: ``plan:study:ssn_value_checks``.
+     - One-point checks against a deck written apart from the template, whose measures
+       select the falling edge, bounded well inside a factor of 2. R I + L dI/dt across the
+       package is the run's own circuit law and no check (design review row 14):
+       ``plan:study:ssn_value_checks``.
    * - 3
      - Pushout taken against one output switching in the same package is zero at N = 1, so
        library delay plus pushout misses the single-output part.

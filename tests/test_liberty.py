@@ -1,7 +1,6 @@
 import json
 import math
 import os
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -26,9 +25,14 @@ def cell():
 
 # Unit conversion
 
-@pytest.mark.parametrize("unit, expected", [("1ns", 1.0), ("1ps", 1000.0), ("10ps", 100.0)])
+@pytest.mark.parametrize("unit, expected", [("1ns", 1.0), ("1ps", 1000.0), ("10ps", 100.0), ("1us", 0.001)])
 def test_time_unit(unit, expected):
     assert liberty.library_value(1e-9, "time", {"time_unit": unit}) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("unit, expected", [("1V", 0.6), ("1mV", 600.0), ("10mV", 60.0)])
+def test_voltage_unit(unit, expected):
+    assert liberty.library_value(0.6, "voltage", {"voltage_unit": unit}) == pytest.approx(expected, rel=1e-12)
 
 
 @pytest.mark.parametrize("unit, expected", [((1, "pf"), 1.0), ((1, "ff"), 1000.0)])
@@ -42,6 +46,7 @@ def test_capacitance_unit(unit, expected):
     ("time", {"time_unit": "ns"}),
     ("capacitance", {"capacitive_load_unit": (1, "nokit")}),
     ("voltage", {"voltage_unit": "1kV"}),
+    ("voltage", {"voltage_unit": "1uV"}),
     ("charge", {"time_unit": "1ns"}),
 ])
 def test_unknown_unit_raises(quantity, header):
@@ -108,12 +113,16 @@ def test_cell_read_back_in_library_units(header, cell):
     assert values[1, 0] == pytest.approx(1.86)
 
 
-def test_noise_table_joins_its_arc_in_volts(header, cell):
+def add_noise_table(cell):
     arc = cell["pins"][1]["timing"][0]
     noise = {key: arc[key] for key in ("related_pin", "timing_sense", "timing_type", "index_2")}
     noise.update(template="noise_template_2x3", index_1=[1e-9, 4e-9],
                  tables={"noise_immunity_low": [[1.1, 0.9, 0.8], [0.7, 0.6, 0.5]]})
     cell["pins"][1]["timing"].append(noise)
+
+
+def test_noise_table_joins_its_arc_in_volts(header, cell):
+    add_noise_table(cell)
 
     pad = parse_liberty(liberty.merge(liberty.header_text(header, "aspen_bounce_typ", "2025-01-01"),
                                       [liberty.cell_text(cell, header)])).get_group("cell").get_group("pin", "pad")
@@ -123,6 +132,30 @@ def test_noise_table_joins_its_arc_in_volts(header, cell):
     assert table.get_array("index_1").tolist() == [[1, 4]]
     assert table.get_array("values")[0, 0] == pytest.approx(1.1)
     assert timing.get_group("cell_rise").get_array("index_1").tolist() == [[0.02, 0.1]]
+
+
+def test_cell_in_microseconds_and_millivolts(header, cell):
+    scaled = dict(header, time_unit="1us", voltage_unit="1mV")
+    add_noise_table(cell)
+
+    text = liberty.merge(liberty.header_text(scaled, "aspen_bounce_typ", "2025-01-01"),
+                         [liberty.cell_text(cell, scaled)])
+    library = parse_liberty(text)
+    assert library["time_unit"] == "1us" and library["voltage_unit"] == "1mV"
+    timing = library.get_group("cell").get_group("pin", "pad").get_group("timing")
+    delay = timing.get_group("cell_rise")
+    assert delay.get_array("index_1").tolist() == [[2e-5, 1e-4]]
+    assert delay.get_array("values")[0, 2] == pytest.approx(2.79e-3)
+    noise_table = timing.get_group("noise_immunity_low")
+    assert noise_table.get_array("index_1").tolist() == [[1e-3, 4e-3]]
+    assert noise_table.get_array("values")[1, 2] == pytest.approx(500.0)
+
+
+@pytest.mark.parametrize("units", [{"time_unit": "1min"}, {"voltage_unit": "1uV"}])
+def test_cell_in_a_unit_the_writer_does_not_know(header, cell, units):
+    add_noise_table(cell)
+    with pytest.raises(ValueError, match="unknown"):
+        liberty.cell_text(cell, dict(header, **units))
 
 
 def without(record, path):
@@ -178,49 +211,18 @@ def test_index_collapsing_on_write_raises(header, cell):
         liberty.cell_text(cell, header)
 
 
-# Readers
+# Command line
 
-def opensta_messages(lib: Path) -> tuple[int, list[str]]:
-    script = lib.with_suffix(".tcl")
-    script.write_text(f"read_liberty {lib}\n")
-    run = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=300)
-    lines = (run.stdout + run.stderr).splitlines()
-    return run.returncode, [line for line in lines if line.startswith(("Warning", "Error"))]
-
-
-@pytest.fixture(scope="module")
-def merged_library(tmp_path_factory):
-    build = tmp_path_factory.mktemp("lib")
+def test_cli_writes_header_cell_and_library(tmp_path):
     assert liberty.main(["header", "--kit-lib", str(KIT_LIB), "--name", "aspen_bounce_typ",
-                         "--date", "2025-01-01", "--out", str(build / "header.lib")]) == 0
+                         "--date", "2025-01-01", "--out", str(tmp_path / "header.lib")]) == 0
     assert liberty.main(["cell", "--kit-lib", str(KIT_LIB), str(CELL_JSON),
-                         "--out", str(build / "cells" / "sg13g2_IOPadOut4mA.lib")]) == 0
-    assert liberty.main(["merge", "--header", str(build / "header.lib"), "--out", str(build / "aspen_bounce_typ.lib"),
-                         str(build / "cells" / "sg13g2_IOPadOut4mA.lib")]) == 0
-    return build / "aspen_bounce_typ.lib"
-
-
-def test_opensta_reads_without_warning(merged_library):
-    status, messages = opensta_messages(merged_library)
-    assert status == 0
-    assert messages == []
-
-
-def test_opensta_check_sees_a_warning(header, cell, tmp_path):
-    tables = cell["pins"][1]["timing"][0]["tables"]
-    del tables["rise_transition"]
-    lib = tmp_path / "partial.lib"
-    lib.write_text(liberty.merge(liberty.header_text(header, "aspen_bounce_typ", "2025-01-01"),
-                                 [liberty.cell_text(cell, header)]))
-    _, messages = opensta_messages(lib)
-    assert any("rise_transition" in message for message in messages)
-
-
-def test_yosys_reads_without_warning(merged_library):
-    run = subprocess.run(["yosys", "-p", f"read_liberty -lib {merged_library}"],
-                         capture_output=True, text=True, timeout=300)
-    assert run.returncode == 0, run.stderr
-    assert [line for line in (run.stdout + run.stderr).splitlines() if line.startswith("Warning")] == []
+                         "--out", str(tmp_path / "cells" / "sg13g2_IOPadOut4mA.lib")]) == 0
+    assert liberty.main(["merge", "--header", str(tmp_path / "header.lib"), "--out", str(tmp_path / "merged.lib"),
+                         str(tmp_path / "cells" / "sg13g2_IOPadOut4mA.lib")]) == 0
+    library = parse_liberty((tmp_path / "merged.lib").read_text())
+    assert library.args == ["aspen_bounce_typ"]
+    assert [cell.args for cell in library.get_groups("cell")] == [["sg13g2_IOPadOut4mA"]]
 
 
 def test_cli_fails_on_garbled_json(tmp_path):

@@ -40,9 +40,9 @@ def test_interpolation_rejects_a_garbled_table():
 
 
 def test_bound_is_five_percent_or_two_picoseconds():
-    assert measure.bound(40e-12) == pytest.approx(2e-12)
-    assert measure.bound(100e-12) == pytest.approx(5e-12)
-    assert measure.bound(-100e-12) == pytest.approx(5e-12)
+    assert measure.bound(40e-12) == pytest.approx(2e-12, rel=1e-9, abs=0)
+    assert measure.bound(100e-12) == pytest.approx(5e-12, rel=1e-9, abs=0)
+    assert measure.bound(-100e-12) == pytest.approx(5e-12, rel=1e-9, abs=0)
     assert 2.01e-12 > measure.bound(40.1e-12)
     assert 5.01e-12 > measure.bound(100e-12)
 

@@ -1,0 +1,99 @@
+import json
+
+import pytest
+
+from aspen_bounce import benches, characterise, cli
+from aspen_bounce.cells import TABLES, Arc, Cell, Pin
+from aspen_bounce.config import Corner
+from aspen_bounce.spice import Deck
+
+PS, PF, NS = 1e-12, 1e-12, 1e-9
+TYP = Corner("typ", "tt", 1.2, 3.3, 25.0, "sg13g2_io_typ_1p2V_3p3V_25C")
+
+
+def driver(name):
+    return Cell(name, ports=("a", "y"), pins=(Pin("a", "input", "core"), Pin("y", "output", "pad")),
+                arcs=(Arc("a", "y", "positive_unate", settle=1e-9, step=1e-12),))
+
+
+# Each cell's grid points sit at its own height and every midpoint at zero, so linear
+# interpolation misses by that height. At zero the bound is the 2 ps floor, and the share
+# of the bound is exactly the height over 2 ps.
+HEIGHTS = {"just_inside": 1.98 * PS, "at_the_bound": 2.0 * PS, "just_past": 2.02 * PS}
+
+
+def fake_run(runner, corner, netlist_text, jobs_points, tag, count):
+    found = {}
+    for number, (job, points) in enumerate(jobs_points):
+        height = HEIGHTS[job.cell.name] if tag.startswith("grid") else 0.0
+        found[number] = {(point.slew, point.load): dict.fromkeys(TABLES, height) for point in points}
+    return found
+
+
+class ChargeRunner:
+    """Capacitance decks only: 0.06 pF rising and 0.04 pF falling on the 1.2 V core swing."""
+
+    def run(self, decks, label=""):
+        return [{"charge_rise": -0.06 * PF * TYP.vdd, "charge_fall": 0.04 * PF * TYP.vdd} for _ in decks]
+
+
+@pytest.fixture
+def characterised(monkeypatch, tmp_path):
+    monkeypatch.setattr(characterise, "REFINE_ROUNDS", 0)
+    monkeypatch.setattr(characterise, "run_points", fake_run)
+    monkeypatch.setattr(characterise, "cell_definition", driver)
+    monkeypatch.setattr(characterise, "kit_grid", lambda kit_lib, name, arc: ([0.1 * NS, 0.5 * NS], [1 * PF, 3 * PF]))
+    monkeypatch.setattr(characterise, "kit_area", lambda name: 14400.0)
+    monkeypatch.setattr(benches, "capacitance_deck",
+                        lambda cell, pin, corner, netlist, label, loads: Deck(label, "", ["charge_rise", "charge_fall"]))
+    misses = characterise.characterise(list(HEIGHTS), TYP, ChargeRunner(), "", tmp_path, log=lambda line: None)
+    return tmp_path, misses
+
+
+def timings(out, name):
+    record = json.loads((out / "cells" / f"{name}.json").read_text())
+    return [pin.get("timing") for pin in record["pins"] if pin["name"] == "y"][0]
+
+
+def test_arc_just_past_the_bound_is_left_out_and_listed(characterised):
+    out, misses = characterised
+    assert timings(out, "just_past") is None
+    listed = json.loads((out / "misses.json").read_text())
+    assert [entry["arc"] for entry in listed] == ["arc/typ/just_past/a-y"]
+    assert listed[0]["share"] == pytest.approx(1.01)
+    assert listed[0]["error_s"] == pytest.approx(2.02 * PS, rel=1e-9, abs=0)
+    assert [label for label, _ in misses] == ["arc/typ/just_past/a-y"]
+
+
+@pytest.mark.parametrize("name", ["just_inside", "at_the_bound"])
+def test_arc_inside_or_at_the_bound_is_written(characterised, name):
+    out, _ = characterised
+    [timing] = timings(out, name)
+    assert timing["tables"]["cell_rise"] == [[HEIGHTS[name]] * 2] * 2
+    report = json.loads((out / "checks" / f"{name}.json").read_text())
+    assert report["arcs"]["a-y"]["between"]["cell_rise"]["share"] == pytest.approx(HEIGHTS[name] / (2 * PS))
+
+
+def test_pin_capacitance_is_the_mean_of_rise_and_fall(characterised):
+    out, _ = characterised
+    record = json.loads((out / "cells" / "just_inside.json").read_text())
+    pin = record["pins"][0]
+    assert pin["capacitance"] == pytest.approx(0.05 * PF, rel=1e-9, abs=0)
+    assert (pin["rise_capacitance"], pin["fall_capacitance"]) == (pytest.approx(0.06 * PF, rel=1e-9, abs=0), pytest.approx(0.04 * PF, rel=1e-9, abs=0))
+
+
+def test_miss_message_in_picoseconds_nanoseconds_and_picofarads():
+    worst = {"share": 1.37, "error_s": 2.74e-12, "slew": 0.75e-9, "load": 0.12e-12}
+    assert cli.miss_message("arc/typ/sg13g2_IOPadIn/pad-p2c", worst) == (
+        "aspen-bounce: arc/typ/sg13g2_IOPadIn/pad-p2c left out of the library: worst between-point error "
+        "2.74 ps (1.37 of the bound) at 0.75 ns, 0.12 pF")
+
+
+def test_kit_area_from_the_lef_size():
+    # sg13g2_io.lef: MACRO sg13g2_IOPadIn ... SIZE 80.000 BY 180.000
+    assert characterise.kit_area("sg13g2_IOPadIn") == pytest.approx(80.0 * 180.0)
+
+
+def test_kit_area_of_a_cell_the_lef_lacks():
+    with pytest.raises(ValueError, match="nokit_pad"):
+        characterise.kit_area("nokit_pad")
