@@ -46,6 +46,14 @@ class Point:
         return self.second_end + TAIL
 
     @property
+    def edge_end(self):
+        return self.start + self.ramp + self.settle
+
+    @property
+    def edge_stop(self):
+        return self.edge_end + TAIL
+
+    @property
     def period(self):
         return 2 * self.stop
 
@@ -59,18 +67,77 @@ def swing(corner, pin):
     return corner.vddio if pin.domain == "pad" else corner.vdd
 
 
-def arc_decks(cell, arc, corner, netlist_text, points, label, ties=None):
+def rail(corner, name):
+    levels = {"vdd": corner.vdd, "vss": 0.0, "vddio": corner.vddio}
+    if name not in levels:
+        raise ValueError(f"unknown rail {name!r}")
+    return levels[name]
+
+
+# Three-state edges: the table each fills, the data level that gives it, and what holds the pad.
+# Disable is Liberty's 0 to Z for the rise tables and 1 to Z for the fall tables.
+THREE_STATE_EDGES = {
+    "three_state_enable": (
+        {"name": "rise", "data": "vdd", "hold": "vss"},
+        {"name": "fall", "data": "vss", "hold": "vddio"},
+    ),
+    "three_state_disable": (
+        {"name": "rise", "data": "vss", "pull": "vddio", "driver": "nmos"},
+        {"name": "fall", "data": "vdd", "pull": "vss", "driver": "pmos"},
+    ),
+}
+TEMPLATES = {"combinational": "arc.sp.j2", "three_state_enable": "enable.sp.j2",
+             "three_state_disable": "disable.sp.j2"}
+NAMES = {"three_state_enable": ("in", "start", "lo", "mid", "hi", "end"),
+         "three_state_disable": ("held", "start", "in", "upper", "lower", "end")}
+
+# The disable bench's pull passes 1 mA with the pad at its rail
+PULL_CURRENT = 1e-3
+
+
+def point_names(arc, point):
+    if arc.kind == "combinational":
+        return point.names
+    return [f"p{point.index}_{edge['name']}_{name}" for edge in THREE_STATE_EDGES[arc.kind] for name in NAMES[arc.kind]]
+
+
+def edges(cell, arc, corner):
+    found = []
+    for edge in THREE_STATE_EDGES[arc.kind]:
+        entry = {"name": edge["name"], "data": rail(corner, edge["data"])}
+        if "hold" in edge:
+            entry["hold"] = rail(corner, edge["hold"])
+        if "pull" in edge:
+            entry["pull"] = rail(corner, edge["pull"])
+            if edge["driver"] not in cell.drivers:
+                raise ValueError(f"{cell.name} names no {edge['driver']} pad driver")
+            entry["driver"] = cell.driver_current.format(cell.drivers[edge["driver"]])
+        found.append(entry)
+    return found
+
+
+def arc_decks(cell, arc, corner, netlist_text, points, label):
     """One deck per group of points; a group is one sweep whose .control block runs every point."""
+    if arc.kind not in TEMPLATES:
+        raise ValueError(f"{cell.name} {arc.name}: no bench for timing type {arc.kind}")
     models = subcircuits(netlist_text, [cell.name])
+    in_swing = swing(corner, cell.pin(arc.related))
+    out_swing = swing(corner, cell.pin(arc.pin))
+    rising = arc.sense == "positive_unate"
+    context = {"cell": cell.name, "related": arc.related, "pin": arc.pin, "corner": corner,
+               "subcircuits": models, "ties": {name: rail(corner, level) for name, level in arc.ties},
+               "ports": cell.ports, "in_swing": in_swing, "out_swing": out_swing, "step": arc.step}
+    if arc.kind != "combinational":
+        context.update(data=arc.data, edges=edges(cell, arc, corner), release=START,
+                       in_from=0.0 if rising else in_swing, in_to=in_swing if rising else 0.0,
+                       in_edge="rise" if rising else "fall", pull_resistance=corner.vddio / PULL_CURRENT)
     decks = []
     for first in range(0, len(points), POINTS_PER_DECK):
         group = [Point(position, point.slew, point.load, arc.settle)
                  for position, point in enumerate(points[first:first + POINTS_PER_DECK])]
-        text = render("arc.sp.j2", cell=cell.name, related=arc.related, pin=arc.pin, corner=corner,
-                      subcircuits=models, ties=dict(ties or cell.ties), ports=cell.ports, points=group,
-                      in_swing=swing(corner, cell.pin(arc.related)), out_swing=swing(corner, cell.pin(arc.pin)),
-                      step=arc.step)
-        decks.append(Deck(f"{label}/{first // POINTS_PER_DECK}", text, [name for point in group for name in point.names]))
+        text = render(TEMPLATES[arc.kind], points=group, **context)
+        decks.append(Deck(f"{label}/{first // POINTS_PER_DECK}", text,
+                          [name for point in group for name in point_names(arc, point)]))
     return decks
 
 
@@ -82,13 +149,20 @@ def arc_results(cell, arc, corner, decks, points, results):
         group = points[number * POINTS_PER_DECK:(number + 1) * POINTS_PER_DECK]
         for position, point in enumerate(group):
             timed = Point(position, point.slew, point.load, arc.settle)
-            found[(point.slew, point.load)] = measure.arc_point(values, position, arc.sense, out_swing,
-                                                                timed.first_end, where=deck.name)
+            if arc.kind == "combinational":
+                tables = measure.arc_point(values, position, arc.sense, out_swing, timed.first_end, where=deck.name)
+            elif arc.kind == "three_state_enable":
+                tables = measure.enable_point(values, position, out_swing, where=deck.name)
+            else:
+                tables = measure.disable_point(values, position, out_swing, PULL_CURRENT, where=deck.name)
+            found[(point.slew, point.load)] = tables
     return found
 
 
-def capacitance_deck(cell, pin, corner, netlist_text, label, loads, ties=None):
+def capacitance_deck(cell, pin, corner, netlist_text, label, loads):
+    """Charge from a ramp on one pin; every other input is held low, so a three-state pad's driver is off."""
     level = swing(corner, cell.pin(pin))
+    ties = {other.name: 0.0 for other in cell.pins if other.direction == "input" and other.name != pin}
     ramp = CAPACITANCE_SLEW / SLEW_SPAN
     start = START
     rise_end = start + ramp + CAPACITANCE_SETTLE
@@ -96,7 +170,7 @@ def capacitance_deck(cell, pin, corner, netlist_text, label, loads, ties=None):
     fall_start = start + ramp + width
     stop = fall_start + ramp + CAPACITANCE_SETTLE
     text = render("capacitance.sp.j2", cell=cell.name, pin=pin, corner=corner,
-                  subcircuits=subcircuits(netlist_text, [cell.name]), ties=dict(ties or cell.ties),
+                  subcircuits=subcircuits(netlist_text, [cell.name]), ties=ties,
                   ports=cell.ports, swing=level, start=start, ramp=ramp, width=width, period=2 * stop,
                   rise_end=rise_end, fall_start=fall_start, stop=stop, loads=loads, step=CAPACITANCE_STEP)
     return Deck(label, text, ["charge_rise", "charge_fall"])

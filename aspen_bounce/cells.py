@@ -15,6 +15,7 @@ class Pin:
     name: str
     direction: str
     domain: str
+    three_state: str = None
 
     @property
     def power(self):
@@ -34,10 +35,14 @@ class Arc:
     step: float
     added_slews: tuple = ()
     kind: str = "combinational"
+    ties: tuple = ()
+    data: str = None
 
     @property
     def name(self):
-        return f"{self.related}-{self.pin}"
+        if self.kind == "combinational":
+            return f"{self.related}-{self.pin}"
+        return f"{self.related}-{self.pin}-{self.kind.removeprefix('three_state_')}"
 
 
 @dataclass(frozen=True)
@@ -46,7 +51,8 @@ class Cell:
     ports: tuple
     pins: tuple
     arcs: tuple
-    ties: dict = field(default_factory=dict)
+    drivers: dict = field(default_factory=dict)
+    driver_current: str = "@n.xdut.{}[ids]"
 
     def pin(self, name):
         return next(pin for pin in self.pins if pin.name == name)
@@ -56,6 +62,24 @@ class Cell:
 # delay changes sign inside the kit's 0.48 to 1.2 ns slew interval. The added slews keep
 # linear interpolation within 2 ps there (typ sweep at 0.024 pF: 0 ps near 0.59 ns).
 RECEIVER_SLEWS = (0.36e-9, 0.9e-9)
+
+# Three-state pads: c2p_en high drives the pad. Each arc names the level every other input
+# is held at; the data pin of an enable or disable arc is set per edge by the bench.
+ENABLED = (("c2p_en", "vdd"),)
+RECEIVING = (("c2p_en", "vss"), ("c2p", "vss"))
+
+# The disable arc ends when the driver's current has fallen, long before the pull moves the pad
+DISABLE_SETTLE = 3e-9
+
+
+def three_state_arcs(settle, step):
+    return (
+        Arc("c2p", "pad", "positive_unate", settle=settle, step=step, ties=ENABLED),
+        Arc("c2p_en", "pad", "positive_unate", settle=settle, step=step, kind="three_state_enable", data="c2p"),
+        Arc("c2p_en", "pad", "negative_unate", settle=DISABLE_SETTLE, step=step, kind="three_state_disable",
+            data="c2p"),
+    )
+
 
 CELLS = {
     "sg13g2_IOPadIn": Cell(
@@ -75,6 +99,24 @@ CELLS = {
         ports=("c2p", "iovdd", "iovss", "pad", "vdd", "vss"),
         pins=(Pin("c2p", "input", "core"), Pin("pad", "output", "pad")),
         arcs=(Arc("c2p", "pad", "positive_unate", settle=15e-9, step=20e-12),),
+    ),
+    "sg13g2_IOPadTriOut16mA": Cell(
+        "sg13g2_IOPadTriOut16mA",
+        ports=("c2p", "c2p_en", "iovdd", "iovss", "pad", "vdd", "vss"),
+        pins=(Pin("c2p", "input", "core"), Pin("c2p_en", "input", "core"),
+              Pin("pad", "output", "pad", three_state="c2p_en'")),
+        arcs=three_state_arcs(settle=15e-9, step=20e-12),
+        drivers={"nmos": "xi9.xmn0.nsg13_hv_nmos", "pmos": "xi8.xmp0.nsg13_hv_pmos"},
+    ),
+    "sg13g2_IOPadInOut30mA": Cell(
+        "sg13g2_IOPadInOut30mA",
+        ports=("c2p", "c2p_en", "iovdd", "iovss", "p2c", "pad", "vdd", "vss"),
+        pins=(Pin("c2p", "input", "core"), Pin("c2p_en", "input", "core"),
+              Pin("pad", "inout", "pad", three_state="c2p_en'"), Pin("p2c", "output", "core")),
+        arcs=three_state_arcs(settle=15e-9, step=20e-12) + (
+            Arc("pad", "p2c", "positive_unate", settle=4e-9, step=5e-12, added_slews=RECEIVER_SLEWS,
+                ties=RECEIVING),),
+        drivers={"nmos": "xi6.xmn0.nsg13_hv_nmos", "pmos": "xi7.xmp1.nsg13_hv_pmos"},
     ),
 }
 
@@ -107,7 +149,8 @@ def kit_grid(kit_lib, cell_name, arc):
     except (KeyError, AttributeError, IndexError):
         raise ConfigError(f"{kit_lib} has no pin {arc.pin} on {cell_name}") from None
     for timing in group.get_groups("timing"):
-        if str(timing["related_pin"]).strip('"') == arc.related:
+        kind = str(timing["timing_type"] if "timing_type" in timing else "combinational").strip('"')
+        if str(timing["related_pin"]).strip('"') == arc.related and kind == arc.kind:
             from .liberty import library_value
 
             header = kit_header(str(kit_lib))

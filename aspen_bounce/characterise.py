@@ -131,10 +131,10 @@ def characterise(names, corner, runner, netlist_text, out_dir, log=print):
     capacitance_decks = []
     for cell in cells:
         for pin in cell.pins:
-            if pin.direction != "input":
+            if pin.direction != "input" and not pin.three_state:
                 continue
             loads = {other.name: min(job.loads[0] for job in jobs if job.cell is cell and job.arc.pin == other.name)
-                     for other in cell.pins if other.direction == "output"}
+                     for other in cell.pins if other.direction in ("output", "inout") and other is not pin}
             capacitance_decks.append((cell, pin, benches.capacitance_deck(
                 cell, pin.name, corner, netlist_text, f"capacitance/{corner.name}/{cell.name}/{pin.name}", loads)))
 
@@ -158,6 +158,8 @@ def characterise(names, corner, runner, netlist_text, out_dir, log=print):
                      "power": pin.power, "ground": pin.ground}
             if pin.domain == "pad":
                 entry["is_pad"] = True
+            if pin.three_state:
+                entry["three_state"] = pin.three_state
             for (owner, capacitance_pin, deck), values in zip(capacitance_decks, capacitance_results):
                 if owner is cell and capacitance_pin is pin:
                     entry.update(measure.capacitance(values, benches.swing(corner, pin), where=deck.name))
@@ -168,7 +170,8 @@ def characterise(names, corner, runner, netlist_text, out_dir, log=print):
             for job in jobs:
                 if job.cell is not cell or job.arc.pin != pin.name:
                     continue
-                entry["function"] = job.arc.related
+                if job.arc.kind == "combinational":
+                    entry["function"] = job.arc.related
                 entry["max_capacitance"] = job.loads[-1]
                 between = job.between()
                 worst = max(between.values(), key=lambda item: item["share"], default=None)
@@ -189,6 +192,9 @@ def characterise(names, corner, runner, netlist_text, out_dir, log=print):
         if cell.name == "sg13g2_IOPadIn":
             record["comment"].append("pad capacitance is that of the plain CDL netlist; the kit's figure "
                                      "seems to hold layout parasitics")
+        if any(pin.three_state for pin in cell.pins):
+            record["comment"].append("pad capacitance is measured with c2p_en low (driver off); the disable "
+                                     "arcs run to the driver's current at 10% of its held 1 mA")
         (out / f"{cell.name}.json").write_text(json.dumps(record, indent=1) + "\n")
         checks = Path(out_dir) / "checks"
         checks.mkdir(parents=True, exist_ok=True)

@@ -64,6 +64,63 @@ def arc_point(values, index, sense, out_swing, first_end, where=""):
     }
 
 
+def _edge_values(values, index, edge, names, where):
+    return {name: value(values, f"p{index}_{edge}_{name}", where) for name in names}
+
+
+def enable_point(values, index, out_swing, where=""):
+    """Three-state enable tables (seconds) of one point: Z to 1 for the rise tables, Z to 0 for the fall.
+
+    The pad starts at the rail opposite its edge and must settle on the other one.
+    """
+    where = f"{where} point {index}"
+    found = {}
+    for edge, start_level, end_level in (("rise", 0.0, out_swing), ("fall", out_swing, 0.0)):
+        get = _edge_values(values, index, edge, ("in", "start", "lo", "mid", "hi", "end"), where)
+        if abs(get["start"] - start_level) > SETTLED * out_swing:
+            raise MeasureError(f"{where}: the pad starts the {edge} at {get['start']:.4g} V, "
+                               f"not held at {start_level:.4g} V")
+        if abs(get["end"] - end_level) > SETTLED * out_swing:
+            raise MeasureError(f"{where}: pad at {get['end']:.4g} V where it should have settled at "
+                               f"{end_level:.4g} V ({edge}); the settle time is too short")
+        order = ("lo", "mid", "hi") if edge == "rise" else ("hi", "mid", "lo")
+        if not get[order[0]] < get[order[1]] < get[order[2]]:
+            raise MeasureError(f"{where}: pad {edge} crossings are out of order")
+        found[f"cell_{edge}"] = get["mid"] - get["in"]
+        found[f"{edge}_transition"] = abs(get["hi"] - get["lo"])
+    return found
+
+
+# The held driver current may differ from the pull's nominal current by the pad's offset from its rail
+HELD_SHARE = 0.5
+
+
+def disable_point(values, index, out_swing, pull_current, where=""):
+    """Three-state disable tables (seconds) of one point: 0 to Z for the rise tables, 1 to Z for the fall.
+
+    Delay runs from the enable's 50% point to the driver's current at 10% of its held value, and
+    the transition from 90% to 10% of that current.
+    """
+    where = f"{where} point {index}"
+    found = {}
+    for edge, rail in (("rise", 0.0), ("fall", out_swing)):
+        get = _edge_values(values, index, edge, ("held", "start", "in", "upper", "lower", "end"), where)
+        if abs(get["held"] - pull_current) > HELD_SHARE * pull_current:
+            raise MeasureError(f"{where}: the driver holds {get['held'] * 1e3:.4g} mA before the {edge}, "
+                               f"not about {pull_current * 1e3:.4g} mA")
+        if abs(get["start"] - rail) > 0.1 * out_swing:
+            raise MeasureError(f"{where}: the pad sits at {get['start']:.4g} V before the {edge}, "
+                               f"not near {rail:.4g} V")
+        if not get["upper"] < get["lower"]:
+            raise MeasureError(f"{where}: driver current crossings of the {edge} are out of order")
+        if get["end"] > 0.1 * get["held"]:
+            raise MeasureError(f"{where}: the driver still passes {get['end'] * 1e3:.4g} mA at the end "
+                               f"of the {edge}")
+        found[f"cell_{edge}"] = get["lower"] - get["in"]
+        found[f"{edge}_transition"] = get["lower"] - get["upper"]
+    return found
+
+
 def capacitance(values, swing, where=""):
     """Rise, fall and mean pin capacitance (farads) from the charge the ramp source delivered.
 

@@ -97,3 +97,40 @@ def test_kit_area_from_the_lef_size():
 def test_kit_area_of_a_cell_the_lef_lacks():
     with pytest.raises(ValueError, match="nokit_pad"):
         characterise.kit_area("nokit_pad")
+
+
+def three_state(name):
+    return Cell(name, ports=("c2p", "c2p_en", "pad"),
+                pins=(Pin("c2p", "input", "core"), Pin("c2p_en", "input", "core"),
+                      Pin("pad", "inout", "pad", three_state="c2p_en'")),
+                arcs=(Arc("c2p", "pad", "positive_unate", settle=1e-9, step=1e-12),
+                      Arc("c2p_en", "pad", "positive_unate", settle=1e-9, step=1e-12, kind="three_state_enable"),
+                      Arc("c2p_en", "pad", "negative_unate", settle=1e-9, step=1e-12, kind="three_state_disable")))
+
+
+def test_three_state_pad_record(monkeypatch, tmp_path):
+    # The pad's function comes from its combinational arc, its capacitance from its own deck
+    # with the driver off, and every kind of arc is written with its own timing type
+    monkeypatch.setattr(characterise, "REFINE_ROUNDS", 0)
+    monkeypatch.setattr(characterise, "run_points", fake_run)
+    monkeypatch.setattr(characterise, "cell_definition", three_state)
+    monkeypatch.setattr(characterise, "kit_grid", lambda kit_lib, name, arc: ([0.1 * NS, 0.5 * NS], [1 * PF, 3 * PF]))
+    monkeypatch.setattr(characterise, "kit_area", lambda name: 14400.0)
+    monkeypatch.setitem(HEIGHTS, "tri", 1 * PS)
+    decks = []
+
+    def deck(cell, pin, corner, netlist, label, loads):
+        decks.append((pin, loads))
+        return Deck(label, "", ["charge_rise", "charge_fall"])
+
+    monkeypatch.setattr(benches, "capacitance_deck", deck)
+    characterise.characterise(["tri"], TYP, ChargeRunner(), "", tmp_path, log=lambda line: None)
+    pins = {pin["name"]: pin for pin in json.loads((tmp_path / "cells/tri.json").read_text())["pins"]}
+    assert [pin for pin, _ in decks] == ["c2p", "c2p_en", "pad"]
+    assert dict(decks)["c2p"] == {"pad": 1 * PF} and dict(decks)["pad"] == {}
+    assert pins["pad"]["function"] == "c2p" and pins["pad"]["three_state"] == "c2p_en'"
+    assert pins["pad"]["capacitance"] == pytest.approx(0.05 * PF * TYP.vdd / TYP.vddio, rel=1e-9, abs=0)
+    assert [(timing["related_pin"], timing["timing_type"], timing["timing_sense"]) for timing in pins["pad"]["timing"]] == [
+        ("c2p", "combinational", "positive_unate"), ("c2p_en", "three_state_enable", "positive_unate"),
+        ("c2p_en", "three_state_disable", "negative_unate")]
+    assert "function" not in pins["c2p_en"] and pins["c2p_en"]["max_transition"] == pytest.approx(0.5 * NS, abs=0)
