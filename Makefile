@@ -4,6 +4,7 @@
 #   make sample     the CI sample, build/sample/typ/aspen_bounce_typ.lib
 #   make netlist    the kit CDL converted again, build/netlist/sg13g2_io.sp
 #   make signoff    signoff run on the CI sample
+#   make qa         own QA of the CI sample against direct ngspice runs, build/sample/typ/qa
 
 PYTHON ?= python3
 CORNERS ?= typ
@@ -15,14 +16,14 @@ DATE := $(shell date +%F)
 VENV := .venv
 PY := $(VENV)/bin/python
 SETUP := $(VENV)/.installed
-SOURCES := $(wildcard aspen_bounce/*.py aspen_bounce/decks/*.j2)
+SOURCES := $(filter-out aspen_bounce/qa.py aspen_bounce/decks/qa_%,$(wildcard aspen_bounce/*.py aspen_bounce/decks/*.j2))
 export PDK := ihp-sg13g2
 
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set; it must hold the ihp-sg13g2 kit)
 endif
 
-.PHONY: all test sample netlist signoff check clean
+.PHONY: all test sample netlist signoff qa check clean
 .DELETE_ON_ERROR:
 
 all: $(foreach corner,$(CORNERS),build/lib/$(corner)/aspen_bounce_$(corner).lib)
@@ -54,6 +55,9 @@ sample: build/sample/typ/aspen_bounce_typ.lib
 
 signoff: sample netlist
 	signoff run signoff/aspen_bounce.toml
+
+qa: build/sample/typ/aspen_bounce_typ.lib config/qa.toml
+	$(PY) -m aspen_bounce.qa --lib $< --corner typ --out build/sample/typ/qa $(if $(WORKERS),--workers $(WORKERS))
 
 clean:
 	rm -rf build
