@@ -44,8 +44,10 @@ Findings
      - high
      - The fault's build is the converter alone. Decks paste in only the subcircuits they
        instantiate, so the cache key follows each deck's own subcircuits.
-     - ``tests/test_spice.py::test_subcircuits_reached_callees_first``. The fault entry itself
-       is not planted yet: ``plan:fault:receiver_nmos_long``.
+     - ``tests/test_spice.py::test_subcircuits_reached_callees_first`` and the
+       receiver_nmos_long [[fault]] entry, whose build runs the patched converter alone and
+       leaves the library as characterised. signoff's arcs check catches it (run of
+       signoff/aspen_bounce.toml in CI).
    * - 4
      - Six corners in one signoff configuration, one corner built in CI
      - Five unbuilt corners make signoff fail on missing files.
@@ -68,8 +70,12 @@ Findings
      - high
      - Own QA rows against a small-signal AC run and direct ngspice, with a planted bench
        that leaves the driver on.
-     - Not built yet: ``plan:qa:pad_capacitance``, ``plan:qa:bidirectional_input``,
-       ``plan:fault:capacitance_driver_on``.
+     - The pad capacitance and bidirectional input rows of ``make qa`` (figures in
+       build/sample/typ/qa/summary.md), and the capacitance_driver_on [[fault]] entry, which
+       leaves the driver on in the check's AC bench and must make ``make qa`` fail. A
+       characterisation bench with the driver on can't write a value at all, because its fall
+       charge comes out negative
+       (``tests/test_benches.py::test_capacitance_with_the_driver_left_on_is_refused``).
    * - 7
      - CI's characterisation share does not hold at 3 s a run
      - 840 arc runs alone are up to 42 core-minutes.
@@ -101,7 +107,10 @@ Findings
      - TriOut16mA at 0.02 ns: the 1 kOhm pull adds 0.13 to 1.08 ns across the load index.
      - medium
      - Delay to the driver's pad current falling to 10% of its held value.
-     - Not built yet: ``plan:arc:three_state_disable``, ``plan:qa:disable_arcs``.
+     - ``tests/test_cells.py::test_disable_delay_is_flat_across_the_load_index`` (both cells,
+       0.02 ns, 1 and 10 pF, within 2%), ``tests/test_benches.py`` (the disable bench on a
+       driver current that decays with a known time constant) and the disable arcs row of
+       ``make qa``.
    * - 11
      - The cache key missed model cards, OSDI files and .spiceinit
      - A kit update of a model file left every key unchanged.
@@ -119,9 +128,10 @@ The review also settled points that need no fix. The chapter 3 figures recompute
 (``plan:study:skew``). OpenSTA and Yosys read noise tables inside a timing group with no
 warning. signoff's liberty check reads every library we write in both tools, and
 ``tests/test_liberty.py::test_noise_table_joins_its_arc_in_volts`` shows that our writer puts the
-noise tables into their arc's timing group. The writer faults are each caught by a signoff check; they are planted with the cells
-they need (``plan:fault:*``). The enable and disable senses match the kit's, and come with the
-tri-state cell. Between grid points the kit's other tables interpolate within 1.1%; our own
+noise tables into their arc's timing group. The writer faults pf_as_ff and enable_inverted are planted as [[fault]] entries and caught by
+signoff's arcs and logic checks, and immunity_swapped waits for the noise tables
+(``plan:fault:immunity_swapped``). The enable and disable senses match the kit's
+(``tests/test_cells.py`` holds them in a table for both three-state cells). Between grid points the kit's other tables interpolate within 1.1%; our own
 midpoint checks give the figure for our tables in build/lib/typ/checks. An RC-only SPEF for the
 timed path moves it by 17 ps against the full package RLC, which the timed path will use
 (``plan:qa:timed_path``). The case 3 run below gives a reason to check that figure when the timed

@@ -8,9 +8,10 @@ the kit's shipped sg13g2_io Liberty of the same corner. Every number in the tabl
 own ngspice runs. The design is described in the project's architecture document, and
 doc/design_review.rst tracks each finding of its design review.
 
-This first release covers sg13g2_IOPadIn, sg13g2_IOPadOut4mA and sg13g2_IOPadOut30mA at the
-typical corner (mos_tt, vdd 1.2 V, vddio 3.3 V, 25 C). What is not built yet is listed in
-signoff/pending.
+This release covers sg13g2_IOPadIn, sg13g2_IOPadOut4mA, sg13g2_IOPadOut30mA,
+sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA at the typical corner (mos_tt, vdd 1.2 V,
+vddio 3.3 V, 25 C), with every arc kind these cells have: c2p to pad, pad to p2c, and the
+three-state enable and disable arcs. What is not built yet is listed in signoff/pending.
 
 ## Setting up
 
@@ -24,7 +25,9 @@ need `PDK_ROOT` set to the folder that holds ihp-sg13g2. Every Python package th
 pyproject.toml names (numpy, scipy, scikit-learn, jinja2, liberty-parser, matplotlib, pytest)
 is served by PyPI here, so none was replaced.
 
-Other targets: `make sample` builds the CI sample into build/sample/typ, `make netlist`
+Other targets: `make sample` builds the CI sample (IOPadIn, TriOut16mA and InOut30mA) into
+build/sample/typ, `make qa` checks it against direct ngspice runs of decks written apart from
+the characteriser's (see below), `make netlist`
 converts the kit CDL again into build/netlist/sg13g2_io.sp, `make CORNERS="typ slow"` builds more
 corners once they are defined, and `WORKERS=N` sets the number of ngspice processes (default:
 the cores this process may use).
@@ -40,7 +43,8 @@ the cores this process may use).
 `signoff` judges the library against fresh ngspice runs of the same netlist. Only a run whose
 last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is listed in signoff/pending. CI (.ci/run) runs the tests, builds the CI sample, runs signoff
-whole and prints signoff/pending.
+whole and prints signoff/pending. `make qa` covers what signoff does not simulate for these
+pads, and CI runs it before signoff.
 
 ## Outputs
 
@@ -50,6 +54,7 @@ whole and prints signoff/pending.
 | build/lib/CORNER/cells/CELL.json, CELL.lib | measured values in SI units, and the cell group |
 | build/lib/CORNER/checks/CELL.json | final grids and the worst between-point error per table |
 | build/lib/CORNER/misses.json | arcs left out of the library because a between-point check missed |
+| build/sample/typ/qa/summary.md, entries.json | the own QA of the CI sample: worst entry per check, and every compared entry |
 | build/cache/KEY.json | ngspice results, keyed on the deck, its models, .spiceinit, OSDI files and `ngspice -v` |
 | liberty/typ/*.lib | committed sample of the CI build, held equal to it by signoff's rebuilt check |
 
@@ -76,7 +81,42 @@ three rounds, and a last round only checks. An arc whose worst midpoint still mi
 bound is left out of the library and named in misses.json.
 
 Pin capacitance is the charge delivered by a ramp source (0.1 ns 10-90%) over the swing,
-averaged over the rising and falling ramp.
+averaged over the rising and falling ramp. Every other input is held low meanwhile, so the pad
+of a three-state or bidirectional cell is measured with c2p_en low and its driver off.
+
+The three-state arcs follow Liberty's edges: the enable tables are Z to 1 (cell_rise) and Z to 0
+(cell_fall), the disable tables 0 to Z (cell_rise) and 1 to Z (cell_fall). Each point takes one
+transient per edge.
+
+| arc | bench |
+|---|---|
+| three_state_enable (positive_unate) | c2p held at the level of the edge; the pad held at the other rail through a 1 Ohm switch that opens as the c2p_en ramp starts; 50% of c2p_en to 50% of the pad, 10-90% transition |
+| three_state_disable (negative_unate) | the pad held near its rail by a pull to the other rail of vddio / 1 mA (3.3 kOhm at typ); c2p_en falls; delay from c2p_en at 50% to the driver transistor's channel current at 10% of its held value, transition from 90% to 10% of that current |
+| pad to p2c of InOut30mA | as IOPadIn, with c2p_en and c2p held low |
+
+The disable delay ends on the driver's own current (PSP103's ids of the pad's output NMOS or
+PMOS), so neither the pull's RC nor the pad's own capacitance enters. A point fails when the
+held current differs from 1 mA by more than half, when the pad does not start near its rail, or
+when the current has not fallen below 10% by the end of the window.
+
+## Own QA
+
+`make qa` checks the CI sample for what signoff does not simulate on these pads. Each row runs
+decks of its own (aspen_bounce/decks/qa_*.sp.j2), written apart from the characteriser's, at
+fixed points listed in config/qa.toml: grid points, points between grid lines in both axes,
+and points in the last interval of both axes. A row that misses its bound or can't run makes
+the command exit non-zero, and CI stops there.
+
+| row | compares | bound |
+|---|---|---|
+| pad capacitance | the written pad capacitance of TriOut16mA and InOut30mA (driver off) with a small-signal AC run at vddio/2 and 10 MHz | 5% |
+| bidirectional input | the InOut30mA pad-to-p2c tables, interpolated as OpenSTA does, with direct runs with c2p_en low | 5% or 2 ps |
+| disable arcs | the three_state_disable tables of both cells with direct runs | 5% or 2 ps |
+| enable arcs | the InOut30mA three_state_enable tables with direct runs | 5% or 2 ps |
+| three-state logic | the pad's written function and three_state with operating points of every (c2p, c2p_en) vector, the pad pulled to each rail through 35 kOhm | 10% of vddio |
+
+The enable row covers InOut30mA only, because signoff's arcs check simulates the TriOut16mA
+enable arcs. The logic row stands in for signoff's logic check on released pads (see below).
 
 ## Known kit hazards
 
@@ -88,6 +128,8 @@ averaged over the rising and falling ramp.
 - The kit's sg13g2_io Liberty gives the IOPadIn pad 0.221 pF. Our netlist, the plain CDL
   without layout parasitics, gives 0.111 pF (typ run of make sample), and that is what we
   write, because signoff measures the same netlist.
+- The kit gives the driver-off pads of TriOut16mA and InOut30mA 0.241 pF and 0.354 pF. Our
+  netlist gives 0.139 pF and 0.197 pF (typ run of make sample), for the same reason as IOPadIn.
 - The receiver's pad-to-p2c cell_rise is negative at large slews (p2c rises before the pad
   reaches 1.65 V). We write it as measured, where the kit floors these entries near 83 ps.
 - The kit's .spiceinit finds models and OSDI files through `$PDK_ROOT/$PDK`. The runner sets
@@ -96,3 +138,11 @@ averaged over the rising and falling ramp.
   that a bench with several pads does not short their grounds through a zero-ohm substrate.
 - signoff's reference check reports N/A for these pads (its kit list holds only
   sg13g2_stdcell). The kit-median comparison is the project's own QA and is not built yet.
+- signoff drives no inout pad, so it simulates neither the InOut30mA enable arcs nor its
+  pad-to-p2c arc, and it notes that the library has no c2p to p2c arc on that cell. That path
+  runs through the pad pin (c2p to pad, then pad to p2c), as in the kit's library. The enable
+  and pad-to-p2c tables of InOut30mA are checked by make qa.
+- signoff's logic check pulls a released pad with a conductance that scales as 1/step_ns, so
+  the released pads of TriOut16mA and InOut30mA end short of 10% of a rail whatever step_ns.
+  Both items stand in signoff/pending with a 'tool:' reason, and make qa's three-state logic
+  row checks the released and driven states instead.
