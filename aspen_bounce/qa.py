@@ -506,12 +506,17 @@ def _point_label(slew, load):
     return f"{slew / NS:.4g}ns_{load / PF:.4g}pF"
 
 
-def capacitance_cells(library, configured):
+def _selected(library, configured, wanted):
+    """Configured cells first, then every other library cell with a pad that wanted() accepts."""
     found = list(configured)
     for name in library.cells():
-        if name not in found and library.has_pin(name, "pad") and library.three_state_or_inout(name, "pad"):
+        if name not in found and library.has_pin(name, "pad") and wanted(name):
             found.append(name)
     return found
+
+
+def capacitance_cells(library, configured):
+    return _selected(library, configured, lambda name: library.three_state_or_inout(name, "pad"))
 
 
 def check_capacitance(library, setting, corner, netlist_text, runner):
@@ -546,16 +551,14 @@ def check_bidirectional(library, setting, corner, netlist_text, runner):
 
 
 def disable_cells(library, configured):
-    found = list(configured)
-    for name in library.cells():
-        if name in found or not library.has_pin(name, "pad"):
-            continue
+    def has_disable(name):
         try:
             library.timing(name, "pad", "c2p_en", "three_state_disable")
         except QAError:
-            continue
-        found.append(name)
-    return found
+            return False
+        return True
+
+    return _selected(library, configured, has_disable)
 
 
 def _check_three_state(library, kind, cells, points, corner, netlist_text, runner):
@@ -592,14 +595,8 @@ def check_enable(library, setting, corner, netlist_text, runner):
 
 
 def logic_cells(library, configured):
-    """Configured cells and every library cell with a c2p_en pin or a three_state pad."""
-    found = list(configured)
-    for name in library.cells():
-        if name in found or not library.has_pin(name, "pad"):
-            continue
-        if library.has_pin(name, "c2p_en") or library.has_attribute(name, "pad", "three_state"):
-            found.append(name)
-    return found
+    return _selected(library, configured, lambda name: library.has_pin(name, "c2p_en")
+                     or library.has_attribute(name, "pad", "three_state"))
 
 
 def check_logic(library, setting, corner, netlist_text, runner):

@@ -37,15 +37,19 @@ class ChargeRunner:
         return [{"charge_rise": -0.06 * PF * TYP.vdd, "charge_fall": 0.04 * PF * TYP.vdd} for _ in decks]
 
 
-@pytest.fixture
-def characterised(monkeypatch, tmp_path):
+def fake_cells(monkeypatch, definition, capacitance_deck):
     monkeypatch.setattr(characterise, "REFINE_ROUNDS", 0)
     monkeypatch.setattr(characterise, "run_points", fake_run)
-    monkeypatch.setattr(characterise, "cell_definition", driver)
+    monkeypatch.setattr(characterise, "cell_definition", definition)
     monkeypatch.setattr(characterise, "kit_grid", lambda kit_lib, name, arc: ([0.1 * NS, 0.5 * NS], [1 * PF, 3 * PF]))
     monkeypatch.setattr(characterise, "kit_area", lambda name: 14400.0)
-    monkeypatch.setattr(benches, "capacitance_deck",
-                        lambda cell, pin, corner, netlist, label, loads: Deck(label, "", ["charge_rise", "charge_fall"]))
+    monkeypatch.setattr(benches, "capacitance_deck", capacitance_deck)
+
+
+@pytest.fixture
+def characterised(monkeypatch, tmp_path):
+    fake_cells(monkeypatch, driver,
+               lambda cell, pin, corner, netlist, label, loads: Deck(label, "", ["charge_rise", "charge_fall"]))
     misses = characterise.characterise(list(HEIGHTS), TYP, ChargeRunner(), "", tmp_path, log=lambda line: None)
     return tmp_path, misses
 
@@ -111,11 +115,6 @@ def three_state(name):
 def test_three_state_pad_record(monkeypatch, tmp_path):
     # The pad's function comes from its combinational arc, its capacitance from its own deck
     # with the driver off, and every kind of arc is written with its own timing type
-    monkeypatch.setattr(characterise, "REFINE_ROUNDS", 0)
-    monkeypatch.setattr(characterise, "run_points", fake_run)
-    monkeypatch.setattr(characterise, "cell_definition", three_state)
-    monkeypatch.setattr(characterise, "kit_grid", lambda kit_lib, name, arc: ([0.1 * NS, 0.5 * NS], [1 * PF, 3 * PF]))
-    monkeypatch.setattr(characterise, "kit_area", lambda name: 14400.0)
     monkeypatch.setitem(HEIGHTS, "tri", 1 * PS)
     decks = []
 
@@ -123,7 +122,7 @@ def test_three_state_pad_record(monkeypatch, tmp_path):
         decks.append((pin, loads))
         return Deck(label, "", ["charge_rise", "charge_fall"])
 
-    monkeypatch.setattr(benches, "capacitance_deck", deck)
+    fake_cells(monkeypatch, three_state, deck)
     characterise.characterise(["tri"], TYP, ChargeRunner(), "", tmp_path, log=lambda line: None)
     pins = {pin["name"]: pin for pin in json.loads((tmp_path / "cells/tri.json").read_text())["pins"]}
     assert [pin for pin, _ in decks] == ["c2p", "c2p_en", "pad"]
