@@ -86,7 +86,7 @@ def refine(runner, corner, netlist_text, jobs, count, log=print):
         requests = [(job, [benches.Point(0, *entry[3], job.arc.settle) for entry in entries])
                     for job, entries in zip(jobs, candidates)]
         simulated = run_points(runner, corner, netlist_text, requests, f"between{round_number}", count)
-        grew = False
+        grown = []
         for number, (job, entries) in enumerate(zip(jobs, candidates)):
             added = {"slew": set(), "load": set()}
             for axis, low, high, point, ends in entries:
@@ -104,12 +104,13 @@ def refine(runner, corner, netlist_text, jobs, count, log=print):
             for axis, index in (("slew", job.slews), ("load", job.loads)):
                 if added[axis]:
                     index[:] = sorted(set(index) | added[axis])
-                    grew = True
+            if added["slew"] or added["load"]:
+                grown.append(job)
             for entry in entries:
                 job.values.setdefault(entry[3], simulated[number][entry[3]])
-        if grew:
+        if grown:
             log(f"{corner.name}: grids grew in round {round_number}: "
-                + ", ".join(f"{job.label} {len(job.slews)}x{len(job.loads)}" for job in jobs))
+                + ", ".join(f"{job.label} {len(job.slews)}x{len(job.loads)}" for job in grown))
             found = run_points(runner, corner, netlist_text, [(job, job.missing()) for job in jobs], f"grid{round_number + 1}", count)
             for number, job in enumerate(jobs):
                 job.values.update(found.get(number, {}))

@@ -560,3 +560,12 @@ def test_logic_deck_on_behavioural_cells(runner):
     assert not found[1].passed
     missed = [entry.condition for entry in found[1].entries if not entry.passed]
     assert missed == ["c2p 0, c2p_en 0, pulled to 3.3 V", "c2p 1, c2p_en 0, pulled to 0 V"]
+
+
+def test_a_check_that_compared_nothing_fails(monkeypatch):
+    assert not qa.Outcome("pad capacitance").passed
+    for check in ("check_capacitance", "check_bidirectional", "check_disable", "check_enable", "check_logic"):
+        monkeypatch.setattr(qa, check, lambda *arguments: [])
+    outcomes = qa.run_checks(PADS, TYP, qa.read_points(ROOT / "config/qa.toml"), NETLIST, NoRunner())
+    assert [outcome.name for outcome in outcomes] == list(qa.CHECKS)
+    assert all(not outcome.passed and outcome.problem == "nothing was compared" for outcome in outcomes)
