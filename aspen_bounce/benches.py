@@ -174,3 +174,38 @@ def capacitance_deck(cell, pin, corner, netlist_text, label, loads):
                   ports=cell.ports, swing=level, start=start, ramp=ramp, width=width, period=2 * stop,
                   rise_end=rise_end, fall_start=fall_start, stop=stop, loads=loads, step=CAPACITANCE_STEP)
     return Deck(label, text, ["charge_rise", "charge_fall"])
+
+
+# Immunity bench: one triangular pulse on a receiving pad, one deck a height
+IMMUNITY_START = 0.5e-9
+IMMUNITY_TAIL = 4e-9
+IMMUNITY_END = 0.1e-9
+IMMUNITY_STEP = 5e-12
+IMMUNITY_STEPS_PER_WIDTH = 50
+IMMUNITY_NAMES = ("rest", "extreme", "end")
+
+
+def receiving_arc(cell):
+    """The pad-to-p2c arc of a receiving cell, or None for an output-only pad."""
+    return next((arc for arc in cell.arcs
+                 if arc.kind == "combinational" and cell.pin(arc.related).domain == "pad"
+                 and cell.pin(arc.pin).domain == "core"), None)
+
+
+def immunity_deck(cell, corner, netlist_text, side, width, height, load, label):
+    """A positive pulse from 0 V for noise_immunity_low, a negative one from vddio for _high."""
+    arc = receiving_arc(cell)
+    if arc is None:
+        raise ValueError(f"{cell.name} has no pad-to-core arc to measure immunity on")
+    if side not in ("low", "high"):
+        raise ValueError(f"noise immunity side {side!r} is neither low nor high")
+    rest = 0.0 if side == "low" else corner.vddio
+    peak = height if side == "low" else corner.vddio - height
+    stop = IMMUNITY_START + width + IMMUNITY_TAIL
+    text = render("immunity.sp.j2", cell=cell.name, pin=arc.related, output=arc.pin, side=side,
+                  corner=corner, subcircuits=subcircuits(netlist_text, [cell.name]),
+                  ties={name: rail(corner, level) for name, level in arc.ties}, ports=cell.ports,
+                  width=width, height=height, load=load, rest=rest, peak=peak, start=IMMUNITY_START,
+                  step=min(IMMUNITY_STEP, width / IMMUNITY_STEPS_PER_WIDTH), stop=stop,
+                  end=stop - IMMUNITY_END)
+    return Deck(label, text, list(IMMUNITY_NAMES))

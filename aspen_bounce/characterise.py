@@ -1,11 +1,13 @@
 """Arc tables and pin capacitance of a list of cells at one corner."""
 
+import copy
 import json
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import benches, measure
+from . import benches, bisect, fit, measure
 from .cells import TABLES, cell as cell_definition, kit_grid
 from .config import KIT, kit_root
 
@@ -15,6 +17,14 @@ REFINE_SHARE = 0.5
 REFINE_ROUNDS = 3
 ARC_PERCENT = 5.0
 ARC_FLOOR = 2e-12
+
+# Noise immunity: the width range searched for each table's floor, and the candidate widths the
+# sampler picks from, geometric from the floor to the widest
+NARROWEST = 0.05e-9
+WIDEST = 20e-9
+CANDIDATE_WIDTHS = 12
+SIDES = ("low", "high")
+PROGRESS_ROUNDS = 25
 
 
 @dataclass
@@ -118,6 +128,183 @@ def refine(runner, corner, netlist_text, jobs, count, log=print):
             return
 
 
+# Noise immunity
+
+class ImmunityError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Run:
+    width: float
+    height: float
+    load: float
+
+
+@dataclass
+class Immunity:
+    side: str
+    floor: float
+    widths: list
+    loads: list
+    rows: list
+    sampled: dict
+    max_std: float
+    reason: str
+    runs: int
+
+
+def _as_runs(process, make):
+    """Pass a search's requests on as Run records, and the answers back."""
+    try:
+        requests = next(process)
+        while True:
+            answers = yield [make(request) for request in requests]
+            requests = process.send(answers)
+    except StopIteration as stop:
+        return stop.value
+
+
+def geometric(first, last, count):
+    ratio = (last / first) ** (1 / (count - 1))
+    inner = [float(f"{first * ratio ** step:.4g}") for step in range(1, count - 1)]
+    return [first, *inner, last]
+
+
+def neighbour(point, measured):
+    """Result of the measured point nearest in log width, at the nearest load."""
+    if not measured:
+        return None
+    width, load = point
+    nearest = min(measured, key=lambda other: (abs(other[1] - load), abs(math.log(other[0] / width))))
+    return measured[nearest].amplitude
+
+
+def _chain(points, measured, full_swing):
+    """Points of one load in order of width, each search starting around its neighbour's result."""
+    found = {}
+    for width, load in points:
+        guess = neighbour((width, load), {**measured, **found})
+        result = yield from _as_runs(bisect.search(full_swing, guess),
+                                     lambda height, width=width, load=load: Run(width, height, load))
+        if result.immune:
+            raise ImmunityError(f"a full swing does not flip the receiver at {width * 1e9:.4g} ns, "
+                                f"{load * 1e12:.4g} pF, above the table's floor")
+        found[(width, load)] = result
+    return found
+
+
+def _strip(pair):
+    return pair[1]
+
+
+def immunity_table(side, full_swing, loads):
+    """Floor, sampling and fitted table of one side of one receiving pin."""
+    ends = (loads[0], loads[-1])
+    floors = yield from _as_runs(
+        bisect.parallel({load: bisect.floor(NARROWEST, WIDEST) for load in ends}),
+        lambda pair: Run(pair[1], full_swing, pair[0]))
+    if any(width is None for width in floors.values()):
+        raise ImmunityError(f"a full swing of {WIDEST * 1e9:.4g} ns does not flip the receiver "
+                            f"({side} side), so no table can start")
+    floor = max(floors.values())
+    widths = geometric(floor, WIDEST, CANDIDATE_WIDTHS)
+
+    sampler = fit.sample(widths, loads)
+    measured = {}
+    points = next(sampler)
+    while True:
+        chains = {}
+        for point in sorted(points):
+            chains.setdefault(point[1], []).append(point)
+        found = yield from _as_runs(
+            bisect.parallel({load: _chain(chain, measured, full_swing) for load, chain in chains.items()}), _strip)
+        for part in found.values():
+            measured.update(part)
+        try:
+            points = sampler.send([measured[point].amplitude for point in points])
+        except StopIteration as stop:
+            sampled = stop.value
+            break
+
+    index = fit.index_widths(sampled.model, floor, WIDEST, loads)
+    return Immunity(side, floor, index, list(loads), fit.table(sampled.model, index, loads),
+                    {point: measured[point] for point in sampled.points}, sampled.max_std, sampled.reason,
+                    sum(result.runs for result in measured.values()))
+
+
+def immunity(cells, corner, runner, netlist_text, loads, log=print):
+    """{(cell name, side): Immunity} for every receiving cell, each table sampled side by side."""
+    tables = {}
+    for cell in cells:
+        if benches.receiving_arc(cell) is not None:
+            for side in SIDES:
+                tables[(cell.name, side)] = immunity_table(side, corner.vddio, loads[cell.name])
+    if not tables:
+        return {}
+    by_name = {cell.name: cell for cell in cells}
+    quiet = copy.copy(runner)
+    quiet.log = lambda line: None
+    count = {"runs": 0, "rounds": 0}
+
+    def answer(requests):
+        decks = []
+        for (name, side), run in requests:
+            label = (f"immunity/{corner.name}/{name}/{side}/"
+                     f"{run.width * 1e9:.6g}ns_{run.load * 1e12:.6g}pF_{run.height:.6g}V")
+            decks.append(benches.immunity_deck(by_name[name], corner, netlist_text, side,
+                                               run.width, run.height, run.load, label))
+        results = quiet.run(decks, label=f"{corner.name} immunity")
+        count["runs"] += len(decks)
+        count["rounds"] += 1
+        if count["rounds"] % PROGRESS_ROUNDS == 0:
+            log(f"{corner.name} immunity: {count['runs']} decks in {count['rounds']} rounds")
+        return [measure.immunity_run(values, key[1], corner.vdd, where=deck.name)
+                for (key, _), values, deck in zip(requests, results, decks)]
+
+    found = bisect.drive(bisect.parallel(tables), answer)
+    for (name, side), table in found.items():
+        log(f"{corner.name}: {name} noise_immunity_{side}: floor {table.floor * 1e9:.4g} ns, "
+            f"{len(table.sampled)} points of {table.runs} runs, largest deviation "
+            f"{table.max_std * 1e3:.3g} mV ({table.reason}), {len(table.widths)}x{len(table.loads)} table")
+    log(f"{corner.name}: immunity {count['runs']} decks in {count['rounds']} rounds, cached or run")
+    return found
+
+
+def noise_timings(arc, tables):
+    """Timing entries that join the pad-to-p2c group, one per side, each with its own index."""
+    entries = []
+    for table in tables:
+        entries.append({
+            "related_pin": arc.related, "timing_sense": arc.sense, "timing_type": arc.kind,
+            "template": noise_template(table), "index_1": table.widths, "index_2": table.loads,
+            "tables": {f"noise_immunity_{table.side}": table.rows},
+        })
+    return entries
+
+
+def noise_template(table):
+    return f"noise_template_{len(table.widths)}x{len(table.loads)}"
+
+
+def noise_templates(found):
+    """Header groups for every noise table shape, indexed by the first table of that shape."""
+    templates = {}
+    for table in found.values():
+        templates.setdefault(noise_template(table), {
+            "group": "noise_lut_template", "variable_1": "input_noise_width",
+            "variable_2": "total_output_net_capacitance", "index_1": table.widths, "index_2": table.loads})
+    return templates
+
+
+def immunity_record(table):
+    return {"floor": table.floor, "widths": table.widths, "loads": table.loads,
+            "max_std": table.max_std, "reason": table.reason, "runs": table.runs,
+            "sampled": [{"width": width, "load": load, "amplitude": result.amplitude,
+                         "low": result.low, "high": result.high, "steps": result.steps}
+                        for (width, load), result in sorted(table.sampled.items())]}
+
+
 def characterise(names, corner, runner, netlist_text, out_dir, log=print):
     """Write out_dir/cells/CELL.json for each cell and out_dir/misses.json; returns the misses."""
     kit_lib = kit_root(KIT) / "libs.ref/sg13g2_io/lib" / f"{corner.kit_liberty}.lib"
@@ -145,6 +332,10 @@ def characterise(names, corner, runner, netlist_text, out_dir, log=print):
         job.values.update(found.get(number, {}))
     capacitance_results = runner.run([deck for _, _, deck in capacitance_decks], label=f"{corner.name} capacitance")
     refine(runner, corner, netlist_text, jobs, count, log)
+    immunity_loads = {job.cell.name: kit_grid(kit_lib, job.cell.name, job.arc)[1] for job in jobs
+                      if job.arc is benches.receiving_arc(job.cell)}
+    noise = immunity(cells, corner, runner, netlist_text, immunity_loads, log)
+    (Path(out_dir) / "templates.json").write_text(json.dumps(noise_templates(noise), indent=1) + "\n")
 
     log(f"{corner.name}: {count['decks']} ngspice decks of {count['points']} points, cached or run")
     misses = []
@@ -187,6 +378,13 @@ def characterise(names, corner, runner, netlist_text, out_dir, log=print):
                     "tables": {table: [[job.values[(slew, load)][table] for load in job.loads] for slew in job.slews]
                                for table in TABLES},
                 })
+                if job.arc is benches.receiving_arc(cell):
+                    tables = [noise[(cell.name, side)] for side in SIDES]
+                    timings += noise_timings(job.arc, tables)
+                    report["immunity"] = {table.side: immunity_record(table) for table in tables}
+                    record["comment"] += [
+                        f"noise_immunity_{table.side} starts at {table.floor * 1e9:.4g} ns, the narrowest width "
+                        f"that a full-swing pulse on {job.arc.related} flips at every load" for table in tables]
             if timings:
                 entry["timing"] = timings
             record["pins"].append(entry)

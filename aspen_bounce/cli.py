@@ -51,7 +51,9 @@ def main(argv=None):
     misses = run(names, corner, runner, args.netlist.read_text(), args.out)
     kit_lib = config.kit_root(args.kit) / LIBERTY / f"{corner.kit_liberty}.lib"
     header = kit_header(str(kit_lib))
-    (args.out / "header.lib").write_text(liberty.header_text(header, f"aspen_bounce_{corner.name}", args.date))
+    templates = json.loads((args.out / "templates.json").read_text())
+    (args.out / "header.lib").write_text(liberty.header_text(header, f"aspen_bounce_{corner.name}", args.date,
+                                                             templates))
     written = []
     for name in names:
         path = args.out / "cells" / f"{name}.lib"

@@ -154,3 +154,17 @@ def interpolate(index_1, index_2, table, x, y):
 def bound(reference, percent=5.0, floor=2e-12):
     """The arc bound: percent of the reference or the floor, whichever is larger."""
     return max(abs(reference) * percent / 100, floor)
+
+
+def immunity_run(values, side, vdd, where=""):
+    """True when the pulse flipped the receiver's output past vdd/2, False when it held.
+
+    The output must rest at its level before the pulse and be back there at the end.
+    """
+    rest_level = 0.0 if side == "low" else vdd
+    for name in ("rest", "end"):
+        if abs(value(values, name, where) - rest_level) > SETTLED * vdd:
+            raise MeasureError(f"{where}: output at {values[name]:.4g} V where it should rest at "
+                               f"{rest_level:.4g} V ({name})")
+    extreme = value(values, "extreme", where)
+    return extreme > vdd / 2 if side == "low" else extreme < vdd / 2

@@ -1,0 +1,175 @@
+"""Noise amplitude searches at a fixed pulse width, and the narrowest width a full swing flips.
+
+Every search is a generator that yields a list of requests (amplitudes or widths) and is sent
+back one flipped-or-held answer per request, so that the caller can run the ngspice decks of many
+searches side by side. `parallel` joins searches, and `drive` runs one against a plain function.
+"""
+
+import math
+from dataclasses import dataclass
+
+RESOLUTION = 5e-3
+STEPS = 12
+
+# Starting bracket around the neighbouring width's result
+SPAN = 0.05
+SPAN_FLOOR = 0.02
+
+# Width floor: the narrowest width known to flip lies within 1% of one that holds
+FLOOR_RATIO = 1.01
+
+
+class BisectionError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Found:
+    """Amplitude in volts, the midpoint of a bracket whose low end held and whose high end flipped."""
+    amplitude: float | None
+    low: float
+    high: float
+    steps: int
+    runs: int
+
+    @property
+    def immune(self):
+        return self.amplitude is None
+
+
+def _answer(results, count):
+    if not isinstance(results, (list, tuple)) or len(results) != count:
+        raise BisectionError(f"expected {count} answers, received {results!r}")
+    for result in results:
+        if not isinstance(result, bool):
+            raise BisectionError(f"answer {result!r} is neither flipped (True) nor held (False)")
+    return list(results)
+
+
+def _probe(known, amplitude):
+    if amplitude not in known:
+        [known[amplitude]] = _answer((yield [amplitude]), 1)
+    return known[amplitude]
+
+
+def bisect(full_swing, guess=None, known=None, resolution=RESOLUTION, steps=STEPS):
+    """Bracket the amplitude where the receiver first flips, then halve the bracket.
+
+    Without a guess the bracket is the whole swing. Ends already in `known` are not run again.
+    Widening doubles the bracket away from the end that failed, up to 0 V and the full swing.
+    """
+    if not full_swing > 0:
+        raise BisectionError(f"full swing {full_swing!r} is not positive")
+    known = dict(known or {})
+    before = len(known)
+    if guess is None:
+        low, high = 0.0, full_swing
+    else:
+        if not (math.isfinite(guess) and 0 <= guess <= full_swing):
+            raise BisectionError(f"guess {guess!r} lies outside 0 V to the full swing {full_swing} V")
+        half = max(SPAN * guess, SPAN_FLOOR)
+        low, high = max(0.0, guess - half), min(full_swing, guess + half)
+
+    # widen up until the top flips
+    while not (yield from _probe(known, high)):
+        if high >= full_swing:
+            raise BisectionError(f"no crossing between {low:.4g} V and the full swing {full_swing:.4g} V")
+        width = high - low
+        low, high = high, min(full_swing, high + 2 * width)
+
+    # widen down until the bottom holds
+    while (yield from _probe(known, low)):
+        if low <= 0:
+            raise BisectionError(f"the receiver flips with no pulse (0 V to {high:.4g} V holds no crossing)")
+        width = high - low
+        low, high = max(0.0, low - 2 * width), low
+
+    taken = 0
+    while high - low > resolution:
+        if taken == steps:
+            raise BisectionError(f"{steps} steps left a bracket of {(high - low) * 1e3:.3g} mV "
+                                 f"({low:.4g} V to {high:.4g} V), wider than {resolution * 1e3:.3g} mV")
+        middle = (low + high) / 2
+        if (yield from _probe(known, middle)):
+            high = middle
+        else:
+            low = middle
+        taken += 1
+    return Found((low + high) / 2, low, high, taken, len(known) - before)
+
+
+def search(full_swing, guess=None, resolution=RESOLUTION, steps=STEPS):
+    """One full-swing run, then the bisection; a width that the full swing does not flip is immune."""
+    [flipped] = _answer((yield [full_swing]), 1)
+    if not flipped:
+        return Found(None, full_swing, full_swing, 0, 1)
+    found = yield from bisect(full_swing, guess, {full_swing: True}, resolution, steps)
+    return Found(found.amplitude, found.low, found.high, found.steps, found.runs + 1)
+
+
+def floor(narrowest, widest, ratio=FLOOR_RATIO, steps=STEPS):
+    """Narrowest width (seconds) that a full-swing pulse flips, halving the interval in log width.
+
+    Returns None where even the widest pulse holds.
+    """
+    if not 0 < narrowest < widest:
+        raise BisectionError(f"width range {narrowest!r} to {widest!r} is empty")
+    [flipped] = _answer((yield [narrowest]), 1)
+    if flipped:
+        return narrowest
+    [flipped] = _answer((yield [widest]), 1)
+    if not flipped:
+        return None
+    low, high = narrowest, widest
+    taken = 0
+    while high / low > ratio:
+        if taken == steps:
+            raise BisectionError(f"{steps} steps left the width floor between {low:.4g} s and {high:.4g} s")
+        middle = float(f"{math.sqrt(low * high):.6g}")
+        [flipped] = _answer((yield [middle]), 1)
+        if flipped:
+            high = middle
+        else:
+            low = middle
+        taken += 1
+    return high
+
+
+def parallel(processes):
+    """Run searches side by side.
+
+    Yields [(key, request), ...] over every search still running and is sent the answers in the
+    same order. Returns {key: result}.
+    """
+    pending, done = {}, {}
+    for key, process in processes.items():
+        try:
+            pending[key] = next(process)
+        except StopIteration as stop:
+            done[key] = stop.value
+    while pending:
+        requests = [(key, request) for key, batch in pending.items() for request in batch]
+        results = yield requests
+        if not isinstance(results, (list, tuple)) or len(results) != len(requests):
+            raise BisectionError(f"expected {len(requests)} answers, received {results!r}")
+        offset = 0
+        for key in list(pending):
+            count = len(pending[key])
+            part = list(results[offset:offset + count])
+            offset += count
+            try:
+                pending[key] = processes[key].send(part)
+            except StopIteration as stop:
+                del pending[key]
+                done[key] = stop.value
+    return done
+
+
+def drive(process, answer):
+    """Run a search to its end, answering each list of requests with answer(requests)."""
+    try:
+        requests = next(process)
+        while True:
+            requests = process.send(answer(requests))
+    except StopIteration as stop:
+        return stop.value

@@ -1,0 +1,150 @@
+import math
+
+import numpy as np
+import pytest
+
+from aspen_bounce import fit as fitting
+from aspen_bounce.fit import FitError
+from aspen_bounce.measure import interpolate
+
+NS, PF = 1e-9, 1e-12
+FLOOR = 0.1 * NS
+WIDTHS = [float(width) for width in np.geomspace(0.1 * NS, 20 * NS, 16)]
+LOADS = [0.024 * PF, 0.06 * PF, 0.12 * PF, 0.24 * PF]
+
+
+def amplitude(width, load):
+    return 0.6 + 2.7 * (FLOOR / width) ** 1.5 + 0.05 * load / PF
+
+
+def run(sampler, measure=amplitude):
+    """Drive a sampler to its end, measuring every point it asks for."""
+    points = next(sampler)
+    while True:
+        try:
+            points = sampler.send([measure(*point) for point in points])
+        except StopIteration as stop:
+            return stop.value
+
+
+@pytest.fixture(scope="module")
+def sampled():
+    return run(fitting.sample(WIDTHS, LOADS))
+
+
+class Stub:
+    def __init__(self, deviations):
+        self.deviations = deviations
+
+    def predict(self, points):
+        return np.zeros(len(points)), np.array([self.deviations[point] for point in points], dtype=float)
+
+
+# largest deviation
+
+@pytest.mark.parametrize("deviations, best", [([1, 3, 2], 1), ([2, 3, 1], 1), ([3, 2, 1], 0), ([1, 2, 3], 2)])
+def test_largest_deviation_picks_the_largest(deviations, best):
+    candidates = [(1e-9, 0.0), (2e-9, 0.0), (3e-9, 0.0)]
+    model = Stub(dict(zip(candidates, deviations)))
+    assert fitting.largest_deviation(model, candidates, []) == (candidates[best], max(deviations))
+
+
+def test_largest_deviation_skips_taken_points():
+    candidates = [(1e-9, 0.0), (2e-9, 0.0), (3e-9, 0.0)]
+    model = Stub(dict(zip(candidates, [1, 3, 2])))
+    assert fitting.largest_deviation(model, candidates, [candidates[1]]) == (candidates[2], 2.0)
+    with pytest.raises(FitError):
+        fitting.largest_deviation(model, candidates, candidates)
+
+
+def test_largest_deviation_tie_goes_to_the_first():
+    candidates = [(1e-9, 0.0), (2e-9, 0.0), (3e-9, 0.0)]
+    model = Stub(dict(zip(candidates, [1, 3, 3])))
+    assert fitting.largest_deviation(model, candidates, [])[0] == candidates[1]
+
+
+# starting points
+
+def test_starting_points_cover_both_ends():
+    points = fitting.starting_points(WIDTHS, LOADS)
+    widths = sorted({width for width, _ in points})
+    assert len(points) == 8 and len(widths) == 4
+    assert widths[0] == WIDTHS[0] and widths[-1] == WIDTHS[-1]
+    assert {load for _, load in points} == {LOADS[0], LOADS[-1]}
+
+
+# sampling
+
+def test_sample_follows_the_curve(sampled):
+    candidates = {(width, load) for width in WIDTHS for load in LOADS}
+    assert sampled.reason in ("target", "limit")
+    assert len(sampled.points) <= fitting.LIMIT
+    assert len(set(sampled.points)) == len(sampled.points)
+    assert set(sampled.points) <= candidates
+    if sampled.reason == "target":
+        assert sampled.max_std < fitting.TARGET
+
+    # off the grid in both width and load
+    middles = [math.sqrt(a * b) for a, b in zip(WIDTHS, WIDTHS[1:])]
+    unseen = [(width, load) for width in middles for load in (0.04 * PF, 0.18 * PF)]
+    mean, _ = sampled.model.predict(unseen)
+    truth = np.array([amplitude(*point) for point in unseen])
+    assert np.all(np.abs(mean - truth) <= np.maximum(0.05 * truth, 0.02))
+
+
+def test_sample_stops_at_the_limit():
+    result = run(fitting.sample(WIDTHS, LOADS, limit=9))
+    assert result.reason == "limit"
+    assert len(result.points) == 9 and len(result.amplitudes) == 9
+    assert result.max_std >= fitting.TARGET
+
+
+@pytest.mark.parametrize("garble", [lambda values: values[:-1], lambda values: values[:-1] + [math.nan]])
+def test_sample_refuses_garbled_amplitudes(garble):
+    sampler = fitting.sample(WIDTHS, LOADS)
+    points = next(sampler)
+    with pytest.raises(FitError):
+        sampler.send(garble([amplitude(*point) for point in points]))
+
+
+@pytest.mark.parametrize("widths, loads", [
+    ([1e-9], LOADS),
+    (WIDTHS, [1e-13]),
+    ([2e-9, 1e-9, 3e-9], LOADS),
+    ([0.0, 1e-9, 2e-9], LOADS),
+    (WIDTHS, [2e-13, 1e-13]),
+])
+def test_sample_refuses_bad_indices(widths, loads):
+    with pytest.raises(FitError):
+        next(fitting.sample(widths, loads))
+
+
+# tables
+
+def test_table_follows_the_fit_between_widths(sampled):
+    share, top = 0.25, 20 * NS
+    widths = fitting.index_widths(sampled.model, FLOOR, top, LOADS, share=share)
+    assert widths[0] == FLOOR and widths[-1] == top and len(widths) <= 32
+    assert all(b > a for a, b in zip(widths, widths[1:]))
+
+    values = fitting.table(sampled.model, widths, LOADS)
+    assert len(values) == len(widths) and all(len(row) == len(LOADS) for row in values)
+    middles = [((a + b) / 2, load) for a, b in zip(widths, widths[1:]) for load in LOADS]
+    mean, _ = sampled.model.predict(middles)
+    for (width, load), expected in zip(middles, mean):
+        miss = abs(interpolate(widths, LOADS, values, width, load) - expected)
+        assert miss <= share * max(0.05 * abs(expected), 0.02)
+
+
+def test_index_widths_limit_raises(sampled):
+    with pytest.raises(FitError, match="more than 9 widths"):
+        fitting.index_widths(sampled.model, FLOOR, 20 * NS, LOADS, limit=9)
+
+
+# determinism
+
+def test_fits_repeat_exactly(sampled):
+    points = [(width, load) for width in WIDTHS[::3] for load in LOADS]
+    first = fitting.fit(sampled.points, sampled.amplitudes).predict(points)
+    second = fitting.fit(sampled.points, sampled.amplitudes).predict(points)
+    assert np.array_equal(first[0], second[0]) and np.array_equal(first[1], second[1])
