@@ -1,4 +1,5 @@
-"""Own QA of a written library: driver-off pad capacitance, bidirectional input, three-state arcs and logic."""
+"""Own QA of a written library: driver-off pad capacitance, bidirectional input, three-state arcs and logic,
+and the noise immunity of the receiving pads."""
 
 import argparse
 import json
@@ -11,7 +12,7 @@ from pathlib import Path
 from liberty.parser import LibertyParserError, parse_liberty
 from liberty.types import EscapedString
 
-from . import measure
+from . import bisect, measure
 from .cells import TABLES, cell as cell_definition
 from .config import read_corners
 from .liberty import library_value
@@ -51,6 +52,25 @@ LOGIC_PERCENT = 10.0
 
 SLEW_VARIABLE = "input_net_transition"
 LOAD_VARIABLE = "total_output_net_capacitance"
+WIDTH_VARIABLE = "input_noise_width"
+
+# Noise immunity
+SIDES = ("low", "high")
+NOISE_START = 0.5e-9
+NOISE_TAIL = 4e-9
+NOISE_END = 50e-12
+NOISE_STEP = 5e-12
+NOISE_STEPS_PER_WIDTH = 50
+NOISE_NAMES = ("rest", "extreme", "end")
+
+# ngspice takes a PULSE width of 0 as the whole run, so the triangle keeps a flat top. With a
+# 1 fs top the zero-height run of a bisection stopped on "timestep too small" at the top's end;
+# 0.1 ps runs and shifts the height found by well under the 5 mV resolution.
+NOISE_TOP = 0.1e-12
+UNSEEN_PERCENT = 5.0
+UNSEEN_FLOOR = 20e-3
+PLAYBACK_SHARE = 0.05
+SAMPLED_TOLERANCE = 1e-6
 
 # 0->Z is the cell_rise edge (pad low, NMOS on), 1->Z the cell_fall edge (pad high, PMOS on)
 DISABLE_EDGES = {
@@ -71,8 +91,10 @@ PULLS = ("low", "high")
 
 LEVEL = "pad level"
 
-CHECKS = ("pad capacitance", "bidirectional input", "disable arcs", "enable arcs", "three-state logic")
-SECTIONS = ("capacitance", "bidirectional", "disable", "enable", "logic")
+CHECKS = ("pad capacitance", "bidirectional input", "disable arcs", "enable arcs", "three-state logic",
+          "unseen widths", "noise playback")
+SECTIONS = ("capacitance", "bidirectional", "disable", "enable", "logic", "unseen", "playback")
+NOISE_SECTIONS = ("unseen", "playback")
 
 
 class QAError(ValueError):
@@ -215,7 +237,7 @@ class Library:
         if len(groups) != 1:
             raise QAError(f"{self.path}: {where}: {len(groups)} tables, not one")
         group = groups[0]
-        self._check_template(_name(group), where)
+        self._check_template(_name(group), where, "lu_table_template", (SLEW_VARIABLE, LOAD_VARIABLE))
         slews = [value * self.second for value in _numbers(self._one(group, "index_1", where), f"{where} index_1")]
         loads = [value * self.farad for value in _numbers(self._one(group, "index_2", where), f"{where} index_2")]
         flat = [value * self.second for value in _numbers(self._one(group, "values", where), f"{where} values")]
@@ -224,15 +246,43 @@ class Library:
         rows = [flat[row * len(loads):(row + 1) * len(loads)] for row in range(len(slews))]
         return Table(slews, loads, rows)
 
-    def _check_template(self, name, where):
-        found = [group for group in self.group.get_groups("lu_table_template") if _name(group) == name]
+    def _check_template(self, name, where, kind, wanted):
+        found = [group for group in self.group.get_groups(kind) if _name(group) == name]
         if len(found) != 1:
-            raise QAError(f"{self.path}: {where}: template {name} is defined {len(found)} times")
+            raise QAError(f"{self.path}: {where}: {kind} {name} is defined {len(found)} times")
         variables = [_text(self._one(found[0], key, f"template {name}")).strip('"')
                      for key in ("variable_1", "variable_2")]
-        if variables != [SLEW_VARIABLE, LOAD_VARIABLE]:
+        if variables != list(wanted):
             raise QAError(f"{self.path}: {where}: template {name} runs over {', '.join(variables)}, "
-                          f"not {SLEW_VARIABLE}, {LOAD_VARIABLE}")
+                          f"not {', '.join(wanted)}")
+
+    @property
+    def volt(self):
+        unit = _text(self._one(self.group, "voltage_unit", "library")).strip('"')
+        try:
+            return 1 / library_value(1.0, "voltage", {"voltage_unit": unit})
+        except ValueError as error:
+            raise QAError(f"{self.path}: {error}") from None
+
+    def noise_table(self, cell, side):
+        """noise_immunity_SIDE of the pad-to-p2c arc: widths (s) by loads (F) of heights (V)."""
+        name = f"noise_immunity_{side}"
+        where = f"{cell} pin p2c from pad {name}"
+        groups = self.timing(cell, "p2c", "pad", "combinational").get_groups(name)
+        if len(groups) != 1:
+            raise QAError(f"{self.path}: {where}: {len(groups)} tables, not one")
+        group = groups[0]
+        self._check_template(_name(group), where, "noise_lut_template", (WIDTH_VARIABLE, LOAD_VARIABLE))
+        volt = self.volt
+        widths = [value * self.second for value in _numbers(self._one(group, "index_1", where), f"{where} index_1")]
+        loads = [value * self.farad for value in _numbers(self._one(group, "index_2", where), f"{where} index_2")]
+        flat = [value * volt for value in _numbers(self._one(group, "values", where), f"{where} values")]
+        if len(flat) != len(widths) * len(loads):
+            raise QAError(f"{self.path}: {where}: {len(flat)} values for {len(widths)} x {len(loads)} indices")
+        if min(flat) <= 0:
+            raise QAError(f"{self.path}: {where}: height {min(flat):.4g} V is not positive")
+        rows = [flat[row * len(loads):(row + 1) * len(loads)] for row in range(len(widths))]
+        return Table(widths, loads, rows)
 
     def smallest_load(self, cell, pin):
         loads = []
@@ -248,8 +298,22 @@ class Library:
 
 # Fixed points
 
+def _pairs(listed, where, form):
+    points = []
+    for point in listed:
+        if (not isinstance(point, list) or len(point) != 2
+                or not all(isinstance(number, (int, float)) and not isinstance(number, bool)
+                           and math.isfinite(number) and number > 0 for number in point)):
+            raise QAError(f"{where} point {point!r} is not [{form}]")
+        points.append((point[0] * NS, point[1] * PF))
+    return points
+
+
 def read_points(path):
-    """Cells and (slew, load) points in seconds and farads for each check."""
+    """Cells and (slew, load) points in seconds and farads for each check.
+
+    The noise sections hold (width, load) points for each side instead of one list.
+    """
     try:
         data = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
@@ -262,17 +326,47 @@ def read_points(path):
         cells = entry.get("cells")
         if not isinstance(cells, list) or not cells or not all(isinstance(name, str) for name in cells):
             raise QAError(f"{path}: [{section}] cells must list cell names")
-        points = []
-        for point in entry.get("points", []):
-            if (not isinstance(point, list) or len(point) != 2
-                    or not all(isinstance(number, (int, float)) and not isinstance(number, bool)
-                               and math.isfinite(number) and number > 0 for number in point)):
-                raise QAError(f"{path}: [{section}] point {point!r} is not [slew_ns, load_pf]")
-            points.append((point[0] * NS, point[1] * PF))
+        if section in NOISE_SECTIONS:
+            points = {}
+            for side in SIDES:
+                points[side] = _pairs(entry.get(side, []), f"{path}: [{section}] {side}", "width_ns, load_pf")
+                if not points[side]:
+                    raise QAError(f"{path}: [{section}] lists no {side} points")
+            found[section] = {"cells": cells, "points": points}
+            continue
+        points = _pairs(entry.get("points", []), f"{path}: [{section}]", "slew_ns, load_pf")
         if section not in ("capacitance", "logic") and not points:
             raise QAError(f"{path}: [{section}] lists no points")
         found[section] = {"cells": cells, "points": points}
     return found
+
+
+def sampled_points(checks_dir, cell, side):
+    """(width, load) points of the fit behind one noise table, from the characteriser's checks JSON."""
+    path = Path(checks_dir) / f"{cell}.json"
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise QAError(f"can't read {path}: {error}") from None
+    try:
+        records = data["immunity"][side]["sampled"]
+    except (KeyError, TypeError):
+        raise QAError(f"{path}: no immunity {side} sampled points") from None
+    if not isinstance(records, list) or not records:
+        raise QAError(f"{path}: immunity {side} sampled is empty or not a list")
+    points = []
+    for record in records:
+        where = f"{path}: immunity {side} sampled point {record!r}"
+        if not isinstance(record, dict) or "width" not in record or "load" not in record:
+            raise QAError(f"{where} has no width and load")
+        points.append((_number(record["width"], where), _number(record["load"], where)))
+    return points
+
+
+def seen(point, sampled):
+    return any(math.isclose(point[0], width, rel_tol=SAMPLED_TOLERANCE, abs_tol=0)
+               and math.isclose(point[1], load, rel_tol=SAMPLED_TOLERANCE, abs_tol=0)
+               for width, load in sampled)
 
 
 # Compared entries
@@ -334,6 +428,61 @@ def arc_entries(cell, tables, direct, points):
             entries.append(Entry(cell, name, table.at(slew, load), truth,
                                  measure.bound(truth, ARC_PERCENT, ARC_FLOOR), slew, load))
     return entries
+
+
+class NoiseEntry(Entry):
+    """A noise table height against a direct bisection. Its slew is the pulse width."""
+
+    def record(self):
+        record = super().record()
+        record["width_s"] = record.pop("slew_s")
+        return record
+
+
+def unseen_entry(cell, side, written, direct, width, load):
+    return NoiseEntry(cell, f"noise_immunity_{side}", written, direct,
+                      measure.bound(direct, UNSEEN_PERCENT, UNSEEN_FLOOR), width, load)
+
+
+@dataclass
+class PlaybackEntry:
+    """A written height played back 5% under (must hold) and 5% over (must flip)."""
+    cell: str
+    table: str
+    library: float
+    width: float
+    load: float
+    under: bool
+    over: bool
+    condition: str = None
+
+    # _where reads the index_1 position as slew
+    @property
+    def slew(self):
+        return self.width
+
+    @property
+    def wrong(self):
+        return [name for name, flipped, wanted in (("under", self.under, False), ("over", self.over, True))
+                if flipped != wanted]
+
+    @property
+    def share(self):
+        return float(len(self.wrong))
+
+    @property
+    def passed(self):
+        return not self.wrong
+
+    def record(self):
+        return {"cell": self.cell, "table": self.table, "width_s": self.width, "load_f": self.load,
+                "library": self.library, "under_v": self.library * (1 - PLAYBACK_SHARE),
+                "over_v": self.library * (1 + PLAYBACK_SHARE), "under_flipped": self.under,
+                "over_flipped": self.over, "pass": self.passed}
+
+
+def playback_entry(cell, side, written, width, load, under, over):
+    return PlaybackEntry(cell, f"noise_immunity_{side}", written, width, load, under, over)
 
 
 # Decks and what they print
@@ -500,6 +649,57 @@ def logic_entries(cell, function, three_state, values, corner, where):
     return entries
 
 
+def noise_deck(cell, corner, netlist_text, side, width, height, load, label):
+    missing = [name for name in ("pad", "p2c") if name not in cell.ports]
+    if missing:
+        raise QAError(f"{cell.name} has no {', '.join(missing)} port")
+    if side not in SIDES:
+        raise QAError(f"noise side {side!r} is neither low nor high")
+    rest = 0.0 if side == "low" else corner.vddio
+    peak = height if side == "low" else corner.vddio - height
+    stop = NOISE_START + width + NOISE_TAIL
+    step = min(NOISE_STEP, width / NOISE_STEPS_PER_WIDTH)
+    text = render("qa_immunity.sp.j2", cell=cell.name, corner=corner, side=side, width=width, height=height,
+                  load=_rounded(load), subcircuits=subcircuits(netlist_text, [cell.name]), off=_ties(cell),
+                  ports=cell.ports, rest=rest, peak=_rounded(peak), start=NOISE_START, half=_rounded(width / 2),
+                  top=NOISE_TOP, period=_rounded(2 * stop), step=_rounded(step), stop=_rounded(stop),
+                  end=_rounded(stop - NOISE_END), names=NOISE_NAMES)
+    return Deck(label, text, list(NOISE_NAMES))
+
+
+def noise_flipped(values, side, corner, where):
+    """True when the pulse took p2c past vdd/2 into the wrong level, False when p2c held."""
+    rail = 0.0 if side == "low" else corner.vdd
+    for name in ("rest", "end"):
+        found = measure.value(values, name, where)
+        if abs(found - rail) > measure.SETTLED * corner.vdd:
+            raise measure.MeasureError(f"{where}: p2c at {found:.4g} V where it should rest at {rail:.4g} V ({name})")
+    extreme = measure.value(values, "extreme", where)
+    return extreme > corner.vdd / 2 if side == "low" else extreme < corner.vdd / 2
+
+
+def _noise_label(corner, cell, side, width, load, height):
+    return f"qa/{corner.name}/noise/{cell}/{side}/{width / NS:.6g}ns_{load / PF:.6g}pF_{height:.6g}V"
+
+
+def run_noise(processes, corner, netlist_text, runner, label):
+    """Run searches keyed (cell, side, width, load) side by side, each request a pulse height."""
+    def answer(requests):
+        decks = [noise_deck(cell_definition(cell), corner, netlist_text, side, width, height, load,
+                            _noise_label(corner, cell, side, width, load, height))
+                 for (cell, side, width, load), height in requests]
+        results = runner.run(decks, label=label)
+        return [noise_flipped(values, key[1], corner, deck.name)
+                for (key, _), deck, values in zip(requests, decks, results)]
+
+    return bisect.drive(bisect.parallel(processes), answer)
+
+
+def played(height):
+    under, over = yield [height * (1 - PLAYBACK_SHARE), height * (1 + PLAYBACK_SHARE)]
+    return under, over
+
+
 # Checks
 
 def _point_label(slew, load):
@@ -618,14 +818,83 @@ def check_logic(library, setting, corner, netlist_text, runner):
     return entries
 
 
-def run_checks(library_path, corner, points, netlist_text, runner):
+def noise_cells(library, configured):
+    return _selected(library, configured, lambda name: library.has_pin(name, "p2c"))
+
+
+def _inside(table, width, load, where):
+    if not (table.slews[0] <= _snap(width, table.slews) <= table.slews[-1]
+            and table.loads[0] <= _snap(load, table.loads) <= table.loads[-1]):
+        raise QAError(f"{where}: {width / NS:.4g} ns, {load / PF:.4g} pF lies outside the table "
+                      f"({table.slews[0] / NS:.4g} to {table.slews[-1] / NS:.4g} ns, "
+                      f"{table.loads[0] / PF:.4g} to {table.loads[-1] / PF:.4g} pF)")
+
+
+def check_unseen(library, setting, corner, netlist_text, runner, checks_dir):
+    written, searches = {}, {}
+    for name in noise_cells(library, setting["cells"]):
+        cell_definition(name)
+        for side in SIDES:
+            table = library.noise_table(name, side)
+            sampled = sampled_points(checks_dir, name, side)
+            where = f"{name} noise_immunity_{side}"
+            points = setting["points"][side]
+            for width, load in points:
+                _inside(table, width, load, where)
+                if seen((width, load), sampled):
+                    raise QAError(f"{where}: {width / NS:.4g} ns, {load / PF:.4g} pF is a point the fit saw")
+            if not any(width > table.slews[-2] and load > table.loads[-2] for width, load in points):
+                raise QAError(f"{where}: no listed point lies in the last interval of both axes "
+                              f"(above {table.slews[-2] / NS:.4g} ns and {table.loads[-2] / PF:.4g} pF)")
+            for width, load in points:
+                key = (name, side, width, load)
+                written[key] = table.at(width, load)
+                searches[key] = bisect.search(corner.vddio)
+    found = run_noise(searches, corner, netlist_text, runner, f"{corner.name} qa unseen widths")
+    entries = []
+    for key in searches:
+        name, side, width, load = key
+        if found[key].immune:
+            raise QAError(f"{name} noise_immunity_{side}: a full swing does not flip p2c at "
+                          f"{width / NS:.4g} ns, {load / PF:.4g} pF, where the table holds {written[key]:.4g} V")
+        entries.append(unseen_entry(name, side, written[key], found[key].amplitude, width, load))
+    return entries
+
+
+def check_playback(library, setting, corner, netlist_text, runner):
+    written, runs = {}, {}
+    for name in noise_cells(library, setting["cells"]):
+        cell_definition(name)
+        for side in SIDES:
+            table = library.noise_table(name, side)
+            for width, load in setting["points"][side]:
+                _inside(table, width, load, f"{name} noise_immunity_{side}")
+                key = (name, side, width, load)
+                written[key] = table.at(width, load)
+                runs[key] = played(written[key])
+    found = run_noise(runs, corner, netlist_text, runner, f"{corner.name} qa noise playback")
+    entries = []
+    for key in runs:
+        name, side, width, load = key
+        entries.append(playback_entry(name, side, written[key], width, load, *found[key]))
+    return entries
+
+
+def run_checks(library_path, corner, points, netlist_text, runner, checks_dir=None):
+    """One outcome per check. The unseen row reads the fit's points from checks_dir, by default the
+    checks folder next to the library."""
+    checks_dir = Path(checks_dir) if checks_dir else Path(library_path).parent / "checks"
     try:
         library = Library(library_path)
     except QAError as error:
         return [Outcome(name, problem=str(error)) for name in CHECKS]
     outcomes = []
-    checks = (check_capacitance, check_bidirectional, check_disable, check_enable, check_logic)
+    checks = (check_capacitance, check_bidirectional, check_disable, check_enable, check_logic,
+              lambda *arguments: check_unseen(*arguments, checks_dir), check_playback)
     for name, check, section in zip(CHECKS, checks, SECTIONS):
+        if section not in points:
+            outcomes.append(Outcome(name, problem=f"no [{section}] settings"))
+            continue
         try:
             entries = check(library, points[section], corner, netlist_text, runner)
         except (ValueError, SpiceError) as error:
@@ -637,7 +906,13 @@ def run_checks(library_path, corner, points, netlist_text, runner):
 
 # Report
 
+def _noise(entry):
+    return entry.table.startswith("noise_immunity_")
+
+
 def _quantity(entry, value):
+    if _noise(entry):
+        return f"{value:.4g} V"
     if entry.table == "capacitance":
         return f"{value / PF:.4g} pF"
     if entry.table == LEVEL:
@@ -655,11 +930,24 @@ def _where(entry):
 
 
 def _figure(entry):
+    if isinstance(entry, PlaybackEntry):
+        if entry.passed:
+            return "held 5% under and flipped 5% over"
+        return " and ".join({"under": "flipped 5% under", "over": "held 5% over"}[name] for name in entry.wrong)
+    if _noise(entry):
+        return f"{entry.error * 1e3:+.1f} mV, {entry.share:.2f} of the bound"
     if entry.table == "capacitance":
         return f"{entry.error / entry.ngspice * 100:+.2f}% (bound {CAPACITANCE_PERCENT:g}%)"
     if entry.table == LEVEL:
         return f"{entry.share * LOGIC_PERCENT:.2f}% of vddio from the rail (bound {LOGIC_PERCENT:g}%)"
     return f"{entry.error / 1e-12:+.2f} ps, {entry.share:.2f} of the bound"
+
+
+def _measured(entry):
+    if isinstance(entry, PlaybackEntry):
+        return ", ".join(f"{height:.4g} V {'flipped' if flipped else 'held'}" for height, flipped in (
+            (entry.library * (1 - PLAYBACK_SHARE), entry.under), (entry.library * (1 + PLAYBACK_SHARE), entry.over)))
+    return f"{_quantity(entry, entry.ngspice)} ngspice"
 
 
 def line(outcome):
@@ -671,7 +959,7 @@ def line(outcome):
     count = f"{len(outcome.entries)} entries" + (f", {missed} missed" if missed else "")
     written = "expected" if worst.table == LEVEL else "written"
     return (f"qa {outcome.name}: {result}, {count}, worst {_figure(worst)} at {_where(worst)} "
-            f"({_quantity(worst, worst.library)} {written}, {_quantity(worst, worst.ngspice)} ngspice)")
+            f"({_quantity(worst, worst.library)} {written}, {_measured(worst)})")
 
 
 def summary(outcomes, library_path, corner):
@@ -679,7 +967,8 @@ def summary(outcomes, library_path, corner):
              "Each check compares the written library with direct ngspice runs of its own decks. "
              "For three-state logic the written column holds the rail that the pad's function and "
              "three_state give, and the error is the distance from it. "
-             "Every compared entry is listed in entries.json.", "",
+             "Noise playback runs each written height 5% under and 5% over, and the ngspice column "
+             "gives what p2c did. Every compared entry is listed in entries.json.", "",
              "| check | result | worst entry | written | ngspice | error |",
              "|---|---|---|---|---|---|"]
     problems = []
@@ -689,8 +978,9 @@ def summary(outcomes, library_path, corner):
             problems.append(f"The {outcome.name} check could not run: {outcome.problem}")
             continue
         worst = outcome.worst
+        measured = _measured(worst) if isinstance(worst, PlaybackEntry) else _quantity(worst, worst.ngspice)
         lines.append(f"| {outcome.name} | {'pass' if outcome.passed else 'FAIL'} | {_where(worst)} | "
-                     f"{_quantity(worst, worst.library)} | {_quantity(worst, worst.ngspice)} | {_figure(worst)} |")
+                     f"{_quantity(worst, worst.library)} | {measured} | {_figure(worst)} |")
     if problems:
         lines += [""] + problems
     return "\n".join(lines) + "\n"
@@ -717,6 +1007,8 @@ def main(argv=None):
     parser.add_argument("--corners", type=Path, default=Path("config/corners.toml"))
     parser.add_argument("--points", type=Path, default=Path("config/qa.toml"))
     parser.add_argument("--netlist", type=Path, default=Path("netlist/sg13g2_io.sp"))
+    parser.add_argument("--checks", type=Path, default=None,
+                        help="the characteriser's checks folder, CHECKS/CELL.json (default: next to --lib)")
     parser.add_argument("--cache", type=Path, default=Path("build/cache"))
     parser.add_argument("--runs", type=Path, default=Path("build/run/qa"))
     parser.add_argument("--workers", type=int, default=None)
@@ -732,7 +1024,7 @@ def main(argv=None):
 
     runner = Runner(cache_dir=args.cache, run_dir=args.runs, workers=args.workers,
                     log=lambda text: print(text, file=sys.stderr))
-    outcomes = run_checks(args.lib, corner, points, netlist_text, runner)
+    outcomes = run_checks(args.lib, corner, points, netlist_text, runner, args.checks)
     write_report(outcomes, args.out, args.lib, corner)
     for outcome in outcomes:
         print(line(outcome))

@@ -192,14 +192,15 @@ def test_main_exits_non_zero_without_a_library(tmp_path, capsys):
                       "--netlist", str(ROOT / "netlist" / "sg13g2_io.sp"),
                       "--cache", str(tmp_path / "cache"), "--runs", str(tmp_path / "run")])
     assert status == 1
-    assert len(capsys.readouterr().out.splitlines()) == 5
+    assert len(capsys.readouterr().out.splitlines()) == len(qa.CHECKS)
     record = json.loads((tmp_path / "qa" / "entries.json").read_text())
-    assert [check["pass"] for check in record["checks"]] == [False] * 5
+    assert [check["pass"] for check in record["checks"]] == [False] * len(qa.CHECKS)
     assert "could not run" in (tmp_path / "qa" / "summary.md").read_text()
 
 
 # Checks on printed values
 
+# The noise rows are tested in test_qa_noise.py, so POINTS leaves their sections out
 POINTS = {"capacitance": {"cells": [TRI, INOUT], "points": []},
           "bidirectional": {"cells": [INOUT], "points": [(0.1 * NS, 0.02 * PF), (0.25 * NS, 0.05 * PF)]},
           "disable": {"cells": [TRI, INOUT], "points": [(0.2 * NS, 2 * PF), (0.3 * NS, 3 * PF)]},
@@ -243,7 +244,7 @@ def exact(deck):
 
 def test_checks_on_exact_values_pass():
     runner = CannedRunner(exact)
-    outcomes = qa.run_checks(PADS, TYP, POINTS, NETLIST, runner)
+    outcomes = qa.run_checks(PADS, TYP, POINTS, NETLIST, runner)[:5]
     assert [outcome.passed for outcome in outcomes] == [True] * 5
     assert [len(outcome.entries) for outcome in outcomes] == [2, 8, 16, 8, 16]
     assert len(runner.decks) == 2 + 2 + 8 + 4 + 2
@@ -277,7 +278,7 @@ def test_one_printed_value_missing_fails_its_check():
         values.pop("delay", None)
         return values
 
-    outcomes = qa.run_checks(PADS, TYP, POINTS, NETLIST, CannedRunner(missing))
+    outcomes = qa.run_checks(PADS, TYP, POINTS, NETLIST, CannedRunner(missing))[:5]
     assert [outcome.passed for outcome in outcomes] == [True, True, False, False, True]
     assert "no value delay" in outcomes[2].problem
     assert "no value delay" in outcomes[3].problem
@@ -564,7 +565,8 @@ def test_logic_deck_on_behavioural_cells(runner):
 
 def test_a_check_that_compared_nothing_fails(monkeypatch):
     assert not qa.Outcome("pad capacitance").passed
-    for check in ("check_capacitance", "check_bidirectional", "check_disable", "check_enable", "check_logic"):
+    for check in ("check_capacitance", "check_bidirectional", "check_disable", "check_enable", "check_logic",
+                  "check_unseen", "check_playback"):
         monkeypatch.setattr(qa, check, lambda *arguments: [])
     outcomes = qa.run_checks(PADS, TYP, qa.read_points(ROOT / "config/qa.toml"), NETLIST, NoRunner())
     assert [outcome.name for outcome in outcomes] == list(qa.CHECKS)
