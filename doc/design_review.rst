@@ -26,7 +26,11 @@ Findings
      - high
      - One full-swing run before bisecting. Widths it does not flip are recorded as immune,
        and each table's width index starts at the narrowest width a full swing flips.
-     - Not built yet: ``plan:noise:noise_immunity``.
+     - ``tests/test_bisect.py::test_full_swing_that_does_not_flip_is_immune`` and
+       ``test_floor_at_the_narrowest_width_and_none_past_the_widest``;
+       ``tests/test_immunity.py::test_table_starts_at_the_floor_and_follows_the_receiver``. The
+       typ run of make sample finds the IOPadIn high-side floor at 4.27 ns (3.50 ns at the
+       smallest load), and the cell's comment states it.
    * - 2
      - A global sub! node shorts the grounds of every pad in multi-pad benches
      - SSN with N = 8 on PGA1: 2.4 Ohm joins die iovss to an ideal vss, Q = 0.08, no ringing,
@@ -62,7 +66,10 @@ Findings
      - high
      - One fit per table over log width and load, brackets from the neighbouring result, and a
        cap of 16 points.
-     - Not built yet: ``plan:noise:noise_immunity``.
+     - ``tests/test_fit.py::test_sample_stops_at_the_limit`` and
+       ``tests/test_immunity.py::test_every_search_after_the_first_of_a_load_starts_from_a_neighbour``.
+       The typ run of make sample takes 592 immunity decks for the four tables of IOPadIn and
+       InOut30mA (16 and 8 points a cell), and CI measures it on two cores.
    * - 6
      - Nothing simulates the driver-off pad capacitance or the bidirectional input arc
      - signoff measures input pins only and drives no inout pad, so a bench that left c2p_en
@@ -128,9 +135,11 @@ The review also settled points that need no fix. The chapter 3 figures recompute
 (``plan:study:skew``). OpenSTA and Yosys read noise tables inside a timing group with no
 warning. signoff's liberty check reads every library we write in both tools, and
 ``tests/test_liberty.py::test_noise_table_joins_its_arc_in_volts`` shows that our writer puts the
-noise tables into their arc's timing group. The writer faults pf_as_ff and enable_inverted are planted as [[fault]] entries and caught by
-signoff's arcs and logic checks, and immunity_swapped waits for the noise tables
-(``plan:fault:immunity_swapped``). The enable and disable senses match the kit's
+noise tables into their arc's timing group. The writer faults pf_as_ff and enable_inverted are
+planted as [[fault]] entries and caught by signoff's arcs and logic checks, and immunity_swapped
+by the noise playback row of make qa. Where both tables are defined, the high table lies 2.29 V
+above the low one at 20 ns and further at narrower widths (3.01 V against 0.72 V at 20 ns, make
+sample at typ). The enable and disable senses match the kit's
 (``tests/test_cells.py`` holds them in a table for both three-state cells). Between grid points the kit's other tables interpolate within 1.1%; our own
 midpoint checks give the figure for our tables in build/lib/typ/checks. An RC-only SPEF for the
 timed path moves it by 17 ps against the full package RLC, which the timed path will use

@@ -11,7 +11,8 @@ doc/design_review.rst tracks each finding of its design review.
 This release covers sg13g2_IOPadIn, sg13g2_IOPadOut4mA, sg13g2_IOPadOut30mA,
 sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA at the typical corner (mos_tt, vdd 1.2 V,
 vddio 3.3 V, 25 C), with every arc kind these cells have: c2p to pad, pad to p2c, and the
-three-state enable and disable arcs. What is not built yet is listed in signoff/pending.
+three-state enable and disable arcs, and noise_immunity_low and _high tables on the receiving
+pads. What is not built yet is listed in signoff/pending.
 
 ## Setting up
 
@@ -22,7 +23,8 @@ Two commands, from the repository's root on a machine with the chip image:
 
 Both create a virtual environment in .venv and install the package with pip on first use. They
 need `PDK_ROOT` set to the folder that holds ihp-sg13g2. Every Python package that
-pyproject.toml names (numpy, scipy, scikit-learn, jinja2, liberty-parser, matplotlib, pytest)
+pyproject.toml names (numpy, scipy, scikit-learn, threadpoolctl, jinja2, liberty-parser, matplotlib,
+pytest)
 is served by PyPI here, so none was replaced.
 
 Other targets: `make sample` builds the CI sample (IOPadIn, TriOut16mA and InOut30mA) into
@@ -52,7 +54,8 @@ pads, and CI runs it before signoff.
 |---|---|
 | build/lib/CORNER/aspen_bounce_CORNER.lib | the library of one corner |
 | build/lib/CORNER/cells/CELL.json, CELL.lib | measured values in SI units, and the cell group |
-| build/lib/CORNER/checks/CELL.json | final grids and the worst between-point error per table |
+| build/lib/CORNER/checks/CELL.json | final grids and the worst between-point error per table, and each noise table's floor and sampled points |
+| build/lib/CORNER/templates.json | the noise_lut_template groups that the header adds to the kit's templates |
 | build/lib/CORNER/misses.json | arcs left out of the library because a between-point check missed |
 | build/sample/typ/qa/summary.md, entries.json | the own QA of the CI sample: worst entry per check, and every compared entry |
 | build/cache/KEY.json | ngspice results, keyed on the deck, its models, .spiceinit, OSDI files and `ngspice -v` |
@@ -99,6 +102,46 @@ PMOS), so neither the pull's RC nor the pad's own capacitance enters. A point fa
 held current differs from 1 mA by more than half, when the pad does not start near its rail, or
 when the current has not fallen below 10% by the end of the window.
 
+## Noise immunity
+
+The receiving pads (IOPadIn, and InOut30mA with c2p_en and c2p low) carry noise_immunity_low
+and noise_immunity_high tables in their pad-to-p2c timing group. Each table runs over
+input_noise_width (the base of a triangular pulse on the pad) and total_output_net_capacitance
+(the p2c load), with a noise_lut_template of our own for each table shape. A value is the pulse
+height at which p2c first crosses 50% of vdd: a positive pulse from 0 V for noise_immunity_low,
+a negative one from vddio for noise_immunity_high. One deck runs one pulse
+(aspen_bounce/decks/immunity.sp.j2), and p2c must rest at its rail before the pulse and be back
+there 4 ns after it.
+
+A table is built in three steps (aspen_bounce/bisect.py, aspen_bounce/fit.py):
+
+1. Floor. Full-swing pulses find the narrowest width that flips p2c, by halving the interval
+   in log width between 0.05 ns and 20 ns down to 1%, at the smallest and the largest load. The
+   table starts at the larger of the two, and the cell's comment states it. Narrower pulses
+   don't flip p2c at every load even at the full swing.
+2. Points. Each point takes one full-swing run and then a bisection. The bracket starts at
+   5% (at least 20 mV) on either side of the nearest measured result and doubles away from an
+   end that fails until it holds a crossing. It stops at 5 mV, and a search that needs more
+   than 12 halvings, or finds no crossing between 0 V and the full swing, is an error.
+3. Sampling and fit. The candidates are 12 widths, geometric from the floor to 20 ns, at each
+   of the kit's p2c loads. Four widths at the smallest and the largest load come first. Then a
+   Gaussian process (RBF plus white noise over log width and load, fixed seed, one BLAS thread)
+   is fitted again after each point, and the candidate with the largest predicted standard
+   deviation is taken next, until that deviation is below 5 mV or 16 points are taken. The
+   table is read off the fit. Its widths start as 8 geometric widths, and an interval is split
+   while linear interpolation at its middle misses the fit by more than a quarter of the
+   5%-or-20-mV bound.
+
+| table (typ, make sample) | floor | points | largest deviation | table |
+|---|---|---|---|---|
+| noise_immunity_low | 0.0749 ns | 16 (limit) | 19.5 mV | 17 x 6 |
+| noise_immunity_high | 4.27 ns | 8 (target) | 2.1 mV | 8 x 6 |
+
+Both receiving cells share the receiver, so their tables come out the same. The high side sits
+near the full swing (3.27 V at the floor, 3.01 V at 20 ns), because p2c falls only once the pad
+is below the receiver's switching point near 0.59 V. A make sample run at typ takes 592 immunity
+decks in 152 rounds of parallel runs.
+
 ## Own QA
 
 `make qa` checks the CI sample for what signoff does not simulate on these pads. Each row runs
@@ -114,9 +157,13 @@ the command exit non-zero, and CI stops there.
 | disable arcs | the three_state_disable tables of both cells with direct runs | 5% or 2 ps |
 | enable arcs | the InOut30mA three_state_enable tables with direct runs | 5% or 2 ps |
 | three-state logic | the pad's written function and three_state with operating points of every (c2p, c2p_en) vector, the pad pulled to each rail through 35 kOhm | 10% of vddio |
+| unseen widths | each noise table of IOPadIn and InOut30mA, interpolated bilinearly, at five (width, load) points a side that the fit never saw, one in the last interval of both axes, against a direct bisection | 5% or 20 mV |
+| noise playback | each noise table at four points a side: a pulse 5% under the written height must leave p2c, one 5% over must flip it | every point |
 
 The enable row covers InOut30mA only, because signoff's arcs check simulates the TriOut16mA
-enable arcs. The logic row stands in for signoff's logic check on released pads (see below).
+enable arcs. signoff simulates no noise table, so the two noise rows cover them. The unseen row
+fails when a listed point is one the fit sampled (build/sample/typ/checks/CELL.json lists them)
+or lies outside the table. The logic row stands in for signoff's logic check on released pads (see below).
 
 ## Known kit hazards
 
