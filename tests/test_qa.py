@@ -26,8 +26,8 @@ def runner(tmp_path):
     return Runner(cache_dir=tmp_path / "cache", run_dir=tmp_path / "run", workers=2, log=lambda line: None)
 
 
-def edited(tmp_path, old, new):
-    text = PADS.read_text()
+def edited(tmp_path, old, new, source=PADS):
+    text = source.read_text()
     assert old in text
     path = tmp_path / "edited.lib"
     path.write_text(text.replace(old, new, 1))
@@ -36,7 +36,7 @@ def edited(tmp_path, old, new):
 
 class NoRunner:
     def run(self, decks, label=""):
-        raise AssertionError("no deck may run when the library is unusable")
+        raise AssertionError("no deck may run when the library is unusable or the row can't run")
 
 
 class CannedRunner:

@@ -7,6 +7,7 @@ from aspen_bounce import measure, qa
 from aspen_bounce.cells import CELLS, Cell
 from aspen_bounce.config import Corner
 from aspen_bounce.spice import Runner
+from test_qa import NoRunner, edited as edited_library
 
 ROOT = Path(__file__).parents[1]
 NOISE = Path(__file__).parent / "cases" / "qa" / "noise.lib"
@@ -35,16 +36,7 @@ def write_checks(folder, sampled=SAMPLED, cells=(IN, INOUT)):
 
 
 def edited(tmp_path, old, new):
-    text = NOISE.read_text()
-    assert old in text
-    path = tmp_path / "edited.lib"
-    path.write_text(text.replace(old, new, 1))
-    return qa.Library(path)
-
-
-class NoRunner:
-    def run(self, decks, label=""):
-        raise AssertionError("no deck may run when the row can't run")
+    return edited_library(tmp_path, old, new, NOISE)
 
 
 class PulseRunner:
