@@ -335,6 +335,7 @@ def characterise(names, corner, runner, netlist_text, out_dir, log=print):
     immunity_loads = {job.cell.name: kit_grid(kit_lib, job.cell.name, job.arc)[1] for job in jobs
                       if job.arc is benches.receiving_arc(job.cell)}
     noise = immunity(cells, corner, runner, netlist_text, immunity_loads, log)
+    Path(out_dir).mkdir(parents=True, exist_ok=True)
     (Path(out_dir) / "templates.json").write_text(json.dumps(noise_templates(noise), indent=1) + "\n")
 
     log(f"{corner.name}: {count['decks']} ngspice decks of {count['points']} points, cached or run")

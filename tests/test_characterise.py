@@ -48,10 +48,17 @@ def fake_cells(monkeypatch, definition, capacitance_deck):
 
 @pytest.fixture
 def characterised(monkeypatch, tmp_path):
+    # The output folder does not exist yet, as in a clean build
     fake_cells(monkeypatch, driver,
                lambda cell, pin, corner, netlist, label, loads: Deck(label, "", ["charge_rise", "charge_fall"]))
-    misses = characterise.characterise(list(HEIGHTS), TYP, ChargeRunner(), "", tmp_path, log=lambda line: None)
-    return tmp_path, misses
+    out = tmp_path / "build" / "typ"
+    misses = characterise.characterise(list(HEIGHTS), TYP, ChargeRunner(), "", out, log=lambda line: None)
+    return out, misses
+
+
+def test_output_without_receivers_has_no_noise_templates(characterised):
+    out, _ = characterised
+    assert json.loads((out / "templates.json").read_text()) == {}
 
 
 def timings(out, name):
