@@ -69,7 +69,8 @@ Findings
      - ``tests/test_fit.py::test_sample_stops_at_the_limit`` and
        ``tests/test_immunity.py::test_every_search_after_the_first_of_a_load_starts_from_a_neighbour``.
        The typ run of make sample takes 592 immunity decks for the four tables of IOPadIn and
-       InOut30mA (16 and 8 points a cell), and CI measures it on two cores.
+       InOut30mA (16 points on the low side and 8 on the high side of each cell). They took 10
+       minutes of a 30 minute clean-clone .ci/run on two cores at commit b8a78e2.
    * - 6
      - Nothing simulates the driver-off pad capacitance or the bidirectional input arc
      - signoff measures input pins only and drives no inout pad, so a bench that left c2p_en
