@@ -138,7 +138,7 @@ A table is built in three steps (aspen_bounce/bisect.py, aspen_bounce/fit.py):
 | noise_immunity_high | 4.27 ns | 8 (target) | 2.1 mV | 8 x 6 |
 
 Both receiving cells share the receiver, so their tables come out the same. The high side sits
-near the full swing (3.27 V at the floor, 3.01 V at 20 ns), because p2c falls only once the pad
+near the full swing (3.26 to 3.30 V at the floor, 3.01 V at 20 ns), because p2c falls only once the pad
 is below the receiver's switching point near 0.59 V. A make sample run at typ takes 592 immunity
 decks in 152 rounds of parallel runs.
 
