@@ -667,17 +667,6 @@ def noise_deck(cell, corner, netlist_text, side, width, height, load, label):
     return Deck(label, text, list(NOISE_NAMES))
 
 
-def noise_flipped(values, side, corner, where):
-    """True when the pulse took p2c past vdd/2 into the wrong level, False when p2c held."""
-    rail = 0.0 if side == "low" else corner.vdd
-    for name in ("rest", "end"):
-        found = measure.value(values, name, where)
-        if abs(found - rail) > measure.SETTLED * corner.vdd:
-            raise measure.MeasureError(f"{where}: p2c at {found:.4g} V where it should rest at {rail:.4g} V ({name})")
-    extreme = measure.value(values, "extreme", where)
-    return extreme > corner.vdd / 2 if side == "low" else extreme < corner.vdd / 2
-
-
 def _noise_label(corner, cell, side, width, load, height):
     return f"qa/{corner.name}/noise/{cell}/{side}/{width / NS:.6g}ns_{load / PF:.6g}pF_{height:.6g}V"
 
@@ -689,7 +678,7 @@ def run_noise(processes, corner, netlist_text, runner, label):
                             _noise_label(corner, cell, side, width, load, height))
                  for (cell, side, width, load), height in requests]
         results = runner.run(decks, label=label)
-        return [noise_flipped(values, key[1], corner, deck.name)
+        return [measure.immunity_run(values, key[1], corner.vdd, deck.name)
                 for (key, _), deck, values in zip(requests, decks, results)]
 
     return bisect.drive(bisect.parallel(processes), answer)

@@ -232,17 +232,6 @@ def test_sides_written_the_wrong_way_round_fail_playback(tmp_path):
 
 # Decks
 
-def test_noise_flipped_needs_p2c_at_rest():
-    assert qa.noise_flipped({"rest": 0.01, "extreme": 0.61, "end": 0.0}, "low", TYP, "test")
-    assert not qa.noise_flipped({"rest": 1.2, "extreme": 0.61, "end": 1.19}, "high", TYP, "test")
-    with pytest.raises(measure.MeasureError, match=r"\(rest\)"):
-        qa.noise_flipped({"rest": 0.03, "extreme": 0.2, "end": 0.0}, "low", TYP, "test")
-    with pytest.raises(measure.MeasureError, match=r"\(end\)"):
-        qa.noise_flipped({"rest": 1.2, "extreme": 0.1, "end": 0.4}, "high", TYP, "test")
-    with pytest.raises(measure.MeasureError, match="no value extreme"):
-        qa.noise_flipped({"rest": 1.2, "end": 1.2}, "high", TYP, "test")
-
-
 def test_noise_deck_builds_its_triangle():
     high = qa.noise_deck(CELLS[INOUT], TYP, NETLIST, "high", 10 * NS, 3.1, 0.024 * PF, "test/high").text
     assert "Vpad pad 0 PULSE(3.3 0.2 5e-10 5e-09 5e-09 1e-13 2.9e-08)" in high
@@ -265,7 +254,7 @@ def test_noise_deck_on_a_clamped_follower(tmp_path):
              for side, height, _ in runs]
     runner = Runner(cache_dir=tmp_path / "cache", run_dir=tmp_path / "run", workers=2, log=lambda line: None)
     for (side, _, flipped), deck, values in zip(runs, decks, runner.run(decks)):
-        assert qa.noise_flipped(values, side, TYP, deck.name) is flipped
+        assert measure.immunity_run(values, side, TYP.vdd, deck.name) is flipped
 
 
 def test_zero_height_deck_runs_on_the_pad(tmp_path):
@@ -273,4 +262,4 @@ def test_zero_height_deck_runs_on_the_pad(tmp_path):
     deck = qa.noise_deck(CELLS[INOUT], TYP, NETLIST, "low", 0.45 * NS, 0.0, 0.07 * PF, "test/zero")
     runner = Runner(cache_dir=tmp_path / "cache", run_dir=tmp_path / "run", workers=1, log=lambda line: None)
     [values] = runner.run([deck])
-    assert qa.noise_flipped(values, "low", TYP, deck.name) is False
+    assert measure.immunity_run(values, "low", TYP.vdd, deck.name) is False
