@@ -309,12 +309,14 @@ def characterise(names, corner, runner, netlist_text, out_dir, log=print):
     """Write out_dir/cells/CELL.json for each cell and out_dir/misses.json; returns the misses."""
     kit_lib = kit_root(KIT) / "libs.ref/sg13g2_io/lib" / f"{corner.kit_liberty}.lib"
     cells = [cell_definition(name) for name in names]
-    jobs = []
+    jobs, immunity_loads = [], {}
     for cell in cells:
         for arc in cell.arcs:
             slews, loads = kit_grid(kit_lib, cell.name, arc)
             slews = sorted(set(slews) | set(arc.added_slews))
             jobs.append(ArcJob(cell, arc, slews, list(loads), f"arc/{corner.name}/{cell.name}/{arc.name}"))
+            if arc is benches.receiving_arc(cell):
+                immunity_loads[cell.name] = list(loads)
 
     capacitance_decks = []
     for cell in cells:
@@ -332,8 +334,6 @@ def characterise(names, corner, runner, netlist_text, out_dir, log=print):
         job.values.update(found.get(number, {}))
     capacitance_results = runner.run([deck for _, _, deck in capacitance_decks], label=f"{corner.name} capacitance")
     refine(runner, corner, netlist_text, jobs, count, log)
-    immunity_loads = {job.cell.name: kit_grid(kit_lib, job.cell.name, job.arc)[1] for job in jobs
-                      if job.arc is benches.receiving_arc(job.cell)}
     noise = immunity(cells, corner, runner, netlist_text, immunity_loads, log)
     Path(out_dir).mkdir(parents=True, exist_ok=True)
     (Path(out_dir) / "templates.json").write_text(json.dumps(noise_templates(noise), indent=1) + "\n")
