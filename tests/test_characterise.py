@@ -140,3 +140,25 @@ def test_three_state_pad_record(monkeypatch, tmp_path):
         ("c2p", "combinational", "positive_unate"), ("c2p_en", "three_state_enable", "positive_unate"),
         ("c2p_en", "three_state_disable", "negative_unate")]
     assert "function" not in pins["c2p_en"] and pins["c2p_en"]["max_transition"] == pytest.approx(0.5 * NS, abs=0)
+
+
+def three_state_pins(monkeypatch, tmp_path, loads):
+    monkeypatch.setitem(HEIGHTS, "tri", 1 * PS)
+    fake_cells(monkeypatch, three_state,
+               lambda cell, pin, corner, netlist, label, loads: Deck(label, "", ["charge_rise", "charge_fall"]))
+    monkeypatch.setattr(characterise, "kit_grid", lambda kit_lib, name, arc: ([0.1 * NS, 0.5 * NS], loads))
+    characterise.characterise(["tri"], TYP, ChargeRunner(), "", tmp_path, log=lambda line: None)
+    return {pin["name"]: pin for pin in json.loads((tmp_path / "cells/tri.json").read_text())["pins"]}
+
+
+def test_is_pad_on_the_pad_pin_only(monkeypatch, tmp_path):
+    pins = three_state_pins(monkeypatch, tmp_path, [1 * PF, 3 * PF])
+    assert pins["pad"]["is_pad"] is True
+    assert [name for name, pin in pins.items() if "is_pad" in pin] == ["pad"]
+
+
+def test_max_capacitance_is_the_largest_load(monkeypatch, tmp_path):
+    # The last load is far from the one before it and from the first
+    pins = three_state_pins(monkeypatch, tmp_path, [1 * PF, 3 * PF, 7 * PF])
+    assert pins["pad"]["max_capacitance"] == 7 * PF
+    assert "max_capacitance" not in pins["c2p"] and "max_capacitance" not in pins["c2p_en"]

@@ -141,6 +141,22 @@ def test_index_widths_limit_raises(sampled):
         fitting.index_widths(sampled.model, FLOOR, 20 * NS, LOADS, limit=9)
 
 
+class Flat:
+    def predict(self, points):
+        return np.full(len(points), 1.0), np.zeros(len(points))
+
+
+@pytest.mark.parametrize("floor, top", [(0.0, 20 * NS), (-1e-30, 20 * NS), (20 * NS, 20 * NS)])
+def test_index_widths_refuse_a_floor_outside_the_range(floor, top):
+    with pytest.raises(FitError, match="0 < floor < top"):
+        fitting.index_widths(Flat(), floor, top, LOADS)
+
+
+def test_index_widths_take_a_floor_just_above_zero():
+    widths = fitting.index_widths(Flat(), 1e-30, 20 * NS, LOADS)
+    assert widths[0] == 1e-30 and widths[-1] == 20 * NS and len(widths) == 8
+
+
 # determinism
 
 def test_fits_repeat_exactly(sampled):

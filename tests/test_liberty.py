@@ -113,6 +113,34 @@ def test_cell_read_back_in_library_units(header, cell):
     assert values[1, 0] == pytest.approx(1.86)
 
 
+def values_rows(text):
+    """Row lines of every values group, one list per table."""
+    tables, rows = [], None
+    for line in text.splitlines():
+        if line.strip() == "values ( \\":
+            rows = []
+        elif rows is not None and line.strip() == ");":
+            tables.append(rows)
+            rows = None
+        elif rows is not None:
+            rows.append(line.strip())
+    return tables
+
+
+@pytest.mark.parametrize("count", [1, 2, 3])
+def test_last_row_of_values_ends_without_a_comma(header, cell, count):
+    timing = cell["pins"][1]["timing"][0]
+    timing["index_1"] = [0.02e-9, 0.1e-9, 0.3e-9][:count]
+    for table in timing["tables"]:
+        timing["tables"][table] = [[1e-9, 2e-9, 3e-9]] * count
+    tables = values_rows(liberty.cell_text(cell, header))
+    assert len(tables) == len(timing["tables"])
+    for rows in tables:
+        assert len(rows) == count
+        assert all(row.endswith('", \\') for row in rows[:-1])
+        assert rows[-1].endswith('" \\')
+
+
 def add_noise_table(cell):
     arc = cell["pins"][1]["timing"][0]
     noise = {key: arc[key] for key in ("related_pin", "timing_sense", "timing_type", "index_2")}

@@ -131,6 +131,21 @@ def test_value_printed_twice_differently(first, second):
         values_from_log(f"t50 = {first}\nt50 = {second}\n", ["t50"])
 
 
+# Echo's 1.23457E-09 ends in a digit of 1e-14, so a meas token may lie up to 0.5e-14 away
+@pytest.mark.parametrize("measured", ["1.234567e-09", "1.234565e-09", "1.234575e-09",
+                                      "1.23456501e-09", "1.23457499e-09"])
+def test_tokens_within_half_a_unit_of_the_last_digit_agree(measured):
+    assert values_from_log(f"x = {measured}\nx = 1.23457E-09\n", ["x"]) == {"x": float(measured)}
+    assert values_from_log(f"x = 1.23457E-09\nx = {measured}\n", ["x"]) == {"x": float(measured)}
+
+
+@pytest.mark.parametrize("measured", ["1.23456499e-09", "1.23457501e-09", "1.234564e-09", "1.234576e-09"])
+def test_tokens_just_over_half_a_unit_apart_are_refused(measured):
+    for log in (f"x = {measured}\nx = 1.23457E-09\n", f"x = 1.23457E-09\nx = {measured}\n"):
+        with pytest.raises(SpiceError, match="x printed as"):
+            values_from_log(log, ["x"])
+
+
 @pytest.mark.parametrize("printed", ["nan", "inf", "-inf", "", "1e999", "1.2.3"])
 def test_value_not_a_number(printed):
     with pytest.raises(SpiceError, match="t50 printed as"):
