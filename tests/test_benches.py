@@ -7,6 +7,7 @@ from aspen_bounce import benches, measure
 from aspen_bounce.cells import Arc, Cell, Pin
 from aspen_bounce.config import Corner
 from aspen_bounce.spice import Runner
+from tolerance import close
 
 ROOT = Path(__file__).parent.parent
 
@@ -36,7 +37,7 @@ def test_arc_bench_on_a_synthetic_waveform(runner):
     # The output is a fixed PWL source, so every figure follows from the input ramp as written here:
     # c2p 50% at 0.1 + 0.25/2 = 0.225 ns rising and 5.35 + 0.125 = 5.475 ns falling.
     point = benches.Point(0, 0.2e-9, 1e-12, FAKE_DRIVER.arcs[0].settle)
-    assert point.first_end == pytest.approx(5.35e-9, rel=1e-9, abs=0)
+    assert point.first_end == close(5.35e-9)
     netlist = (
         ".subckt fake_driver c2p iovdd iovss pad vdd vss\n"
         "Vout pad 0 PWL(0 0 1.0n 0 1.5n 3.3 7.0n 3.3 8.0n 0)\n"
@@ -46,10 +47,10 @@ def test_arc_bench_on_a_synthetic_waveform(runner):
     results = runner.run(decks)
     found = benches.arc_results(FAKE_DRIVER, FAKE_DRIVER.arcs[0], TYP, decks, [point], results)
     tables = found[(point.slew, point.load)]
-    assert tables["cell_rise"] == pytest.approx(1.25e-9 - 0.225e-9, abs=1e-12)
-    assert tables["rise_transition"] == pytest.approx(0.4e-9, abs=1e-12)
-    assert tables["cell_fall"] == pytest.approx(7.5e-9 - 5.475e-9, abs=1e-12)
-    assert tables["fall_transition"] == pytest.approx(0.8e-9, abs=1e-12)
+    assert tables["cell_rise"] == close(1.25e-9 - 0.225e-9, absolute=1e-12)
+    assert tables["rise_transition"] == close(0.4e-9, absolute=1e-12)
+    assert tables["cell_fall"] == close(7.5e-9 - 5.475e-9, absolute=1e-12)
+    assert tables["fall_transition"] == close(0.8e-9, absolute=1e-12)
 
 
 def test_capacitance_bench_on_one_picofarad(runner):
@@ -57,9 +58,9 @@ def test_capacitance_bench_on_one_picofarad(runner):
     deck = benches.capacitance_deck(ONE_PICOFARAD, "pad", TYP, netlist, "test/cap", loads={})
     values = runner.run([deck])[0]
     found = measure.capacitance(values, TYP.vddio, where=deck.name)
-    assert found["capacitance"] == pytest.approx(1e-12, rel=0.002, abs=0)
-    assert found["rise_capacitance"] == pytest.approx(1e-12, rel=0.002, abs=0)
-    assert found["fall_capacitance"] == pytest.approx(1e-12, rel=0.002, abs=0)
+    assert found["capacitance"] == close(1e-12, rel=0.002)
+    assert found["rise_capacitance"] == close(1e-12, rel=0.002)
+    assert found["fall_capacitance"] == close(1e-12, rel=0.002)
 
 
 def printed(**changes):
@@ -73,14 +74,14 @@ def printed(**changes):
 
 def test_arc_point_positive_and_negative_sense():
     found = measure.arc_point(printed(), 0, "positive_unate", 3.3, 5.35e-9)
-    assert found["cell_rise"] == pytest.approx(1.025e-9, rel=1e-9, abs=0)
-    assert found["cell_fall"] == pytest.approx(2.025e-9, rel=1e-9, abs=0)
+    assert found["cell_rise"] == close(1.025e-9)
+    assert found["cell_fall"] == close(2.025e-9)
     inverted = printed(p0_out_fall_hi=1.05e-9, p0_out_fall_mid=1.25e-9, p0_out_fall_lo=1.45e-9,
                        p0_out_rise_lo=7.1e-9, p0_out_rise_mid=7.5e-9, p0_out_rise_hi=7.9e-9,
                        p0_end_first=0.0, p0_end_second=3.3)
     found = measure.arc_point(inverted, 0, "negative_unate", 3.3, 5.35e-9)
-    assert found["cell_fall"] == pytest.approx(1.025e-9, rel=1e-9, abs=0)
-    assert found["cell_rise"] == pytest.approx(2.025e-9, rel=1e-9, abs=0)
+    assert found["cell_fall"] == close(1.025e-9)
+    assert found["cell_rise"] == close(2.025e-9)
     with pytest.raises(measure.MeasureError, match="should have settled"):
         measure.arc_point(printed(), 0, "negative_unate", 3.3, 5.35e-9)
 
@@ -118,9 +119,9 @@ def test_capacitance_rejects_a_wrong_sign_and_a_missing_charge():
 def test_capacitance_is_the_mean_of_unequal_rise_and_fall():
     # 0.33 pC and 0.495 pC over 3.3 V: 0.1 pF rising, 0.15 pF falling, 0.125 pF mean
     found = measure.capacitance({"charge_rise": -0.33e-12, "charge_fall": 0.495e-12}, 3.3)
-    assert found["rise_capacitance"] == pytest.approx(0.1e-12, rel=1e-9, abs=0)
-    assert found["fall_capacitance"] == pytest.approx(0.15e-12, rel=1e-9, abs=0)
-    assert found["capacitance"] == pytest.approx(0.125e-12, rel=1e-9, abs=0)
+    assert found["rise_capacitance"] == close(0.1e-12)
+    assert found["fall_capacitance"] == close(0.15e-12)
+    assert found["capacitance"] == close(0.125e-12)
 
 
 @pytest.mark.parametrize("changes", [
@@ -173,10 +174,10 @@ def test_enable_bench_on_an_ideal_driver(runner):
     point = benches.Point(0, 0.02e-9, 1e-12, arc.settle)
     decks = benches.arc_decks(cell, arc, TYP, FAKE_THREE_STATE, [point], "test/enable")
     tables = benches.arc_results(cell, arc, TYP, decks, [point], runner.run(decks))[(point.slew, point.load)]
-    assert tables["cell_rise"] == pytest.approx(1e-9 * math.log(2), rel=0.01, abs=0)
-    assert tables["rise_transition"] == pytest.approx(1e-9 * math.log(9), rel=0.01, abs=0)
-    assert tables["cell_fall"] == pytest.approx(2e-9 * math.log(2), rel=0.01, abs=0)
-    assert tables["fall_transition"] == pytest.approx(2e-9 * math.log(9), rel=0.01, abs=0)
+    assert tables["cell_rise"] == close(1e-9 * math.log(2), rel=0.01)
+    assert tables["rise_transition"] == close(1e-9 * math.log(9), rel=0.01)
+    assert tables["cell_fall"] == close(2e-9 * math.log(2), rel=0.01)
+    assert tables["fall_transition"] == close(2e-9 * math.log(9), rel=0.01)
 
 
 def test_disable_bench_on_a_driver_current_that_decays(runner):
@@ -189,10 +190,10 @@ def test_disable_bench_on_a_driver_current_that_decays(runner):
     decks = benches.arc_decks(cell, arc, TYP, FAKE_DRIVER_CURRENT, [point], "test/disable")
     assert "Rpull pad pull 3300" in decks[0].text
     tables = benches.arc_results(cell, arc, TYP, decks, [point], runner.run(decks))[(point.slew, point.load)]
-    assert tables["cell_rise"] == pytest.approx(1e-9 * math.log(10), rel=0.01, abs=0)
-    assert tables["rise_transition"] == pytest.approx(1e-9 * math.log(9), rel=0.01, abs=0)
-    assert tables["cell_fall"] == pytest.approx(0.5e-9 * math.log(10), rel=0.01, abs=0)
-    assert tables["fall_transition"] == pytest.approx(0.5e-9 * math.log(9), rel=0.01, abs=0)
+    assert tables["cell_rise"] == close(1e-9 * math.log(10), rel=0.01)
+    assert tables["rise_transition"] == close(1e-9 * math.log(9), rel=0.01)
+    assert tables["cell_fall"] == close(0.5e-9 * math.log(10), rel=0.01)
+    assert tables["fall_transition"] == close(0.5e-9 * math.log(9), rel=0.01)
 
 
 def edge_printed(kind, **changes):
@@ -212,14 +213,14 @@ def edge_printed(kind, **changes):
 
 def test_enable_point_tables():
     found = measure.enable_point(edge_printed("enable"), 0, 3.3)
-    assert found == pytest.approx({"cell_rise": 1.09e-9, "rise_transition": 0.5e-9,
-                                   "cell_fall": 0.89e-9, "fall_transition": 0.3e-9}, rel=1e-9, abs=0)
+    assert found == close({"cell_rise": 1.09e-9, "rise_transition": 0.5e-9,
+                            "cell_fall": 0.89e-9, "fall_transition": 0.3e-9})
 
 
 def test_disable_point_tables():
     found = measure.disable_point(edge_printed("disable"), 0, 3.3, 1e-3)
-    assert found == pytest.approx({"cell_rise": 1.29e-9, "rise_transition": 0.4e-9,
-                                   "cell_fall": 1.89e-9, "fall_transition": 0.9e-9}, rel=1e-9, abs=0)
+    assert found == close({"cell_rise": 1.29e-9, "rise_transition": 0.4e-9,
+                            "cell_fall": 1.89e-9, "fall_transition": 0.9e-9})
 
 
 @pytest.mark.parametrize("changes, message", [

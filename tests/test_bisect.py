@@ -1,6 +1,7 @@
 import pytest
 
 from aspen_bounce import bisect
+from tolerance import close
 
 FULL = 3.3
 
@@ -31,7 +32,7 @@ def test_search_from_a_neighbour_takes_fewer_runs():
     found = bisect.drive(bisect.search(FULL, guess=1.25), receiver(1.2345, calls))
     assert found.low <= 1.2345 < found.high <= found.low + 5e-3
     # bracket 1.1875 to 1.3125 V, both ends run, then five halvings to 3.9 mV
-    assert calls[:3] == [FULL, pytest.approx(1.3125), pytest.approx(1.1875)]
+    assert calls[:3] == [FULL, close(1.3125), close(1.1875)]
     assert found.steps == 5 and found.runs == 8
 
 
@@ -45,7 +46,7 @@ def test_twelve_steps_reach_the_resolution_and_thirteen_are_past_the_limit():
     # 5 mV times 2**12: twelve halvings leave exactly 5 mV
     swing = 5e-3 * 2 ** 12
     found = bisect.drive(bisect.search(swing), receiver(7.0))
-    assert found.steps == 12 and found.high - found.low == pytest.approx(5e-3)
+    assert found.steps == 12 and found.high - found.low == close(5e-3)
     with pytest.raises(bisect.BisectionError, match="12 steps left a bracket of 5 mV"):
         bisect.drive(bisect.search(swing * 1.001), receiver(7.0))
 

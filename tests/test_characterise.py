@@ -6,6 +6,7 @@ from aspen_bounce import benches, characterise, cli
 from aspen_bounce.cells import TABLES, Arc, Cell, Pin
 from aspen_bounce.config import Corner
 from aspen_bounce.spice import Deck
+from tolerance import close
 
 PS, PF, NS = 1e-12, 1e-12, 1e-9
 TYP = Corner("typ", "tt", 1.2, 3.3, 25.0, "sg13g2_io_typ_1p2V_3p3V_25C")
@@ -71,8 +72,8 @@ def test_arc_just_past_the_bound_is_left_out_and_listed(characterised):
     assert timings(out, "just_past") is None
     listed = json.loads((out / "misses.json").read_text())
     assert [entry["arc"] for entry in listed] == ["arc/typ/just_past/a-y"]
-    assert listed[0]["share"] == pytest.approx(1.01)
-    assert listed[0]["error_s"] == pytest.approx(2.02 * PS, rel=1e-9, abs=0)
+    assert listed[0]["share"] == close(1.01)
+    assert listed[0]["error_s"] == close(2.02 * PS)
     assert [label for label, _ in misses] == ["arc/typ/just_past/a-y"]
 
 
@@ -82,15 +83,15 @@ def test_arc_inside_or_at_the_bound_is_written(characterised, name):
     [timing] = timings(out, name)
     assert timing["tables"]["cell_rise"] == [[HEIGHTS[name]] * 2] * 2
     report = json.loads((out / "checks" / f"{name}.json").read_text())
-    assert report["arcs"]["a-y"]["between"]["cell_rise"]["share"] == pytest.approx(HEIGHTS[name] / (2 * PS))
+    assert report["arcs"]["a-y"]["between"]["cell_rise"]["share"] == close(HEIGHTS[name] / (2 * PS))
 
 
 def test_pin_capacitance_is_the_mean_of_rise_and_fall(characterised):
     out, _ = characterised
     record = json.loads((out / "cells" / "just_inside.json").read_text())
     pin = record["pins"][0]
-    assert pin["capacitance"] == pytest.approx(0.05 * PF, rel=1e-9, abs=0)
-    assert (pin["rise_capacitance"], pin["fall_capacitance"]) == (pytest.approx(0.06 * PF, rel=1e-9, abs=0), pytest.approx(0.04 * PF, rel=1e-9, abs=0))
+    assert pin["capacitance"] == close(0.05 * PF)
+    assert (pin["rise_capacitance"], pin["fall_capacitance"]) == (close(0.06 * PF), close(0.04 * PF))
 
 
 def test_miss_message_in_picoseconds_nanoseconds_and_picofarads():
@@ -102,7 +103,7 @@ def test_miss_message_in_picoseconds_nanoseconds_and_picofarads():
 
 def test_kit_area_from_the_lef_size():
     # sg13g2_io.lef: MACRO sg13g2_IOPadIn ... SIZE 80.000 BY 180.000
-    assert characterise.kit_area("sg13g2_IOPadIn") == pytest.approx(80.0 * 180.0)
+    assert characterise.kit_area("sg13g2_IOPadIn") == close(80.0 * 180.0)
 
 
 def test_kit_area_of_a_cell_the_lef_lacks():
@@ -135,11 +136,11 @@ def test_three_state_pad_record(monkeypatch, tmp_path):
     assert [pin for pin, _ in decks] == ["c2p", "c2p_en", "pad"]
     assert dict(decks)["c2p"] == {"pad": 1 * PF} and dict(decks)["pad"] == {}
     assert pins["pad"]["function"] == "c2p" and pins["pad"]["three_state"] == "c2p_en'"
-    assert pins["pad"]["capacitance"] == pytest.approx(0.05 * PF * TYP.vdd / TYP.vddio, rel=1e-9, abs=0)
+    assert pins["pad"]["capacitance"] == close(0.05 * PF * TYP.vdd / TYP.vddio)
     assert [(timing["related_pin"], timing["timing_type"], timing["timing_sense"]) for timing in pins["pad"]["timing"]] == [
         ("c2p", "combinational", "positive_unate"), ("c2p_en", "three_state_enable", "positive_unate"),
         ("c2p_en", "three_state_disable", "negative_unate")]
-    assert "function" not in pins["c2p_en"] and pins["c2p_en"]["max_transition"] == pytest.approx(0.5 * NS, abs=0)
+    assert "function" not in pins["c2p_en"] and pins["c2p_en"]["max_transition"] == close(0.5 * NS)
 
 
 def three_state_pins(monkeypatch, tmp_path, loads):

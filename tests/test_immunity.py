@@ -7,6 +7,7 @@ from aspen_bounce import benches, bisect, characterise, measure
 from aspen_bounce.cells import Arc, Cell, Pin, cell as definition
 from aspen_bounce.config import Corner
 from aspen_bounce.spice import Deck, Runner, render, subcircuits
+from tolerance import close
 
 ROOT = Path(__file__).parent.parent
 TYP = Corner("typ", "tt", 1.2, 3.3, 25.0, "sg13g2_io_typ_1p2V_3p3V_25C")
@@ -90,12 +91,12 @@ def test_immunity_bench_on_an_rc_receiver(runner, side, crossing):
     # after it starts, so the low side flips from 1.96 V and the high side would need 4.51 V.
     width = 2 * NS
     expected = crossing / unit_peak(width)
-    assert unit_peak(width) == pytest.approx(2 - math.log(2 * math.e - 1), rel=1e-6)
+    assert unit_peak(width) == close(2 - math.log(2 * math.e - 1), rel=1e-6)
     found = immunity(RC_RECEIVER, RC_NETLIST, side, width, 0.1 * PF, runner)
     if expected > TYP.vddio:
         assert found.immune
     else:
-        assert found.amplitude == pytest.approx(expected, abs=5e-3)
+        assert found.amplitude == close(expected, absolute=5e-3)
 
 
 def test_immunity_bench_on_an_rc_receiver_at_a_second_width(runner):
@@ -103,7 +104,7 @@ def test_immunity_bench_on_an_rc_receiver_at_a_second_width(runner):
     width = 6 * NS
     for side, crossing in (("low", THRESHOLD), ("high", 3.3 - THRESHOLD)):
         found = immunity(RC_RECEIVER, RC_NETLIST, side, width, 0.1 * PF, runner)
-        assert found.amplitude == pytest.approx(crossing / unit_peak(width), abs=5e-3)
+        assert found.amplitude == close(crossing / unit_peak(width), absolute=5e-3)
 
 
 # One point of the real receiver against a direct sweep written apart from the bench: a PULSE

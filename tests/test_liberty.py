@@ -7,6 +7,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from aspen_bounce import liberty
+from tolerance import close
 
 KIT_LIB = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_io" / "lib"
            / "sg13g2_io_typ_1p2V_3p3V_25C.lib")
@@ -27,18 +28,18 @@ def cell():
 
 @pytest.mark.parametrize("unit, expected", [("1ns", 1.0), ("1ps", 1000.0), ("10ps", 100.0), ("1us", 0.001)])
 def test_time_unit(unit, expected):
-    assert liberty.library_value(1e-9, "time", {"time_unit": unit}) == pytest.approx(expected, rel=1e-12)
+    assert liberty.library_value(1e-9, "time", {"time_unit": unit}) == close(expected, rel=1e-12)
 
 
 @pytest.mark.parametrize("unit, expected", [("1V", 0.6), ("1mV", 600.0), ("10mV", 60.0)])
 def test_voltage_unit(unit, expected):
-    assert liberty.library_value(0.6, "voltage", {"voltage_unit": unit}) == pytest.approx(expected, rel=1e-12)
+    assert liberty.library_value(0.6, "voltage", {"voltage_unit": unit}) == close(expected, rel=1e-12)
 
 
 @pytest.mark.parametrize("unit, expected", [((1, "pf"), 1.0), ((1, "ff"), 1000.0)])
 def test_capacitance_unit(unit, expected):
     value = liberty.library_value(1e-12, "capacitance", {"capacitive_load_unit": unit})
-    assert value == pytest.approx(expected, rel=1e-12)
+    assert value == close(expected, rel=1e-12)
 
 
 @pytest.mark.parametrize("quantity, header", [
@@ -100,17 +101,17 @@ def test_cell_read_back_in_library_units(header, cell):
     written = parse_liberty(text).get_group("cell", "sg13g2_IOPadOut4mA")
 
     c2p = written.get_group("pin", "c2p")
-    assert c2p["capacitance"] == pytest.approx(0.039)
-    assert c2p["max_transition"] == pytest.approx(2.5)
-    assert written.get_group("pin", "pad")["max_capacitance"] == pytest.approx(30)
+    assert c2p["capacitance"] == close(0.039)
+    assert c2p["max_transition"] == close(2.5)
+    assert written.get_group("pin", "pad")["max_capacitance"] == close(30)
 
     table = written.get_group("pin", "pad").get_group("timing").get_group("cell_rise")
     assert table.get_array("index_1").tolist() == [[0.02, 0.1]]
     assert table.get_array("index_2").tolist() == [[2, 6, 14]]
     values = table.get_array("values")
     assert values.shape == (2, 3)
-    assert values[0, 2] == pytest.approx(2.79)
-    assert values[1, 0] == pytest.approx(1.86)
+    assert values[0, 2] == close(2.79)
+    assert values[1, 0] == close(1.86)
 
 
 def values_rows(text):
@@ -158,7 +159,7 @@ def test_noise_table_joins_its_arc_in_volts(header, cell):
     table = timing.get_group("noise_immunity_low")
     assert table.args == ["noise_template_2x3"]
     assert table.get_array("index_1").tolist() == [[1, 4]]
-    assert table.get_array("values")[0, 0] == pytest.approx(1.1)
+    assert table.get_array("values")[0, 0] == close(1.1)
     assert timing.get_group("cell_rise").get_array("index_1").tolist() == [[0.02, 0.1]]
 
 
@@ -173,10 +174,10 @@ def test_cell_in_microseconds_and_millivolts(header, cell):
     timing = library.get_group("cell").get_group("pin", "pad").get_group("timing")
     delay = timing.get_group("cell_rise")
     assert delay.get_array("index_1").tolist() == [[2e-5, 1e-4]]
-    assert delay.get_array("values")[0, 2] == pytest.approx(2.79e-3)
+    assert delay.get_array("values")[0, 2] == close(2.79e-3)
     noise_table = timing.get_group("noise_immunity_low")
     assert noise_table.get_array("index_1").tolist() == [[1e-3, 4e-3]]
-    assert noise_table.get_array("values")[1, 2] == pytest.approx(500.0)
+    assert noise_table.get_array("values")[1, 2] == close(500.0)
 
 
 @pytest.mark.parametrize("units", [{"time_unit": "1min"}, {"voltage_unit": "1uV"}])

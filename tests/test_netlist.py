@@ -6,6 +6,7 @@ import pytest
 
 from aspen_bounce.netlist import KIT_CDL, KIT_DIODES, KIT_LEF, NetlistError, convert, lef_macros
 from aspen_bounce.spice import Deck, Runner, subcircuits
+from tolerance import close
 
 CASES = Path(__file__).parent / "cases" / "netlist"
 PDK_ROOT = Path(os.environ["PDK_ROOT"])
@@ -150,10 +151,10 @@ def test_pads_share_only_their_ports(tmp_path):
         "",
     ])
     [values] = runner(tmp_path).run([Deck("netlist/two_pads", text, ["sub1", "sub2", "vss1", "vss2"])])
-    assert values["sub1"] == pytest.approx(20e-3, rel=1e-6)
-    assert values["vss1"] == pytest.approx(40e-3, rel=1e-6)
-    assert values["sub2"] == pytest.approx(0, abs=1e-9)
-    assert values["vss2"] == pytest.approx(0, abs=1e-9)
+    assert values["sub1"] == close(20e-3, rel=1e-6)
+    assert values["vss1"] == close(40e-3, rel=1e-6)
+    assert values["sub2"] == close(0, absolute=1e-9)
+    assert values["vss2"] == close(0, absolute=1e-9)
 
 
 @pytest.mark.parametrize("cell, has_sub", [

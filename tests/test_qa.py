@@ -8,6 +8,7 @@ from aspen_bounce import measure, qa
 from aspen_bounce.cells import CELLS, TABLES, Cell, Pin
 from aspen_bounce.config import Corner
 from aspen_bounce.spice import Runner
+from tolerance import close
 
 ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases" / "qa"
@@ -98,17 +99,17 @@ def test_tables_follow_index_1_and_units_convert(tmp_path):
     library = qa.Library(PADS)
     table = library.table(TRI, "pad", "c2p_en", "three_state_disable", "cell_rise")
     # Rows follow the slew: 1 and 3 ns at 1 pF, 2 and 4 ns at 3 pF
-    assert table.at(0.2 * NS, 2.5 * PF) == pytest.approx(2.75 * NS, rel=1e-12, abs=0)
-    assert table.at(0.3 * NS, 1 * PF) == pytest.approx(3 * NS, rel=1e-12, abs=0)
-    assert library.capacitance(INOUT, "pad") == pytest.approx(0.2 * PF, rel=1e-12, abs=0)
-    assert library.smallest_load(INOUT, "p2c") == pytest.approx(0.02 * PF, rel=1e-12, abs=0)
+    assert table.at(0.2 * NS, 2.5 * PF) == close(2.75 * NS, rel=1e-12)
+    assert table.at(0.3 * NS, 1 * PF) == close(3 * NS, rel=1e-12)
+    assert library.capacitance(INOUT, "pad") == close(0.2 * PF, rel=1e-12)
+    assert library.smallest_load(INOUT, "p2c") == close(0.02 * PF, rel=1e-12)
 
     femto = edited(tmp_path, 'time_unit : "1ns";\n  capacitive_load_unit (1, pf);',
                    'time_unit : "1ps";\n  capacitive_load_unit (1, ff);')
-    assert femto.capacitance(INOUT, "pad") == pytest.approx(0.2e-15, rel=1e-12, abs=0)
+    assert femto.capacitance(INOUT, "pad") == close(0.2e-15, rel=1e-12)
     table = femto.table(TRI, "pad", "c2p_en", "three_state_disable", "cell_rise")
-    assert table.slews == pytest.approx([0.1 * PS, 0.3 * PS], rel=1e-12, abs=0)
-    assert table.values[1] == pytest.approx([3 * PS, 4 * PS], rel=1e-12, abs=0)
+    assert table.slews == close([0.1 * PS, 0.3 * PS], rel=1e-12)
+    assert table.values[1] == close([3 * PS, 4 * PS], rel=1e-12)
 
 
 def test_point_on_the_table_edge_after_unit_scaling():
@@ -269,7 +270,7 @@ def test_checks_just_past_the_bound(check, deck_part, name, excess, passes):
     outcome = qa.run_checks(PADS, TYP, POINTS, NETLIST, CannedRunner(shifted))[check]
     assert outcome.problem is None
     assert outcome.passed is passes
-    assert outcome.worst.share == pytest.approx(abs(excess) / 0.05, rel=1e-6)
+    assert outcome.worst.share == close(abs(excess) / 0.05, rel=1e-6)
 
 
 def test_one_printed_value_missing_fails_its_check():
@@ -334,7 +335,7 @@ def test_small_signal_deck_on_one_picofarad(runner):
     netlist = ".subckt one_picofarad pad vss\nC1 pad vss 1p\n.ends one_picofarad\n"
     deck = qa.capacitance_deck(cell, TYP, netlist, {}, "test/ac")
     [values] = runner.run([deck])
-    assert qa.small_signal_capacitance(values, deck.name) == pytest.approx(1 * PF, rel=1e-5, abs=0)
+    assert qa.small_signal_capacitance(values, deck.name) == close(1 * PF, rel=1e-5)
 
 
 def test_receiver_deck_on_a_clamped_follower(runner):
@@ -349,10 +350,10 @@ def test_receiver_deck_on_a_clamped_follower(runner):
     deck = qa.receiver_deck(cell, TYP, netlist, slew, 0.024 * PF, "test/receiver")
     [values] = runner.run([deck])
     found = qa.receiver_point(values, TYP, deck.name)
-    assert found["cell_rise"] == pytest.approx(-0.3 * ramp, rel=1e-3, abs=0)
-    assert found["cell_fall"] == pytest.approx(0.3 * ramp, rel=1e-3, abs=0)
-    assert found["rise_transition"] == pytest.approx(0.32 * ramp, rel=1e-3, abs=0)
-    assert found["fall_transition"] == pytest.approx(0.32 * ramp, rel=1e-3, abs=0)
+    assert found["cell_rise"] == close(-0.3 * ramp, rel=1e-3)
+    assert found["cell_fall"] == close(0.3 * ramp, rel=1e-3)
+    assert found["rise_transition"] == close(0.32 * ramp, rel=1e-3)
+    assert found["fall_transition"] == close(0.32 * ramp, rel=1e-3)
 
 
 def test_disable_deck_on_behavioural_drivers(runner):
@@ -370,12 +371,12 @@ def test_disable_deck_on_behavioural_drivers(runner):
              for edge in ("rise", "fall")]
     found = {}
     for edge, deck, values in zip(("rise", "fall"), decks, runner.run(decks)):
-        assert values["held"] == pytest.approx(1e-3, rel=1e-6, abs=0)
+        assert values["held"] == close(1e-3, rel=1e-6)
         found |= qa.disable_point(values, TYP, edge, deck.name)
-    assert found["cell_rise"] == pytest.approx(0.4 * ramp, rel=1e-3, abs=0)
-    assert found["rise_transition"] == pytest.approx(0.8 * ramp, rel=1e-3, abs=0)
-    assert found["cell_fall"] == pytest.approx((0.5 - math.sqrt(0.1)) * ramp, rel=1e-3, abs=0)
-    assert found["fall_transition"] == pytest.approx((math.sqrt(0.9) - math.sqrt(0.1)) * ramp, rel=1e-3, abs=0)
+    assert found["cell_rise"] == close(0.4 * ramp, rel=1e-3)
+    assert found["rise_transition"] == close(0.8 * ramp, rel=1e-3)
+    assert found["cell_fall"] == close((0.5 - math.sqrt(0.1)) * ramp, rel=1e-3)
+    assert found["fall_transition"] == close((math.sqrt(0.9) - math.sqrt(0.1)) * ramp, rel=1e-3)
 
 
 # Enable arcs
@@ -395,7 +396,7 @@ def test_enable_worst_point_in_either_order(excesses):
     assert outcome.passed
     worst = points[excesses.index(0.045)]
     assert (outcome.worst.table, outcome.worst.slew, outcome.worst.load) == ("cell_fall", *worst)
-    assert outcome.worst.share == pytest.approx(0.9, rel=1e-6)
+    assert outcome.worst.share == close(0.9, rel=1e-6)
 
 
 def test_enable_needs_a_held_start_and_a_settled_pad():
@@ -480,7 +481,7 @@ def test_inverted_three_state_fails_the_logic_check(tmp_path):
 
     # Per cell, the two vectors of each c2p_en level whose pull works against the data
     assert sum(not entry.passed for entry in outcome.entries) == 2 * 4
-    assert outcome.worst.share == pytest.approx(10, rel=1e-9)
+    assert outcome.worst.share == close(10)
 
 
 TRI_PAD = '      function : "c2p";\n      three_state : "c2p_en\'";\n      capacitance : 0.15;'
@@ -530,10 +531,10 @@ def test_enable_deck_on_a_behavioural_tri_state_driver(runner):
     found = {}
     for edge, deck, values in zip(("rise", "fall"), decks, runner.run(decks)):
         found |= qa.enable_point(values, TYP, edge, deck.name)
-    assert found["cell_rise"] == pytest.approx(1 * NS * math.log(2), rel=2e-3, abs=0)
-    assert found["rise_transition"] == pytest.approx(1 * NS * math.log(9), rel=2e-3, abs=0)
-    assert found["cell_fall"] == pytest.approx(2 * NS * math.log(2), rel=2e-3, abs=0)
-    assert found["fall_transition"] == pytest.approx(2 * NS * math.log(9), rel=2e-3, abs=0)
+    assert found["cell_rise"] == close(1 * NS * math.log(2), rel=2e-3)
+    assert found["rise_transition"] == close(1 * NS * math.log(9), rel=2e-3)
+    assert found["cell_fall"] == close(2 * NS * math.log(2), rel=2e-3)
+    assert found["fall_transition"] == close(2 * NS * math.log(9), rel=2e-3)
 
 
 RELEASED = (".subckt released c2p c2p_en iovdd iovss p2c pad vdd vss\n"
@@ -555,7 +556,7 @@ def test_logic_deck_on_behavioural_cells(runner):
 
     # 100 Ohm against the 35 kOhm pull leaves a driven pad 0.28% of vddio off its rail
     assert found[0].passed
-    assert found[0].worst.share * 10 == pytest.approx(100 / 35.1e3 * 100, rel=1e-3)
+    assert found[0].worst.share * 10 == close(100 / 35.1e3 * 100, rel=1e-3)
 
     # Released with the pull against the data: c2p 0 pulled high, c2p 1 pulled low
     assert not found[1].passed

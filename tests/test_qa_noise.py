@@ -8,6 +8,7 @@ from aspen_bounce.cells import CELLS, Cell
 from aspen_bounce.config import Corner
 from aspen_bounce.spice import Runner
 from test_qa import NoRunner, edited as edited_library
+from tolerance import close
 
 ROOT = Path(__file__).parents[1]
 NOISE = Path(__file__).parent / "cases" / "qa" / "noise.lib"
@@ -71,15 +72,15 @@ def test_noise_table_off_the_grid_in_the_last_interval(tmp_path):
     # 0.21 pF, u = 11/19 and v = 0.75:
     # (8/19)(0.25 * 1.08 + 0.75 * 1.1) + (11/19)(0.25 * 0.73 + 0.75 * 0.75) = (8.76 + 8.195) / 19 V
     table = qa.Library(NOISE).noise_table(IN, "low")
-    assert table.at(12 * NS, 0.21 * PF) == pytest.approx(16.955 / 19, rel=1e-12, abs=0)
+    assert table.at(12 * NS, 0.21 * PF) == close(16.955 / 19, rel=1e-12)
 
     # 3.12 V, 3.14 V at 10 ns and 3.015 V, 3.03 V at 20 ns; at 17.5 ns, 0.15 pF, u = 0.75 and v = 0.25:
     # 0.25 (0.75 * 3.12 + 0.25 * 3.14) + 0.75 (0.75 * 3.015 + 0.25 * 3.03) = 0.78125 + 2.2640625 V
     table = qa.Library(NOISE).noise_table(IN, "high")
-    assert table.at(17.5 * NS, 0.15 * PF) == pytest.approx(0.78125 + 2.2640625, rel=1e-12, abs=0)
+    assert table.at(17.5 * NS, 0.15 * PF) == close(0.78125 + 2.2640625, rel=1e-12)
 
     milli = edited(tmp_path, 'voltage_unit : "1V";', 'voltage_unit : "1mV";')
-    assert milli.noise_table(IN, "low").at(12 * NS, 0.21 * PF) == pytest.approx(16.955e-3 / 19, rel=1e-12, abs=0)
+    assert milli.noise_table(IN, "low").at(12 * NS, 0.21 * PF) == close(16.955e-3 / 19, rel=1e-12)
 
 
 @pytest.mark.parametrize("old, new, message", [

@@ -1,9 +1,8 @@
-import pytest
-
 from aspen_bounce import characterise
 from aspen_bounce.config import Corner
 from aspen_bounce.cells import TABLES, Arc
 from aspen_bounce.characterise import ArcJob
+from tolerance import close
 
 NS, PS, PF = 1e-9, 1e-12, 1e-12
 ARC = Arc("a", "y", "positive_unate", settle=1e-9, step=1e-12)
@@ -42,7 +41,7 @@ def test_midpoint_just_past_half_the_bound_splits(monkeypatch):
 def test_midpoint_just_inside_half_the_bound_stays(monkeypatch):
     job = refined(monkeypatch, lambda slew, load: 10 + 3.96 * slew ** 2)
     assert job.slews == [0.0, 1 * NS, 2 * NS]
-    assert job.between()["cell_rise"]["share"] == pytest.approx(0.99 / 2, rel=1e-6)
+    assert job.between()["cell_rise"]["share"] == close(0.99 / 2, rel=1e-6)
 
 
 def test_load_axis_splits_on_its_own(monkeypatch):

@@ -13,6 +13,7 @@ from aspen_bounce.spice import (
     subcircuits,
     values_from_log,
 )
+from tolerance import close
 
 CASES = Path(__file__).parent / "cases" / "spice"
 NGSPICE = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
@@ -38,8 +39,8 @@ def test_good_deck_then_cache(tmp_path):
     lines = []
     good = deck("rc_two_values", ["t50", "vmax"])
     [values] = runner(tmp_path, lines).run([good], label="rc")
-    assert values["t50"] == pytest.approx(1.2345e-9, rel=0.01, abs=0)
-    assert values["vmax"] == pytest.approx(0.999922, abs=1e-5)
+    assert values["t50"] == close(1.2345e-9, rel=0.01)
+    assert values["vmax"] == close(0.999922, rel=1e-5)
     assert lines == ["rc 1/1 decks, 0 from cache: rc/rc_two_values"]
 
     [entry_path] = cache_files(tmp_path)
@@ -200,7 +201,7 @@ def test_a_fallback_that_fails_after_a_completion_still_fails():
 
 def test_operating_point_decks_in_ngspice(tmp_path):
     [values] = runner(tmp_path).run([deck("op_source_stepping", ["va"], "op/good")])
-    assert values["va"] == pytest.approx(0.2416491, rel=1e-6)
+    assert values["va"] == close(0.2416491, rel=1e-6)
     with pytest.raises(SpiceError, match="op/bad: .*operating point could not be simulated"):
         runner(tmp_path).run([deck("op_all_fallbacks_fail", ["va"], "op/bad")])
 

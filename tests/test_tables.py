@@ -2,6 +2,7 @@ import pytest
 
 from aspen_bounce import measure
 from aspen_bounce.characterise import ArcJob
+from tolerance import close
 
 INDEX_1 = [1.0, 2.0, 4.0]
 INDEX_2 = [10.0, 20.0, 40.0]
@@ -11,19 +12,19 @@ TABLE = [[1.0, 2.0, 3.0], [4.0, 5.0, 7.0], [6.0, 11.0, 13.0]]
 def test_interpolation_in_the_last_interval_of_both_axes():
     # u = (3 - 2) / 2 = 0.5 and v = (25 - 20) / 20 = 0.25 on corners 5, 11, 7, 13
     expected = 0.375 * 5 + 0.375 * 11 + 0.125 * 7 + 0.125 * 13
-    assert measure.interpolate(INDEX_1, INDEX_2, TABLE, 3.0, 25.0) == pytest.approx(expected)
-    assert expected == pytest.approx(8.5)
+    assert measure.interpolate(INDEX_1, INDEX_2, TABLE, 3.0, 25.0) == close(expected)
+    assert expected == close(8.5)
 
 
 def test_interpolation_off_the_grid_in_one_axis_at_a_time():
-    assert measure.interpolate(INDEX_1, INDEX_2, TABLE, 1.5, 10.0) == pytest.approx(2.5)
-    assert measure.interpolate(INDEX_1, INDEX_2, TABLE, 1.0, 15.0) == pytest.approx(1.5)
-    assert measure.interpolate(INDEX_1, INDEX_2, TABLE, 4.0, 40.0) == pytest.approx(13.0)
+    assert measure.interpolate(INDEX_1, INDEX_2, TABLE, 1.5, 10.0) == close(2.5)
+    assert measure.interpolate(INDEX_1, INDEX_2, TABLE, 1.0, 15.0) == close(1.5)
+    assert measure.interpolate(INDEX_1, INDEX_2, TABLE, 4.0, 40.0) == close(13.0)
 
 
 def test_interpolation_keeps_rows_on_index_1():
     transposed = [list(row) for row in zip(*TABLE)]
-    assert measure.interpolate(INDEX_1, INDEX_2, transposed, 3.0, 25.0) != pytest.approx(8.5)
+    assert measure.interpolate(INDEX_1, INDEX_2, transposed, 3.0, 25.0) != close(8.5, rel=1e-6)
 
 
 @pytest.mark.parametrize("x, y", [(0.5, 10.0), (4.5, 10.0), (1.0, 9.0), (1.0, 41.0)])
@@ -40,9 +41,9 @@ def test_interpolation_rejects_a_garbled_table():
 
 
 def test_bound_is_five_percent_or_two_picoseconds():
-    assert measure.bound(40e-12) == pytest.approx(2e-12, rel=1e-9, abs=0)
-    assert measure.bound(100e-12) == pytest.approx(5e-12, rel=1e-9, abs=0)
-    assert measure.bound(-100e-12) == pytest.approx(5e-12, rel=1e-9, abs=0)
+    assert measure.bound(40e-12) == close(2e-12)
+    assert measure.bound(100e-12) == close(5e-12)
+    assert measure.bound(-100e-12) == close(5e-12)
     assert 2.01e-12 > measure.bound(40.1e-12)
     assert 5.01e-12 > measure.bound(100e-12)
 
