@@ -5,25 +5,27 @@
 #   make netlist    the kit CDL converted again, build/netlist/sg13g2_io.sp
 #   make signoff    signoff run on the CI sample
 #   make qa         own QA of the CI sample against direct ngspice runs, build/sample/typ/qa
+#   make bench      a cold build of the CI sample, timed (BENCH_CELLS=config/cells.txt for all five)
 
 PYTHON ?= python3
 CORNERS ?= typ
 CELLS ?= config/cells.txt
 SAMPLE_CELLS := config/ci_sample.txt
+BENCH_CELLS ?= $(SAMPLE_CELLS)
 WORKERS ?=
 DATE := $(shell date +%F)
 
 VENV := .venv
 PY := $(VENV)/bin/python
 SETUP := $(VENV)/.installed
-SOURCES := $(filter-out aspen_bounce/qa.py aspen_bounce/decks/qa_%,$(wildcard aspen_bounce/*.py aspen_bounce/decks/*.j2))
+SOURCES := $(filter-out aspen_bounce/qa.py aspen_bounce/bench.py aspen_bounce/decks/qa_%,$(wildcard aspen_bounce/*.py aspen_bounce/decks/*.j2))
 export PDK := ihp-sg13g2
 
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set; it must hold the ihp-sg13g2 kit)
 endif
 
-.PHONY: all test sample netlist signoff qa check clean
+.PHONY: all test sample netlist signoff qa bench check clean
 .DELETE_ON_ERROR:
 
 all: $(foreach corner,$(CORNERS),build/lib/$(corner)/aspen_bounce_$(corner).lib)
@@ -58,6 +60,9 @@ signoff: sample netlist
 
 qa: build/sample/typ/aspen_bounce_typ.lib config/qa.toml
 	$(PY) -m aspen_bounce.qa --lib $< --corner typ --out build/sample/typ/qa $(if $(WORKERS),--workers $(WORKERS))
+
+bench: $(SETUP)
+	$(PY) -m aspen_bounce.bench --cells $(BENCH_CELLS) $(if $(WORKERS),--workers $(WORKERS))
 
 clean:
 	rm -rf build

@@ -176,13 +176,14 @@ def capacitance_deck(cell, pin, corner, netlist_text, label, loads):
     return Deck(label, text, ["charge_rise", "charge_fall"])
 
 
-# Immunity bench: one triangular pulse on a receiving pad, one deck a height
+# Immunity bench: a receiving pad loaded once, then one triangular pulse a step
 IMMUNITY_START = 0.5e-9
 IMMUNITY_TAIL = 4e-9
 IMMUNITY_END = 0.1e-9
 IMMUNITY_STEP = 5e-12
 IMMUNITY_STEPS_PER_WIDTH = 50
 IMMUNITY_NAMES = ("rest", "extreme", "end")
+SIDES = ("low", "high")
 
 
 def receiving_arc(cell):
@@ -192,20 +193,33 @@ def receiving_arc(cell):
                  and cell.pin(arc.pin).domain == "core"), None)
 
 
-def immunity_deck(cell, corner, netlist_text, side, width, height, load, label):
-    """A positive pulse from 0 V for noise_immunity_low, a negative one from vddio for _high."""
+def _rest(corner, side):
+    if side not in SIDES:
+        raise ValueError(f"noise immunity side {side!r} is neither low nor high")
+    return 0.0 if side == "low" else corner.vddio
+
+
+def immunity_base(cell, corner, netlist_text, side, load, label):
+    """The receiving pad at rest with its p2c load, to which immunity_step applies each pulse."""
     arc = receiving_arc(cell)
     if arc is None:
         raise ValueError(f"{cell.name} has no pad-to-core arc to measure immunity on")
-    if side not in ("low", "high"):
-        raise ValueError(f"noise immunity side {side!r} is neither low nor high")
-    rest = 0.0 if side == "low" else corner.vddio
-    peak = height if side == "low" else corner.vddio - height
-    stop = IMMUNITY_START + width + IMMUNITY_TAIL
     text = render("immunity.sp.j2", cell=cell.name, pin=arc.related, output=arc.pin, side=side,
                   corner=corner, subcircuits=subcircuits(netlist_text, [cell.name]),
                   ties={name: rail(corner, level) for name, level in arc.ties}, ports=cell.ports,
-                  width=width, height=height, load=load, rest=rest, peak=peak, start=IMMUNITY_START,
-                  step=min(IMMUNITY_STEP, width / IMMUNITY_STEPS_PER_WIDTH), stop=stop,
-                  end=stop - IMMUNITY_END)
-    return Deck(label, text, list(IMMUNITY_NAMES))
+                  load=load, rest=_rest(corner, side))
+    return Deck(label, text, [])
+
+
+def immunity_step(output, corner, side, width, height):
+    """Control lines of one pulse: a positive one from 0 V for noise_immunity_low, a negative one
+    from vddio for _high. Returns the lines and the names they print."""
+    if not width > 0:
+        raise ValueError(f"pulse width {width!r} is not positive")
+    rest = _rest(corner, side)
+    peak = height if side == "low" else corner.vddio - height
+    stop = IMMUNITY_START + width + IMMUNITY_TAIL
+    text = render("immunity_step.j2", output=output, side=side, width=width, height=height, rest=rest,
+                  peak=peak, start=IMMUNITY_START, step=min(IMMUNITY_STEP, width / IMMUNITY_STEPS_PER_WIDTH),
+                  stop=stop, end=stop - IMMUNITY_END)
+    return text, list(IMMUNITY_NAMES)

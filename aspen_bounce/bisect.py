@@ -107,27 +107,94 @@ def search(full_swing, guess=None, resolution=RESOLUTION, steps=STEPS):
     return Found(found.amplitude, found.low, found.high, found.steps, found.runs + 1)
 
 
-def floor(narrowest, widest, ratio=FLOOR_RATIO, steps=STEPS):
+def guided(full_swing, guess, spread, resolution=RESOLUTION, steps=STEPS):
+    """Start at a predicted amplitude and step out from it, rather than bracketing both sides.
+
+    The first run at the guess tells on which side the crossing lies. The far end of the bracket
+    is spread away on that side and doubles its distance until it holds the crossing, up to 0 V
+    and the full swing, and the bracket is then halved down to the resolution.
+    """
+    if not full_swing > 0:
+        raise BisectionError(f"full swing {full_swing!r} is not positive")
+    if not (math.isfinite(guess) and 0 <= guess <= full_swing):
+        raise BisectionError(f"guess {guess!r} lies outside 0 V to the full swing {full_swing} V")
+    if not (math.isfinite(spread) and spread > 0):
+        raise BisectionError(f"spread {spread!r} is not positive")
+    known = {}
+    if (yield from _probe(known, guess)):
+        high, step = guess, spread
+        low = max(0.0, high - step)
+        while (yield from _probe(known, low)):
+            if low <= 0:
+                raise BisectionError(f"the receiver flips with no pulse (0 V to {high:.4g} V holds no crossing)")
+            high, step = low, 2 * step
+            low = max(0.0, high - step)
+    else:
+        low, step = guess, spread
+        high = min(full_swing, low + step)
+        while not (yield from _probe(known, high)):
+            if high >= full_swing:
+                raise BisectionError(f"no crossing between {low:.4g} V and the full swing {full_swing:.4g} V")
+            low, step = high, 2 * step
+            high = min(full_swing, low + step)
+
+    taken = 0
+    while high - low > resolution:
+        if taken == steps:
+            raise BisectionError(f"{steps} steps left a bracket of {(high - low) * 1e3:.3g} mV "
+                                 f"({low:.4g} V to {high:.4g} V), wider than {resolution * 1e3:.3g} mV")
+        middle = (low + high) / 2
+        if (yield from _probe(known, middle)):
+            high = middle
+        else:
+            low = middle
+        taken += 1
+    return Found((low + high) / 2, low, high, taken, len(known))
+
+
+def floor(narrowest, widest, ratio=FLOOR_RATIO, steps=STEPS, guess=None):
     """Narrowest width (seconds) that a full-swing pulse flips, halving the interval in log width.
 
-    Returns None where even the widest pulse holds.
+    Without a guess both ends of the range are run first. With one, the guess is run and the
+    bracket steps out from it by ratio on the side it points to, doubling in log width up to the
+    ends of the range. Returns None where even the widest pulse holds.
     """
     if not 0 < narrowest < widest:
         raise BisectionError(f"width range {narrowest!r} to {widest!r} is empty")
-    [flipped] = _answer((yield [narrowest]), 1)
-    if flipped:
-        return narrowest
-    [flipped] = _answer((yield [widest]), 1)
-    if not flipped:
-        return None
-    low, high = narrowest, widest
+    known = {}
+    if guess is None:
+        if (yield from _probe(known, narrowest)):
+            return narrowest
+        if not (yield from _probe(known, widest)):
+            return None
+        low, high = narrowest, widest
+    else:
+        if not narrowest <= guess <= widest:
+            raise BisectionError(f"floor guess {guess!r} lies outside {narrowest!r} to {widest!r}")
+        factor = ratio
+        if (yield from _probe(known, guess)):
+            high = guess
+            low = max(narrowest, high / factor)
+            while (yield from _probe(known, low)):
+                if low <= narrowest:
+                    return narrowest
+                high, factor = low, factor * factor
+                low = max(narrowest, high / factor)
+        else:
+            low = guess
+            high = min(widest, low * factor)
+            while not (yield from _probe(known, high)):
+                if high >= widest:
+                    return None
+                low, factor = high, factor * factor
+                high = min(widest, low * factor)
+
     taken = 0
-    while high / low > ratio:
+    while high / low > ratio * (1 + 1e-9):
         if taken == steps:
             raise BisectionError(f"{steps} steps left the width floor between {low:.4g} s and {high:.4g} s")
         middle = float(f"{math.sqrt(low * high):.6g}")
-        [flipped] = _answer((yield [middle]), 1)
-        if flipped:
+        if (yield from _probe(known, middle)):
             high = middle
         else:
             low = middle

@@ -1,13 +1,11 @@
 """Arc tables and pin capacitance of a list of cells at one corner."""
 
-import copy
 import json
-import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import benches, bisect, fit, measure
+from . import benches, immunity, measure
 from .cells import TABLES, cell as cell_definition, kit_grid
 from .config import KIT, kit_root
 
@@ -17,14 +15,6 @@ REFINE_SHARE = 0.5
 REFINE_ROUNDS = 3
 ARC_PERCENT = 5.0
 ARC_FLOOR = 2e-12
-
-# Noise immunity: the width range searched for each table's floor, and the candidate widths the
-# sampler picks from, geometric from the floor to the widest
-NARROWEST = 0.05e-9
-WIDEST = 20e-9
-CANDIDATE_WIDTHS = 12
-SIDES = ("low", "high")
-PROGRESS_ROUNDS = 25
 
 
 @dataclass
@@ -67,242 +57,55 @@ def midpoints(job):
     return found
 
 
-def run_points(runner, corner, netlist_text, jobs_points, tag, count):
-    """Simulate the given points of each arc job; returns {job index: {(slew, load): tables}}."""
-    decks, plan = [], []
-    for number, (job, points) in enumerate(jobs_points):
-        if not points:
-            continue
-        made = benches.arc_decks(job.cell, job.arc, corner, netlist_text, points, f"{job.label}/{tag}")
-        decks += made
-        plan.append((number, job, points, made))
-    results = runner.run(decks, label=f"{corner.name} {tag}") if decks else []
+def simulate(job, corner, netlist_text, points, tag, count):
+    """Simulate points of one arc job; a generator that yields its decks, returns {(slew, load): tables}."""
+    if not points:
+        return {}
+    decks = benches.arc_decks(job.cell, job.arc, corner, netlist_text, points, f"{job.label}/{tag}")
+    results = yield decks
     count["decks"] += len(decks)
-    count["points"] += sum(len(points) for _, _, points, _ in plan)
-    found, offset = {}, 0
-    for number, job, points, made in plan:
-        part = results[offset:offset + len(made)]
-        offset += len(made)
-        found[number] = benches.arc_results(job.cell, job.arc, corner, made, points, part)
-    return found
+    count["points"] += len(points)
+    return benches.arc_results(job.cell, job.arc, corner, decks, points, results)
 
 
-def refine(runner, corner, netlist_text, jobs, count, log=print):
+def arc_flow(job, corner, netlist_text, count, log=print):
+    """The grid of one arc job, then rounds of midpoint checks that split intervals where
+    interpolation misses. Each job goes on as soon as its own decks are done."""
+    job.values.update((yield from simulate(job, corner, netlist_text, job.missing(), "grid0", count)))
     for round_number in range(REFINE_ROUNDS + 1):
         last = round_number == REFINE_ROUNDS
-        candidates = [midpoints(job) for job in jobs]
-        if not any(candidates):
+        entries = midpoints(job)
+        if not entries:
             return
-        requests = [(job, [benches.Point(0, *entry[3], job.arc.settle) for entry in entries])
-                    for job, entries in zip(jobs, candidates)]
-        simulated = run_points(runner, corner, netlist_text, requests, f"between{round_number}", count)
-        grown = []
-        for number, (job, entries) in enumerate(zip(jobs, candidates)):
-            added = {"slew": set(), "load": set()}
-            for axis, low, high, point, ends in entries:
-                interval = job.checked.setdefault((axis, low, high), {})
-                truth = simulated[number][point]
-                for table in TABLES:
-                    guess = (job.values[ends[0]][table] + job.values[ends[1]][table]) / 2
-                    error = abs(guess - truth[table])
-                    share = error / measure.bound(truth[table], ARC_PERCENT, ARC_FLOOR)
-                    if table not in interval or share > interval[table]["share"]:
-                        interval[table] = {"share": share, "error_s": error, "slew": point[0],
-                                           "load": point[1], "round": round_number}
-                    if share > REFINE_SHARE and not last:
-                        added[axis].add(point[0] if axis == "slew" else point[1])
-            for axis, index in (("slew", job.slews), ("load", job.loads)):
-                if added[axis]:
-                    index[:] = sorted(set(index) | added[axis])
-            if added["slew"] or added["load"]:
-                grown.append(job)
-            for entry in entries:
-                job.values.setdefault(entry[3], simulated[number][entry[3]])
-        if grown:
-            log(f"{corner.name}: grids grew in round {round_number}: "
-                + ", ".join(f"{job.label} {len(job.slews)}x{len(job.loads)}" for job in grown))
-            found = run_points(runner, corner, netlist_text, [(job, job.missing()) for job in jobs], f"grid{round_number + 1}", count)
-            for number, job in enumerate(jobs):
-                job.values.update(found.get(number, {}))
-        else:
+        points = [benches.Point(0, *entry[3], job.arc.settle) for entry in entries]
+        simulated = yield from simulate(job, corner, netlist_text, points, f"between{round_number}", count)
+        added = {"slew": set(), "load": set()}
+        for axis, low, high, point, ends in entries:
+            interval = job.checked.setdefault((axis, low, high), {})
+            truth = simulated[point]
+            for table in TABLES:
+                guess = (job.values[ends[0]][table] + job.values[ends[1]][table]) / 2
+                error = abs(guess - truth[table])
+                share = error / measure.bound(truth[table], ARC_PERCENT, ARC_FLOOR)
+                if table not in interval or share > interval[table]["share"]:
+                    interval[table] = {"share": share, "error_s": error, "slew": point[0],
+                                       "load": point[1], "round": round_number}
+                if share > REFINE_SHARE and not last:
+                    added[axis].add(point[0] if axis == "slew" else point[1])
+        for axis, index in (("slew", job.slews), ("load", job.loads)):
+            if added[axis]:
+                index[:] = sorted(set(index) | added[axis])
+        for entry in entries:
+            job.values.setdefault(entry[3], simulated[entry[3]])
+        if not (added["slew"] or added["load"]):
             return
+        log(f"{corner.name}: {job.label} grew to {len(job.slews)}x{len(job.loads)} in round {round_number}")
+        job.values.update((yield from simulate(job, corner, netlist_text, job.missing(),
+                                               f"grid{round_number + 1}", count)))
 
 
-# Noise immunity
-
-class ImmunityError(ValueError):
-    pass
-
-
-@dataclass(frozen=True)
-class Run:
-    width: float
-    height: float
-    load: float
-
-
-@dataclass
-class Immunity:
-    side: str
-    floor: float
-    widths: list
-    loads: list
-    rows: list
-    sampled: dict
-    max_std: float
-    reason: str
-    runs: int
-
-
-def _as_runs(process, make):
-    """Pass a search's requests on as Run records, and the answers back."""
-    try:
-        requests = next(process)
-        while True:
-            answers = yield [make(request) for request in requests]
-            requests = process.send(answers)
-    except StopIteration as stop:
-        return stop.value
-
-
-def geometric(first, last, count):
-    ratio = (last / first) ** (1 / (count - 1))
-    inner = [float(f"{first * ratio ** step:.4g}") for step in range(1, count - 1)]
-    return [first, *inner, last]
-
-
-def neighbour(point, measured):
-    """Result of the measured point nearest in log width, at the nearest load."""
-    if not measured:
-        return None
-    width, load = point
-    nearest = min(measured, key=lambda other: (abs(other[1] - load), abs(math.log(other[0] / width))))
-    return measured[nearest].amplitude
-
-
-def _chain(points, measured, full_swing):
-    """Points of one load in order of width, each search starting around its neighbour's result."""
-    found = {}
-    for width, load in points:
-        guess = neighbour((width, load), {**measured, **found})
-        result = yield from _as_runs(bisect.search(full_swing, guess),
-                                     lambda height, width=width, load=load: Run(width, height, load))
-        if result.immune:
-            raise ImmunityError(f"a full swing does not flip the receiver at {width * 1e9:.4g} ns, "
-                                f"{load * 1e12:.4g} pF, above the table's floor")
-        found[(width, load)] = result
-    return found
-
-
-def _strip(pair):
-    return pair[1]
-
-
-def immunity_table(side, full_swing, loads):
-    """Floor, sampling and fitted table of one side of one receiving pin."""
-    ends = (loads[0], loads[-1])
-    floors = yield from _as_runs(
-        bisect.parallel({load: bisect.floor(NARROWEST, WIDEST) for load in ends}),
-        lambda pair: Run(pair[1], full_swing, pair[0]))
-    if any(width is None for width in floors.values()):
-        raise ImmunityError(f"a full swing of {WIDEST * 1e9:.4g} ns does not flip the receiver "
-                            f"({side} side), so no table can start")
-    floor = max(floors.values())
-    widths = geometric(floor, WIDEST, CANDIDATE_WIDTHS)
-
-    sampler = fit.sample(widths, loads)
-    measured = {}
-    points = next(sampler)
-    while True:
-        chains = {}
-        for point in sorted(points):
-            chains.setdefault(point[1], []).append(point)
-        found = yield from _as_runs(
-            bisect.parallel({load: _chain(chain, measured, full_swing) for load, chain in chains.items()}), _strip)
-        for part in found.values():
-            measured.update(part)
-        try:
-            points = sampler.send([measured[point].amplitude for point in points])
-        except StopIteration as stop:
-            sampled = stop.value
-            break
-
-    index = fit.index_widths(sampled.model, floor, WIDEST, loads)
-    return Immunity(side, floor, index, list(loads), fit.table(sampled.model, index, loads),
-                    {point: measured[point] for point in sampled.points}, sampled.max_std, sampled.reason,
-                    sum(result.runs for result in measured.values()))
-
-
-def immunity(cells, corner, runner, netlist_text, loads, log=print):
-    """{(cell name, side): Immunity} for every receiving cell, each table sampled side by side."""
-    tables = {}
-    for cell in cells:
-        if benches.receiving_arc(cell) is not None:
-            for side in SIDES:
-                tables[(cell.name, side)] = immunity_table(side, corner.vddio, loads[cell.name])
-    if not tables:
-        return {}
-    by_name = {cell.name: cell for cell in cells}
-    quiet = copy.copy(runner)
-    quiet.log = lambda line: None
-    count = {"runs": 0, "rounds": 0}
-
-    def answer(requests):
-        decks = []
-        for (name, side), run in requests:
-            label = (f"immunity/{corner.name}/{name}/{side}/"
-                     f"{run.width * 1e9:.6g}ns_{run.load * 1e12:.6g}pF_{run.height:.6g}V")
-            decks.append(benches.immunity_deck(by_name[name], corner, netlist_text, side,
-                                               run.width, run.height, run.load, label))
-        results = quiet.run(decks, label=f"{corner.name} immunity")
-        count["runs"] += len(decks)
-        count["rounds"] += 1
-        if count["rounds"] % PROGRESS_ROUNDS == 0:
-            log(f"{corner.name} immunity: {count['runs']} decks in {count['rounds']} rounds")
-        return [measure.immunity_run(values, key[1], corner.vdd, where=deck.name)
-                for (key, _), values, deck in zip(requests, results, decks)]
-
-    found = bisect.drive(bisect.parallel(tables), answer)
-    for (name, side), table in found.items():
-        log(f"{corner.name}: {name} noise_immunity_{side}: floor {table.floor * 1e9:.4g} ns, "
-            f"{len(table.sampled)} points of {table.runs} runs, largest deviation "
-            f"{table.max_std * 1e3:.3g} mV ({table.reason}), {len(table.widths)}x{len(table.loads)} table")
-    log(f"{corner.name}: immunity {count['runs']} decks in {count['rounds']} rounds, cached or run")
-    return found
-
-
-def noise_timings(arc, tables):
-    """Timing entries that join the pad-to-p2c group, one per side, each with its own index."""
-    entries = []
-    for table in tables:
-        entries.append({
-            "related_pin": arc.related, "timing_sense": arc.sense, "timing_type": arc.kind,
-            "template": noise_template(table), "index_1": table.widths, "index_2": table.loads,
-            "tables": {f"noise_immunity_{table.side}": table.rows},
-        })
-    return entries
-
-
-def noise_template(table):
-    return f"noise_template_{len(table.widths)}x{len(table.loads)}"
-
-
-def noise_templates(found):
-    """Header groups for every noise table shape, indexed by the first table of that shape."""
-    templates = {}
-    for table in found.values():
-        templates.setdefault(noise_template(table), {
-            "group": "noise_lut_template", "variable_1": "input_noise_width",
-            "variable_2": "total_output_net_capacitance", "index_1": table.widths, "index_2": table.loads})
-    return templates
-
-
-def immunity_record(table):
-    return {"floor": table.floor, "widths": table.widths, "loads": table.loads,
-            "max_std": table.max_std, "reason": table.reason, "runs": table.runs,
-            "sampled": [{"width": width, "load": load, "amplitude": result.amplitude,
-                         "low": result.low, "high": result.high, "steps": result.steps}
-                        for (width, load), result in sorted(table.sampled.items())]}
+def capacitance_flow(decks):
+    return (yield [deck for _, _, deck in decks])
 
 
 def characterise(names, corner, runner, netlist_text, out_dir, log=print):
@@ -328,17 +131,21 @@ def characterise(names, corner, runner, netlist_text, out_dir, log=print):
             capacitance_decks.append((cell, pin, benches.capacitance_deck(
                 cell, pin.name, corner, netlist_text, f"capacitance/{corner.name}/{cell.name}/{pin.name}", loads)))
 
+    # Every arc job, the capacitance decks and the noise tables share the runner's workers
     count = {"decks": len(capacitance_decks), "points": len(capacitance_decks)}
-    found = run_points(runner, corner, netlist_text, [(job, job.missing()) for job in jobs], "grid0", count)
-    for number, job in enumerate(jobs):
-        job.values.update(found.get(number, {}))
-    capacitance_results = runner.run([deck for _, _, deck in capacitance_decks], label=f"{corner.name} capacitance")
-    refine(runner, corner, netlist_text, jobs, count, log)
-    noise = immunity(cells, corner, runner, netlist_text, immunity_loads, log)
+    noise = {}
+    flows = {job.label: arc_flow(job, corner, netlist_text, count, log) for job in jobs}
+    flows["capacitance"] = capacitance_flow(capacitance_decks)
+    flows.update(immunity.flows(cells, corner, netlist_text, immunity_loads, noise))
+    with runner:
+        done = runner.drive(flows, label=corner.name)
+    capacitance_results = done["capacitance"]
     Path(out_dir).mkdir(parents=True, exist_ok=True)
-    (Path(out_dir) / "templates.json").write_text(json.dumps(noise_templates(noise), indent=1) + "\n")
+    (Path(out_dir) / "templates.json").write_text(json.dumps(immunity.noise_templates(noise), indent=1) + "\n")
 
-    log(f"{corner.name}: {count['decks']} ngspice decks of {count['points']} points, cached or run")
+    log(f"{corner.name}: {count['decks']} arc and capacitance decks of {count['points']} points, cached or run")
+    log_immunity(corner, noise, runner, log)
+    (Path(out_dir) / "runs.json").write_text(json.dumps(run_counts(count, noise, runner), indent=1) + "\n")
     misses = []
     out = Path(out_dir) / "cells"
     out.mkdir(parents=True, exist_ok=True)
@@ -380,9 +187,9 @@ def characterise(names, corner, runner, netlist_text, out_dir, log=print):
                                for table in TABLES},
                 })
                 if job.arc is benches.receiving_arc(cell):
-                    tables = [noise[(cell.name, side)] for side in SIDES]
-                    timings += noise_timings(job.arc, tables)
-                    report["immunity"] = {table.side: immunity_record(table) for table in tables}
+                    tables = [noise[(cell.name, side)] for side in immunity.SIDES]
+                    timings += immunity.noise_timings(job.arc, tables)
+                    report["immunity"] = {table.side: immunity.immunity_record(table) for table in tables}
                     record["comment"] += [
                         f"noise_immunity_{table.side} starts at {table.floor * 1e9:.4g} ns, the narrowest width "
                         f"that a full-swing pulse on {job.arc.related} flips at every load" for table in tables]
@@ -403,6 +210,29 @@ def characterise(names, corner, runner, netlist_text, out_dir, log=print):
     listing = [{"arc": label, **worst} for label, worst in misses]
     (Path(out_dir) / "misses.json").write_text(json.dumps(listing, indent=1) + "\n")
     return misses
+
+
+def run_counts(count, noise, runner):
+    """What a build ran: arc decks, and the immunity searches with their steps and model loads."""
+    counts = dict(runner.counts)
+    return {"arc_decks": count["decks"], "arc_points": count["points"],
+            "immunity": {"points": sum(len(table.sampled) for table in noise.values()),
+                         "runs": sum(table.runs for table in noise.values()),
+                         "searches": counts.get("sessions", 0), "model_loads": counts.get("loads", 0),
+                         "steps_simulated": counts.get("steps", 0) - counts.get("step_hits", 0)}}
+
+
+def log_immunity(corner, noise, runner, log):
+    for (name, side), table in noise.items():
+        log(f"{corner.name}: {name} noise_immunity_{side}: floor {table.floor * 1e9:.4g} ns, "
+            f"{len(table.sampled)} points of {table.runs} runs, largest deviation "
+            f"{table.max_std * 1e3:.3g} mV ({table.reason}), {len(table.widths)}x{len(table.loads)} table")
+    if noise:
+        immunity_counts = run_counts({"decks": 0, "points": 0}, noise, runner)["immunity"]
+        log(f"{corner.name}: immunity {immunity_counts['runs']} runs for {immunity_counts['points']} points "
+            f"({immunity_counts['runs'] / immunity_counts['points']:.2f} a point), {immunity_counts['searches']} "
+            f"searches, {immunity_counts['model_loads']} model loads, {immunity_counts['steps_simulated']} "
+            f"steps simulated")
 
 
 def kit_area(name):

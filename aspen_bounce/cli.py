@@ -42,13 +42,18 @@ def main(argv=None):
     from .cells import kit_header
     from .characterise import characterise as run
     from .config import LIBERTY
-    from .spice import Runner
+    from .spice import Runner, stop_on_sigterm
 
     if not args.netlist.is_file():
         print(f"aspen-bounce: netlist {args.netlist} is missing (make netlist)", file=sys.stderr)
         return 2
+    stop_on_sigterm()
     runner = Runner(cache_dir=args.cache, run_dir=args.runs, workers=args.workers)
-    misses = run(names, corner, runner, args.netlist.read_text(), args.out)
+    try:
+        misses = run(names, corner, runner, args.netlist.read_text(), args.out)
+    except KeyboardInterrupt:
+        print("aspen-bounce: stopped; finished runs are cached", file=sys.stderr)
+        return 130
     kit_lib = config.kit_root(args.kit) / LIBERTY / f"{corner.kit_liberty}.lib"
     header = kit_header(str(kit_lib))
     templates = json.loads((args.out / "templates.json").read_text())

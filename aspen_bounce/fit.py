@@ -49,11 +49,13 @@ def check_amplitudes(amplitudes, count):
 class Fit:
     """A fitted regressor with the scaling of its features (log width and load, each to [0, 1])."""
 
-    def __init__(self, regressor, widths, loads, spread):
+    def __init__(self, regressor, widths, loads, spread, points=(), amplitudes=()):
         self.regressor = regressor
         self.log_widths = (math.log(widths[0]), math.log(widths[1]))
         self.loads = loads
         self.spread = spread
+        self.points = list(points)
+        self.amplitudes = list(amplitudes)
 
     @property
     def kernel(self):
@@ -100,7 +102,8 @@ def fit(points, amplitudes, seed=SEED):
               + WhiteKernel(1e-4, (1e-10, 1e-1)))
     regressor = GaussianProcessRegressor(kernel=kernel, normalize_y=True,
                                          n_restarts_optimizer=RESTARTS, random_state=seed)
-    model = Fit(regressor, (widths[0], widths[-1]), (loads[0], loads[-1]), float(np.std(amplitudes)) or 1.0)
+    model = Fit(regressor, (widths[0], widths[-1]), (loads[0], loads[-1]), float(np.std(amplitudes)) or 1.0,
+                points, amplitudes)
 
     # Bounds that are reached are the normal case for clean data, not a fault. One BLAS thread
     # keeps the fit the same on any number of cores, so a rebuild picks the same points.
@@ -119,6 +122,44 @@ def largest_deviation(model, candidates, taken):
     _, deviation = model.predict(free)
     best = int(np.argmax(deviation))
     return free[best], float(deviation[best])
+
+
+def believed(model, pending):
+    """The fit with pending points held at its own prediction, its kernel kept as fitted.
+
+    The mean does not move at those points, but the deviation around them shrinks as if they
+    were measured, so the next pick of a round goes elsewhere.
+    """
+    if not pending:
+        return model
+    mean, _ = model.predict(pending)
+    points = model.points + [(float(width), float(load)) for width, load in pending]
+    amplitudes = model.amplitudes + [float(value) for value in mean]
+    regressor = GaussianProcessRegressor(kernel=model.regressor.kernel_, optimizer=None, normalize_y=True)
+    held = Fit(regressor, (math.exp(model.log_widths[0]), math.exp(model.log_widths[1])), model.loads,
+               model.spread, points, amplitudes)
+    with threadpool_limits(1):
+        regressor.fit(held.features(points), np.array(amplitudes))
+    return held
+
+
+def pick_round(model, candidates, taken, count, target=TARGET):
+    """Up to count candidates not yet taken, each of the largest deviation once the ones before it
+    are held at their predicted values; the first is the plain largest-deviation pick. Fewer are
+    taken when the deviation left falls below target."""
+    if count < 1:
+        raise FitError(f"a round must take one candidate or more, not {count}")
+    picks = []
+    current = model
+    for _ in range(count):
+        point, deviation = largest_deviation(current, candidates, list(taken) + picks)
+        if picks and deviation < target:
+            break
+        picks.append(point)
+        if len(list(taken)) + len(picks) == len(candidates):
+            break
+        current = believed(model, picks)
+    return picks
 
 
 def starting_points(widths, loads, start=START):
@@ -148,12 +189,21 @@ class Sampled:
     reason: str
 
 
-def sample(widths, loads, start=START, limit=LIMIT, target=TARGET, seed=SEED):
-    """Choose points to measure, one fit at a time, among every width and load given.
+class Round(list):
+    """Points the sampler asks for, with the fit that chose them (None for the starting points)."""
+
+    def __init__(self, points, model=None):
+        super().__init__(points)
+        self.model = model
+
+
+def sample(widths, loads, start=START, limit=LIMIT, target=TARGET, seed=SEED, batch=1):
+    """Choose points to measure among every width and load given, up to batch of them a round.
 
     The generator yields a list of points (width, load) and must be sent their amplitudes in the
-    same order. It returns (as StopIteration.value) a Sampled record whose reason is "target"
-    when the largest deviation fell below target and "limit" when limit points were taken.
+    same order: first the starting points, then each round's picks. It returns (as
+    StopIteration.value) a Sampled record whose reason is "target" when the largest deviation
+    fell below target and "limit" when limit points were taken.
     """
     widths = check_index("widths", widths, positive=True)
     loads = check_index("loads", loads, positive=False)
@@ -163,8 +213,10 @@ def sample(widths, loads, start=START, limit=LIMIT, target=TARGET, seed=SEED):
         raise FitError(f"limit {limit} is below the {len(points)} starting points")
     if not target > 0:
         raise FitError(f"target must be positive, not {target}")
+    if batch < 1:
+        raise FitError(f"batch must be 1 or more, not {batch}")
 
-    amplitudes = check_amplitudes((yield list(points)), len(points))
+    amplitudes = check_amplitudes((yield Round(points)), len(points))
     while True:
         model = fit(points, amplitudes, seed)
         _, deviation = model.predict(candidates)
@@ -174,9 +226,9 @@ def sample(widths, loads, start=START, limit=LIMIT, target=TARGET, seed=SEED):
         if len(points) >= limit or len(points) == len(candidates):
             return Sampled(model, points, amplitudes, max_std, "limit")
 
-        point, _ = largest_deviation(model, candidates, points)
-        amplitudes += check_amplitudes((yield [point]), 1)
-        points.append(point)
+        picks = Round(pick_round(model, candidates, points, min(batch, limit - len(points)), target), model)
+        amplitudes += check_amplitudes((yield picks), len(picks))
+        points += picks
 
 
 def table(model, widths, loads):

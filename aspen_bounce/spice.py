@@ -7,12 +7,14 @@ import math
 import multiprocessing
 import os
 import re
+import select
 import shutil
 import signal
 import string
 import subprocess
 import tempfile
-from concurrent.futures import ProcessPoolExecutor, as_completed
+import time
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import dataclass
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
@@ -251,15 +253,11 @@ def _osdi_files(spiceinit_text):
     return paths
 
 
-def cache_key(text: str, models_dir: Path, spiceinit: Path) -> str:
+def environment(text: str, models_dir: Path, spiceinit: Path) -> tuple:
+    """What a deck's results depend on besides its own text: its model files, the .spiceinit,
+    the OSDI files that loads and `ngspice -v`, as (label, name, digest) entries."""
     models_dir = Path(models_dir)
-    key = hashlib.sha256()
-
-    def add(label, name, digest):
-        key.update(f"{label}\0{name}\0{digest}\n".encode())
-
-    add("deck", "", hashlib.sha256(text.encode()).hexdigest())
-
+    entries = []
     files = {}
     _reach(text, models_dir, models_dir, files, set())
     for path, digest in files.items():
@@ -267,17 +265,28 @@ def cache_key(text: str, models_dir: Path, spiceinit: Path) -> str:
             name = path.relative_to(models_dir).as_posix()
         except ValueError:
             name = path.name
-        add("model", name, digest)
+        entries.append(("model", name, digest))
 
     spiceinit_text, digest = _read(spiceinit)
-    add("spiceinit", "", digest)
+    entries.append(("spiceinit", "", digest))
     for path in _osdi_files(spiceinit_text):
         if not path.is_file():
             raise SpiceError(f"OSDI file {path} loaded by {spiceinit} not found")
-        add("osdi", path.name, _read(path)[1])
+        entries.append(("osdi", path.name, _read(path)[1]))
 
-    add("ngspice", "", hashlib.sha256(_ngspice_version().encode()).hexdigest())
+    entries.append(("ngspice", "", hashlib.sha256(_ngspice_version().encode()).hexdigest()))
+    return tuple(entries)
+
+
+def key_of(text: str, entries: tuple) -> str:
+    key = hashlib.sha256()
+    for label, name, digest in (("deck", "", hashlib.sha256(text.encode()).hexdigest()), *entries):
+        key.update(f"{label}\0{name}\0{digest}\n".encode())
     return key.hexdigest()
+
+
+def cache_key(text: str, models_dir: Path, spiceinit: Path) -> str:
+    return key_of(text, environment(text, models_dir, spiceinit))
 
 
 # Log parsing
@@ -357,10 +366,23 @@ def check_threads(deck: Deck):
 # Worker side
 
 _folder = None
+_child = None
+
+
+def _stop_worker(signum, frame):
+    # A stopped run must not leave ngspice behind: its process group is its own
+    if _child is not None and _child.poll() is None:
+        try:
+            os.killpg(_child.pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+    os._exit(128 + signum)
 
 
 def _start_worker(counter, run_dir):
     global _folder
+    signal.signal(signal.SIGTERM, _stop_worker)
+    signal.signal(signal.SIGINT, _stop_worker)
     with counter.get_lock():
         number = counter.value
         counter.value += 1
@@ -368,33 +390,47 @@ def _start_worker(counter, run_dir):
     _folder.mkdir(parents=True, exist_ok=True)
 
 
+def _ngspice(arguments, **streams):
+    global _child
+    _child = subprocess.Popen(["ngspice", *arguments], cwd=_folder,
+                              env=dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1"),
+                              start_new_session=True, **streams)
+    return _child
+
+
+def _kill(process):
+    if process.poll() is None:
+        os.killpg(process.pid, signal.SIGKILL)
+    process.wait()
+
+
+def _keep_failed(stem, files):
+    """Copy a failed run's deck and log past the next run in this folder."""
+    failed = _folder.parent / "failed"
+    failed.mkdir(parents=True, exist_ok=True)
+    for source, suffix in files:
+        shutil.copyfile(source, failed / f"{stem}{suffix}")
+    return failed / f"{stem}.log"
+
+
 def _run_deck(deck, spiceinit, guard_s):
     deck_path = _folder / "deck.sp"
     log_path = _folder / "deck.log"
     deck_path.write_text(deck.text)
     shutil.copyfile(spiceinit, _folder / ".spiceinit")
-    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
 
     problems = []
     with log_path.open("wb") as log:
         try:
-            process = subprocess.Popen(
-                ["ngspice", "-b", deck_path.name],
-                cwd=_folder,
-                env=environment,
-                stdin=subprocess.DEVNULL,
-                stdout=log,
-                stderr=subprocess.STDOUT,
-                start_new_session=True,
-            )
+            process = _ngspice(["-b", deck_path.name], stdin=subprocess.DEVNULL, stdout=log,
+                               stderr=subprocess.STDOUT)
         except OSError as error:
             problems.append(f"ngspice did not start: {error}")
         else:
             try:
                 status = process.wait(timeout=guard_s)
             except subprocess.TimeoutExpired:
-                os.killpg(process.pid, signal.SIGKILL)
-                process.wait()
+                _kill(process)
                 problems.append(f"killed after the {guard_s} s wall-clock guard")
             else:
                 if status:
@@ -407,19 +443,205 @@ def _run_deck(deck, spiceinit, guard_s):
         problems.append(str(error))
     if not problems:
         return values
+    log = _keep_failed(deck.name.replace("/", "_"), [(deck_path, ".sp"), (log_path, ".log")])
+    raise SpiceError(f"{deck.name}: {'; '.join(problems)} (log {log})")
 
-    # Keep the failed deck past the next run in this folder
-    failed = _folder.parent / "failed"
-    failed.mkdir(parents=True, exist_ok=True)
-    stem = deck.name.replace("/", "_")
-    shutil.copyfile(deck_path, failed / f"{stem}.sp")
-    shutil.copyfile(log_path, failed / f"{stem}.log")
-    raise SpiceError(f"{deck.name}: {'; '.join(problems)} (log {failed / f'{stem}.log'})")
+
+# Sessions: one ngspice process in pipe mode runs a search's steps on a circuit loaded once
+
+SESSION_JOIN = "\n* session step\n"
+READY = "@@ready"
+
+
+@dataclass
+class SessionTask:
+    """A search whose steps are run in one ngspice process.
+
+    base is the circuit, loaded once. search is a picklable object whose run(step) calls
+    step(text, expected) for each step and returns the search's result. A step is cached under
+    the key of the base and the step's text together, so a step is run again only when what
+    it simulates changed.
+    """
+    name: str
+    base: Deck
+    search: object
+
+
+@dataclass
+class SessionResult:
+    value: object
+    steps: int
+    hits: int
+    loads: int
+
+
+class _Session:
+    def __init__(self, base, spiceinit, guard_s):
+        self.base = base
+        self.guard_s = guard_s
+        self.count = 0
+        self.deck_path = _folder / "session.sp"
+        self.log_path = _folder / "session.log"
+        self.deck_path.write_text(base.text)
+        shutil.copyfile(spiceinit, _folder / ".spiceinit")
+        self.log = self.log_path.open("w")
+        try:
+            self.process = _ngspice(["-p", self.deck_path.name], stdin=subprocess.PIPE,
+                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        except OSError as error:
+            raise SpiceError(f"{base.name}: ngspice did not start: {error}") from None
+        self.buffer = b""
+        loaded = self._exchange(f"echo {READY}", READY)
+        self._check(loaded, [], "loading the circuit")
+
+    def _fail(self, problem):
+        _kill(self.process)
+        self.log.close()
+        log = _keep_failed(self.base.name.replace("/", "_"), [(self.deck_path, ".sp"), (self.log_path, ".log")])
+        raise SpiceError(f"{self.base.name}: {problem} (log {log})")
+
+    def _check(self, output, expected, where):
+        try:
+            return values_from_log(output, expected)
+        except SpiceError as error:
+            self._fail(f"{where}: {error}")
+
+    def _exchange(self, commands, sentinel):
+        """Send commands and read until the sentinel line, within the wall-clock guard."""
+        try:
+            self.process.stdin.write(f"{commands}\n".encode())
+            self.process.stdin.flush()
+        except OSError:
+            self._fail("ngspice closed its input")
+        deadline = time.monotonic() + self.guard_s
+        lines = []
+        while True:
+            while b"\n" in self.buffer:
+                raw, self.buffer = self.buffer.split(b"\n", 1)
+                line = raw.decode(errors="replace").rstrip("\r")
+                self.log.write(line + "\n")
+                if line.strip() == sentinel:
+                    return "\n".join(lines)
+                lines.append(line)
+            left = deadline - time.monotonic()
+            if left <= 0:
+                self._fail(f"killed after the {self.guard_s} s wall-clock guard")
+            ready, _, _ = select.select([self.process.stdout], [], [], left)
+            if not ready:
+                continue
+            chunk = os.read(self.process.stdout.fileno(), 65536)
+            if not chunk:
+                self.process.wait()
+                self._fail(f"ngspice ended with status {self.process.returncode} in the middle of a step")
+            self.buffer += chunk
+
+    def step(self, text, expected):
+        self.count += 1
+        sentinel = f"@@step{self.count}"
+        self.log.write(f"* step {self.count}\n")
+        output = self._exchange(f"{text.rstrip()}\necho {sentinel}", sentinel)
+        return self._check(output, expected, f"step {self.count}")
+
+    def close(self):
+        try:
+            self.process.stdin.write(b"quit\n")
+            self.process.stdin.close()
+            self.process.wait(timeout=self.guard_s)
+        except (OSError, subprocess.TimeoutExpired):
+            pass
+        _kill(self.process)
+        self.log.close()
+
+
+def _run_session(task, entries, cache_dir, spiceinit, guard_s):
+    check_threads(task.base)
+    cache = _Cache(cache_dir)
+    session = None
+    counts = {"steps": 0, "hits": 0}
+
+    def step(text, expected):
+        counts["steps"] += 1
+        key = key_of(task.base.text + SESSION_JOIN + text, entries)
+        values = cache.get(key, expected)
+        if values is not None:
+            counts["hits"] += 1
+            return values
+        nonlocal session
+        if session is None:
+            session = _Session(task.base, spiceinit, guard_s)
+        values = session.step(text, expected)
+        cache.put(key, f"{task.name}/{counts['steps']}", values)
+        return values
+
+    try:
+        value = task.search.run(step)
+    finally:
+        if session is not None:
+            session.close()
+    return SessionResult(value, counts["steps"], counts["hits"], int(session is not None))
 
 
 # Pool and cache
 
+class _Cache:
+    def __init__(self, folder):
+        self.folder = Path(folder)
+
+    def get(self, key, expected):
+        try:
+            entry = json.loads((self.folder / f"{key}.json").read_text())
+            values = entry["values"]
+            if entry["key"] != key:
+                return None
+            found = {name: values[name] for name in expected}
+        except (OSError, ValueError, KeyError, TypeError):
+            return None
+        for value in found.values():
+            if type(value) not in (int, float) or not math.isfinite(value):
+                return None
+        return {name: float(value) for name, value in found.items()}
+
+    def put(self, key, name, values):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        entry = {"deck": name, "key": key, "values": values}
+        with tempfile.NamedTemporaryFile("w", dir=self.folder, suffix=".tmp", delete=False) as temporary:
+            json.dump(entry, temporary, indent=1)
+        os.chmod(temporary.name, 0o644)
+        os.replace(temporary.name, self.folder / f"{key}.json")
+
+
+def stop_on_sigterm():
+    """Make a SIGTERM stop this process as Ctrl-C does, so that a Runner's workers stop with it."""
+    def interrupt(signum, frame):
+        raise KeyboardInterrupt(f"signal {signum}")
+    signal.signal(signal.SIGTERM, interrupt)
+
+
+def drive(flows, answer):
+    """Run flows one batch at a time, answering each task with answer(task); for tests and fakes.
+
+    A flow is a generator that yields a list of tasks and is sent their results in the same order.
+    Returns {key: what the flow returned}.
+    """
+    done = {}
+    for key, flow in flows.items():
+        try:
+            batch = next(flow)
+            while True:
+                batch = flow.send([answer(task) for task in batch])
+        except StopIteration as stop:
+            done[key] = stop.value
+    return done
+
+
 class Runner:
+    """Runs decks and session tasks on a pool of workers, each ngspice run with one thread.
+
+    `with runner:` keeps one pool open across calls, so that the flows of a whole corner share
+    its workers. A SIGTERM or Ctrl-C stops the workers and their ngspice runs; what finished is
+    cached.
+    """
+
     def __init__(self, cache_dir="build/cache", run_dir="build/run", workers=None,
                  models_dir=None, spiceinit=None, guard_s=3600, log=print):
         ngspice_dir = None
@@ -432,80 +654,155 @@ class Runner:
         self.spiceinit = Path(spiceinit) if spiceinit else ngspice_dir / ".spiceinit"
         self.guard_s = guard_s
         self.log = log
+        self.cache = _Cache(self.cache_dir)
+        self.pool = None
+        self.counts = dict.fromkeys(("decks", "deck_hits", "sessions", "steps", "step_hits", "loads"), 0)
+        self._entries = {}
 
+    # Kept for the tests that read or plant cache entries directly
     def _cached(self, key, deck):
-        try:
-            entry = json.loads((self.cache_dir / f"{key}.json").read_text())
-            values = entry["values"]
-            if entry["key"] != key:
-                return None
-            found = {name: values[name] for name in deck.expected}
-        except (OSError, ValueError, KeyError, TypeError):
-            return None
-        for value in found.values():
-            if type(value) not in (int, float) or not math.isfinite(value):
-                return None
-        return {name: float(value) for name, value in found.items()}
+        return self.cache.get(key, deck.expected)
 
-    def _store(self, key, deck, values):
-        self.cache_dir.mkdir(parents=True, exist_ok=True)
-        entry = {"deck": deck.name, "key": key, "values": values}
-        with tempfile.NamedTemporaryFile("w", dir=self.cache_dir, suffix=".tmp",
-                                         delete=False) as temporary:
-            json.dump(entry, temporary, indent=1)
-        os.chmod(temporary.name, 0o644)
-        os.replace(temporary.name, self.cache_dir / f"{key}.json")
+    def __enter__(self):
+        if self.pool is None:
+            context = multiprocessing.get_context("fork")
+            self.pool = ProcessPoolExecutor(max_workers=self.workers, mp_context=context,
+                                            initializer=_start_worker,
+                                            initargs=(context.Value("i", 0), str(self.run_dir)))
+        return self
+
+    def __exit__(self, kind, error, trace):
+        self.close(stop=kind is not None)
+
+    def close(self, stop=False):
+        pool, self.pool = self.pool, None
+        if pool is None:
+            return
+        if stop:
+            # SIGTERM makes each worker kill its ngspice process group and exit at once
+            for process in list((pool._processes or {}).values()):
+                if process.is_alive():
+                    process.terminate()
+            pool.shutdown(wait=True, cancel_futures=True)
+        else:
+            pool.shutdown(wait=True)
+
+    def _environment(self, text):
+        # Decks of one corner share their .lib lines, so the model files are hashed once
+        lines = tuple(line for line in text.splitlines() if LIB_CALL.match(line) or INCLUDE.match(line))
+        if lines not in self._entries:
+            self._entries[lines] = environment(text, self.models_dir, self.spiceinit)
+        return self._entries[lines]
+
+    def _start(self, task):
+        """(values, None, None) for a cached deck, else (None, future, cache key or None)."""
+        if isinstance(task, SessionTask):
+            check_threads(task.base)
+            self.counts["sessions"] += 1
+            future = self.pool.submit(_run_session, task, self._environment(task.base.text),
+                                      str(self.cache_dir), str(self.spiceinit), self.guard_s)
+            return None, future, None
+        check_threads(task)
+        key = key_of(task.text, self._environment(task.text))
+        self.counts["decks"] += 1
+        values = self.cache.get(key, task.expected)
+        if values is not None:
+            self.counts["deck_hits"] += 1
+            return values, None, None
+        return None, self.pool.submit(_run_deck, task, str(self.spiceinit), self.guard_s), key
+
+    def drive(self, flows, label="", progress=None, total=None):
+        """Run flows side by side on the pool; each flow goes on as soon as its own batch is done.
+
+        A flow yields a list of tasks (Deck or SessionTask) and is sent their results: values
+        for a deck, the search's result for a session task. After a failure no flow goes on;
+        the runs already started finish and are cached, and SpiceError names every failure.
+        """
+        if self.pool is None:
+            with self:
+                return self.drive(flows, label, progress, total)
+        flows = dict(flows)
+        done, failures = {}, []
+        batches = {}
+        waiting = {}
+        finished = hits = 0
+        report = progress or (lambda name, finished, hits: self.log(
+            f"{label} {finished} done, {hits} from cache: {name}".lstrip()))
+
+        def advance(key, results):
+            nonlocal finished, hits
+            while True:
+                try:
+                    batch = next(flows[key]) if results is None else flows[key].send(results)
+                except StopIteration as stop:
+                    done[key] = stop.value
+                    return
+                if not isinstance(batch, list):
+                    raise SpiceError(f"flow {key!r} yielded {type(batch).__name__}, not a list of tasks")
+                slots = [None] * len(batch)
+                open_count = 0
+                for position, task in enumerate(batch):
+                    value, future, deck_key = self._start(task)
+                    if future is None:
+                        slots[position] = value
+                        finished += 1
+                        hits += 1
+                        report(task.name, finished, hits)
+                    else:
+                        waiting[future] = (key, position, task, deck_key)
+                        open_count += 1
+                if open_count:
+                    batches[key] = [slots, open_count]
+                    return
+                results = slots
+
+        for key in list(flows):
+            advance(key, None)
+        while waiting:
+            finished_futures, _ = wait(list(waiting), return_when=FIRST_COMPLETED)
+            for future in finished_futures:
+                key, position, task, stored_key = waiting.pop(future)
+                finished += 1
+                try:
+                    result = future.result()
+                except SpiceError as error:
+                    failures.append(str(error))
+                    report(task.name, finished, hits)
+                    continue
+                except Exception as error:
+                    failures.append(f"{task.name}: worker failed: {error!r}")
+                    report(task.name, finished, hits)
+                    continue
+                if isinstance(task, SessionTask):
+                    self.counts["steps"] += result.steps
+                    self.counts["step_hits"] += result.hits
+                    self.counts["loads"] += result.loads
+                    hits += result.hits == result.steps
+                    value = result.value
+                else:
+                    self.cache.put(stored_key, task.name, result)
+                    value = result
+                report(task.name, finished, hits)
+                slots = batches[key]
+                slots[0][position] = value
+                slots[1] -= 1
+                if slots[1] == 0 and not failures:
+                    del batches[key]
+                    advance(key, slots[0])
+        if failures:
+            counted = f"{len(failures)} of {total} decks" if total is not None else f"{len(failures)} runs"
+            raise SpiceError(f"{counted} failed:\n" + "\n".join(failures))
+        return done
 
     def run(self, decks: list[Deck], label: str = "") -> list[dict[str, float]]:
         for deck in decks:
             check_threads(deck)
-        keys = [cache_key(deck.text, self.models_dir, self.spiceinit) for deck in decks]
-
         total = len(decks)
-        results = [None] * total
-        done = hits = 0
 
-        def progress(deck):
-            self.log(f"{label} {done}/{total} decks, {hits} from cache: {deck.name}".lstrip())
+        def flow():
+            return (yield list(decks))
 
-        pending = []
-        for index, deck in enumerate(decks):
-            values = self._cached(keys[index], deck)
-            if values is None:
-                pending.append(index)
-            else:
-                results[index] = values
-                done += 1
-                hits += 1
-                progress(deck)
-        if not pending:
-            return results
+        def progress(name, finished, hits):
+            self.log(f"{label} {finished}/{total} decks, {hits} from cache: {name}".lstrip())
 
-        failures = []
-        context = multiprocessing.get_context()
-        counter = context.Value("i", 0)
-        with ProcessPoolExecutor(max_workers=min(self.workers, len(pending)), mp_context=context,
-                                 initializer=_start_worker,
-                                 initargs=(counter, str(self.run_dir))) as pool:
-            futures = {
-                pool.submit(_run_deck, decks[index], str(self.spiceinit), self.guard_s): index
-                for index in pending
-            }
-            for future in as_completed(futures):
-                index = futures[future]
-                deck = decks[index]
-                try:
-                    values = future.result()
-                except SpiceError as error:
-                    failures.append(str(error))
-                except Exception as error:
-                    failures.append(f"{deck.name}: worker failed: {error!r}")
-                else:
-                    self._store(keys[index], deck, values)
-                    results[index] = values
-                done += 1
-                progress(deck)
-
-        if failures:
-            raise SpiceError(f"{len(failures)} of {total} decks failed:\n" + "\n".join(failures))
-        return results
+        return self.drive({"run": flow()}, label, progress, total=total)["run"]

@@ -5,7 +5,7 @@ import pytest
 from aspen_bounce import benches, characterise, cli
 from aspen_bounce.cells import TABLES, Arc, Cell, Pin
 from aspen_bounce.config import Corner
-from aspen_bounce.spice import Deck
+from aspen_bounce.spice import Deck, drive
 from tolerance import close
 
 PS, PF, NS = 1e-12, 1e-12, 1e-9
@@ -23,24 +23,29 @@ def driver(name):
 HEIGHTS = {"just_inside": 1.98 * PS, "at_the_bound": 2.0 * PS, "just_past": 2.02 * PS}
 
 
-def fake_run(runner, corner, netlist_text, jobs_points, tag, count):
-    found = {}
-    for number, (job, points) in enumerate(jobs_points):
-        height = HEIGHTS[job.cell.name] if tag.startswith("grid") else 0.0
-        found[number] = {(point.slew, point.load): dict.fromkeys(TABLES, height) for point in points}
-    return found
+def fake_simulate(job, corner, netlist_text, points, tag, count):
+    yield []
+    height = HEIGHTS[job.cell.name] if tag.startswith("grid") else 0.0
+    return {(point.slew, point.load): dict.fromkeys(TABLES, height) for point in points}
 
 
 class ChargeRunner:
     """Capacitance decks only: 0.06 pF rising and 0.04 pF falling on the 1.2 V core swing."""
+    counts = {}
 
-    def run(self, decks, label=""):
-        return [{"charge_rise": -0.06 * PF * TYP.vdd, "charge_fall": 0.04 * PF * TYP.vdd} for _ in decks]
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *error):
+        pass
+
+    def drive(self, flows, label=""):
+        return drive(flows, lambda deck: {"charge_rise": -0.06 * PF * TYP.vdd, "charge_fall": 0.04 * PF * TYP.vdd})
 
 
 def fake_cells(monkeypatch, definition, capacitance_deck):
     monkeypatch.setattr(characterise, "REFINE_ROUNDS", 0)
-    monkeypatch.setattr(characterise, "run_points", fake_run)
+    monkeypatch.setattr(characterise, "simulate", fake_simulate)
     monkeypatch.setattr(characterise, "cell_definition", definition)
     monkeypatch.setattr(characterise, "kit_grid", lambda kit_lib, name, arc: ([0.1 * NS, 0.5 * NS], [1 * PF, 3 * PF]))
     monkeypatch.setattr(characterise, "kit_area", lambda name: 14400.0)

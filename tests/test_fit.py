@@ -6,6 +6,7 @@ import pytest
 from aspen_bounce import fit as fitting
 from aspen_bounce.fit import FitError
 from aspen_bounce.measure import interpolate
+from tolerance import close
 
 NS, PF = 1e-9, 1e-12
 FLOOR = 0.1 * NS
@@ -164,3 +165,64 @@ def test_fits_repeat_exactly(sampled):
     first = fitting.fit(sampled.points, sampled.amplitudes).predict(points)
     second = fitting.fit(sampled.points, sampled.amplitudes).predict(points)
     assert np.array_equal(first[0], second[0]) and np.array_equal(first[1], second[1])
+
+
+# rounds of several picks
+
+def test_round_starts_with_the_largest_deviation_and_spreads_out(sampled):
+    candidates = [(width, load) for width in WIDTHS for load in LOADS]
+    start = fitting.starting_points(WIDTHS, LOADS)
+    model = fitting.fit(start, [amplitude(*point) for point in start])
+    picks = fitting.pick_round(model, candidates, start, 3)
+    first, _ = fitting.largest_deviation(model, candidates, start)
+    # Two picks bring this smooth curve's deviation below the target, so the round ends there
+    assert picks[0] == first and len(picks) == len(set(picks)) == 2
+    assert not set(picks) & set(start)
+
+    # Held at its prediction, a pick no longer has the largest deviation
+    held = fitting.believed(model, picks[:1])
+    mean, deviation = held.predict([picks[0]])
+    assert mean[0] == close(model.predict([picks[0]])[0][0], rel=1e-6)
+    assert deviation[0] < model.predict([picks[0]])[1][0] / 2
+
+
+def test_round_stops_once_the_deviation_left_is_below_target(sampled):
+    candidates = [(width, load) for width in WIDTHS for load in LOADS]
+    # A target above every deviation leaves only the first pick
+    assert len(fitting.pick_round(sampled.model, candidates, sampled.points, 4, target=10.0)) == 1
+    with pytest.raises(FitError, match="one candidate or more"):
+        fitting.pick_round(sampled.model, candidates, sampled.points, 0)
+
+
+def test_sample_in_rounds_of_two_follows_the_curve():
+    sampler = fitting.sample(WIDTHS, LOADS, batch=2)
+    points = next(sampler)
+    assert points.model is None
+    rounds = []
+    try:
+        while True:
+            points = sampler.send([amplitude(*point) for point in points])
+            rounds.append(len(points))
+            assert points.model is not None
+    except StopIteration as stop:
+        result = stop.value
+    assert all(count <= 2 for count in rounds) and len(result.points) <= fitting.LIMIT
+    middles = [math.sqrt(a * b) for a, b in zip(WIDTHS, WIDTHS[1:])]
+    unseen = [(width, load) for width in middles for load in (0.04 * PF, 0.18 * PF)]
+    mean, _ = result.model.predict(unseen)
+    truth = np.array([amplitude(*point) for point in unseen])
+    assert np.all(np.abs(mean - truth) <= np.maximum(0.05 * truth, 0.02))
+
+
+def test_sample_in_rounds_stops_at_the_limit_mid_round():
+    # 8 starting points and rounds of 3 reach a limit of 10 with a round of 2
+    sampler = fitting.sample(WIDTHS, LOADS, limit=10, batch=3)
+    points = next(sampler)
+    sizes = []
+    try:
+        while True:
+            points = sampler.send([amplitude(*point) for point in points])
+            sizes.append(len(points))
+    except StopIteration as stop:
+        assert len(stop.value.points) == 10 and stop.value.reason == "limit"
+    assert sizes == [2]

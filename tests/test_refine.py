@@ -2,6 +2,7 @@ from aspen_bounce import characterise
 from aspen_bounce.config import Corner
 from aspen_bounce.cells import TABLES, Arc
 from aspen_bounce.characterise import ArcJob
+from aspen_bounce.spice import drive
 from tolerance import close
 
 NS, PS, PF = 1e-9, 1e-12, 1e-12
@@ -9,23 +10,21 @@ ARC = Arc("a", "y", "positive_unate", settle=1e-9, step=1e-12)
 TYP = Corner("typ", "tt", 1.2, 3.3, 25.0, "sg13g2_io_typ_1p2V_3p3V_25C")
 
 
-def fake_run(shape):
-    """A run_points stand-in whose every table follows shape(slew in ns, load in pF) in ps."""
-    def run(runner, corner, netlist_text, jobs_points, tag, count):
-        count["points"] += sum(len(points) for _, points in jobs_points)
-        return {number: {(point.slew, point.load): {table: shape(point.slew / NS, point.load / PF) * PS
-                                                    for table in TABLES}
-                         for point in points}
-                for number, (_, points) in enumerate(jobs_points)}
-    return run
+def fake_simulate(shape):
+    """A simulate stand-in whose every table follows shape(slew in ns, load in pF) in ps."""
+    def simulate(job, corner, netlist_text, points, tag, count):
+        yield []
+        count["points"] += len(points)
+        return {(point.slew, point.load): {table: shape(point.slew / NS, point.load / PF) * PS for table in TABLES}
+                for point in points}
+    return simulate
 
 
 def refined(monkeypatch, shape):
-    monkeypatch.setattr(characterise, "run_points", fake_run(shape))
+    monkeypatch.setattr(characterise, "simulate", fake_simulate(shape))
     job = ArcJob(cell=None, arc=ARC, slews=[0.0, 1 * NS, 2 * NS], loads=[1 * PF, 2 * PF], label="test")
     count = {"decks": 0, "points": 0}
-    job.values.update(characterise.run_points(None, TYP, "", [(job, job.missing())], "grid0", count)[0])
-    characterise.refine(None, TYP, "", [job], count, log=lambda line: None)
+    drive({"test": characterise.arc_flow(job, TYP, "", count, log=lambda line: None)}, lambda deck: None)
     return job
 
 

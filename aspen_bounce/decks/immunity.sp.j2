@@ -1,4 +1,4 @@
-* immunity {{ cell }} {{ pin }} to {{ output }}, noise_immunity_{{ side }}, width {{ '%.4g'|format(width) }} s, height {{ '%.4g'|format(height) }} V, load {{ '%.4g'|format(load) }} F, corner {{ corner.name }}
+* immunity {{ cell }} {{ pin }} to {{ output }}, noise_immunity_{{ side }}, load {{ '%.4g'|format(load) }} F, corner {{ corner.name }}
 {% for line in corner.model_lines() %}
 {{ line }}
 {% endfor %}
@@ -16,20 +16,12 @@ Viovss iovss 0 0
 V{{ name }} {{ name }} 0 {{ level }}
 {% endfor %}
 
-* triangular pulse from the pad's rest level, base {{ '%.4g'|format(width) }} s
-Vnoise {{ pin }} 0 PWL(0 {{ rest }} {{ start }} {{ rest }} {{ start + width / 2 }} {{ peak }} {{ start + width }} {{ rest }})
+* the pad rests here; each step alters this source to its own triangle
+Vnoise {{ pin }} 0 PWL(0 {{ rest }} 1e-09 {{ rest }} 2e-09 {{ rest }} 3e-09 {{ rest }})
 Xdut {{ ports|join(' ') }} {{ cell }}
 Cload {{ output }} 0 {{ load }}
 
 .control
 set num_threads=1
-tran {{ step }} {{ stop }}
-meas tran rest find v({{ output }}) at={{ start }}
-meas tran extreme {{ 'max' if side == 'low' else 'min' }} v({{ output }}) from={{ start }} to={{ stop }}
-meas tran end find v({{ output }}) at={{ end }}
-echo "rest = $&rest"
-echo "extreme = $&extreme"
-echo "end = $&end"
-quit
 .endc
 .end
