@@ -16,7 +16,7 @@ DATE := $(shell date +%F)
 VENV := .venv
 PY := $(VENV)/bin/python
 SETUP := $(VENV)/.installed
-SOURCES := $(filter-out aspen_bounce/qa.py aspen_bounce/decks/qa_%,$(wildcard aspen_bounce/*.py aspen_bounce/decks/*.j2))
+SOURCES := $(filter-out aspen_bounce/qa/% aspen_bounce/decks/qa_%,$(wildcard aspen_bounce/*.py aspen_bounce/decks/*.j2))
 export PDK := ihp-sg13g2
 
 ifndef PDK_ROOT

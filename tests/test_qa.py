@@ -4,9 +4,20 @@ from pathlib import Path
 
 import pytest
 
-from aspen_bounce import measure, qa
+from aspen_bounce import measure
 from aspen_bounce.cells import CELLS, TABLES, Cell, Pin
 from aspen_bounce.config import Corner
+from aspen_bounce.qa import CHECKS, noise, pins, run_checks
+from aspen_bounce.qa.__main__ import main
+from aspen_bounce.qa.entries import Entry, Outcome, arc_entries
+from aspen_bounce.qa.library import Library, QAError, Table
+from aspen_bounce.qa.pins import (
+    DISABLE_EDGES, ENABLE_EDGES, PULLS, VECTORS, _point_label, _run_name, capacitance_cells,
+    capacitance_deck, capacitance_entry, check_bidirectional, check_disable, check_logic, disable_cells,
+    disable_deck, disable_point, enable_deck, enable_point, evaluate, logic_deck, logic_entries,
+    receiver_deck, receiver_point, small_signal_capacitance)
+from aspen_bounce.qa.points import read_points
+from aspen_bounce.qa.report import line
 from aspen_bounce.spice import Runner
 
 ROOT = Path(__file__).parents[1]
@@ -31,7 +42,7 @@ def edited(tmp_path, old, new, source=PADS):
     assert old in text
     path = tmp_path / "edited.lib"
     path.write_text(text.replace(old, new, 1))
-    return qa.Library(path)
+    return Library(path)
 
 
 class NoRunner:
@@ -55,7 +66,7 @@ class CannedRunner:
 
 @pytest.mark.parametrize("factor, passes", [(1.051, False), (0.949, False), (1.049, True), (0.951, True)])
 def test_capacitance_bound_in_both_directions(factor, passes):
-    entry = qa.capacitance_entry(INOUT, 0.19 * PF * factor, 0.19 * PF)
+    entry = capacitance_entry(INOUT, 0.19 * PF * factor, 0.19 * PF)
     assert entry.passed is passes
 
 
@@ -66,36 +77,36 @@ def test_capacitance_bound_in_both_directions(factor, passes):
     (10 * PS, 2.1 * PS, False), (10 * PS, -2.1 * PS, False), (10 * PS, 1.9 * PS, True), (10 * PS, -1.9 * PS, True),
 ])
 def test_arc_bound_in_both_directions(truth, offset, passes):
-    flat = qa.Table([0.1 * NS, 0.3 * NS], [1 * PF, 3 * PF], [[truth + offset] * 2] * 2)
+    flat = Table([0.1 * NS, 0.3 * NS], [1 * PF, 3 * PF], [[truth + offset] * 2] * 2)
     point = (0.2 * NS, 2 * PF)
-    [entry] = qa.arc_entries(TRI, {"cell_rise": flat}, {point: {"cell_rise": truth}}, [point])
+    [entry] = arc_entries(TRI, {"cell_rise": flat}, {point: {"cell_rise": truth}}, [point])
     assert entry.passed is passes
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_worst_entry_in_either_order(order):
-    entries = [qa.Entry(TRI, "cell_rise", 1.03 * NS, 1 * NS, 50 * PS, 0.1 * NS, 1 * PF),
-               qa.Entry(INOUT, "cell_fall", 2.09 * NS, 2 * NS, 100 * PS, 0.3 * NS, 3 * PF)]
-    outcome = qa.Outcome("disable arcs", [entries[index] for index in order])
+    entries = [Entry(TRI, "cell_rise", 1.03 * NS, 1 * NS, 50 * PS, 0.1 * NS, 1 * PF),
+               Entry(INOUT, "cell_fall", 2.09 * NS, 2 * NS, 100 * PS, 0.3 * NS, 3 * PF)]
+    outcome = Outcome("disable arcs", [entries[index] for index in order])
     assert outcome.worst is entries[1]
     assert outcome.passed
-    assert f"{INOUT} cell_fall at 0.3 ns, 3 pF" in qa.line(outcome)
+    assert f"{INOUT} cell_fall at 0.3 ns, 3 pF" in line(outcome)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_one_missed_entry_fails_the_check_in_either_order(order):
-    entries = [qa.capacitance_entry(TRI, 0.14 * PF, 0.14 * PF),
-               qa.capacitance_entry(INOUT, 0.21 * PF, 0.19 * PF)]
-    outcome = qa.Outcome("pad capacitance", [entries[index] for index in order])
+    entries = [capacitance_entry(TRI, 0.14 * PF, 0.14 * PF),
+               capacitance_entry(INOUT, 0.21 * PF, 0.19 * PF)]
+    outcome = Outcome("pad capacitance", [entries[index] for index in order])
     assert outcome.worst is entries[1]
     assert not outcome.passed
-    assert qa.line(outcome).startswith("qa pad capacitance: FAIL, 2 entries, 1 missed, worst +10.53%")
+    assert line(outcome).startswith("qa pad capacitance: FAIL, 2 entries, 1 missed, worst +10.53%")
 
 
 # Library reading
 
 def test_tables_follow_index_1_and_units_convert(tmp_path):
-    library = qa.Library(PADS)
+    library = Library(PADS)
     table = library.table(TRI, "pad", "c2p_en", "three_state_disable", "cell_rise")
     # Rows follow the slew: 1 and 3 ns at 1 pF, 2 and 4 ns at 3 pF
     assert table.at(0.2 * NS, 2.5 * PF) == pytest.approx(2.75 * NS, rel=1e-12, abs=0)
@@ -112,16 +123,16 @@ def test_tables_follow_index_1_and_units_convert(tmp_path):
 
 
 def test_point_on_the_table_edge_after_unit_scaling():
-    table = qa.Table([0.1 * NS, 3.5 * NS], [0.024 * PF, 0.24 * PF], [[1.0, 2.0], [3.0, 4.0]])
+    table = Table([0.1 * NS, 3.5 * NS], [0.024 * PF, 0.24 * PF], [[1.0, 2.0], [3.0, 4.0]])
     assert table.at(3500 * PS, 240e-3 * PF) == 4.0
     with pytest.raises(measure.MeasureError, match="outside"):
         table.at(3.6 * NS, 0.1 * PF)
 
 
 def test_cells_found_by_three_state_or_inout():
-    library = qa.Library(PADS)
-    assert qa.capacitance_cells(library, []) == [TRI, INOUT]
-    assert qa.disable_cells(library, [INOUT]) == [INOUT, TRI]
+    library = Library(PADS)
+    assert capacitance_cells(library, []) == [TRI, INOUT]
+    assert disable_cells(library, [INOUT]) == [INOUT, TRI]
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -140,18 +151,18 @@ def test_garbled_or_missing_library_input_fails(tmp_path, old, new, message):
         library.capacitance(INOUT, "pad")
         library.table(INOUT, "p2c", "pad", "combinational", "cell_fall")
 
-    with pytest.raises(qa.QAError, match=message):
+    with pytest.raises(QAError, match=message):
         read()
 
 
 def test_missing_table_and_swapped_template_fail(tmp_path):
     library = edited(tmp_path, "fall_transition (delay_2x2) {\n          index_1 (\"0.1, 0.3\");\n"
                      "          index_2 (\"1, 3\");\n          values (\"0.9, 1.1\", \"0.9, 1.1\");\n        }", "")
-    with pytest.raises(qa.QAError, match="0 tables"):
+    with pytest.raises(QAError, match="0 tables"):
         library.table(TRI, "pad", "c2p_en", "three_state_disable", "fall_transition")
     library = edited(tmp_path, "variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;",
                      "variable_1 : total_output_net_capacitance;\n    variable_2 : input_net_transition;")
-    with pytest.raises(qa.QAError, match="runs over total_output_net_capacitance"):
+    with pytest.raises(QAError, match="runs over total_output_net_capacitance"):
         library.table(TRI, "pad", "c2p_en", "three_state_disable", "cell_rise")
 
 
@@ -163,38 +174,38 @@ def test_missing_table_and_swapped_template_fail(tmp_path):
 def test_unparsed_library_or_units_fail(tmp_path, text, message):
     path = tmp_path / "bad.lib"
     path.write_text(text)
-    with pytest.raises(qa.QAError, match=message):
-        qa.Library(path)
+    with pytest.raises(QAError, match=message):
+        Library(path)
 
 
 def test_unusable_library_fails_every_check(tmp_path):
-    points = qa.read_points(ROOT / "config" / "qa.toml")
-    outcomes = qa.run_checks(tmp_path / "none.lib", TYP, points, NETLIST, NoRunner())
-    assert [outcome.name for outcome in outcomes] == list(qa.CHECKS)
+    points = read_points(ROOT / "config" / "qa.toml")
+    outcomes = run_checks(tmp_path / "none.lib", TYP, points, NETLIST, NoRunner())
+    assert [outcome.name for outcome in outcomes] == list(CHECKS)
     assert all(not outcome.passed and "can't read" in outcome.problem for outcome in outcomes)
-    assert qa.line(outcomes[0]).startswith("qa pad capacitance: FAIL, can't run: ")
+    assert line(outcomes[0]).startswith("qa pad capacitance: FAIL, can't run: ")
 
 
 def test_missing_cell_fails_its_checks_before_any_run():
     # The test library has no three_state_disable on a cell named in the setting
-    library = qa.Library(PADS)
+    library = Library(PADS)
     setting = {"cells": ["sg13g2_IOPadIn"], "points": [(0.2 * NS, 2 * PF)]}
-    with pytest.raises(qa.QAError, match="0 three_state_disable timing groups"):
-        qa.check_disable(library, setting, TYP, NETLIST, NoRunner())
+    with pytest.raises(QAError, match="0 three_state_disable timing groups"):
+        check_disable(library, setting, TYP, NETLIST, NoRunner())
     setting = {"cells": [INOUT], "points": [(0.5 * NS, 0.04 * PF)]}
     with pytest.raises(measure.MeasureError, match="outside index_1"):
-        qa.check_bidirectional(library, setting, TYP, NETLIST, NoRunner())
+        check_bidirectional(library, setting, TYP, NETLIST, NoRunner())
 
 
 def test_main_exits_non_zero_without_a_library(tmp_path, capsys):
-    status = qa.main(["--lib", str(tmp_path / "none.lib"), "--out", str(tmp_path / "qa"),
+    status = main(["--lib", str(tmp_path / "none.lib"), "--out", str(tmp_path / "qa"),
                       "--corners", str(ROOT / "config" / "corners.toml"), "--points", str(ROOT / "config" / "qa.toml"),
                       "--netlist", str(ROOT / "netlist" / "sg13g2_io.sp"),
                       "--cache", str(tmp_path / "cache"), "--runs", str(tmp_path / "run")])
     assert status == 1
-    assert len(capsys.readouterr().out.splitlines()) == len(qa.CHECKS)
+    assert len(capsys.readouterr().out.splitlines()) == len(CHECKS)
     record = json.loads((tmp_path / "qa" / "entries.json").read_text())
-    assert [check["pass"] for check in record["checks"]] == [False] * len(qa.CHECKS)
+    assert [check["pass"] for check in record["checks"]] == [False] * len(CHECKS)
     assert "could not run" in (tmp_path / "qa" / "summary.md").read_text()
 
 
@@ -218,11 +229,11 @@ def logic_levels(vector, pull):
 
 def exact(deck):
     """What each deck would print if ngspice agreed with the test library exactly."""
-    library = qa.Library(PADS)
+    library = Library(PADS)
     if "/capacitance/" in deck.name:
         return {"pad_capacitance": 0.15 * PF if TRI in deck.name else 0.2 * PF}
     if "/logic/" in deck.name:
-        return {qa._run_name(vector, pull): logic_levels(vector, pull) for vector in qa.VECTORS for pull in qa.PULLS}
+        return {_run_name(vector, pull): logic_levels(vector, pull) for vector in VECTORS for pull in PULLS}
     slew, load = (float(part[:-2]) for part in deck.name.rsplit("/", 1)[1].split("_"))
     if "/bidirectional/" in deck.name:
         values = {table: library.table(INOUT, "p2c", "pad", "combinational", table).at(slew * NS, load * PF)
@@ -232,11 +243,11 @@ def exact(deck):
     edge = "rise" if "/rise/" in deck.name else "fall"
     if "/enable/" in deck.name:
         delay, transition = (library.table(cell, "pad", "c2p_en", "three_state_enable", table).at(slew * NS, load * PF)
-                             for table in qa.ENABLE_EDGES[edge]["tables"])
+                             for table in ENABLE_EDGES[edge]["tables"])
         start, end = (0.0, TYP.vddio) if edge == "rise" else (TYP.vddio, 0.0)
         return {"pad_start": start, "pad_end": end, "delay": delay, "transition": transition}
     delay, transition = (library.table(cell, "pad", "c2p_en", "three_state_disable", table).at(slew * NS, load * PF)
-                         for table in qa.DISABLE_EDGES[edge]["tables"])
+                         for table in DISABLE_EDGES[edge]["tables"])
     rail = 0.0 if edge == "rise" else TYP.vddio
     return {"held": 0.98e-3, "pad_held": rail + (0.05 if edge == "rise" else -0.05),
             "delay": delay, "transition": transition}
@@ -244,7 +255,7 @@ def exact(deck):
 
 def test_checks_on_exact_values_pass():
     runner = CannedRunner(exact)
-    outcomes = qa.run_checks(PADS, TYP, POINTS, NETLIST, runner)[:5]
+    outcomes = run_checks(PADS, TYP, POINTS, NETLIST, runner)[:5]
     assert [outcome.passed for outcome in outcomes] == [True] * 5
     assert [len(outcome.entries) for outcome in outcomes] == [2, 8, 16, 8, 16]
     assert len(runner.decks) == 2 + 2 + 8 + 4 + 2
@@ -266,7 +277,7 @@ def test_checks_just_past_the_bound(check, deck_part, name, excess, passes):
             values[name] /= 1 + excess
         return values
 
-    outcome = qa.run_checks(PADS, TYP, POINTS, NETLIST, CannedRunner(shifted))[check]
+    outcome = run_checks(PADS, TYP, POINTS, NETLIST, CannedRunner(shifted))[check]
     assert outcome.problem is None
     assert outcome.passed is passes
     assert outcome.worst.share == pytest.approx(abs(excess) / 0.05, rel=1e-6)
@@ -278,7 +289,7 @@ def test_one_printed_value_missing_fails_its_check():
         values.pop("delay", None)
         return values
 
-    outcomes = qa.run_checks(PADS, TYP, POINTS, NETLIST, CannedRunner(missing))[:5]
+    outcomes = run_checks(PADS, TYP, POINTS, NETLIST, CannedRunner(missing))[:5]
     assert [outcome.passed for outcome in outcomes] == [True, True, False, False, True]
     assert "no value delay" in outcomes[2].problem
     assert "no value delay" in outcomes[3].problem
@@ -288,38 +299,38 @@ def test_one_printed_value_missing_fails_its_check():
 def test_receiver_not_settled_fails(name, level):
     values = {"cell_rise": -0.1 * NS, "rise_transition": 0.1 * NS, "cell_fall": 0.3 * NS, "fall_transition": 0.1 * NS,
               "level_start": 0.0, "level_high": 1.2, "level_end": 0.0}
-    qa.receiver_point(values, TYP, "test")
+    receiver_point(values, TYP, "test")
     with pytest.raises(measure.MeasureError, match=name):
-        qa.receiver_point(values | {name: level}, TYP, "test")
+        receiver_point(values | {name: level}, TYP, "test")
     del values[name]
     with pytest.raises(measure.MeasureError, match=f"no value {name}"):
-        qa.receiver_point(values, TYP, "test")
+        receiver_point(values, TYP, "test")
 
 
 def test_disable_needs_a_held_pad_and_current():
     values = {"held": 0.98e-3, "pad_held": 0.05, "delay": 1.0 * NS, "transition": 0.4 * NS}
-    assert qa.disable_point(values, TYP, "rise", "test") == {"cell_rise": 1.0 * NS, "rise_transition": 0.4 * NS}
+    assert disable_point(values, TYP, "rise", "test") == {"cell_rise": 1.0 * NS, "rise_transition": 0.4 * NS}
     with pytest.raises(measure.MeasureError, match="not held near 0"):
-        qa.disable_point(values | {"pad_held": 0.34}, TYP, "rise", "test")
+        disable_point(values | {"pad_held": 0.34}, TYP, "rise", "test")
     with pytest.raises(measure.MeasureError, match="not held near 3.3"):
-        qa.disable_point(values, TYP, "fall", "test")
+        disable_point(values, TYP, "fall", "test")
     with pytest.raises(measure.MeasureError, match="not positive"):
-        qa.disable_point(values | {"held": 0.0}, TYP, "rise", "test")
+        disable_point(values | {"held": 0.0}, TYP, "rise", "test")
     with pytest.raises(measure.MeasureError, match="no value pad_held"):
-        qa.disable_point({"held": 0.98e-3, "delay": 1.0 * NS, "transition": 0.4 * NS}, TYP, "rise", "test")
+        disable_point({"held": 0.98e-3, "delay": 1.0 * NS, "transition": 0.4 * NS}, TYP, "rise", "test")
 
 
 def test_small_signal_capacitance_must_be_printed_and_positive():
     with pytest.raises(measure.MeasureError, match="no value pad_capacitance"):
-        qa.small_signal_capacitance({}, "test")
+        small_signal_capacitance({}, "test")
     with pytest.raises(measure.MeasureError, match="not positive"):
-        qa.small_signal_capacitance({"pad_capacitance": -1e-13}, "test")
+        small_signal_capacitance({"pad_capacitance": -1e-13}, "test")
 
 
 def test_disable_decks_follow_the_liberty_edges():
     cell = CELLS[TRI]
-    rise = qa.disable_deck(cell, TYP, NETLIST, 0.1 * NS, 1 * PF, "rise", "test/rise").text
-    fall = qa.disable_deck(cell, TYP, NETLIST, 0.1 * NS, 1 * PF, "fall", "test/fall").text
+    rise = disable_deck(cell, TYP, NETLIST, 0.1 * NS, 1 * PF, "rise", "test/rise").text
+    fall = disable_deck(cell, TYP, NETLIST, 0.1 * NS, 1 * PF, "fall", "test/fall").text
     assert f"@n.xdut.{cell.drivers['nmos']}[ids]" in rise and "Vc2p c2p 0 0\n" in rise
     assert "Vpull pull 0 3.3\n" in rise
     assert f"@n.xdut.{cell.drivers['pmos']}[ids]" in fall and "Vc2p c2p 0 1.2\n" in fall
@@ -332,9 +343,9 @@ def test_disable_decks_follow_the_liberty_edges():
 def test_small_signal_deck_on_one_picofarad(runner):
     cell = Cell("one_picofarad", ports=("pad", "vss"), pins=(Pin("pad", "input", "pad"),), arcs=())
     netlist = ".subckt one_picofarad pad vss\nC1 pad vss 1p\n.ends one_picofarad\n"
-    deck = qa.capacitance_deck(cell, TYP, netlist, {}, "test/ac")
+    deck = capacitance_deck(cell, TYP, netlist, {}, "test/ac")
     [values] = runner.run([deck])
-    assert qa.small_signal_capacitance(values, deck.name) == pytest.approx(1 * PF, rel=1e-5, abs=0)
+    assert small_signal_capacitance(values, deck.name) == pytest.approx(1 * PF, rel=1e-5, abs=0)
 
 
 def test_receiver_deck_on_a_clamped_follower(runner):
@@ -346,9 +357,9 @@ def test_receiver_deck_on_a_clamped_follower(runner):
                ".ends follower\n")
     slew = 0.4 * NS
     ramp = slew / 0.8
-    deck = qa.receiver_deck(cell, TYP, netlist, slew, 0.024 * PF, "test/receiver")
+    deck = receiver_deck(cell, TYP, netlist, slew, 0.024 * PF, "test/receiver")
     [values] = runner.run([deck])
-    found = qa.receiver_point(values, TYP, deck.name)
+    found = receiver_point(values, TYP, deck.name)
     assert found["cell_rise"] == pytest.approx(-0.3 * ramp, rel=1e-3, abs=0)
     assert found["cell_fall"] == pytest.approx(0.3 * ramp, rel=1e-3, abs=0)
     assert found["rise_transition"] == pytest.approx(0.32 * ramp, rel=1e-3, abs=0)
@@ -366,12 +377,12 @@ def test_disable_deck_on_behavioural_drivers(runner):
                ".ends behavioural\n")
     slew = 0.8 * NS
     ramp = slew / 0.8
-    decks = [qa.disable_deck(cell, TYP, netlist, slew, 2 * PF, edge, f"test/disable/{edge}", device="b", parameter="i")
+    decks = [disable_deck(cell, TYP, netlist, slew, 2 * PF, edge, f"test/disable/{edge}", device="b", parameter="i")
              for edge in ("rise", "fall")]
     found = {}
     for edge, deck, values in zip(("rise", "fall"), decks, runner.run(decks)):
         assert values["held"] == pytest.approx(1e-3, rel=1e-6, abs=0)
-        found |= qa.disable_point(values, TYP, edge, deck.name)
+        found |= disable_point(values, TYP, edge, deck.name)
     assert found["cell_rise"] == pytest.approx(0.4 * ramp, rel=1e-3, abs=0)
     assert found["rise_transition"] == pytest.approx(0.8 * ramp, rel=1e-3, abs=0)
     assert found["cell_fall"] == pytest.approx((0.5 - math.sqrt(0.1)) * ramp, rel=1e-3, abs=0)
@@ -387,11 +398,11 @@ def test_enable_worst_point_in_either_order(excesses):
     def shifted(deck):
         values = exact(deck)
         for point, excess in zip(points, excesses):
-            if "/enable/" in deck.name and "/fall/" in deck.name and deck.name.endswith(qa._point_label(*point)):
+            if "/enable/" in deck.name and "/fall/" in deck.name and deck.name.endswith(_point_label(*point)):
                 values["delay"] /= 1 + excess
         return values
 
-    outcome = qa.run_checks(PADS, TYP, POINTS, NETLIST, CannedRunner(shifted))[3]
+    outcome = run_checks(PADS, TYP, POINTS, NETLIST, CannedRunner(shifted))[3]
     assert outcome.passed
     worst = points[excesses.index(0.045)]
     assert (outcome.worst.table, outcome.worst.slew, outcome.worst.load) == ("cell_fall", *worst)
@@ -400,25 +411,25 @@ def test_enable_worst_point_in_either_order(excesses):
 
 def test_enable_needs_a_held_start_and_a_settled_pad():
     values = {"pad_start": 0.03, "pad_end": 3.28, "delay": 1.5 * NS, "transition": 0.5 * NS}
-    assert qa.enable_point(values, TYP, "rise", "test") == {"cell_rise": 1.5 * NS, "rise_transition": 0.5 * NS}
+    assert enable_point(values, TYP, "rise", "test") == {"cell_rise": 1.5 * NS, "rise_transition": 0.5 * NS}
     fall = {"pad_start": 3.28, "pad_end": 0.03, "delay": 1.1 * NS, "transition": 0.4 * NS}
-    assert qa.enable_point(fall, TYP, "fall", "test") == {"cell_fall": 1.1 * NS, "fall_transition": 0.4 * NS}
+    assert enable_point(fall, TYP, "fall", "test") == {"cell_fall": 1.1 * NS, "fall_transition": 0.4 * NS}
     with pytest.raises(measure.MeasureError, match="pad_start"):
-        qa.enable_point(values | {"pad_start": 0.07}, TYP, "rise", "test")
+        enable_point(values | {"pad_start": 0.07}, TYP, "rise", "test")
     with pytest.raises(measure.MeasureError, match="pad_end"):
-        qa.enable_point(values | {"pad_end": 3.2}, TYP, "rise", "test")
+        enable_point(values | {"pad_end": 3.2}, TYP, "rise", "test")
     with pytest.raises(measure.MeasureError, match="pad_start"):
-        qa.enable_point(values, TYP, "fall", "test")
+        enable_point(values, TYP, "fall", "test")
     with pytest.raises(measure.MeasureError, match="not positive"):
-        qa.enable_point(values | {"transition": -0.5 * NS}, TYP, "rise", "test")
+        enable_point(values | {"transition": -0.5 * NS}, TYP, "rise", "test")
     with pytest.raises(measure.MeasureError, match="no value delay"):
-        qa.enable_point({"pad_start": 0.03, "pad_end": 3.28, "transition": 0.5 * NS}, TYP, "rise", "test")
+        enable_point({"pad_start": 0.03, "pad_end": 3.28, "transition": 0.5 * NS}, TYP, "rise", "test")
 
 
 def test_enable_decks_follow_the_liberty_edges():
     cell = CELLS[INOUT]
-    rise = qa.enable_deck(cell, TYP, NETLIST, 0.1 * NS, 1 * PF, "rise", "test/rise").text
-    fall = qa.enable_deck(cell, TYP, NETLIST, 0.1 * NS, 1 * PF, "fall", "test/fall").text
+    rise = enable_deck(cell, TYP, NETLIST, 0.1 * NS, 1 * PF, "rise", "test/rise").text
+    fall = enable_deck(cell, TYP, NETLIST, 0.1 * NS, 1 * PF, "fall", "test/fall").text
     assert "Vc2p c2p 0 1.2\n" in rise and "Vheld held 0 0\n" in rise
     assert "targ v(pad) val=1.65 rise=1" in rise and "val=0.33 rise=1 targ v(pad) val=2.97 rise=1" in rise
     assert "Vc2p c2p 0 0\n" in fall and "Vheld held 0 3.3\n" in fall
@@ -428,19 +439,19 @@ def test_enable_decks_follow_the_liberty_edges():
 # Three-state logic
 
 def test_expressions_follow_their_pins():
-    for c2p, c2p_en in qa.VECTORS:
+    for c2p, c2p_en in VECTORS:
         pins = {"c2p": c2p, "c2p_en": c2p_en}
-        assert qa.evaluate("c2p", pins, "test") == c2p
-        assert qa.evaluate("c2p_en", pins, "test") == c2p_en
-        assert qa.evaluate("c2p_en'", pins, "test") == 1 - c2p_en
-        assert qa.evaluate("!c2p_en", pins, "test") == 1 - c2p_en
+        assert evaluate("c2p", pins, "test") == c2p
+        assert evaluate("c2p_en", pins, "test") == c2p_en
+        assert evaluate("c2p_en'", pins, "test") == 1 - c2p_en
+        assert evaluate("!c2p_en", pins, "test") == 1 - c2p_en
     for expression in ("c2p'", "c2p_en & c2p", "C2P_EN'", ""):
-        with pytest.raises(qa.QAError, match="can't evaluate"):
-            qa.evaluate(expression, {"c2p": 0, "c2p_en": 0}, "test")
+        with pytest.raises(QAError, match="can't evaluate"):
+            evaluate(expression, {"c2p": 0, "c2p_en": 0}, "test")
 
 
 def exact_levels():
-    return {qa._run_name(vector, pull): logic_levels(vector, pull) for vector in qa.VECTORS for pull in qa.PULLS}
+    return {_run_name(vector, pull): logic_levels(vector, pull) for vector in VECTORS for pull in PULLS}
 
 
 # pad_01_high is driven low, pad_11_low driven high, pad_00_low and pad_10_high released to either rail
@@ -452,10 +463,10 @@ def test_logic_just_past_the_bound(name, distance, passes, outward):
     rail = values[name]
     inward = 1 if rail == 0 else -1
     values[name] = rail + (-inward if outward else inward) * distance * TYP.vddio
-    outcome = qa.Outcome("three-state logic", qa.logic_entries(TRI, "c2p", "c2p_en'", values, TYP, "test"))
+    outcome = Outcome("three-state logic", logic_entries(TRI, "c2p", "c2p_en'", values, TYP, "test"))
     assert outcome.passed is passes
     assert outcome.worst.library == rail
-    assert f"{distance * 100:.2f}% of vddio from the rail" in qa.line(outcome)
+    assert f"{distance * 100:.2f}% of vddio from the rail" in line(outcome)
     assert sum(not entry.passed for entry in outcome.entries) == (not passes)
 
 
@@ -464,18 +475,18 @@ def test_logic_worst_in_either_order(order):
     values = exact_levels()
     values[order[0]] = 0.05 * TYP.vddio if values[order[0]] == 0 else 0.95 * TYP.vddio
     values[order[1]] = 0.08 * TYP.vddio if values[order[1]] == 0 else 0.92 * TYP.vddio
-    outcome = qa.Outcome("three-state logic", qa.logic_entries(TRI, "c2p", "c2p_en'", values, TYP, "test"))
+    outcome = Outcome("three-state logic", logic_entries(TRI, "c2p", "c2p_en'", values, TYP, "test"))
     vector, pull = order[1][4:6], order[1][7:]
     assert outcome.passed
     assert outcome.worst.condition.startswith(f"c2p {vector[0]}, c2p_en {vector[1]}, pulled to ")
     assert outcome.worst.condition.endswith("to 3.3 V" if pull == "high" else "to 0 V")
-    assert "worst 8.00% of vddio" in qa.line(outcome)
+    assert "worst 8.00% of vddio" in line(outcome)
 
 
 def test_inverted_three_state_fails_the_logic_check(tmp_path):
     path = tmp_path / "inverted.lib"
     path.write_text(PADS.read_text().replace("three_state : \"c2p_en'\";", 'three_state : "c2p_en";'))
-    outcome = qa.run_checks(path, TYP, POINTS, NETLIST, CannedRunner(exact))[4]
+    outcome = run_checks(path, TYP, POINTS, NETLIST, CannedRunner(exact))[4]
     assert outcome.problem is None and not outcome.passed
 
     # Per cell, the two vectors of each c2p_en level whose pull works against the data
@@ -496,12 +507,12 @@ TRI_PAD = '      function : "c2p";\n      three_state : "c2p_en\'";\n      capac
 def test_logic_input_missing_or_garbled_fails_before_any_run(tmp_path, new, message):
     library = edited(tmp_path, TRI_PAD, new)
     # The three-state cell is found by its c2p_en pin even where its pad lost three_state
-    with pytest.raises(qa.QAError, match=message):
-        qa.check_logic(library, {"cells": [], "points": []}, TYP, NETLIST, NoRunner())
+    with pytest.raises(QAError, match=message):
+        check_logic(library, {"cells": [], "points": []}, TYP, NETLIST, NoRunner())
     runner = CannedRunner(exact)
-    outcome = qa.run_checks(library.path, TYP, POINTS, NETLIST, runner)[4]
+    outcome = run_checks(library.path, TYP, POINTS, NETLIST, runner)[4]
     assert not outcome.passed
-    assert qa.line(outcome).startswith("qa three-state logic: FAIL, can't run: ")
+    assert line(outcome).startswith("qa three-state logic: FAIL, can't run: ")
     assert not any("/logic/" in deck.name for deck in runner.decks)
 
 
@@ -511,7 +522,7 @@ def test_logic_value_missing_fails():
         values.pop("pad_10_low", None)
         return values
 
-    outcome = qa.run_checks(PADS, TYP, POINTS, NETLIST, CannedRunner(missing))[4]
+    outcome = run_checks(PADS, TYP, POINTS, NETLIST, CannedRunner(missing))[4]
     assert not outcome.passed and "no value pad_10_low" in outcome.problem
 
 
@@ -526,10 +537,10 @@ def test_enable_deck_on_a_behavioural_tri_state_driver(runner):
                "Bdrive drive vss I = (v(drive) - (v(c2p) > 0.6 ? v(iovdd) : v(iovss))) / (v(c2p) > 0.6 ? 1k : 2k)\n"
                ".model enabled sw vt=0.6 vh=0 ron=1m roff=1e12\n"
                ".ends tri_state\n")
-    decks = [qa.enable_deck(cell, TYP, netlist, 0.8 * NS, 1 * PF, edge, f"test/enable/{edge}") for edge in ("rise", "fall")]
+    decks = [enable_deck(cell, TYP, netlist, 0.8 * NS, 1 * PF, edge, f"test/enable/{edge}") for edge in ("rise", "fall")]
     found = {}
     for edge, deck, values in zip(("rise", "fall"), decks, runner.run(decks)):
-        found |= qa.enable_point(values, TYP, edge, deck.name)
+        found |= enable_point(values, TYP, edge, deck.name)
     assert found["cell_rise"] == pytest.approx(1 * NS * math.log(2), rel=2e-3, abs=0)
     assert found["rise_transition"] == pytest.approx(1 * NS * math.log(9), rel=2e-3, abs=0)
     assert found["cell_fall"] == pytest.approx(2 * NS * math.log(2), rel=2e-3, abs=0)
@@ -548,9 +559,9 @@ STILL_DRIVEN = (".subckt still_driven c2p c2p_en iovdd iovss p2c pad vdd vss\n"
 
 def test_logic_deck_on_behavioural_cells(runner):
     released, driven = (Cell(name, ports=PAD_PORTS, pins=(), arcs=()) for name in ("released", "still_driven"))
-    decks = [qa.logic_deck(released, TYP, RELEASED, "test/logic/released"),
-             qa.logic_deck(driven, TYP, STILL_DRIVEN, "test/logic/still_driven")]
-    found = [qa.Outcome("three-state logic", qa.logic_entries(deck.name, "c2p", "c2p_en'", values, TYP, deck.name))
+    decks = [logic_deck(released, TYP, RELEASED, "test/logic/released"),
+             logic_deck(driven, TYP, STILL_DRIVEN, "test/logic/still_driven")]
+    found = [Outcome("three-state logic", logic_entries(deck.name, "c2p", "c2p_en'", values, TYP, deck.name))
              for deck, values in zip(decks, runner.run(decks))]
 
     # 100 Ohm against the 35 kOhm pull leaves a driven pad 0.28% of vddio off its rail
@@ -564,10 +575,12 @@ def test_logic_deck_on_behavioural_cells(runner):
 
 
 def test_a_check_that_compared_nothing_fails(monkeypatch):
-    assert not qa.Outcome("pad capacitance").passed
-    for check in ("check_capacitance", "check_bidirectional", "check_disable", "check_enable", "check_logic",
-                  "check_unseen", "check_playback"):
-        monkeypatch.setattr(qa, check, lambda *arguments: [])
-    outcomes = qa.run_checks(PADS, TYP, qa.read_points(ROOT / "config/qa.toml"), NETLIST, NoRunner())
-    assert [outcome.name for outcome in outcomes] == list(qa.CHECKS)
+    assert not Outcome("pad capacitance").passed
+    # run_checks looks each check up in its row's module
+    for module, check in ((pins, "check_capacitance"), (pins, "check_bidirectional"), (pins, "check_disable"),
+                          (pins, "check_enable"), (pins, "check_logic"), (noise, "check_unseen"),
+                          (noise, "check_playback")):
+        monkeypatch.setattr(module, check, lambda *arguments: [])
+    outcomes = run_checks(PADS, TYP, read_points(ROOT / "config/qa.toml"), NETLIST, NoRunner())
+    assert [outcome.name for outcome in outcomes] == list(CHECKS)
     assert all(not outcome.passed and outcome.problem == "nothing was compared" for outcome in outcomes)

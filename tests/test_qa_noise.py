@@ -3,9 +3,15 @@ from pathlib import Path
 
 import pytest
 
-from aspen_bounce import measure, qa
+from aspen_bounce import measure
 from aspen_bounce.cells import CELLS, Cell
 from aspen_bounce.config import Corner
+from aspen_bounce.qa import CHECKS, run_checks
+from aspen_bounce.qa.entries import Outcome
+from aspen_bounce.qa.library import Library, QAError
+from aspen_bounce.qa.noise import check_playback, check_unseen, noise_deck, playback_entry, unseen_entry
+from aspen_bounce.qa.points import NOISE_SECTIONS, SIDES, read_points
+from aspen_bounce.qa.report import line
 from aspen_bounce.spice import Runner
 from test_qa import NoRunner, edited as edited_library
 
@@ -30,7 +36,7 @@ SAMPLED = [(1 * NS, 0.024 * PF), (0.1 * NS, 0.24 * PF), (20 * NS, 0.12 * PF)]
 def write_checks(folder, sampled=SAMPLED, cells=(IN, INOUT)):
     for cell in cells:
         record = {"cell": cell, "immunity": {side: {"sampled": [
-            {"width": width, "load": load, "amplitude": 1.0} for width, load in sampled]} for side in qa.SIDES}}
+            {"width": width, "load": load, "amplitude": 1.0} for width, load in sampled]} for side in SIDES}}
         (folder / f"{cell}.json").write_text(json.dumps(record))
     return folder
 
@@ -60,7 +66,7 @@ class PulseRunner:
 
 
 def written(scale=1.0):
-    library = qa.Library(NOISE)
+    library = Library(NOISE)
     return lambda cell, side, width, load: scale * library.noise_table(cell, side).at(width, load)
 
 
@@ -70,12 +76,12 @@ def test_noise_table_off_the_grid_in_the_last_interval(tmp_path):
     # Corners 1.08 V, 1.1 V at 1 ns and 0.73 V, 0.75 V at 20 ns (0.12 and 0.24 pF). At 12 ns and
     # 0.21 pF, u = 11/19 and v = 0.75:
     # (8/19)(0.25 * 1.08 + 0.75 * 1.1) + (11/19)(0.25 * 0.73 + 0.75 * 0.75) = (8.76 + 8.195) / 19 V
-    table = qa.Library(NOISE).noise_table(IN, "low")
+    table = Library(NOISE).noise_table(IN, "low")
     assert table.at(12 * NS, 0.21 * PF) == pytest.approx(16.955 / 19, rel=1e-12, abs=0)
 
     # 3.12 V, 3.14 V at 10 ns and 3.015 V, 3.03 V at 20 ns; at 17.5 ns, 0.15 pF, u = 0.75 and v = 0.25:
     # 0.25 (0.75 * 3.12 + 0.25 * 3.14) + 0.75 (0.75 * 3.015 + 0.25 * 3.03) = 0.78125 + 2.2640625 V
-    table = qa.Library(NOISE).noise_table(IN, "high")
+    table = Library(NOISE).noise_table(IN, "high")
     assert table.at(17.5 * NS, 0.15 * PF) == pytest.approx(0.78125 + 2.2640625, rel=1e-12, abs=0)
 
     milli = edited(tmp_path, 'voltage_unit : "1V";', 'voltage_unit : "1mV";')
@@ -94,36 +100,36 @@ def test_noise_table_off_the_grid_in_the_last_interval(tmp_path):
 ])
 def test_garbled_or_missing_noise_table_fails_playback(tmp_path, old, new, message):
     library = edited(tmp_path, old, new)
-    with pytest.raises(qa.QAError, match=message):
-        qa.check_playback(library, PLAYBACK, TYP, NETLIST, NoRunner())
-    outcomes = qa.run_checks(library.path, TYP, {"playback": PLAYBACK}, NETLIST, NoRunner(), write_checks(tmp_path))
-    outcome = outcomes[qa.CHECKS.index("noise playback")]
+    with pytest.raises(QAError, match=message):
+        check_playback(library, PLAYBACK, TYP, NETLIST, NoRunner())
+    outcomes = run_checks(library.path, TYP, {"playback": PLAYBACK}, NETLIST, NoRunner(), write_checks(tmp_path))
+    outcome = outcomes[CHECKS.index("noise playback")]
     assert not outcome.passed
-    assert qa.line(outcome).startswith("qa noise playback: FAIL, can't run: ")
+    assert line(outcome).startswith("qa noise playback: FAIL, can't run: ")
 
 
 def test_missing_noise_sections_fail_their_rows(tmp_path):
-    outcomes = qa.run_checks(NOISE, TYP, {}, NETLIST, NoRunner(), tmp_path)
+    outcomes = run_checks(NOISE, TYP, {}, NETLIST, NoRunner(), tmp_path)
     assert [outcome.problem for outcome in outcomes[-2:]] == ["no [unseen] settings", "no [playback] settings"]
-    points = qa.read_points(ROOT / "config" / "qa.toml")
-    assert all(points[section]["points"][side] for section in qa.NOISE_SECTIONS for side in qa.SIDES)
+    points = read_points(ROOT / "config" / "qa.toml")
+    assert all(points[section]["points"][side] for section in NOISE_SECTIONS for side in SIDES)
     path = tmp_path / "qa.toml"
     head, section, rest = (ROOT / "config" / "qa.toml").read_text().partition("\n[unseen]\n")
     path.write_text(head + section + rest.replace("\nhigh = ", "\nhigh_side = ", 1))
-    with pytest.raises(qa.QAError, match=r"\[unseen\] lists no high points"):
-        qa.read_points(path)
+    with pytest.raises(QAError, match=r"\[unseen\] lists no high points"):
+        read_points(path)
 
 
 # Unseen widths
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_unseen_worst_in_either_order(order):
-    entries = [qa.unseen_entry(IN, "low", 1.03, 1.0, 1 * NS, 0.05 * PF),
-               qa.unseen_entry(INOUT, "high", 3.0, 3.1, 15 * NS, 0.2 * PF)]
-    outcome = qa.Outcome("unseen widths", [entries[index] for index in order])
+    entries = [unseen_entry(IN, "low", 1.03, 1.0, 1 * NS, 0.05 * PF),
+               unseen_entry(INOUT, "high", 3.0, 3.1, 15 * NS, 0.2 * PF)]
+    outcome = Outcome("unseen widths", [entries[index] for index in order])
     assert outcome.worst is entries[1]
     assert outcome.passed
-    assert qa.line(outcome).startswith(f"qa unseen widths: pass, 2 entries, worst -100.0 mV, 0.65 of the bound at "
+    assert line(outcome).startswith(f"qa unseen widths: pass, 2 entries, worst -100.0 mV, 0.65 of the bound at "
                                        f"{INOUT} noise_immunity_high at 15 ns, 0.2 pF (3 V written, 3.1 V ngspice)")
 
 
@@ -133,13 +139,13 @@ def test_unseen_worst_in_either_order(order):
     (0.3, 0.0205, False), (0.3, -0.0205, False), (0.3, 0.0195, True), (0.3, -0.0195, True),
 ])
 def test_unseen_bound_in_both_directions(direct, error, passes):
-    entry = qa.unseen_entry(IN, "low", direct + error, direct, 1 * NS, 0.05 * PF)
+    entry = unseen_entry(IN, "low", direct + error, direct, 1 * NS, 0.05 * PF)
     assert entry.passed is passes
 
 
 def test_unseen_row_against_bisection(tmp_path):
     runner = PulseRunner(written())
-    entries = qa.check_unseen(qa.Library(NOISE), UNSEEN, TYP, NETLIST, runner, write_checks(tmp_path))
+    entries = check_unseen(Library(NOISE), UNSEEN, TYP, NETLIST, runner, write_checks(tmp_path))
     assert len(entries) == 8
     assert all(entry.passed and abs(entry.error) <= 2.5e-3 for entry in entries)
     assert all(deck.name.startswith("qa/typ/noise/") for deck in runner.decks)
@@ -147,8 +153,8 @@ def test_unseen_row_against_bisection(tmp_path):
     # Every search starts from the full swing
     assert sum(deck.name.endswith("_3.3V") for deck in runner.decks) == 8
 
-    entries = qa.check_unseen(qa.Library(NOISE), UNSEEN, TYP, NETLIST, PulseRunner(written(0.94)), tmp_path)
-    assert not qa.Outcome("unseen widths", entries).passed
+    entries = check_unseen(Library(NOISE), UNSEEN, TYP, NETLIST, PulseRunner(written(0.94)), tmp_path)
+    assert not Outcome("unseen widths", entries).passed
 
 
 @pytest.mark.parametrize("shift, seen", [(1 + 5e-7, True), (1 - 5e-7, True), (1 + 2e-6, False)])
@@ -156,35 +162,35 @@ def test_a_point_the_fit_saw_fails_the_unseen_row(tmp_path, shift, seen):
     sampled = SAMPLED + [(12 * NS * shift, 0.21 * PF * shift)]
     checks = write_checks(tmp_path, sampled)
     if seen:
-        with pytest.raises(qa.QAError, match="12 ns, 0.21 pF is a point the fit saw"):
-            qa.check_unseen(qa.Library(NOISE), UNSEEN, TYP, NETLIST, NoRunner(), checks)
+        with pytest.raises(QAError, match="12 ns, 0.21 pF is a point the fit saw"):
+            check_unseen(Library(NOISE), UNSEEN, TYP, NETLIST, NoRunner(), checks)
     else:
-        qa.check_unseen(qa.Library(NOISE), UNSEEN, TYP, NETLIST, PulseRunner(written()), checks)
+        check_unseen(Library(NOISE), UNSEEN, TYP, NETLIST, PulseRunner(written()), checks)
 
 
 @pytest.mark.parametrize("point", [(25 * NS, 0.1 * PF), (0.08 * NS, 0.1 * PF),
                                    (12 * NS, 0.3 * PF), (1 * NS, 0.02 * PF)])
 def test_a_point_outside_the_table_fails_the_unseen_row(tmp_path, point):
     setting = {"cells": [IN], "points": {"low": UNSEEN["points"]["low"] + [point], "high": UNSEEN["points"]["high"]}}
-    with pytest.raises(qa.QAError, match="lies outside the table"):
-        qa.check_unseen(qa.Library(NOISE), setting, TYP, NETLIST, NoRunner(), write_checks(tmp_path))
+    with pytest.raises(QAError, match="lies outside the table"):
+        check_unseen(Library(NOISE), setting, TYP, NETLIST, NoRunner(), write_checks(tmp_path))
 
 
 def test_unseen_row_needs_the_checks_and_the_last_interval(tmp_path):
-    library = qa.Library(NOISE)
-    with pytest.raises(qa.QAError, match="can't read"):
-        qa.check_unseen(library, UNSEEN, TYP, NETLIST, NoRunner(), tmp_path)
+    library = Library(NOISE)
+    with pytest.raises(QAError, match="can't read"):
+        check_unseen(library, UNSEEN, TYP, NETLIST, NoRunner(), tmp_path)
     (tmp_path / f"{IN}.json").write_text(json.dumps({"cell": IN, "arcs": {}}))
-    with pytest.raises(qa.QAError, match="no immunity low sampled points"):
-        qa.check_unseen(library, UNSEEN, TYP, NETLIST, NoRunner(), tmp_path)
+    with pytest.raises(QAError, match="no immunity low sampled points"):
+        check_unseen(library, UNSEEN, TYP, NETLIST, NoRunner(), tmp_path)
     setting = {"cells": [IN], "points": {"low": [(0.5 * NS, 0.05 * PF), (12 * NS, 0.1 * PF)],
                                          "high": UNSEEN["points"]["high"]}}
-    with pytest.raises(qa.QAError, match="no listed point lies in the last interval of both axes"):
-        qa.check_unseen(library, setting, TYP, NETLIST, NoRunner(), write_checks(tmp_path))
+    with pytest.raises(QAError, match="no listed point lies in the last interval of both axes"):
+        check_unseen(library, setting, TYP, NETLIST, NoRunner(), write_checks(tmp_path))
 
-    outcomes = qa.run_checks(NOISE, TYP, {"unseen": UNSEEN}, NETLIST, NoRunner(), tmp_path / "none")
-    line = qa.line(outcomes[qa.CHECKS.index("unseen widths")])
-    assert line.startswith("qa unseen widths: FAIL, can't run: can't read")
+    outcomes = run_checks(NOISE, TYP, {"unseen": UNSEEN}, NETLIST, NoRunner(), tmp_path / "none")
+    printed = line(outcomes[CHECKS.index("unseen widths")])
+    assert printed.startswith("qa unseen widths: FAIL, can't run: can't read")
 
 
 # Noise playback
@@ -196,20 +202,20 @@ def test_unseen_row_needs_the_checks_and_the_last_interval(tmp_path):
     (True, False, False, "flipped 5% under and held 5% over"),
 ])
 def test_playback_decision(under, over, passes, figure):
-    entries = [qa.playback_entry(IN, "low", 1.0, 1 * NS, 0.12 * PF, False, True),
-               qa.playback_entry(INOUT, "high", 3.1, 10 * NS, 0.05 * PF, under, over)]
-    outcome = qa.Outcome("noise playback", entries)
+    entries = [playback_entry(IN, "low", 1.0, 1 * NS, 0.12 * PF, False, True),
+               playback_entry(INOUT, "high", 3.1, 10 * NS, 0.05 * PF, under, over)]
+    outcome = Outcome("noise playback", entries)
     assert outcome.passed is passes
-    assert f"worst {figure} at " in qa.line(outcome)
+    assert f"worst {figure} at " in line(outcome)
     if not passes:
         assert outcome.worst is entries[1]
-        assert "(3.1 V written, 2.945 V " in qa.line(outcome)
+        assert "(3.1 V written, 2.945 V " in line(outcome)
 
 
 @pytest.mark.parametrize("scale, passes", [(1.0, True), (1.04, True), (0.96, True), (1.06, False), (0.94, False)])
 def test_playback_row_on_a_receiver_off_the_written_height(scale, passes):
     runner = PulseRunner(written(scale))
-    entries = qa.check_playback(qa.Library(NOISE), PLAYBACK, TYP, NETLIST, runner)
+    entries = check_playback(Library(NOISE), PLAYBACK, TYP, NETLIST, runner)
     assert len(entries) == 8 and len(runner.decks) == 16
     assert all(entry.passed is passes for entry in entries)
 
@@ -219,25 +225,25 @@ def test_sides_written_the_wrong_way_round_fail_playback(tmp_path):
     text = text.replace("noise_immunity_high (", "noise_immunity_low (").replace("swap (", "noise_immunity_high (")
     path = tmp_path / "swapped.lib"
     path.write_text(text)
-    library = qa.Library(path)
+    library = Library(path)
 
     # Widths that lie on both tables, so every height is played back
     setting = {"cells": [IN, INOUT], "points": {"low": [(6 * NS, 0.05 * PF), (15 * NS, 0.2 * PF)],
                                                 "high": [(6 * NS, 0.05 * PF), (20 * NS, 0.24 * PF)]}}
-    entries = qa.check_playback(library, setting, TYP, NETLIST, PulseRunner(written()))
+    entries = check_playback(library, setting, TYP, NETLIST, PulseRunner(written()))
     assert [entry.wrong for entry in entries] == ([["under"]] * 2 + [["over"]] * 2) * 2
-    with pytest.raises(qa.QAError, match="0.5 ns, 0.05 pF lies outside the table"):
-        qa.check_playback(library, PLAYBACK, TYP, NETLIST, NoRunner())
+    with pytest.raises(QAError, match="0.5 ns, 0.05 pF lies outside the table"):
+        check_playback(library, PLAYBACK, TYP, NETLIST, NoRunner())
 
 
 # Decks
 
 def test_noise_deck_builds_its_triangle():
-    high = qa.noise_deck(CELLS[INOUT], TYP, NETLIST, "high", 10 * NS, 3.1, 0.024 * PF, "test/high").text
+    high = noise_deck(CELLS[INOUT], TYP, NETLIST, "high", 10 * NS, 3.1, 0.024 * PF, "test/high").text
     assert "Vpad pad 0 PULSE(3.3 0.2 5e-10 5e-09 5e-09 1e-13 2.9e-08)" in high
     assert "Vc2p_en c2p_en 0 0\n" in high and "Vc2p c2p 0 0\n" in high and "Cload p2c 0 2.4e-14" in high
     assert "tran 5e-12 1.45e-08 0 5e-12" in high and "extreme min v(p2c)" in high
-    low = qa.noise_deck(CELLS[IN], TYP, NETLIST, "low", 0.1 * NS, 2.1, 0.24 * PF, "test/low").text
+    low = noise_deck(CELLS[IN], TYP, NETLIST, "low", 0.1 * NS, 2.1, 0.24 * PF, "test/low").text
     assert "PULSE(0.0 2.1 5e-10 5e-11 5e-11 1e-13" in low and "tran 2e-12 4.6e-09 0 2e-12" in low
     assert "extreme max v(p2c)" in low and "Vc2p" not in low
 
@@ -250,7 +256,7 @@ def test_noise_deck_on_a_clamped_follower(tmp_path):
                "Bp2c p2c vss V = 1.2 * max(0, min(1, v(pad) / 1.32))\n"
                ".ends follower\n")
     runs = [("low", 0.655, False), ("low", 0.665, True), ("high", 2.635, False), ("high", 2.645, True)]
-    decks = [qa.noise_deck(cell, TYP, netlist, side, 1 * NS, height, 0.05 * PF, f"test/{side}/{height}")
+    decks = [noise_deck(cell, TYP, netlist, side, 1 * NS, height, 0.05 * PF, f"test/{side}/{height}")
              for side, height, _ in runs]
     runner = Runner(cache_dir=tmp_path / "cache", run_dir=tmp_path / "run", workers=2, log=lambda line: None)
     for (side, _, flipped), deck, values in zip(runs, decks, runner.run(decks)):
@@ -259,7 +265,7 @@ def test_noise_deck_on_a_clamped_follower(tmp_path):
 
 def test_zero_height_deck_runs_on_the_pad(tmp_path):
     # The first low-end probe of every bisection; a 1 fs flat top stopped this run
-    deck = qa.noise_deck(CELLS[INOUT], TYP, NETLIST, "low", 0.45 * NS, 0.0, 0.07 * PF, "test/zero")
+    deck = noise_deck(CELLS[INOUT], TYP, NETLIST, "low", 0.45 * NS, 0.0, 0.07 * PF, "test/zero")
     runner = Runner(cache_dir=tmp_path / "cache", run_dir=tmp_path / "run", workers=1, log=lambda line: None)
     [values] = runner.run([deck])
     assert measure.immunity_run(values, "low", TYP.vdd, deck.name) is False

@@ -1,0 +1,48 @@
+"""python -m aspen_bounce.qa: check a written library against direct ngspice runs."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from ..config import read_corners
+from ..spice import Runner
+from . import run_checks
+from .points import read_points
+from .report import line, write_report
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m aspen_bounce.qa",
+                                     description="Check a written library against direct ngspice runs.")
+    parser.add_argument("--lib", type=Path, required=True)
+    parser.add_argument("--corner", default="typ")
+    parser.add_argument("--out", type=Path, required=True)
+    parser.add_argument("--corners", type=Path, default=Path("config/corners.toml"))
+    parser.add_argument("--points", type=Path, default=Path("config/qa.toml"))
+    parser.add_argument("--netlist", type=Path, default=Path("netlist/sg13g2_io.sp"))
+    parser.add_argument("--checks", type=Path, default=None,
+                        help="the characteriser's checks folder, CHECKS/CELL.json (default: next to --lib)")
+    parser.add_argument("--cache", type=Path, default=Path("build/cache"))
+    parser.add_argument("--runs", type=Path, default=Path("build/run/qa"))
+    parser.add_argument("--workers", type=int, default=None)
+    args = parser.parse_args(argv)
+
+    try:
+        corner = read_corners(args.corners, [args.corner])[args.corner]
+        points = read_points(args.points)
+        netlist_text = args.netlist.read_text()
+    except (ValueError, OSError) as error:
+        print(f"qa: {error}", file=sys.stderr)
+        return 2
+
+    runner = Runner(cache_dir=args.cache, run_dir=args.runs, workers=args.workers,
+                    log=lambda text: print(text, file=sys.stderr))
+    outcomes = run_checks(args.lib, corner, points, netlist_text, runner, args.checks)
+    write_report(outcomes, args.out, args.lib, corner)
+    for outcome in outcomes:
+        print(line(outcome))
+    return 0 if all(outcome.passed for outcome in outcomes) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

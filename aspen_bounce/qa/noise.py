@@ -1,0 +1,138 @@
+"""The noise rows: unseen widths and noise playback of the receiving pads."""
+
+from .. import bisect, measure
+from ..cells import cell as cell_definition
+from ..spice import Deck, render, subcircuits
+from .entries import PLAYBACK_SHARE, NoiseEntry, PlaybackEntry
+from .library import NS, PF, QAError, _snap
+from .points import SIDES, sampled_points, seen
+from .rows import _rounded, _selected, _ties
+
+NOISE_START = 0.5e-9
+NOISE_TAIL = 4e-9
+NOISE_END = 50e-12
+NOISE_STEP = 5e-12
+NOISE_STEPS_PER_WIDTH = 50
+NOISE_NAMES = ("rest", "extreme", "end")
+
+# ngspice takes a PULSE width of 0 as the whole run, so the triangle keeps a flat top. With a
+# 1 fs top the zero-height run of a bisection stopped on "timestep too small" at the top's end;
+# 0.1 ps runs and shifts the height found by well under the 5 mV resolution.
+NOISE_TOP = 0.1e-12
+UNSEEN_PERCENT = 5.0
+UNSEEN_FLOOR = 20e-3
+
+
+def unseen_entry(cell, side, written, direct, width, load):
+    return NoiseEntry(cell, f"noise_immunity_{side}", written, direct,
+                      measure.bound(direct, UNSEEN_PERCENT, UNSEEN_FLOOR), width, load)
+
+
+def playback_entry(cell, side, written, width, load, under, over):
+    return PlaybackEntry(cell, f"noise_immunity_{side}", written, width, load, under, over)
+
+
+# Decks and what they print
+
+def noise_deck(cell, corner, netlist_text, side, width, height, load, label):
+    missing = [name for name in ("pad", "p2c") if name not in cell.ports]
+    if missing:
+        raise QAError(f"{cell.name} has no {', '.join(missing)} port")
+    if side not in SIDES:
+        raise QAError(f"noise side {side!r} is neither low nor high")
+    rest = 0.0 if side == "low" else corner.vddio
+    peak = height if side == "low" else corner.vddio - height
+    stop = NOISE_START + width + NOISE_TAIL
+    step = min(NOISE_STEP, width / NOISE_STEPS_PER_WIDTH)
+    text = render("qa_immunity.sp.j2", cell=cell.name, corner=corner, side=side, width=width, height=height,
+                  load=_rounded(load), subcircuits=subcircuits(netlist_text, [cell.name]), off=_ties(cell),
+                  ports=cell.ports, rest=rest, peak=_rounded(peak), start=NOISE_START, half=_rounded(width / 2),
+                  top=NOISE_TOP, period=_rounded(2 * stop), step=_rounded(step), stop=_rounded(stop),
+                  end=_rounded(stop - NOISE_END), names=NOISE_NAMES)
+    return Deck(label, text, list(NOISE_NAMES))
+
+
+def _noise_label(corner, cell, side, width, load, height):
+    return f"qa/{corner.name}/noise/{cell}/{side}/{width / NS:.6g}ns_{load / PF:.6g}pF_{height:.6g}V"
+
+
+def run_noise(processes, corner, netlist_text, runner, label):
+    """Run searches keyed (cell, side, width, load) side by side, each request a pulse height."""
+    def answer(requests):
+        decks = [noise_deck(cell_definition(cell), corner, netlist_text, side, width, height, load,
+                            _noise_label(corner, cell, side, width, load, height))
+                 for (cell, side, width, load), height in requests]
+        results = runner.run(decks, label=label)
+        return [measure.immunity_run(values, key[1], corner.vdd, deck.name)
+                for (key, _), deck, values in zip(requests, decks, results)]
+
+    return bisect.drive(bisect.parallel(processes), answer)
+
+
+def played(height):
+    under, over = yield [height * (1 - PLAYBACK_SHARE), height * (1 + PLAYBACK_SHARE)]
+    return under, over
+
+
+# Checks
+
+def noise_cells(library, configured):
+    return _selected(library, configured, lambda name: library.has_pin(name, "p2c"))
+
+
+def _inside(table, width, load, where):
+    if not (table.slews[0] <= _snap(width, table.slews) <= table.slews[-1]
+            and table.loads[0] <= _snap(load, table.loads) <= table.loads[-1]):
+        raise QAError(f"{where}: {width / NS:.4g} ns, {load / PF:.4g} pF lies outside the table "
+                      f"({table.slews[0] / NS:.4g} to {table.slews[-1] / NS:.4g} ns, "
+                      f"{table.loads[0] / PF:.4g} to {table.loads[-1] / PF:.4g} pF)")
+
+
+def check_unseen(library, setting, corner, netlist_text, runner, checks_dir):
+    written, searches = {}, {}
+    for name in noise_cells(library, setting["cells"]):
+        cell_definition(name)
+        for side in SIDES:
+            table = library.noise_table(name, side)
+            sampled = sampled_points(checks_dir, name, side)
+            where = f"{name} noise_immunity_{side}"
+            points = setting["points"][side]
+            for width, load in points:
+                _inside(table, width, load, where)
+                if seen((width, load), sampled):
+                    raise QAError(f"{where}: {width / NS:.4g} ns, {load / PF:.4g} pF is a point the fit saw")
+            if not any(width > table.slews[-2] and load > table.loads[-2] for width, load in points):
+                raise QAError(f"{where}: no listed point lies in the last interval of both axes "
+                              f"(above {table.slews[-2] / NS:.4g} ns and {table.loads[-2] / PF:.4g} pF)")
+            for width, load in points:
+                key = (name, side, width, load)
+                written[key] = table.at(width, load)
+                searches[key] = bisect.search(corner.vddio)
+    found = run_noise(searches, corner, netlist_text, runner, f"{corner.name} qa unseen widths")
+    entries = []
+    for key in searches:
+        name, side, width, load = key
+        if found[key].immune:
+            raise QAError(f"{name} noise_immunity_{side}: a full swing does not flip p2c at "
+                          f"{width / NS:.4g} ns, {load / PF:.4g} pF, where the table holds {written[key]:.4g} V")
+        entries.append(unseen_entry(name, side, written[key], found[key].amplitude, width, load))
+    return entries
+
+
+def check_playback(library, setting, corner, netlist_text, runner):
+    written, runs = {}, {}
+    for name in noise_cells(library, setting["cells"]):
+        cell_definition(name)
+        for side in SIDES:
+            table = library.noise_table(name, side)
+            for width, load in setting["points"][side]:
+                _inside(table, width, load, f"{name} noise_immunity_{side}")
+                key = (name, side, width, load)
+                written[key] = table.at(width, load)
+                runs[key] = played(written[key])
+    found = run_noise(runs, corner, netlist_text, runner, f"{corner.name} qa noise playback")
+    entries = []
+    for key in runs:
+        name, side, width, load = key
+        entries.append(playback_entry(name, side, written[key], width, load, *found[key]))
+    return entries

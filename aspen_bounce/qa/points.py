@@ -1,0 +1,84 @@
+"""The fixed points of config/qa.toml and the points the noise fit sampled."""
+
+import json
+import math
+import tomllib
+from pathlib import Path
+
+from .library import NS, PF, QAError, _number
+
+SECTIONS = ("capacitance", "bidirectional", "disable", "enable", "logic", "unseen", "playback")
+NOISE_SECTIONS = ("unseen", "playback")
+SIDES = ("low", "high")
+SAMPLED_TOLERANCE = 1e-6
+
+
+def _pairs(listed, where, form):
+    points = []
+    for point in listed:
+        if (not isinstance(point, list) or len(point) != 2
+                or not all(isinstance(number, (int, float)) and not isinstance(number, bool)
+                           and math.isfinite(number) and number > 0 for number in point)):
+            raise QAError(f"{where} point {point!r} is not [{form}]")
+        points.append((point[0] * NS, point[1] * PF))
+    return points
+
+
+def read_points(path):
+    """Cells and (slew, load) points in seconds and farads for each check.
+
+    The noise sections hold (width, load) points for each side instead of one list.
+    """
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise QAError(f"can't read {path}: {error}") from None
+    found = {}
+    for section in SECTIONS:
+        entry = data.get(section)
+        if not isinstance(entry, dict):
+            raise QAError(f"{path}: no [{section}] table")
+        cells = entry.get("cells")
+        if not isinstance(cells, list) or not cells or not all(isinstance(name, str) for name in cells):
+            raise QAError(f"{path}: [{section}] cells must list cell names")
+        if section in NOISE_SECTIONS:
+            points = {}
+            for side in SIDES:
+                points[side] = _pairs(entry.get(side, []), f"{path}: [{section}] {side}", "width_ns, load_pf")
+                if not points[side]:
+                    raise QAError(f"{path}: [{section}] lists no {side} points")
+            found[section] = {"cells": cells, "points": points}
+            continue
+        points = _pairs(entry.get("points", []), f"{path}: [{section}]", "slew_ns, load_pf")
+        if section not in ("capacitance", "logic") and not points:
+            raise QAError(f"{path}: [{section}] lists no points")
+        found[section] = {"cells": cells, "points": points}
+    return found
+
+
+def sampled_points(checks_dir, cell, side):
+    """(width, load) points of the fit behind one noise table, from the characteriser's checks JSON."""
+    path = Path(checks_dir) / f"{cell}.json"
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise QAError(f"can't read {path}: {error}") from None
+    try:
+        records = data["immunity"][side]["sampled"]
+    except (KeyError, TypeError):
+        raise QAError(f"{path}: no immunity {side} sampled points") from None
+    if not isinstance(records, list) or not records:
+        raise QAError(f"{path}: immunity {side} sampled is empty or not a list")
+    points = []
+    for record in records:
+        where = f"{path}: immunity {side} sampled point {record!r}"
+        if not isinstance(record, dict) or "width" not in record or "load" not in record:
+            raise QAError(f"{where} has no width and load")
+        points.append((_number(record["width"], where), _number(record["load"], where)))
+    return points
+
+
+def seen(point, sampled):
+    return any(math.isclose(point[0], width, rel_tol=SAMPLED_TOLERANCE, abs_tol=0)
+               and math.isclose(point[1], load, rel_tol=SAMPLED_TOLERANCE, abs_tol=0)
+               for width, load in sampled)

@@ -1,0 +1,97 @@
+"""The printed line of each row, summary.md and entries.json."""
+
+import json
+from pathlib import Path
+
+from .entries import CAPACITANCE_PERCENT, LEVEL, LOGIC_PERCENT, PLAYBACK_SHARE, PlaybackEntry
+from .library import NS, PF
+
+
+def _noise(entry):
+    return entry.table.startswith("noise_immunity_")
+
+
+def _quantity(entry, value):
+    if _noise(entry):
+        return f"{value:.4g} V"
+    if entry.table == "capacitance":
+        return f"{value / PF:.4g} pF"
+    if entry.table == LEVEL:
+        return f"{value:.4g} V"
+    return f"{value / 1e-12:.4g} ps"
+
+
+def _where(entry):
+    where = f"{entry.cell} {entry.table}"
+    if entry.slew is not None:
+        where += f" at {entry.slew / NS:.4g} ns, {entry.load / PF:.4g} pF"
+    if entry.condition is not None:
+        where += f" with {entry.condition}"
+    return where
+
+
+def _figure(entry):
+    if isinstance(entry, PlaybackEntry):
+        if entry.passed:
+            return "held 5% under and flipped 5% over"
+        return " and ".join({"under": "flipped 5% under", "over": "held 5% over"}[name] for name in entry.wrong)
+    if _noise(entry):
+        return f"{entry.error * 1e3:+.1f} mV, {entry.share:.2f} of the bound"
+    if entry.table == "capacitance":
+        return f"{entry.error / entry.ngspice * 100:+.2f}% (bound {CAPACITANCE_PERCENT:g}%)"
+    if entry.table == LEVEL:
+        return f"{entry.share * LOGIC_PERCENT:.2f}% of vddio from the rail (bound {LOGIC_PERCENT:g}%)"
+    return f"{entry.error / 1e-12:+.2f} ps, {entry.share:.2f} of the bound"
+
+
+def _measured(entry):
+    if isinstance(entry, PlaybackEntry):
+        return ", ".join(f"{height:.4g} V {'flipped' if flipped else 'held'}" for height, flipped in (
+            (entry.library * (1 - PLAYBACK_SHARE), entry.under), (entry.library * (1 + PLAYBACK_SHARE), entry.over)))
+    return f"{_quantity(entry, entry.ngspice)} ngspice"
+
+
+def line(outcome):
+    if outcome.problem:
+        return f"qa {outcome.name}: FAIL, can't run: {outcome.problem}"
+    worst = outcome.worst
+    result = "pass" if outcome.passed else "FAIL"
+    missed = sum(not entry.passed for entry in outcome.entries)
+    count = f"{len(outcome.entries)} entries" + (f", {missed} missed" if missed else "")
+    written = "expected" if worst.table == LEVEL else "written"
+    return (f"qa {outcome.name}: {result}, {count}, worst {_figure(worst)} at {_where(worst)} "
+            f"({_quantity(worst, worst.library)} {written}, {_measured(worst)})")
+
+
+def summary(outcomes, library_path, corner):
+    lines = [f"# QA of {Path(library_path).name}, corner {corner.name}", "",
+             "Each check compares the written library with direct ngspice runs of its own decks. "
+             "For three-state logic the written column holds the rail that the pad's function and "
+             "three_state give, and the error is the distance from it. "
+             "Noise playback runs each written height 5% under and 5% over, and the ngspice column "
+             "gives what p2c did. Every compared entry is listed in entries.json.", "",
+             "| check | result | worst entry | written | ngspice | error |",
+             "|---|---|---|---|---|---|"]
+    problems = []
+    for outcome in outcomes:
+        if outcome.problem:
+            lines.append(f"| {outcome.name} | can't run | | | | |")
+            problems.append(f"The {outcome.name} check could not run: {outcome.problem}")
+            continue
+        worst = outcome.worst
+        measured = _measured(worst) if isinstance(worst, PlaybackEntry) else _quantity(worst, worst.ngspice)
+        lines.append(f"| {outcome.name} | {'pass' if outcome.passed else 'FAIL'} | {_where(worst)} | "
+                     f"{_quantity(worst, worst.library)} | {measured} | {_figure(worst)} |")
+    if problems:
+        lines += [""] + problems
+    return "\n".join(lines) + "\n"
+
+
+def write_report(outcomes, out_dir, library_path, corner):
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    record = {"library": str(library_path), "corner": corner.name,
+              "checks": [{"check": outcome.name, "pass": outcome.passed, "problem": outcome.problem,
+                          "entries": [entry.record() for entry in outcome.entries]} for outcome in outcomes]}
+    (out_dir / "entries.json").write_text(json.dumps(record, indent=1) + "\n")
+    (out_dir / "summary.md").write_text(summary(outcomes, library_path, corner))
