@@ -9,11 +9,12 @@ from aspen_bounce.config import Corner
 from aspen_bounce.qa import CHECKS, run_checks
 from aspen_bounce.qa.entries import Outcome
 from aspen_bounce.qa.library import Library, QAError
-from aspen_bounce.qa.noise import check_playback, check_unseen, noise_deck, playback_entry, unseen_entry
+from aspen_bounce.qa.noise import (
+    check_playback, check_unseen, noise_deck, off_table_entry, playback_entry, unseen_entry)
 from aspen_bounce.qa.points import NOISE_SECTIONS, SIDES, read_points
-from aspen_bounce.qa.report import line
-from aspen_bounce.spice import Runner
-from test_qa import NoRunner, edited as edited_library
+from aspen_bounce.qa.report import line, summary
+from aspen_bounce.spice import Runner, SpiceError
+from test_qa import CannedRunner, NoRunner, edited as edited_library
 
 ROOT = Path(__file__).parents[1]
 NOISE = Path(__file__).parent / "cases" / "qa" / "noise.lib"
@@ -232,8 +233,84 @@ def test_sides_written_the_wrong_way_round_fail_playback(tmp_path):
                                                 "high": [(6 * NS, 0.05 * PF), (20 * NS, 0.24 * PF)]}}
     entries = check_playback(library, setting, TYP, NETLIST, PulseRunner(written()))
     assert [entry.wrong for entry in entries] == ([["under"]] * 2 + [["over"]] * 2) * 2
-    with pytest.raises(QAError, match="0.5 ns, 0.05 pF lies outside the table"):
-        check_playback(library, PLAYBACK, TYP, NETLIST, NoRunner())
+
+    # The low table now starts at the high side's 4 ns: 0.5 ns lies off it, and the other points still
+    # miss on their heights
+    runner = PulseRunner(written())
+    outcome = Outcome("noise playback", check_playback(library, PLAYBACK, TYP, NETLIST, runner))
+    assert len(outcome.entries) == 8 and len(runner.decks) == 12
+    assert line(outcome).startswith("qa noise playback: FAIL, 8 entries, 2 flipped 5% under, 4 held 5% over, "
+                                    f"2 off the table, worst flipped 5% under at {IN} noise_immunity_low at 12 ns")
+
+
+@pytest.mark.parametrize("point", [(25 * NS, 0.1 * PF), (0.08 * NS, 0.1 * PF),
+                                   (12 * NS, 0.3 * PF), (1 * NS, 0.02 * PF)])
+def test_a_point_off_its_table_is_an_entry_of_its_own(tmp_path, point):
+    low = PLAYBACK["points"]["low"]
+    setting = {"cells": [IN, INOUT], "points": {"low": low[:1] + [point] + low[1:],
+                                                "high": PLAYBACK["points"]["high"]}}
+    runner = PulseRunner(written())
+    entries = check_playback(Library(NOISE), setting, TYP, NETLIST, runner)
+    assert len(entries) == 10 and len(runner.decks) == 16
+    assert [entry.passed for entry in entries] == [True, False, True, True, True] * 2
+    assert entries[1].record() | {"width_s": None, "load_f": None} == {
+        "cell": IN, "table": "noise_immunity_low", "width_s": None, "load_f": None, "library": None,
+        "off_table": True, "table_width_s": [0.1 * NS, 20 * NS], "table_load_f": [0.024 * PF, 0.24 * PF],
+        "pass": False}
+
+    outcome = Outcome("noise playback", entries)
+    assert not outcome.passed and outcome.worst is entries[1]
+    assert line(outcome) == (f"qa noise playback: FAIL, 10 entries, 2 off the table, worst off the table at {IN} "
+                             f"noise_immunity_low at {point[0] / NS:.4g} ns, {point[1] / PF:.4g} pF "
+                             "(table 0.1 to 20 ns, 0.024 to 0.24 pF; not played)")
+
+    # The row fails on the entry; it is no stop of the row
+    outcomes = run_checks(NOISE, TYP, {"playback": setting}, NETLIST, PulseRunner(written()), tmp_path)
+    outcome = outcomes[CHECKS.index("noise playback")]
+    assert outcome.problem is None and not outcome.passed and len(outcome.entries) == 10
+    assert (f"| noise playback | FAIL | {IN} noise_immunity_low at {point[0] / NS:.4g} ns, {point[1] / PF:.4g} pF | "
+            "table 0.1 to 20 ns, 0.024 to 0.24 pF | not played | off the table |") in summary(outcomes, NOISE, TYP)
+
+
+def test_a_height_that_flips_under_and_one_that_holds_over_have_their_own_words():
+    # IOPadIn flips at 90% of its written heights, InOut30mA only at 110%
+    runner = PulseRunner(lambda cell, side, width, load: written({IN: 0.9, INOUT: 1.1}[cell])(cell, side, width, load))
+    outcome = Outcome("noise playback", check_playback(Library(NOISE), PLAYBACK, TYP, NETLIST, runner))
+    assert [entry.wrong for entry in outcome.entries] == [["under"]] * 4 + [["over"]] * 4
+    assert line(outcome).startswith("qa noise playback: FAIL, 8 entries, 4 flipped 5% under, 4 held 5% over, "
+                                    f"worst flipped 5% under at {IN} noise_immunity_low at 0.5 ns, 0.05 pF (")
+    assert "off the table" not in line(outcome)
+
+
+OFF = off_table_entry(IN, "low", Library(NOISE).noise_table(IN, "low"), 25 * NS, 0.1 * PF)
+MISSED = playback_entry(INOUT, "high", 3.1, 10 * NS, 0.05 * PF, False, False)
+HELD = playback_entry(INOUT, "high", 3.1, 10 * NS, 0.05 * PF, False, True)
+
+
+@pytest.mark.parametrize("entries, worst", [
+    ([OFF, MISSED], "held 5% over at "), ([MISSED, OFF], "held 5% over at "),
+    ([OFF, HELD], "off the table at "), ([HELD, OFF], "off the table at "),
+])
+def test_playback_worst_in_either_order(entries, worst):
+    # A height that missed ranks above a point off its table, which ranks above a height that held
+    outcome = Outcome("noise playback", entries)
+    assert not outcome.passed
+    assert f", worst {worst}" in line(outcome)
+
+
+class FailingRunner:
+    def run(self, decks, label=""):
+        raise SpiceError("ngspice stopped")
+
+
+@pytest.mark.parametrize("runner, message", [
+    (FailingRunner(), "ngspice stopped"),
+    (CannedRunner(lambda deck: {"rest": 0.3, "extreme": 0.3, "end": 0.3}), "where it should rest at"),
+])
+def test_a_deck_that_fails_stops_the_playback_row(tmp_path, runner, message):
+    outcomes = run_checks(NOISE, TYP, {"playback": PLAYBACK}, NETLIST, runner, tmp_path)
+    printed = line(outcomes[CHECKS.index("noise playback")])
+    assert printed.startswith("qa noise playback: FAIL, can't run: ") and message in printed
 
 
 # Decks

@@ -112,3 +112,33 @@ class PlaybackEntry:
                 "library": self.library, "under_v": self.library * (1 - PLAYBACK_SHARE),
                 "over_v": self.library * (1 + PLAYBACK_SHARE), "under_flipped": self.under,
                 "over_flipped": self.over, "pass": self.passed}
+
+
+@dataclass
+class OffTableEntry:
+    """A listed playback point that lies off its table, so no height was played there. It fails the row;
+    as the row's worst it ranks below any height that missed and above any that held."""
+    cell: str
+    table: str
+    width: float
+    load: float
+    widths: tuple
+    loads: tuple
+    condition: str = None
+
+    @property
+    def slew(self):
+        return self.width
+
+    @property
+    def share(self):
+        return 0.5
+
+    @property
+    def passed(self):
+        return False
+
+    def record(self):
+        return {"cell": self.cell, "table": self.table, "width_s": self.width, "load_f": self.load,
+                "library": None, "off_table": True, "table_width_s": list(self.widths),
+                "table_load_f": list(self.loads), "pass": False}

@@ -3,7 +3,7 @@
 from .. import bisect, measure
 from ..cells import cell as cell_definition
 from ..spice import Deck, render, subcircuits
-from .entries import PLAYBACK_SHARE, NoiseEntry, PlaybackEntry
+from .entries import PLAYBACK_SHARE, NoiseEntry, OffTableEntry, PlaybackEntry
 from .library import NS, PF, QAError, _snap
 from .points import SIDES, sampled_points, seen
 from .rows import _rounded, _selected, _ties
@@ -30,6 +30,11 @@ def unseen_entry(cell, side, written, direct, width, load):
 
 def playback_entry(cell, side, written, width, load, under, over):
     return PlaybackEntry(cell, f"noise_immunity_{side}", written, width, load, under, over)
+
+
+def off_table_entry(cell, side, table, width, load):
+    return OffTableEntry(cell, f"noise_immunity_{side}", width, load, (table.slews[0], table.slews[-1]),
+                         (table.loads[0], table.loads[-1]))
 
 
 # Decks and what they print
@@ -80,9 +85,13 @@ def noise_cells(library, configured):
     return _selected(library, configured, lambda name: library.has_pin(name, "p2c"))
 
 
+def _on_table(table, width, load):
+    return (table.slews[0] <= _snap(width, table.slews) <= table.slews[-1]
+            and table.loads[0] <= _snap(load, table.loads) <= table.loads[-1])
+
+
 def _inside(table, width, load, where):
-    if not (table.slews[0] <= _snap(width, table.slews) <= table.slews[-1]
-            and table.loads[0] <= _snap(load, table.loads) <= table.loads[-1]):
+    if not _on_table(table, width, load):
         raise QAError(f"{where}: {width / NS:.4g} ns, {load / PF:.4g} pF lies outside the table "
                       f"({table.slews[0] / NS:.4g} to {table.slews[-1] / NS:.4g} ns, "
                       f"{table.loads[0] / PF:.4g} to {table.loads[-1] / PF:.4g} pF)")
@@ -120,19 +129,25 @@ def check_unseen(library, setting, corner, netlist_text, runner, checks_dir):
 
 
 def check_playback(library, setting, corner, netlist_text, runner):
-    written, runs = {}, {}
+    """Each written height at every listed point that lies on its table, played 5% under and 5% over. A
+    point off its table is an entry of its own, which fails the row; the other points still run."""
+    tables, heights = {}, {}
     for name in noise_cells(library, setting["cells"]):
         cell_definition(name)
         for side in SIDES:
             table = library.noise_table(name, side)
             for width, load in setting["points"][side]:
-                _inside(table, width, load, f"{name} noise_immunity_{side}")
                 key = (name, side, width, load)
-                written[key] = table.at(width, load)
-                runs[key] = played(written[key])
+                tables[key] = table
+                if _on_table(table, width, load):
+                    heights[key] = table.at(width, load)
+    runs = {key: played(height) for key, height in heights.items()}
     found = run_noise(runs, corner, netlist_text, runner, f"{corner.name} qa noise playback")
     entries = []
-    for key in runs:
+    for key, table in tables.items():
         name, side, width, load = key
-        entries.append(playback_entry(name, side, written[key], width, load, *found[key]))
+        if key in heights:
+            entries.append(playback_entry(name, side, heights[key], width, load, *found[key]))
+        else:
+            entries.append(off_table_entry(name, side, table, width, load))
     return entries

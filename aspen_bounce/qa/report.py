@@ -3,8 +3,14 @@
 import json
 from pathlib import Path
 
-from .entries import CAPACITANCE_PERCENT, LEVEL, LOGIC_PERCENT, PLAYBACK_SHARE, PlaybackEntry
+from .entries import CAPACITANCE_PERCENT, LEVEL, LOGIC_PERCENT, PLAYBACK_SHARE, OffTableEntry, PlaybackEntry
 from .library import NS, PF
+
+# What a failed entry did wrong, in the words that line() counts, in the order it counts them
+MISSED = "missed"
+WRONG = {"under": "flipped 5% under", "over": "held 5% over"}
+OFF_TABLE = "off the table"
+KINDS = (MISSED, WRONG["under"], WRONG["over"], OFF_TABLE)
 
 
 def _noise(entry):
@@ -21,6 +27,19 @@ def _quantity(entry, value):
     return f"{value / 1e-12:.4g} ps"
 
 
+def _kinds(entry):
+    if isinstance(entry, OffTableEntry):
+        return [OFF_TABLE]
+    if isinstance(entry, PlaybackEntry):
+        return [WRONG[name] for name in entry.wrong]
+    return [] if entry.passed else [MISSED]
+
+
+def _span(entry):
+    return (f"table {entry.widths[0] / NS:.4g} to {entry.widths[1] / NS:.4g} ns, "
+            f"{entry.loads[0] / PF:.4g} to {entry.loads[1] / PF:.4g} pF")
+
+
 def _where(entry):
     where = f"{entry.cell} {entry.table}"
     if entry.slew is not None:
@@ -31,10 +50,12 @@ def _where(entry):
 
 
 def _figure(entry):
+    if isinstance(entry, OffTableEntry):
+        return OFF_TABLE
     if isinstance(entry, PlaybackEntry):
         if entry.passed:
             return "held 5% under and flipped 5% over"
-        return " and ".join({"under": "flipped 5% under", "over": "held 5% over"}[name] for name in entry.wrong)
+        return " and ".join(WRONG[name] for name in entry.wrong)
     if _noise(entry):
         return f"{entry.error * 1e3:+.1f} mV, {entry.share:.2f} of the bound"
     if entry.table == "capacitance":
@@ -45,6 +66,8 @@ def _figure(entry):
 
 
 def _measured(entry):
+    if isinstance(entry, OffTableEntry):
+        return "not played"
     if isinstance(entry, PlaybackEntry):
         return ", ".join(f"{height:.4g} V {'flipped' if flipped else 'held'}" for height, flipped in (
             (entry.library * (1 - PLAYBACK_SHARE), entry.under), (entry.library * (1 + PLAYBACK_SHARE), entry.over)))
@@ -56,11 +79,15 @@ def line(outcome):
         return f"qa {outcome.name}: FAIL, can't run: {outcome.problem}"
     worst = outcome.worst
     result = "pass" if outcome.passed else "FAIL"
-    missed = sum(not entry.passed for entry in outcome.entries)
-    count = f"{len(outcome.entries)} entries" + (f", {missed} missed" if missed else "")
-    written = "expected" if worst.table == LEVEL else "written"
-    return (f"qa {outcome.name}: {result}, {count}, worst {_figure(worst)} at {_where(worst)} "
-            f"({_quantity(worst, worst.library)} {written}, {_measured(worst)})")
+    kinds = [kind for entry in outcome.entries for kind in _kinds(entry)]
+    count = f"{len(outcome.entries)} entries" + "".join(
+        f", {kinds.count(kind)} {kind}" for kind in KINDS if kind in kinds)
+    if isinstance(worst, OffTableEntry):
+        detail = f"{_span(worst)}; {_measured(worst)}"
+    else:
+        written = "expected" if worst.table == LEVEL else "written"
+        detail = f"{_quantity(worst, worst.library)} {written}, {_measured(worst)}"
+    return f"qa {outcome.name}: {result}, {count}, worst {_figure(worst)} at {_where(worst)} ({detail})"
 
 
 def summary(outcomes, library_path, corner):
@@ -79,9 +106,14 @@ def summary(outcomes, library_path, corner):
             problems.append(f"The {outcome.name} check could not run: {outcome.problem}")
             continue
         worst = outcome.worst
-        measured = _measured(worst) if isinstance(worst, PlaybackEntry) else _quantity(worst, worst.ngspice)
+        if isinstance(worst, OffTableEntry):
+            written, measured = _span(worst), _measured(worst)
+        elif isinstance(worst, PlaybackEntry):
+            written, measured = _quantity(worst, worst.library), _measured(worst)
+        else:
+            written, measured = _quantity(worst, worst.library), _quantity(worst, worst.ngspice)
         lines.append(f"| {outcome.name} | {'pass' if outcome.passed else 'FAIL'} | {_where(worst)} | "
-                     f"{_quantity(worst, worst.library)} | {measured} | {_figure(worst)} |")
+                     f"{written} | {measured} | {_figure(worst)} |")
     if problems:
         lines += [""] + problems
     return "\n".join(lines) + "\n"
