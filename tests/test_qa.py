@@ -101,7 +101,7 @@ def test_one_missed_entry_fails_the_check_in_either_order(order):
     outcome = Outcome("pad capacitance", [entries[index] for index in order])
     assert outcome.worst is entries[1]
     assert not outcome.passed
-    assert line(outcome).startswith("qa pad capacitance: FAIL, 2 entries, 1 missed, worst +10.53%")
+    assert line(outcome).startswith("qa pad capacitance: FAIL on values, 2 entries, 1 missed, worst +10.53%")
 
 
 # Library reading

@@ -240,7 +240,7 @@ def test_sides_written_the_wrong_way_round_fail_playback(tmp_path):
     runner = PulseRunner(written())
     outcome = Outcome("noise playback", check_playback(library, PLAYBACK, TYP, NETLIST, runner))
     assert len(outcome.entries) == 8 and len(runner.decks) == 12
-    assert line(outcome).startswith("qa noise playback: FAIL, 8 entries, 2 flipped 5% under, 4 held 5% over, "
+    assert line(outcome).startswith("qa noise playback: FAIL on values, 8 entries, 2 flipped 5% under, 4 held 5% over, "
                                     f"2 off the table, worst flipped 5% under at {IN} noise_immunity_low at 12 ns")
 
 
@@ -278,7 +278,7 @@ def test_a_height_that_flips_under_and_one_that_holds_over_have_their_own_words(
     runner = PulseRunner(lambda cell, side, width, load: written({IN: 0.9, INOUT: 1.1}[cell])(cell, side, width, load))
     outcome = Outcome("noise playback", check_playback(Library(NOISE), PLAYBACK, TYP, NETLIST, runner))
     assert [entry.wrong for entry in outcome.entries] == [["under"]] * 4 + [["over"]] * 4
-    assert line(outcome).startswith("qa noise playback: FAIL, 8 entries, 4 flipped 5% under, 4 held 5% over, "
+    assert line(outcome).startswith("qa noise playback: FAIL on values, 8 entries, 4 flipped 5% under, 4 held 5% over, "
                                     f"worst flipped 5% under at {IN} noise_immunity_low at 0.5 ns, 0.05 pF (")
     assert "off the table" not in line(outcome)
 

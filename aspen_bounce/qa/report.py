@@ -78,8 +78,10 @@ def line(outcome):
     if outcome.problem:
         return f"qa {outcome.name}: FAIL, can't run: {outcome.problem}"
     worst = outcome.worst
-    result = "pass" if outcome.passed else "FAIL"
     kinds = [kind for entry in outcome.entries for kind in _kinds(entry)]
+
+    # A row that missed a value says so apart from one that only had points off its table
+    result = "pass" if outcome.passed else "FAIL on values" if set(kinds) - {OFF_TABLE} else "FAIL"
     count = f"{len(outcome.entries)} entries" + "".join(
         f", {kinds.count(kind)} {kind}" for kind in KINDS if kind in kinds)
     if isinstance(worst, OffTableEntry):
