@@ -790,7 +790,8 @@ class Runner:
                     del batches[key]
                     advance(key, slots[0])
         if failures:
-            counted = f"{len(failures)} of {total} decks" if total is not None else f"{len(failures)} runs"
+            counted = (f"{len(failures)} of {total} decks" if total is not None
+                       else f"{len(failures)} run{'s' if len(failures) > 1 else ''}")
             raise SpiceError(f"{counted} failed:\n" + "\n".join(failures))
         return done
 

@@ -1,11 +1,16 @@
 import json
 import os
 import shutil
+import signal
+import subprocess
+import sys
+import time
 from pathlib import Path
 
 import pytest
 
 from aspen_bounce.spice import (
+    SessionTask,
     Deck,
     Runner,
     SpiceError,
@@ -263,3 +268,137 @@ def test_subcircuits_reached_callees_first():
 def test_subcircuits_unknown_name():
     with pytest.raises(SpiceError, match="nokit_cell"):
         subcircuits((CASES / "subcircuits.sp").read_text(), ["io_top", "nokit_cell"])
+
+
+# Flows and sessions
+
+def flow(decks, seen):
+    """Two batches: the decks, then one more deck named after the first result."""
+    first = yield decks
+    seen.append(first)
+    second = yield [deck("rc_two_values", ["t50", "vmax"], name=f"rc/again")]
+    return first + second
+
+
+def test_flows_get_their_own_results(tmp_path):
+    seen = []
+    found = runner(tmp_path).drive({"one": flow([deck("rc_two_values", ["t50", "vmax"])], seen),
+                                    "none": flow([], seen)})
+    assert len(found["one"]) == 2 and found["one"][0] == found["one"][1]
+    assert found["none"] == [found["one"][0]]
+    assert sorted(len(batch) for batch in seen) == [0, 1]
+
+
+def test_a_failed_deck_stops_its_flow_and_the_finished_ones_are_cached(tmp_path):
+    seen = []
+    with pytest.raises(SpiceError, match="1 run failed:\nrc/rc_garbled"):
+        runner(tmp_path).drive({"bad": flow([deck("rc_garbled", ["t50"])], seen),
+                                "good": flow([deck("rc_two_values", ["t50", "vmax"])], seen)})
+    # The bad flow is never sent its results; the good deck finished and is cached
+    assert all("t50" in batch[0] for batch in seen)
+    assert len(cache_files(tmp_path)) == 1
+
+
+class Ramps:
+    """Steps of the RC session: the input ramps to each level in 1 ns and out is read at 10 ns.
+    A step from broken on also measures a node that does not exist."""
+
+    def __init__(self, levels, broken=None, extra=""):
+        self.levels = levels
+        self.broken = broken
+        self.extra = extra
+
+    def run(self, step):
+        found = []
+        for number, level in enumerate(self.levels):
+            extra = self.extra + ("meas tran vbad find v(nothere) at=10n\n" if number == self.broken else "")
+            text = (f"alter @v1[pwl] = [ 0 0 1n {level} ]\ntran 10p 10n\n"
+                    f"meas tran vend find v(out) at=10n\necho \"vend = $&vend\"\n{extra}destroy all")
+            found.append(step(text, ["vend"])["vend"])
+        return found
+
+
+def session(levels, broken=None, extra=""):
+    return SessionTask(f"rc/session/{len(levels)}", Deck("rc/session", (CASES / "session_rc.sp").read_text(), []),
+                       Ramps(levels, broken, extra))
+
+
+def run_session(tmp_path, task, **options):
+    active = runner(tmp_path, **options)
+    [result] = active.drive({"session": (yield_task(task))})["session"]
+    return result, active.counts
+
+
+def yield_task(task):
+    return (yield [task])
+
+
+def test_session_loads_once_and_each_step_is_cached(tmp_path):
+    # out follows the ramp's level after about 9 RC
+    result, counts = run_session(tmp_path, session([0.5, 1.0, 0.25]))
+    assert result == [close(0.5, rel=1e-3), close(1.0, rel=1e-3), close(0.25, rel=1e-3)]
+    assert counts["loads"] == 1 and counts["steps"] == 3 and counts["step_hits"] == 0
+    assert len(cache_files(tmp_path)) == 3
+
+    # Again from the cache: no model load and no session started; a new level is one step more
+    shutil.rmtree(tmp_path / "run")
+    again, counts = run_session(tmp_path, session([0.5, 1.0, 0.25]))
+    assert again == result and counts["loads"] == 0 and counts["step_hits"] == 3
+    assert not list((tmp_path / "run").glob("*/session.*"))
+    _, counts = run_session(tmp_path, session([0.5, 0.75]))
+    assert counts["loads"] == 1 and counts["step_hits"] == 1
+
+
+def test_a_failed_step_fails_the_search_and_keeps_its_log(tmp_path):
+    with pytest.raises(SpiceError, match=r"rc/session: step 2: .*nothere.*\(log .*rc_session\.log\)"):
+        run_session(tmp_path, session([0.5, 0.75], broken=1))
+    assert "nothere" in (tmp_path / "run" / "failed" / "rc_session.log").read_text()
+    # the first step is cached, the failed one is not
+    assert len(cache_files(tmp_path)) == 1
+
+
+def test_a_step_past_the_guard_is_killed(tmp_path):
+    slow = session([1.0], extra="tran 1f 1m 0 1f\n")
+    with pytest.raises(SpiceError, match=r"rc/session: killed after the 1 s wall-clock guard"):
+        run_session(tmp_path, slow, guard_s=1)
+    assert cache_files(tmp_path) == []
+
+
+# A stopped run
+
+def processes_of(folder):
+    """Processes whose command line or working folder names folder."""
+    found = []
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            command = (entry / "cmdline").read_bytes().replace(b"\0", b" ").decode(errors="replace")
+            cwd = os.readlink(entry / "cwd")
+        except OSError:
+            continue
+        if str(folder) in command or cwd.startswith(str(folder)):
+            found.append((int(entry.name), command.strip(), cwd))
+    return found
+
+
+def test_sigterm_stops_the_pool_its_workers_and_their_ngspice_runs(tmp_path):
+    process = subprocess.Popen([sys.executable, str(CASES / "stopped_run.py"), str(tmp_path)],
+                               env=dict(os.environ, PYTHONPATH=str(Path(__file__).parents[1])))
+    try:
+        deadline = time.monotonic() + 60
+        while sum("ngspice" in command for _, command, _ in processes_of(tmp_path)) < 3:
+            assert time.monotonic() < deadline, f"three ngspice runs never started: {processes_of(tmp_path)}"
+            assert process.poll() is None, "the run ended before it was stopped"
+            time.sleep(0.1)
+        process.send_signal(signal.SIGTERM)
+        assert process.wait(timeout=60) == 130
+        deadline = time.monotonic() + 10
+        while processes_of(tmp_path) and time.monotonic() < deadline:
+            time.sleep(0.1)
+        assert processes_of(tmp_path) == []
+    finally:
+        if process.poll() is None:
+            process.kill()
+        for pid, _, _ in processes_of(tmp_path):
+            os.kill(pid, signal.SIGKILL)

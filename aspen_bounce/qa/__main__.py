@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from ..config import read_corners
-from ..spice import Runner
+from ..spice import Runner, stop_on_sigterm
 from . import run_checks
 from .points import read_points
 from .report import line, write_report
@@ -35,9 +35,15 @@ def main(argv=None):
         print(f"qa: {error}", file=sys.stderr)
         return 2
 
+    stop_on_sigterm()
     runner = Runner(cache_dir=args.cache, run_dir=args.runs, workers=args.workers,
                     log=lambda text: print(text, file=sys.stderr))
-    outcomes = run_checks(args.lib, corner, points, netlist_text, runner, args.checks)
+    try:
+        with runner:
+            outcomes = run_checks(args.lib, corner, points, netlist_text, runner, args.checks)
+    except KeyboardInterrupt:
+        print("qa: stopped; finished runs are cached", file=sys.stderr)
+        return 130
     write_report(outcomes, args.out, args.lib, corner)
     for outcome in outcomes:
         print(line(outcome))
