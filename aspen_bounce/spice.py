@@ -2,6 +2,8 @@
 
 import functools
 import hashlib
+import heapq
+import itertools
 import json
 import math
 import multiprocessing
@@ -694,37 +696,44 @@ class Runner:
             self._entries[lines] = environment(text, self.models_dir, self.spiceinit)
         return self._entries[lines]
 
-    def _start(self, task):
-        """(values, None, None) for a cached deck, else (None, future, cache key or None)."""
+    def _check(self, task):
+        """(values, None) for a cached deck, else (None, its cache key); None for a session task."""
         if isinstance(task, SessionTask):
             check_threads(task.base)
             self.counts["sessions"] += 1
-            future = self.pool.submit(_run_session, task, self._environment(task.base.text),
-                                      str(self.cache_dir), str(self.spiceinit), self.guard_s)
-            return None, future, None
+            return None, None
         check_threads(task)
         key = key_of(task.text, self._environment(task.text))
         self.counts["decks"] += 1
         values = self.cache.get(key, task.expected)
         if values is not None:
             self.counts["deck_hits"] += 1
-            return values, None, None
-        return None, self.pool.submit(_run_deck, task, str(self.spiceinit), self.guard_s), key
+        return values, key
+
+    def _submit(self, task):
+        if isinstance(task, SessionTask):
+            return self.pool.submit(_run_session, task, self._environment(task.base.text),
+                                    str(self.cache_dir), str(self.spiceinit), self.guard_s)
+        return self.pool.submit(_run_deck, task, str(self.spiceinit), self.guard_s)
 
     def drive(self, flows, label="", progress=None, total=None):
         """Run flows side by side on the pool; each flow goes on as soon as its own batch is done.
 
         A flow yields a list of tasks (Deck or SessionTask) and is sent their results: values
-        for a deck, the search's result for a session task. After a failure no flow goes on;
-        the runs already started finish and are cached, and SpiceError names every failure.
+        for a deck, the search's result for a session task. No more tasks are handed to the pool
+        than it has workers, and the next one goes to the flow that has come furthest along its
+        own batches, so that long chains of batches (a grid refined round after round, a noise
+        table's searches) finish early rather than last. After a failure no flow goes on; the
+        runs already started finish and are cached, and SpiceError names every failure.
         """
         if self.pool is None:
             with self:
                 return self.drive(flows, label, progress, total)
         flows = dict(flows)
         done, failures = {}, []
-        batches = {}
-        waiting = {}
+        batches, depth = {}, dict.fromkeys(flows, 0)
+        ready, running = [], {}
+        order = itertools.count()
         finished = hits = 0
         report = progress or (lambda name, finished, hits: self.log(
             f"{label} {finished} done, {hits} from cache: {name}".lstrip()))
@@ -739,29 +748,36 @@ class Runner:
                     return
                 if not isinstance(batch, list):
                     raise SpiceError(f"flow {key!r} yielded {type(batch).__name__}, not a list of tasks")
+                depth[key] += 1
                 slots = [None] * len(batch)
                 open_count = 0
                 for position, task in enumerate(batch):
-                    value, future, deck_key = self._start(task)
-                    if future is None:
+                    value, deck_key = self._check(task)
+                    if value is not None:
                         slots[position] = value
                         finished += 1
                         hits += 1
                         report(task.name, finished, hits)
                     else:
-                        waiting[future] = (key, position, task, deck_key)
+                        heapq.heappush(ready, (-depth[key], next(order), key, position, task, deck_key))
                         open_count += 1
                 if open_count:
                     batches[key] = [slots, open_count]
                     return
                 results = slots
 
+        def fill():
+            while ready and len(running) < self.workers and not failures:
+                _, _, key, position, task, deck_key = heapq.heappop(ready)
+                running[self._submit(task)] = (key, position, task, deck_key)
+
         for key in list(flows):
             advance(key, None)
-        while waiting:
-            finished_futures, _ = wait(list(waiting), return_when=FIRST_COMPLETED)
+        fill()
+        while running:
+            finished_futures, _ = wait(list(running), return_when=FIRST_COMPLETED)
             for future in finished_futures:
-                key, position, task, stored_key = waiting.pop(future)
+                key, position, task, deck_key = running.pop(future)
                 finished += 1
                 try:
                     result = future.result()
@@ -780,7 +796,7 @@ class Runner:
                     hits += result.hits == result.steps
                     value = result.value
                 else:
-                    self.cache.put(stored_key, task.name, result)
+                    self.cache.put(deck_key, task.name, result)
                     value = result
                 report(task.name, finished, hits)
                 slots = batches[key]
@@ -789,6 +805,7 @@ class Runner:
                 if slots[1] == 0 and not failures:
                     del batches[key]
                     advance(key, slots[0])
+            fill()
         if failures:
             counted = (f"{len(failures)} of {total} decks" if total is not None
                        else f"{len(failures)} run{'s' if len(failures) > 1 else ''}")

@@ -30,8 +30,8 @@ def deck(case, expected, name=None):
 
 def runner(tmp_path, lines=None, **options):
     log = lines.append if lines is not None else (lambda line: None)
-    return Runner(cache_dir=tmp_path / "cache", run_dir=tmp_path / "run", workers=2,
-                  log=log, **options)
+    options.setdefault("workers", 2)
+    return Runner(cache_dir=tmp_path / "cache", run_dir=tmp_path / "run", log=log, **options)
 
 
 def cache_files(tmp_path):
@@ -402,3 +402,22 @@ def test_sigterm_stops_the_pool_its_workers_and_their_ngspice_runs(tmp_path):
             process.kill()
         for pid, _, _ in processes_of(tmp_path):
             os.kill(pid, signal.SIGKILL)
+
+
+def titled(name):
+    title, rest = (CASES / "rc_two_values.sp").read_text().split("\n", 1)
+    return Deck(f"rc/{name}", f"{title}, {name}\n{rest}", ["t50", "vmax"])
+
+
+def test_the_flow_furthest_along_goes_first(tmp_path):
+    def chain():
+        yield [titled("chain1")]
+        yield [titled("chain2")]
+
+    def wide():
+        yield [titled(f"wide{number}") for number in range(3)]
+
+    lines = []
+    runner(tmp_path, lines, workers=1).drive({"chain": chain(), "wide": wide()})
+    # One worker: the chain's second batch jumps the wide flow's queue
+    assert [line.split(": ")[-1] for line in lines] == ["rc/chain1", "rc/chain2", "rc/wide0", "rc/wide1", "rc/wide2"]
