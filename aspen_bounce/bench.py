@@ -23,9 +23,10 @@ def figures(wall, cpu, workers, runs):
         raise ValueError(f"wall time {wall!r} s and {workers!r} workers give no busy share")
     immunity = runs["immunity"]
     points, searches = immunity["points"], immunity["searches"]
+    simulated = immunity["steps_simulated"]
     return {"wall_s": wall, "cpu_s": cpu, "workers": workers, "busy": cpu / (workers * wall),
-            "arc_decks": runs["arc_decks"], "immunity_points": points, "immunity_runs": immunity["runs"],
-            "immunity_runs_per_point": immunity["runs"] / points if points else None,
+            "arc_decks": runs["arc_decks"], "immunity_points": points, "immunity_pulses": simulated,
+            "immunity_pulses_per_point": simulated / points if points else None,
             "immunity_searches": searches, "model_loads": immunity["model_loads"],
             "model_loads_per_search": immunity["model_loads"] / searches if searches else None}
 
@@ -37,9 +38,9 @@ def table(found, cells, corner):
             ("busy share of the workers", f"{found['busy'] * 100:.0f}%"),
             ("arc and capacitance decks", f"{found['arc_decks']}")]
     if found["immunity_points"]:
-        rows += [("immunity points written", f"{found['immunity_points']}"),
-                 ("immunity runs (pulses simulated)", f"{found['immunity_runs']}"),
-                 ("immunity runs per written point", f"{found['immunity_runs_per_point']:.2f}"),
+        rows += [("noise immunity points written", f"{found['immunity_points']}"),
+                 ("immunity pulses simulated", f"{found['immunity_pulses']}"),
+                 ("pulses simulated per written point", f"{found['immunity_pulses_per_point']:.2f}"),
                  ("immunity searches", f"{found['immunity_searches']}"),
                  ("model loads per search", f"{found['model_loads_per_search']:.2f}")]
     lines = [f"Cold build of {cells} at {corner}, {date.today().isoformat()}", "",

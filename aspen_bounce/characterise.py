@@ -136,9 +136,10 @@ def characterise(names, corner, runner, netlist_text, out_dir, log=print):
     noise = {}
     flows = {job.label: arc_flow(job, corner, netlist_text, count, log) for job in jobs}
     flows["capacitance"] = capacitance_flow(capacitance_decks)
-    flows.update(immunity.flows(cells, corner, netlist_text, immunity_loads, noise))
+    noise_flows = immunity.flows(cells, corner, netlist_text, immunity_loads, noise)
+    flows.update(noise_flows)
     with runner:
-        done = runner.drive(flows, label=corner.name)
+        done = runner.drive(flows, label=corner.name, first=set(noise_flows))
     capacitance_results = done["capacitance"]
     Path(out_dir).mkdir(parents=True, exist_ok=True)
     (Path(out_dir) / "templates.json").write_text(json.dumps(immunity.noise_templates(noise), indent=1) + "\n")

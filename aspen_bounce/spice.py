@@ -716,19 +716,20 @@ class Runner:
                                     str(self.cache_dir), str(self.spiceinit), self.guard_s)
         return self.pool.submit(_run_deck, task, str(self.spiceinit), self.guard_s)
 
-    def drive(self, flows, label="", progress=None, total=None):
+    def drive(self, flows, label="", progress=None, total=None, first=()):
         """Run flows side by side on the pool; each flow goes on as soon as its own batch is done.
 
         A flow yields a list of tasks (Deck or SessionTask) and is sent their results: values
         for a deck, the search's result for a session task. No more tasks are handed to the pool
-        than it has workers, and the next one goes to the flow that has come furthest along its
-        own batches, so that long chains of batches (a grid refined round after round, a noise
-        table's searches) finish early rather than last. After a failure no flow goes on; the
-        runs already started finish and are cached, and SpiceError names every failure.
+        than it has workers. The next one goes to a flow named in first, then to the flow that
+        has come furthest along its own batches, so that long chains of batches (a noise table's
+        searches, a grid refined round after round) finish early rather than last. After a
+        failure no flow goes on; the runs already started finish and are cached, and SpiceError
+        names every failure.
         """
         if self.pool is None:
             with self:
-                return self.drive(flows, label, progress, total)
+                return self.drive(flows, label, progress, total, first)
         flows = dict(flows)
         done, failures = {}, []
         batches, depth = {}, dict.fromkeys(flows, 0)
@@ -759,7 +760,8 @@ class Runner:
                         hits += 1
                         report(task.name, finished, hits)
                     else:
-                        heapq.heappush(ready, (-depth[key], next(order), key, position, task, deck_key))
+                        heapq.heappush(ready, (key not in first, -depth[key], next(order), key, position, task,
+                                               deck_key))
                         open_count += 1
                 if open_count:
                     batches[key] = [slots, open_count]
@@ -768,7 +770,7 @@ class Runner:
 
         def fill():
             while ready and len(running) < self.workers and not failures:
-                _, _, key, position, task, deck_key = heapq.heappop(ready)
+                _, _, _, key, position, task, deck_key = heapq.heappop(ready)
                 running[self._submit(task)] = (key, position, task, deck_key)
 
         for key in list(flows):

@@ -39,7 +39,7 @@ class ChargeRunner:
     def __exit__(self, *error):
         pass
 
-    def drive(self, flows, label=""):
+    def drive(self, flows, label="", first=()):
         return drive(flows, lambda deck: {"charge_rise": -0.06 * PF * TYP.vdd, "charge_fall": 0.04 * PF * TYP.vdd})
 
 

@@ -32,7 +32,13 @@ build/sample/typ, `make qa` checks it against direct ngspice runs of decks writt
 the characteriser's (see below), `make netlist`
 converts the kit CDL again into build/netlist/sg13g2_io.sp, `make CORNERS="typ slow"` builds more
 corners once they are defined, and `WORKERS=N` sets the number of ngspice processes (default:
-the cores this process may use).
+the cores this process may use). `make bench` builds the CI sample at typ from an empty cache
+into build/bench and prints its wall and CPU time, the busy share of the workers and what the
+noise tables cost (`BENCH_CELLS=config/cells.txt` for all five cells). It is a benchmark, and
+no test depends on its figures.
+
+A SIGTERM or Ctrl-C stops a build or `make qa` with its workers and their ngspice runs. Runs
+that finished are in the cache, so the next build takes them from there.
 
 ## Tools
 
@@ -57,6 +63,7 @@ pads, and CI runs it before signoff.
 | build/lib/CORNER/checks/CELL.json | final grids and the worst between-point error per table, and each noise table's floor and sampled points |
 | build/lib/CORNER/templates.json | the noise_lut_template groups that the header adds to the kit's templates |
 | build/lib/CORNER/misses.json | arcs left out of the library because a between-point check missed |
+| build/lib/CORNER/runs.json | what the build ran: arc decks, and the noise searches with their pulses and model loads |
 | build/sample/typ/qa/summary.md, entries.json | the own QA of the CI sample: worst entry per check, and every compared entry |
 | build/cache/KEY.json | ngspice results, keyed on the deck, its models, .spiceinit, OSDI files and `ngspice -v` |
 | liberty/typ/*.lib | committed sample of the CI build, held equal to it by signoff's rebuilt check |
@@ -109,38 +116,67 @@ and noise_immunity_high tables in their pad-to-p2c timing group. Each table runs
 input_noise_width (the base of a triangular pulse on the pad) and total_output_net_capacitance
 (the p2c load), with a noise_lut_template of our own for each table shape. A value is the pulse
 height at which p2c first crosses 50% of vdd: a positive pulse from 0 V for noise_immunity_low,
-a negative one from vddio for noise_immunity_high. One deck runs one pulse
-(aspen_bounce/decks/immunity.sp.j2), and p2c must rest at its rail before the pulse and be back
-there 4 ns after it.
+a negative one from vddio for noise_immunity_high. p2c must rest at its rail before the pulse
+and be back there 4 ns after it.
 
-A table is built in three steps (aspen_bounce/bisect.py, aspen_bounce/fit.py):
+Every search (one width floor, or the height at one width and load) runs in one ngspice process.
+The process loads the pad and its load once (aspen_bounce/decks/immunity.sp.j2), and each
+pulse is a step sent to it in ngspice's pipe mode (`ngspice -p`): the step alters the PWL source
+to its own triangle, runs the transient and prints the measures
+(aspen_bounce/decks/immunity_step.j2). We chose pipe mode over a `.control` loop because the
+search stays in Python (aspen_bounce/bisect.py), where the next height depends on the last
+answer, and over the shared library because ngspice stays a process of its own: the wall-clock
+guard, a crash and a stop kill it without taking the worker down, and its output is the same
+log text the batch runs are read from. A step is cached under the key of the loaded circuit and
+the step's text together, so a search whose steps are all cached starts no ngspice at all, and a
+step that fails fails its search. The same pulse run as the third step of one session and as
+the first of another prints the same values (tests/test_immunity.py).
 
-1. Floor. Full-swing pulses find the narrowest width that flips p2c, by halving the interval
-   in log width between 0.05 ns and 20 ns down to 1%, at the smallest and the largest load. The
-   table starts at the larger of the two, and the cell's comment states it. Narrower pulses
-   don't flip p2c at every load even at the full swing.
-2. Points. Each point takes one full-swing run and then a bisection. The bracket starts at
-   5% (at least 20 mV) on either side of the nearest measured result and doubles away from an
-   end that fails until it holds a crossing. It stops at 5 mV, and a search that needs more
-   than 12 halvings, or finds no crossing between 0 V and the full swing, is an error.
+A table is built in three steps (aspen_bounce/immunity.py, bisect.py, fit.py):
+
+1. Floor. Full-swing pulses find the narrowest width that flips p2c at the largest load, by
+   halving the interval in log width between 0.05 ns and 20 ns down to 1%. One full-swing pulse
+   at that width then checks the smallest load, and if it holds there, that load's floor is
+   searched from that width up. The table starts at the larger floor, and the cell's comment
+   states it. Narrower pulses don't flip p2c at every load even at the full swing.
+2. Points. A search starts at a guess and steps out from it on the side its first pulse points
+   to, by a spread that doubles until the bracket holds a crossing, up to 0 V and the full
+   swing. It stops at 5 mV, and a search that needs more than 12 halvings, or finds no crossing
+   up to the full swing, is an error. The four starting widths at the smallest load run as a
+   chain from the floor up, each guessed at the last result with a spread of 5% (at least
+   20 mV), the first at the full swing. The largest load's four start from the smallest load's
+   result at the same width with a 20 mV spread. Later points start from the fit's prediction
+   with a spread of twice its deviation.
 3. Sampling and fit. The candidates are 12 widths, geometric from the floor to 20 ns, at each
-   of the kit's p2c loads. Four widths at the smallest and the largest load come first. Then a
-   Gaussian process (RBF plus white noise over log width and load, fixed seed, one BLAS thread)
-   is fitted again after each point, and the candidate with the largest predicted standard
-   deviation is taken next, until that deviation is below 5 mV or 16 points are taken. The
-   table is read off the fit. Its widths start as 8 geometric widths, and an interval is split
-   while linear interpolation at its middle misses the fit by more than a quarter of the
-   5%-or-20-mV bound.
+   of the kit's p2c loads. After the starting points a Gaussian process (RBF plus white noise
+   over log width and load, fixed seed, one BLAS thread) is fitted, and each round takes the
+   candidate of largest predicted deviation and then a second, chosen with the first held at its
+   predicted value, until the deviation is below 5 mV or 16 points are taken. The table is read
+   off the fit. Its widths start as 8 geometric widths, and an interval is split while linear
+   interpolation at its middle misses the fit by more than a quarter of the 5%-or-20-mV bound.
 
-| table (typ, make sample) | floor | points | largest deviation | table |
-|---|---|---|---|---|
-| noise_immunity_low | 0.0749 ns | 16 (limit) | 19.5 mV | 17 x 6 |
-| noise_immunity_high | 4.27 ns | 8 (target) | 2.1 mV | 8 x 6 |
+The first receiving cell of the list is searched as above. Every later one uses the first
+one's table of the same side for its guesses, because the receiver is the same circuit: its
+floor search starts at that floor, and each point starts at the first table's result at that
+point (spread 5 mV) or its fit (twice the deviation), shifted by the median difference of the
+points measured so far. A cell whose receiver differs pays for wider brackets, never with a
+wrong height.
 
-Both receiving cells share the receiver, so their tables come out the same. The high side sits
-near the full swing (3.26 to 3.30 V at the floor, 3.01 V at 20 ns), because p2c falls only once the pad
-is below the receiver's switching point near 0.59 V. A make sample run at typ takes 592 immunity
-decks in 152 rounds of parallel runs.
+Searches run on the same workers as the arc sweeps. The runner hands out no more tasks than it
+has workers, and the next task goes to the flow (an arc's grid and its refinement rounds, or a
+noise table) that has come furthest along, so that long chains finish early.
+
+| table (typ, make sample at 228055c) | floor | points | pulses | largest deviation | table |
+|---|---|---|---|---|---|
+| IOPadIn noise_immunity_low | 0.0749 ns | 16 (limit) | 149 | 16.9 mV | 17 x 6 |
+| InOut30mA noise_immunity_low | 0.0749 ns | 16 (limit) | 44 | 15.3 mV | 17 x 6 |
+| IOPadIn noise_immunity_high | 4.27 ns | 8 (target) | 64 | 1.1 mV | 8 x 6 |
+| InOut30mA noise_immunity_high | 4.27 ns | 8 (target) | 19 | 1.2 mV | 8 x 6 |
+
+That run took 276 pulses for the 48 points (5.75 a point, the floors included) in 56 searches,
+against 592 pulses in one deck each before. The high side sits near the full swing (3.26 to
+3.30 V at the floor, 3.01 V at 20 ns), because p2c falls only once the pad is below the
+receiver's switching point near 0.59 V.
 
 ## Own QA
 
