@@ -640,8 +640,8 @@ class Runner:
     """Runs decks and session tasks on a pool of workers, each ngspice run with one thread.
 
     `with runner:` keeps one pool open across calls, so that the flows of a whole corner share
-    its workers. A SIGTERM or Ctrl-C stops the workers and their ngspice runs; what finished is
-    cached.
+    its workers. Ctrl-C, or a SIGTERM after stop_on_sigterm(), stops the workers and their ngspice
+    runs; what finished is cached.
     """
 
     def __init__(self, cache_dir="build/cache", run_dir="build/run", workers=None,
@@ -660,10 +660,6 @@ class Runner:
         self.pool = None
         self.counts = dict.fromkeys(("decks", "deck_hits", "sessions", "steps", "step_hits", "loads"), 0)
         self._entries = {}
-
-    # Kept for the tests that read or plant cache entries directly
-    def _cached(self, key, deck):
-        return self.cache.get(key, deck.expected)
 
     def __enter__(self):
         if self.pool is None:
