@@ -24,13 +24,16 @@ Findings
        more, because the receiver's first stage pulls up through a weak hv PMOS on 1.2 V.
        Treating that as an error failed every build.
      - high
-     - One full-swing run before bisecting. Widths it does not flip are recorded as immune,
-       and each table's width index starts at the narrowest width a full swing flips.
+     - Each table's width index starts at the narrowest width a full swing flips, found per
+       pin, side and corner, and no point is searched below it. Above that floor a search that
+       finds no crossing up to the full swing is an error, and the QA's own searches still
+       record a width that a full swing does not flip as immune.
      - ``tests/test_bisect.py::test_full_swing_that_does_not_flip_is_immune`` and
        ``test_floor_at_the_narrowest_width_and_none_past_the_widest``;
-       ``tests/test_immunity.py::test_table_starts_at_the_floor_and_follows_the_receiver``. The
-       typ run of make sample finds the IOPadIn high-side floor at 4.27 ns (3.50 ns at the
-       smallest load), and the cell's comment states it.
+       ``tests/test_immunity.py::test_table_starts_at_the_floor_and_follows_the_receiver`` and
+       ``test_full_swing_that_does_not_flip_above_the_floor_is_an_error``. The typ run of make
+       sample finds the IOPadIn high-side floor at 4.27 ns at the largest load, where a
+       full-swing pulse flips the smallest load too, and the cell's comment states it.
    * - 2
      - A global sub! node shorts the grounds of every pad in multi-pad benches
      - SSN with N = 8 on PGA1: 2.4 Ohm joins die iovss to an ideal vss, Q = 0.08, no ringing,
@@ -64,13 +67,20 @@ Findings
      - The immunity budget counted only the four starting widths
      - 24 curves fitted apart would take about 3,168 runs.
      - high
-     - One fit per table over log width and load, brackets from the neighbouring result, and a
-       cap of 16 points.
+     - One fit per table over log width and load, a cap of 16 points, and searches that start
+       from a guess: the last result along a load, the other load's result at the same width, or
+       the fit's prediction. A later cell with the same receiver starts from the first cell's
+       table. Each search runs in one ngspice process, which loads the models once.
      - ``tests/test_fit.py::test_sample_stops_at_the_limit`` and
-       ``tests/test_immunity.py::test_every_search_after_the_first_of_a_load_starts_from_a_neighbour``.
-       The typ run of make sample takes 592 immunity decks for the four tables of IOPadIn and
-       InOut30mA (16 points on the low side and 8 on the high side of each cell). They took 10
-       minutes of a 30 minute clean-clone .ci/run on two cores at commit b8a78e2.
+       ``test_sample_in_rounds_stops_at_the_limit_mid_round``;
+       ``tests/test_immunity.py::test_starting_points_of_the_largest_load_start_from_the_smallest``
+       and ``test_table_from_a_prior_of_the_same_receiver_takes_few_runs``. Before this change
+       the typ run of make sample took 592 one-pulse decks for the four tables of IOPadIn and
+       InOut30mA (16 points on the low side and 8 on the high side of each cell). ``make bench
+       BENCH_CELLS=config/cells.txt WORKERS=5`` at 9d2cc6d (the five cells at typ from an empty
+       cache) wrote the same two cells' tables with 276 pulses in 56 searches, one model load
+       each, of which 271 were simulated (5 were repeats answered from the cache), 5.65 a point.
+       It took 351 s of wall time with the five workers 94% busy.
    * - 6
      - Nothing simulates the driver-off pad capacitance or the bidirectional input arc
      - signoff measures input pins only and drives no inout pad, so a bench that left c2p_en

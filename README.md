@@ -166,15 +166,17 @@ Searches run on the same workers as the arc sweeps. The runner hands out no more
 has workers, and the next task goes to the flow (an arc's grid and its refinement rounds, or a
 noise table) that has come furthest along, so that long chains finish early.
 
-| table (typ, make sample at 228055c) | floor | points | pulses | largest deviation | table |
+| table (typ, `make bench BENCH_CELLS=config/cells.txt WORKERS=5` at 9d2cc6d) | floor | points | pulses | largest deviation | table |
 |---|---|---|---|---|---|
 | IOPadIn noise_immunity_low | 0.0749 ns | 16 (limit) | 149 | 16.9 mV | 17 x 6 |
 | InOut30mA noise_immunity_low | 0.0749 ns | 16 (limit) | 44 | 15.3 mV | 17 x 6 |
 | IOPadIn noise_immunity_high | 4.27 ns | 8 (target) | 64 | 1.1 mV | 8 x 6 |
 | InOut30mA noise_immunity_high | 4.27 ns | 8 (target) | 19 | 1.2 mV | 8 x 6 |
 
-That run took 276 pulses for the 48 points (5.75 a point, the floors included) in 56 searches,
-against 592 pulses in one deck each before. The high side sits near the full swing (3.26 to
+That run took 276 pulses for the 48 points in 56 searches, the floors included, and simulated
+271 of them (5.65 a point), against 592 one-pulse decks before. make sample writes the same
+tables, because a search depends only on its own results and the first cell's table, not on the
+order in which the workers finish. The high side sits near the full swing (3.26 to
 3.30 V at the floor, 3.01 V at 20 ns), because p2c falls only once the pad is below the
 receiver's switching point near 0.59 V.
 
