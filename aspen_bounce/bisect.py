@@ -52,6 +52,22 @@ def _probe(known, amplitude):
     return known[amplitude]
 
 
+def _halve(known, low, high, resolution, steps):
+    """Halve a bracket whose low end holds and whose high end flips down to the resolution."""
+    taken = 0
+    while high - low > resolution:
+        if taken == steps:
+            raise BisectionError(f"{steps} steps left a bracket of {(high - low) * 1e3:.3g} mV "
+                                 f"({low:.4g} V to {high:.4g} V), wider than {resolution * 1e3:.3g} mV")
+        middle = (low + high) / 2
+        if (yield from _probe(known, middle)):
+            high = middle
+        else:
+            low = middle
+        taken += 1
+    return low, high, taken
+
+
 def bisect(full_swing, guess=None, known=None, resolution=RESOLUTION, steps=STEPS):
     """Bracket the amplitude where the receiver first flips, then halve the bracket.
 
@@ -84,17 +100,7 @@ def bisect(full_swing, guess=None, known=None, resolution=RESOLUTION, steps=STEP
         width = high - low
         low, high = max(0.0, low - 2 * width), low
 
-    taken = 0
-    while high - low > resolution:
-        if taken == steps:
-            raise BisectionError(f"{steps} steps left a bracket of {(high - low) * 1e3:.3g} mV "
-                                 f"({low:.4g} V to {high:.4g} V), wider than {resolution * 1e3:.3g} mV")
-        middle = (low + high) / 2
-        if (yield from _probe(known, middle)):
-            high = middle
-        else:
-            low = middle
-        taken += 1
+    low, high, taken = yield from _halve(known, low, high, resolution, steps)
     return Found((low + high) / 2, low, high, taken, len(known) - before)
 
 
@@ -138,17 +144,7 @@ def guided(full_swing, guess, spread, resolution=RESOLUTION, steps=STEPS):
             low, step = high, 2 * step
             high = min(full_swing, low + step)
 
-    taken = 0
-    while high - low > resolution:
-        if taken == steps:
-            raise BisectionError(f"{steps} steps left a bracket of {(high - low) * 1e3:.3g} mV "
-                                 f"({low:.4g} V to {high:.4g} V), wider than {resolution * 1e3:.3g} mV")
-        middle = (low + high) / 2
-        if (yield from _probe(known, middle)):
-            high = middle
-        else:
-            low = middle
-        taken += 1
+    low, high, taken = yield from _halve(known, low, high, resolution, steps)
     return Found((low + high) / 2, low, high, taken, len(known))
 
 
