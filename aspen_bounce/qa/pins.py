@@ -29,7 +29,8 @@ ENABLE_START = 0.1e-9
 ENABLE_SETTLE = 10e-9
 RELEASE = 1e-12
 
-# Our own pick, for operating points: weak beside a driven pad's 30 to 70 Ohm, strong beside a released pad's leakage
+# Our own pull, for operating points: weak beside a driven pad's 30 to 70 Ohm, strong beside a released
+# pad's leakage
 LOGIC_PULL = 35e3
 
 # 0->Z is the cell_rise edge (pad low, NMOS on), 1->Z the cell_fall edge (pad high, PMOS on)
