@@ -149,11 +149,17 @@ def test_unseen_row_against_bisection(tmp_path):
     runner = PulseRunner(written())
     entries = check_unseen(Library(NOISE), UNSEEN, TYP, NETLIST, runner, write_checks(tmp_path))
     assert len(entries) == 8
-    assert all(entry.passed and abs(entry.error) <= 2.5e-3 for entry in entries)
+    assert all(entry.passed and abs(entry.error) <= 2.5e-3 * (1 + 1e-9) for entry in entries)
     assert all(deck.name.startswith("qa/typ/noise/") for deck in runner.decks)
 
-    # Every search starts from the full swing
-    assert sum(deck.name.endswith("_3.3V") for deck in runner.decks) == 8
+    # Every search starts at the written height, and a height the table gives to the millivolt
+    # takes three or four runs: the written height, 10 mV beside it, and one halving or two where
+    # rounding leaves the bracket a hair over 5 mV
+    library = Library(NOISE)
+    starts = sorted(float(deck.name.rsplit("_", 1)[1][:-1]) for deck in runner.decks[:8])
+    assert starts == close(sorted(library.noise_table(cell, side).at(width, load) for cell in (IN, INOUT)
+                                  for side in SIDES for width, load in UNSEEN["points"][side]), rel=1e-5)
+    assert len(runner.decks) <= 8 * 4
 
     entries = check_unseen(Library(NOISE), UNSEEN, TYP, NETLIST, PulseRunner(written(0.94)), tmp_path)
     assert not Outcome("unseen widths", entries).passed

@@ -201,7 +201,10 @@ the command exit non-zero, and CI stops there.
 The enable row covers InOut30mA only, because signoff's arcs check simulates the TriOut16mA
 enable arcs. signoff simulates no noise table, so the two noise rows cover them. The unseen row
 fails when a listed point is one the fit sampled (build/sample/typ/checks/CELL.json lists them)
-or lies outside the table. The playback row runs every listed point that lies on its table; a point
+or lies outside the table. Its direct search starts at the written height and steps out by 10 mV,
+doubling until it holds a crossing, so its result is the receiver's to 5 mV whatever the table
+says, and only its cost depends on the table. A row that missed a value prints `FAIL on values`,
+which each planted QA fault must bring about. The playback row runs every listed point that lies on its table; a point
 off its table is an entry of its own that fails the row, and the row's line counts the heights that
 flipped 5% under, those that held 5% over and the points off the table apart. The logic row stands
 in for signoff's logic check on released pads (see below).
