@@ -173,7 +173,7 @@ def characterise(names, corner, runner, netlist_text, out_dir, log=print):
                     continue
                 if job.arc.kind == "combinational":
                     entry["function"] = job.arc.related
-                entry["max_capacitance"] = job.loads[-1]
+                entry["max_capacitance"] = max(entry.get("max_capacitance", 0.0), job.loads[-1])
                 between = job.between()
                 worst = max(between.values(), key=lambda item: item["share"], default=None)
                 report["arcs"][job.arc.name] = {"slews": job.slews, "loads": job.loads, "between": between}

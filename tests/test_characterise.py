@@ -168,3 +168,18 @@ def test_max_capacitance_is_the_largest_load(monkeypatch, tmp_path):
     pins = three_state_pins(monkeypatch, tmp_path, [1 * PF, 3 * PF, 7 * PF])
     assert pins["pad"]["max_capacitance"] == 7 * PF
     assert "max_capacitance" not in pins["c2p"] and "max_capacitance" not in pins["c2p_en"]
+
+
+@pytest.mark.parametrize("largest", ["c2p", "c2p_en"])
+def test_max_capacitance_is_the_largest_load_of_every_arc_of_the_pin(monkeypatch, tmp_path, largest):
+    # The pad's combinational arc (from c2p) and its three-state arcs (from c2p_en) end their load
+    # index at 5 and 9 pF, in both orders
+    monkeypatch.setitem(HEIGHTS, "tri", 1 * PS)
+    fake_cells(monkeypatch, three_state,
+               lambda cell, pin, corner, netlist, label, loads: Deck(label, "", ["charge_rise", "charge_fall"]))
+    ends = {largest: 9 * PF}
+    monkeypatch.setattr(characterise, "kit_grid",
+                        lambda kit_lib, name, arc: ([0.1 * NS, 0.5 * NS], [1 * PF, ends.get(arc.related, 5 * PF)]))
+    characterise.characterise(["tri"], TYP, ChargeRunner(), "", tmp_path, log=lambda line: None)
+    pins = {pin["name"]: pin for pin in json.loads((tmp_path / "cells/tri.json").read_text())["pins"]}
+    assert pins["pad"]["max_capacitance"] == 9 * PF
