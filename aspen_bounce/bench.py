@@ -28,7 +28,8 @@ def figures(wall, cpu, workers, runs):
             "arc_decks": runs["arc_decks"], "immunity_points": points, "immunity_pulses": simulated,
             "immunity_pulses_per_point": simulated / points if points else None,
             "immunity_searches": searches, "model_loads": immunity["model_loads"],
-            "model_loads_per_search": immunity["model_loads"] / searches if searches else None}
+            "model_loads_per_search": immunity["model_loads"] / searches if searches else None,
+            "model_loads_per_point": immunity["model_loads"] / points if points else None}
 
 
 def table(found, cells, corner):
@@ -42,7 +43,8 @@ def table(found, cells, corner):
                  ("immunity pulses simulated", f"{found['immunity_pulses']}"),
                  ("pulses simulated per written point", f"{found['immunity_pulses_per_point']:.2f}"),
                  ("immunity searches", f"{found['immunity_searches']}"),
-                 ("model loads per search", f"{found['model_loads_per_search']:.2f}")]
+                 ("model loads per search", f"{found['model_loads_per_search']:.2f}"),
+                 ("model loads per written point", f"{found['model_loads_per_point']:.2f}")]
     lines = [f"Cold build of {cells} at {corner}, {date.today().isoformat()}", "",
              "| figure | value |", "|---|---|"]
     return "\n".join(lines + [f"| {name} | {value} |" for name, value in rows]) + "\n"
