@@ -1,12 +1,5 @@
-"""Noise immunity tables of the receiving pads: width floor, amplitude searches, sampling and fit.
+"""Noise immunity tables of the receiving pads: width floor, amplitude searches, sampling and fit."""
 
-A table is a flow of searches. Each search (a width floor or one amplitude) runs in one ngspice
-session on a worker, so the models load once a search, and the flows of every table run side by
-side with the arc sweeps. The first receiving cell of a side is searched from its own results;
-the cells after it start their brackets from its fit, because the receiver is the same circuit.
-"""
-
-import math
 from dataclasses import dataclass, field
 
 import numpy as np
