@@ -1,19 +1,10 @@
-"""Noise amplitude searches at a fixed pulse width, and the narrowest width a full swing flips.
-
-Every search is a generator that yields a list of requests (amplitudes or widths) and is sent
-back one flipped-or-held answer per request, so that the caller can run the ngspice decks of many
-searches side by side. `parallel` joins searches, and `drive` runs one against a plain function.
-"""
+"""Noise amplitude and width-floor searches, as generators that a caller answers run by run."""
 
 import math
 from dataclasses import dataclass
 
 RESOLUTION = 5e-3
 STEPS = 12
-
-# Starting bracket around the neighbouring width's result
-SPAN = 0.05
-SPAN_FLOOR = 0.02
 
 # Width floor: the narrowest width known to flip lies within 1% of one that holds
 FLOOR_RATIO = 1.01
@@ -26,15 +17,11 @@ class BisectionError(ValueError):
 @dataclass(frozen=True)
 class Found:
     """Amplitude in volts, the midpoint of a bracket whose low end held and whose high end flipped."""
-    amplitude: float | None
+    amplitude: float
     low: float
     high: float
     steps: int
     runs: int
-
-    @property
-    def immune(self):
-        return self.amplitude is None
 
 
 def _answer(results, count):
@@ -66,51 +53,6 @@ def _halve(known, low, high, resolution, steps):
             low = middle
         taken += 1
     return low, high, taken
-
-
-def bisect(full_swing, guess=None, known=None, resolution=RESOLUTION, steps=STEPS):
-    """Bracket the amplitude where the receiver first flips, then halve the bracket.
-
-    Without a guess the bracket is the whole swing. Ends already in `known` are not run again.
-    Widening doubles the bracket away from the end that failed, up to 0 V and the full swing.
-    """
-    if not full_swing > 0:
-        raise BisectionError(f"full swing {full_swing!r} is not positive")
-    known = dict(known or {})
-    before = len(known)
-    if guess is None:
-        low, high = 0.0, full_swing
-    else:
-        if not (math.isfinite(guess) and 0 <= guess <= full_swing):
-            raise BisectionError(f"guess {guess!r} lies outside 0 V to the full swing {full_swing} V")
-        half = max(SPAN * guess, SPAN_FLOOR)
-        low, high = max(0.0, guess - half), min(full_swing, guess + half)
-
-    # widen up until the top flips
-    while not (yield from _probe(known, high)):
-        if high >= full_swing:
-            raise BisectionError(f"no crossing between {low:.4g} V and the full swing {full_swing:.4g} V")
-        width = high - low
-        low, high = high, min(full_swing, high + 2 * width)
-
-    # widen down until the bottom holds
-    while (yield from _probe(known, low)):
-        if low <= 0:
-            raise BisectionError(f"the receiver flips with no pulse (0 V to {high:.4g} V holds no crossing)")
-        width = high - low
-        low, high = max(0.0, low - 2 * width), low
-
-    low, high, taken = yield from _halve(known, low, high, resolution, steps)
-    return Found((low + high) / 2, low, high, taken, len(known) - before)
-
-
-def search(full_swing, guess=None, resolution=RESOLUTION, steps=STEPS):
-    """One full-swing run, then the bisection; a width that the full swing does not flip is immune."""
-    [flipped] = _answer((yield [full_swing]), 1)
-    if not flipped:
-        return Found(None, full_swing, full_swing, 0, 1)
-    found = yield from bisect(full_swing, guess, {full_swing: True}, resolution, steps)
-    return Found(found.amplitude, found.low, found.high, found.steps, found.runs + 1)
 
 
 def guided(full_swing, guess, spread, resolution=RESOLUTION, steps=STEPS):

@@ -26,10 +26,9 @@ Findings
      - high
      - Each table's width index starts at the narrowest width a full swing flips, found per
        pin, side and corner, and no point is searched below it. Above that floor a search that
-       finds no crossing up to the full swing is an error, and the QA's own searches still
-       record a width that a full swing does not flip as immune.
-     - ``tests/test_bisect.py::test_full_swing_that_does_not_flip_is_immune`` and
-       ``test_floor_at_the_narrowest_width_and_none_past_the_widest``;
+       finds no crossing up to the full swing is an error.
+     - ``tests/test_bisect.py::test_floor_at_the_narrowest_width_and_none_past_the_widest`` and
+       ``test_guided_search_that_reaches_the_full_swing_without_a_flip_is_an_error``;
        ``tests/test_immunity.py::test_table_starts_at_the_floor_and_follows_the_receiver`` and
        ``test_full_swing_that_does_not_flip_above_the_floor_is_an_error``. The typ run of make
        sample finds the IOPadIn high-side floor at 4.27 ns at the largest load, where a

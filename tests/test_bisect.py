@@ -15,69 +15,20 @@ def receiver(threshold, calls=None):
     return answer
 
 
-def test_search_stops_at_the_5_mv_bracket():
-    calls = []
-    found = bisect.drive(bisect.search(FULL), receiver(1.2345, calls))
-    assert found.low <= 1.2345 < found.high
-    assert found.high - found.low <= 5e-3
-    # 3.3 V halved ten times is 3.2 mV, nine times 6.4 mV
-    assert found.steps == 10
-    # full swing, 0 V, ten halvings
-    assert found.runs == len(calls) == 12
-    assert calls[:2] == [FULL, 0.0]
-
-
-def test_search_from_a_neighbour_takes_fewer_runs():
-    calls = []
-    found = bisect.drive(bisect.search(FULL, guess=1.25), receiver(1.2345, calls))
-    assert found.low <= 1.2345 < found.high <= found.low + 5e-3
-    # bracket 1.1875 to 1.3125 V, both ends run, then five halvings to 3.9 mV
-    assert calls[:3] == [FULL, close(1.3125), close(1.1875)]
-    assert found.steps == 5 and found.runs == 8
-
-
-@pytest.mark.parametrize("guess, threshold", [(2.5, 0.61), (0.6, 2.9), (3.2, 0.004), (0.01, 3.29)])
-def test_search_widens_a_bracket_that_holds_no_crossing(guess, threshold):
-    found = bisect.drive(bisect.search(FULL, guess=guess), receiver(threshold))
-    assert found.low <= threshold < found.high <= found.low + 5e-3
-
-
 def test_twelve_steps_reach_the_resolution_and_thirteen_are_past_the_limit():
-    # 5 mV times 2**12: twelve halvings leave exactly 5 mV
-    swing = 5e-3 * 2 ** 12
-    found = bisect.drive(bisect.search(swing), receiver(7.0))
+    # A guess that flips and a spread down to 0 V leave a bracket of 5 mV times 2**12, which
+    # twelve halvings bring to exactly 5 mV; a bracket 0.1% wider needs a thirteenth
+    bracket = 5e-3 * 2 ** 12
+    found = bisect.drive(bisect.guided(2 * bracket, bracket, bracket), receiver(7.0))
     assert found.steps == 12 and found.high - found.low == close(5e-3)
     with pytest.raises(bisect.BisectionError, match="12 steps left a bracket of 5 mV"):
-        bisect.drive(bisect.search(swing * 1.001), receiver(7.0))
-
-
-def test_full_swing_that_does_not_flip_is_immune():
-    calls = []
-    found = bisect.drive(bisect.search(FULL, guess=1.0), receiver(FULL + 0.1, calls))
-    assert found.immune and found.amplitude is None
-    assert calls == [FULL] and found.runs == 1
-
-
-def test_bracket_with_no_crossing_up_to_the_full_swing_is_an_error():
-    with pytest.raises(bisect.BisectionError, match="no crossing"):
-        bisect.drive(bisect.bisect(FULL, guess=1.0), receiver(FULL + 0.1))
-
-
-def test_receiver_that_flips_with_no_pulse_is_an_error():
-    with pytest.raises(bisect.BisectionError, match="no pulse"):
-        bisect.drive(bisect.search(FULL, guess=1.0), receiver(-0.1))
+        bisect.drive(bisect.guided(2 * bracket, bracket * 1.001, bracket * 1.001), receiver(7.0))
 
 
 @pytest.mark.parametrize("answers", [[1], [True, False], "yes", [None]])
 def test_garbled_answers_are_errors(answers):
     with pytest.raises(bisect.BisectionError):
-        bisect.drive(bisect.search(FULL), lambda requests: answers)
-
-
-@pytest.mark.parametrize("guess", [-0.1, FULL + 0.1, float("nan")])
-def test_guess_outside_the_swing_is_an_error(guess):
-    with pytest.raises(bisect.BisectionError, match="guess"):
-        bisect.drive(bisect.search(FULL, guess=guess), receiver(1.0))
+        bisect.drive(bisect.guided(FULL, 1.0, 0.1), lambda requests: answers)
 
 
 def widths_from(floor, calls=None):
@@ -109,14 +60,14 @@ def test_parallel_searches_keep_their_own_answers():
     # Keys in both orders, so neither search can borrow the other's threshold
     thresholds = {"a": 0.7, "b": 2.1}
     for order in (("a", "b"), ("b", "a")):
-        process = bisect.parallel({key: bisect.search(FULL) for key in order})
+        process = bisect.parallel({key: bisect.guided(FULL, 1.5, 0.1) for key in order})
         found = bisect.drive(process, lambda requests: [height > thresholds[key] for key, height in requests])
         for key, threshold in thresholds.items():
             assert found[key].low <= threshold < found[key].high
 
 
 def test_parallel_rejects_a_wrong_count_of_answers():
-    process = bisect.parallel({"a": bisect.search(FULL), "b": bisect.search(FULL)})
+    process = bisect.parallel({"a": bisect.guided(FULL, 1.0, 0.1), "b": bisect.guided(FULL, 2.0, 0.1)})
     with pytest.raises(bisect.BisectionError, match="expected 2 answers"):
         bisect.drive(process, lambda requests: [True])
 
