@@ -145,8 +145,9 @@ def characterise(names, corner, runner, netlist_text, out_dir, log=print):
     (Path(out_dir) / "templates.json").write_text(json.dumps(immunity.noise_templates(noise), indent=1) + "\n")
 
     log(f"{corner.name}: {count['decks']} arc and capacitance decks of {count['points']} points, cached or run")
-    log_immunity(corner, noise, runner, log)
-    (Path(out_dir) / "runs.json").write_text(json.dumps(run_counts(count, noise, runner), indent=1) + "\n")
+    runs = run_counts(count, noise, runner)
+    log_immunity(corner, noise, runs["immunity"], log)
+    (Path(out_dir) / "runs.json").write_text(json.dumps(runs, indent=1) + "\n")
     misses = []
     out = Path(out_dir) / "cells"
     out.mkdir(parents=True, exist_ok=True)
@@ -223,17 +224,15 @@ def run_counts(count, noise, runner):
                          "steps_simulated": counts.get("steps", 0) - counts.get("step_hits", 0)}}
 
 
-def log_immunity(corner, noise, runner, log):
+def log_immunity(corner, noise, counts, log):
     for (name, side), table in noise.items():
         log(f"{corner.name}: {name} noise_immunity_{side}: floor {table.floor * 1e9:.4g} ns, "
             f"{len(table.sampled)} points of {table.runs} runs, largest deviation "
             f"{table.max_std * 1e3:.3g} mV ({table.reason}), {len(table.widths)}x{len(table.loads)} table")
     if noise:
-        immunity_counts = run_counts({"decks": 0, "points": 0}, noise, runner)["immunity"]
-        log(f"{corner.name}: immunity {immunity_counts['runs']} runs for {immunity_counts['points']} points "
-            f"({immunity_counts['runs'] / immunity_counts['points']:.2f} a point), {immunity_counts['searches']} "
-            f"searches, {immunity_counts['model_loads']} model loads, {immunity_counts['steps_simulated']} "
-            f"steps simulated")
+        log(f"{corner.name}: immunity {counts['runs']} runs for {counts['points']} points "
+            f"({counts['runs'] / counts['points']:.2f} a point), {counts['searches']} searches, "
+            f"{counts['model_loads']} model loads, {counts['steps_simulated']} steps simulated")
 
 
 def kit_area(name):

@@ -159,23 +159,23 @@ class Guide:
                 for (width, load), guess, spread in zip(points, guesses, spreads)]
 
 
-def _starting_requests(start, full_swing, measured):
+def _starting_requests(start, full_swing):
     """Without a table to start from: the smallest load's points as a chain from the floor up,
-    each bracketed around the last result, and then the largest load's from those."""
+    each bracketed around the last result, and then the largest load's from those. Returns
+    {(width, load): Searched}."""
     smallest = min(load for _, load in start)
-    chain = sorted(point for point in start if point[1] == smallest)
-    for width, load in chain:
-        if measured:
-            guess = measured[max(point for point in measured if point[1] == smallest)]
-        else:
-            # A full swing flips at the floor, so the crossing lies below it
-            guess = full_swing
-        [found] = yield [Height(width, load, guess, max(SPAN * guess, SPAN_FLOOR))]
-        measured[(width, load)] = found.value.amplitude
+    answers = {}
+
+    # A full swing flips at the floor, so the first crossing lies below it
+    guess = full_swing
+    for width, load in sorted(point for point in start if point[1] == smallest):
+        [answers[(width, load)]] = yield [Height(width, load, guess, max(SPAN * guess, SPAN_FLOOR))]
+        guess = answers[(width, load)].value.amplitude
     others = sorted(point for point in start if point[1] != smallest)
-    found = yield [Height(width, load, measured[(width, smallest)], LOAD_SPREAD) for width, load in others]
-    for point, result in zip(others, found):
-        measured[point] = result.value.amplitude
+    found = yield [Height(width, load, answers[(width, smallest)].value.amplitude, LOAD_SPREAD)
+                   for width, load in others]
+    answers.update(zip(others, found))
+    return answers
 
 
 def immunity_table(side, full_swing, loads, prior=None):
@@ -198,7 +198,7 @@ def immunity_table(side, full_swing, loads, prior=None):
     if checked.value is None:
         raise ImmunityError(f"a full swing of {WIDEST * 1e9:.4g} ns does not flip the receiver at "
                             f"{smallest * 1e12:.4g} pF ({side} side), so no table can start")
-    floor = max(found.value, checked.value)
+    floor = checked.value
     widths = geometric(floor, WIDEST, CANDIDATE_WIDTHS)
 
     # Starting points, then rounds of the sampler
@@ -208,7 +208,7 @@ def immunity_table(side, full_swing, loads, prior=None):
     while True:
         measured = {point: result.amplitude for point, result in results.items()}
         if points.model is None and prior is None:
-            answers = yield from _answered(_starting_requests(points, full_swing, measured))
+            answers = yield from _starting_requests(points, full_swing)
         else:
             requests = guide.requests(list(points), points.model, measured)
             answers = yield requests
@@ -226,19 +226,6 @@ def immunity_table(side, full_swing, loads, prior=None):
     return Immunity(side, floor, index, list(loads), fit.table(sampled.model, index, loads),
                     {point: results[point] for point in sampled.points}, sampled.max_std, sampled.reason,
                     runs, sampled.model)
-
-
-def _answered(process):
-    """Run a generator of request lists inside a table; returns {(width, load): Searched}."""
-    answers = {}
-    try:
-        requests = next(process)
-        while True:
-            found = yield requests
-            answers.update({(request.width, request.load): answer for request, answer in zip(requests, found)})
-            requests = process.send(found)
-    except StopIteration:
-        return answers
 
 
 # Flows of a corner
@@ -259,17 +246,18 @@ def _sessions(table, cell, side, corner, netlist_text, bases):
                 else f"{base.name}/{label}")
         return SessionTask(name, base, Search(request, output, corner, side))
 
+    return (yield from _relay(table, task))
+
+
+def _relay(process, make):
+    """Pass a generator's requests on, each made into a task by make, and the answers back."""
     try:
-        requests = next(table)
+        requests = next(process)
         while True:
-            answers = yield [task(request) for request in requests]
-            requests = table.send(answers)
+            answers = yield [make(request) for request in requests]
+            requests = process.send(answers)
     except StopIteration as stop:
         return stop.value
-
-
-def _strip(pair):
-    return pair[1]
 
 
 def _side_flow(cells, side, corner, netlist_text, loads, found):
@@ -283,15 +271,9 @@ def _side_flow(cells, side, corner, netlist_text, loads, found):
         return
     tables = {cell.name: _sessions(immunity_table(side, corner.vddio, loads[cell.name], prior),
                                    cell, side, corner, netlist_text, bases[cell.name]) for cell in others}
-    joined = bisect.parallel(tables)
-    try:
-        requests = next(joined)
-        while True:
-            answers = yield [_strip(pair) for pair in requests]
-            requests = joined.send(answers)
-    except StopIteration as stop:
-        for name, table in stop.value.items():
-            found[(name, side)] = table
+    joined = yield from _relay(bisect.parallel(tables), lambda pair: pair[1])
+    for name, table in joined.items():
+        found[(name, side)] = table
 
 
 def flows(cells, corner, netlist_text, loads, found):

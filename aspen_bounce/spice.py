@@ -556,7 +556,6 @@ class _Session:
 
 
 def _run_session(task, entries, cache_dir, spiceinit, guard_s):
-    check_threads(task.base)
     cache = _Cache(cache_dir)
     session = None
     counts = {"steps": 0, "hits": 0}

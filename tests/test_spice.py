@@ -409,28 +409,23 @@ def titled(name):
     return Deck(f"rc/{name}", f"{title}, {name}\n{rest}", ["t50", "vmax"])
 
 
+def chain():
+    yield [titled("chain1")]
+    yield [titled("chain2")]
+
+
+def wide(count):
+    yield [titled(f"wide{number}") for number in range(count)]
+
+
 def test_the_flow_furthest_along_goes_first(tmp_path):
-    def chain():
-        yield [titled("chain1")]
-        yield [titled("chain2")]
-
-    def wide():
-        yield [titled(f"wide{number}") for number in range(3)]
-
     lines = []
-    runner(tmp_path, lines, workers=1).drive({"chain": chain(), "wide": wide()})
+    runner(tmp_path, lines, workers=1).drive({"chain": chain(), "wide": wide(3)})
     # One worker: the chain's second batch jumps the wide flow's queue
     assert [line.split(": ")[-1] for line in lines] == ["rc/chain1", "rc/chain2", "rc/wide0", "rc/wide1", "rc/wide2"]
 
 
 def test_a_flow_named_first_goes_before_one_further_along(tmp_path):
-    def chain():
-        yield [titled("chain1")]
-        yield [titled("chain2")]
-
-    def wide():
-        yield [titled(f"wide{number}") for number in range(2)]
-
     lines = []
-    runner(tmp_path, lines, workers=1).drive({"chain": chain(), "wide": wide()}, first={"wide"})
+    runner(tmp_path, lines, workers=1).drive({"chain": chain(), "wide": wide(2)}, first={"wide"})
     assert [line.split(": ")[-1] for line in lines] == ["rc/wide0", "rc/wide1", "rc/chain1", "rc/chain2"]
