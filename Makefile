@@ -4,7 +4,8 @@
 #   make sample     the CI sample, build/sample/typ/aspen_bounce_typ.lib
 #   make netlist    the kit CDL converted again, build/netlist/sg13g2_io.sp
 #   make signoff    signoff run on the CI sample
-#   make qa         own QA of the CI sample against direct ngspice runs, build/sample/typ/qa
+#   make qa         own QA of the CI sample against the kit and direct ngspice runs, build/qa/typ
+#                   and build/report (QA_LIB=build/lib/typ/aspen_bounce_typ.lib for the whole cell list)
 #   make bench      a cold build of the CI sample, timed (BENCH_CELLS=config/cells.txt for all five)
 
 PYTHON ?= python3
@@ -12,6 +13,7 @@ CORNERS ?= typ
 CELLS ?= config/cells.txt
 SAMPLE_CELLS := config/ci_sample.txt
 BENCH_CELLS ?= $(SAMPLE_CELLS)
+QA_LIB ?= build/sample/typ/aspen_bounce_typ.lib
 WORKERS ?=
 DATE := $(shell date +%F)
 
@@ -58,8 +60,8 @@ sample: build/sample/typ/aspen_bounce_typ.lib
 signoff: sample netlist
 	signoff run signoff/aspen_bounce.toml
 
-qa: build/sample/typ/aspen_bounce_typ.lib config/qa.toml
-	$(PY) -m aspen_bounce.qa --lib $< --corner typ --out build/sample/typ/qa $(if $(WORKERS),--workers $(WORKERS))
+qa: $(QA_LIB) config/qa.toml
+	$(PY) -m aspen_bounce.qa --lib $< --corner typ --out build/qa/typ --report build/report $(if $(WORKERS),--workers $(WORKERS))
 
 bench: $(SETUP)
 	$(PY) -m aspen_bounce.bench --cells $(BENCH_CELLS) $(if $(WORKERS),--workers $(WORKERS))

@@ -181,10 +181,11 @@ def test_unparsed_library_or_units_fail(tmp_path, text, message):
 
 def test_unusable_library_fails_every_check(tmp_path):
     points = read_points(ROOT / "config" / "qa.toml")
-    outcomes = run_checks(tmp_path / "none.lib", TYP, points, NETLIST, NoRunner())
+    outcomes = run_checks(tmp_path / "none.lib", TYP, points, NETLIST, NoRunner(), out_dir=tmp_path)
     assert [outcome.name for outcome in outcomes] == list(CHECKS)
     assert all(not outcome.passed and "can't read" in outcome.problem for outcome in outcomes)
-    assert line(outcomes[0]).startswith("qa pad capacitance: FAIL, can't run: ")
+    assert line(outcomes[0]).startswith("qa kit median: FAIL, can't run: ")
+    assert line(outcomes[1]).startswith("qa pad capacitance: FAIL, can't run: ")
 
 
 def test_missing_cell_fails_its_checks_before_any_run():
@@ -204,7 +205,9 @@ def test_main_exits_non_zero_without_a_library(tmp_path, capsys):
                       "--netlist", str(ROOT / "netlist" / "sg13g2_io.sp"),
                       "--cache", str(tmp_path / "cache"), "--runs", str(tmp_path / "run")])
     assert status == 1
-    assert len(capsys.readouterr().out.splitlines()) == len(CHECKS)
+    printed = capsys.readouterr().out.splitlines()
+    assert len(printed) == len(CHECKS) + 1
+    assert printed[-1].startswith("qa: histograms: FAIL, can't draw: ")
     record = json.loads((tmp_path / "qa" / "entries.json").read_text())
     assert [check["pass"] for check in record["checks"]] == [False] * len(CHECKS)
     assert "could not run" in (tmp_path / "qa" / "summary.md").read_text()
@@ -254,9 +257,17 @@ def exact(deck):
             "delay": delay, "transition": transition}
 
 
-def test_checks_on_exact_values_pass():
+PAD_ROWS = ("pad capacitance", "bidirectional input", "disable arcs", "enable arcs", "three-state logic")
+
+
+def pad_rows(path, runner, out_dir):
+    found = {outcome.name: outcome for outcome in run_checks(path, TYP, POINTS, NETLIST, runner, out_dir=out_dir)}
+    return [found[name] for name in PAD_ROWS]
+
+
+def test_checks_on_exact_values_pass(tmp_path):
     runner = CannedRunner(exact)
-    outcomes = run_checks(PADS, TYP, POINTS, NETLIST, runner)[:5]
+    outcomes = pad_rows(PADS, runner, tmp_path)
     assert [outcome.passed for outcome in outcomes] == [True] * 5
     assert [len(outcome.entries) for outcome in outcomes] == [2, 8, 16, 8, 16]
     assert len(runner.decks) == 2 + 2 + 8 + 4 + 2
@@ -271,26 +282,26 @@ def test_checks_on_exact_values_pass():
     (3, "/enable/", "delay"),
     (3, "/enable/", "transition"),
 ])
-def test_checks_just_past_the_bound(check, deck_part, name, excess, passes):
+def test_checks_just_past_the_bound(check, deck_part, name, excess, passes, tmp_path):
     def shifted(deck):
         values = exact(deck)
         if deck_part in deck.name:
             values[name] /= 1 + excess
         return values
 
-    outcome = run_checks(PADS, TYP, POINTS, NETLIST, CannedRunner(shifted))[check]
+    outcome = pad_rows(PADS, CannedRunner(shifted), tmp_path)[check]
     assert outcome.problem is None
     assert outcome.passed is passes
     assert outcome.worst.share == close(abs(excess) / 0.05, rel=1e-6)
 
 
-def test_one_printed_value_missing_fails_its_check():
+def test_one_printed_value_missing_fails_its_check(tmp_path):
     def missing(deck):
         values = exact(deck)
         values.pop("delay", None)
         return values
 
-    outcomes = run_checks(PADS, TYP, POINTS, NETLIST, CannedRunner(missing))[:5]
+    outcomes = pad_rows(PADS, CannedRunner(missing), tmp_path)
     assert [outcome.passed for outcome in outcomes] == [True, True, False, False, True]
     assert "no value delay" in outcomes[2].problem
     assert "no value delay" in outcomes[3].problem
@@ -393,7 +404,7 @@ def test_disable_deck_on_behavioural_drivers(runner):
 # Enable arcs
 
 @pytest.mark.parametrize("excesses", [(0.03, 0.045), (0.045, 0.03)])
-def test_enable_worst_point_in_either_order(excesses):
+def test_enable_worst_point_in_either_order(excesses, tmp_path):
     points = POINTS["enable"]["points"]
 
     def shifted(deck):
@@ -403,7 +414,7 @@ def test_enable_worst_point_in_either_order(excesses):
                 values["delay"] /= 1 + excess
         return values
 
-    outcome = run_checks(PADS, TYP, POINTS, NETLIST, CannedRunner(shifted))[3]
+    outcome = pad_rows(PADS, CannedRunner(shifted), tmp_path)[3]
     assert outcome.passed
     worst = points[excesses.index(0.045)]
     assert (outcome.worst.table, outcome.worst.slew, outcome.worst.load) == ("cell_fall", *worst)
@@ -487,7 +498,7 @@ def test_logic_worst_in_either_order(order):
 def test_inverted_three_state_fails_the_logic_check(tmp_path):
     path = tmp_path / "inverted.lib"
     path.write_text(PADS.read_text().replace("three_state : \"c2p_en'\";", 'three_state : "c2p_en";'))
-    outcome = run_checks(path, TYP, POINTS, NETLIST, CannedRunner(exact))[4]
+    outcome = pad_rows(path, CannedRunner(exact), tmp_path)[4]
     assert outcome.problem is None and not outcome.passed
 
     # Per cell, the two vectors of each c2p_en level whose pull works against the data
@@ -511,19 +522,19 @@ def test_logic_input_missing_or_garbled_fails_before_any_run(tmp_path, new, mess
     with pytest.raises(QAError, match=message):
         check_logic(library, {"cells": [], "points": []}, TYP, NETLIST, NoRunner())
     runner = CannedRunner(exact)
-    outcome = run_checks(library.path, TYP, POINTS, NETLIST, runner)[4]
+    outcome = pad_rows(library.path, runner, tmp_path)[4]
     assert not outcome.passed
     assert line(outcome).startswith("qa three-state logic: FAIL, can't run: ")
     assert not any("/logic/" in deck.name for deck in runner.decks)
 
 
-def test_logic_value_missing_fails():
+def test_logic_value_missing_fails(tmp_path):
     def missing(deck):
         values = exact(deck)
         values.pop("pad_10_low", None)
         return values
 
-    outcome = run_checks(PADS, TYP, POINTS, NETLIST, CannedRunner(missing))[4]
+    outcome = pad_rows(PADS, CannedRunner(missing), tmp_path)[4]
     assert not outcome.passed and "no value pad_10_low" in outcome.problem
 
 
@@ -575,13 +586,14 @@ def test_logic_deck_on_behavioural_cells(runner):
     assert missed == ["c2p 0, c2p_en 0, pulled to 3.3 V", "c2p 1, c2p_en 0, pulled to 0 V"]
 
 
-def test_a_check_that_compared_nothing_fails(monkeypatch):
+def test_a_check_that_compared_nothing_fails(monkeypatch, tmp_path):
     assert not Outcome("pad capacitance").passed
     # run_checks looks each check up in its row's module
     for module, check in ((pins, "check_capacitance"), (pins, "check_bidirectional"), (pins, "check_disable"),
                           (pins, "check_enable"), (pins, "check_logic"), (noise, "check_unseen"),
                           (noise, "check_playback")):
         monkeypatch.setattr(module, check, lambda *arguments: [])
-    outcomes = run_checks(PADS, TYP, read_points(ROOT / "config/qa.toml"), NETLIST, NoRunner())
+    outcomes = run_checks(PADS, TYP, read_points(ROOT / "config/qa.toml"), NETLIST, NoRunner(), out_dir=tmp_path)
     assert [outcome.name for outcome in outcomes] == list(CHECKS)
-    assert all(not outcome.passed and outcome.problem == "nothing was compared" for outcome in outcomes)
+    assert all(not outcome.passed and outcome.problem == "nothing was compared"
+               for outcome in outcomes if outcome.name != "kit median")

@@ -104,14 +104,14 @@ def test_garbled_or_missing_noise_table_fails_playback(tmp_path, old, new, messa
     library = edited(tmp_path, old, new)
     with pytest.raises(QAError, match=message):
         check_playback(library, PLAYBACK, TYP, NETLIST, NoRunner())
-    outcomes = run_checks(library.path, TYP, {"playback": PLAYBACK}, NETLIST, NoRunner(), write_checks(tmp_path))
+    outcomes = run_checks(library.path, TYP, {"playback": PLAYBACK}, NETLIST, NoRunner(), write_checks(tmp_path), out_dir=tmp_path)
     outcome = outcomes[CHECKS.index("noise playback")]
     assert not outcome.passed
     assert line(outcome).startswith("qa noise playback: FAIL, can't run: ")
 
 
 def test_missing_noise_sections_fail_their_rows(tmp_path):
-    outcomes = run_checks(NOISE, TYP, {}, NETLIST, NoRunner(), tmp_path)
+    outcomes = run_checks(NOISE, TYP, {}, NETLIST, NoRunner(), tmp_path, out_dir=tmp_path)
     assert [outcome.problem for outcome in outcomes[-2:]] == ["no [unseen] settings", "no [playback] settings"]
     points = read_points(ROOT / "config" / "qa.toml")
     assert all(points[section]["points"][side] for section in NOISE_SECTIONS for side in SIDES)
@@ -196,7 +196,7 @@ def test_unseen_row_needs_the_checks_and_the_last_interval(tmp_path):
     with pytest.raises(QAError, match="no listed point lies in the last interval of both axes"):
         check_unseen(library, setting, TYP, NETLIST, NoRunner(), write_checks(tmp_path))
 
-    outcomes = run_checks(NOISE, TYP, {"unseen": UNSEEN}, NETLIST, NoRunner(), tmp_path / "none")
+    outcomes = run_checks(NOISE, TYP, {"unseen": UNSEEN}, NETLIST, NoRunner(), tmp_path / "none", out_dir=tmp_path)
     printed = line(outcomes[CHECKS.index("unseen widths")])
     assert printed.startswith("qa unseen widths: FAIL, can't run: can't read")
 
@@ -272,7 +272,7 @@ def test_a_point_off_its_table_is_an_entry_of_its_own(tmp_path, point):
                              "(table 0.1 to 20 ns, 0.024 to 0.24 pF; not played)")
 
     # The row fails on the entry; it is no stop of the row
-    outcomes = run_checks(NOISE, TYP, {"playback": setting}, NETLIST, PulseRunner(written()), tmp_path)
+    outcomes = run_checks(NOISE, TYP, {"playback": setting}, NETLIST, PulseRunner(written()), tmp_path, out_dir=tmp_path)
     outcome = outcomes[CHECKS.index("noise playback")]
     assert outcome.problem is None and not outcome.passed and len(outcome.entries) == 10
     assert (f"| noise playback | FAIL | {IN} noise_immunity_low at {point[0] / NS:.4g} ns, {point[1] / PF:.4g} pF | "
@@ -315,7 +315,7 @@ class FailingRunner:
     (CannedRunner(lambda deck: {"rest": 0.3, "extreme": 0.3, "end": 0.3}), "where it should rest at"),
 ])
 def test_a_deck_that_fails_stops_the_playback_row(tmp_path, runner, message):
-    outcomes = run_checks(NOISE, TYP, {"playback": PLAYBACK}, NETLIST, runner, tmp_path)
+    outcomes = run_checks(NOISE, TYP, {"playback": PLAYBACK}, NETLIST, runner, tmp_path, out_dir=tmp_path)
     printed = line(outcomes[CHECKS.index("noise playback")])
     assert printed.startswith("qa noise playback: FAIL, can't run: ") and message in printed
 

@@ -1,10 +1,10 @@
-"""Own QA of a written library: driver-off pad capacitance, bidirectional input, three-state arcs and logic,
-and the noise immunity of the receiving pads."""
+"""Own QA of a written library: the kit median, driver-off pad capacitance, bidirectional input, three-state
+arcs and logic, and the noise immunity of the receiving pads."""
 
 from pathlib import Path
 
 from ..spice import SpiceError
-from . import noise, pins
+from . import kit, noise, pins
 from .entries import Entry, NoiseEntry, Outcome, PlaybackEntry
 from .library import Library, QAError, Table
 from .points import SECTIONS, read_points
@@ -13,22 +13,33 @@ from .report import line, summary, write_report
 __all__ = ["CHECKS", "Entry", "Library", "NoiseEntry", "Outcome", "PlaybackEntry", "QAError", "Table",
            "line", "read_points", "run_checks", "summary", "write_report"]
 
-CHECKS = ("pad capacitance", "bidirectional input", "disable arcs", "enable arcs", "three-state logic",
+KIT_MEDIAN = "kit median"
+CHECKS = (KIT_MEDIAN, "pad capacitance", "bidirectional input", "disable arcs", "enable arcs", "three-state logic",
           "unseen widths", "noise playback")
 
 
-def run_checks(library_path, corner, points, netlist_text, runner, checks_dir=None):
+def check_kit(library, corner, out_dir, kit_library=None):
+    try:
+        median = kit.check_kit_median(library, corner, out_dir, kit_library)
+    except (ValueError, OSError) as error:
+        return Outcome(KIT_MEDIAN, problem=str(error))
+    return Outcome(KIT_MEDIAN, [median.pooled], kit=median)
+
+
+def run_checks(library_path, corner, points, netlist_text, runner, checks_dir=None, out_dir=None,
+               kit_library=None):
     """One outcome per check. The unseen row reads the fit's points from checks_dir, by default the
-    checks folder next to the library."""
+    checks folder next to the library; the kit row writes kit_errors.csv to out_dir."""
     checks_dir = Path(checks_dir) if checks_dir else Path(library_path).parent / "checks"
+    out_dir = Path(out_dir) if out_dir else Path(library_path).parent / "qa"
     try:
         library = Library(library_path)
     except QAError as error:
         return [Outcome(name, problem=str(error)) for name in CHECKS]
-    outcomes = []
+    outcomes = [check_kit(library, corner, out_dir, kit_library)]
     checks = (pins.check_capacitance, pins.check_bidirectional, pins.check_disable, pins.check_enable,
               pins.check_logic, lambda *arguments: noise.check_unseen(*arguments, checks_dir), noise.check_playback)
-    for name, check, section in zip(CHECKS, checks, SECTIONS):
+    for name, check, section in zip(CHECKS[1:], checks, SECTIONS):
         if section not in points:
             outcomes.append(Outcome(name, problem=f"no [{section}] settings"))
             continue

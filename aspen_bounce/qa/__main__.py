@@ -8,7 +8,9 @@ from ..config import read_corners
 from ..spice import Runner, stop_on_sigterm
 from . import run_checks
 from .points import read_points
-from .report import line, write_report
+from .library import QAError
+from .plots import draw
+from .report import line, run_record, write_report
 
 
 def main(argv=None):
@@ -25,6 +27,8 @@ def main(argv=None):
     parser.add_argument("--cache", type=Path, default=Path("build/cache"))
     parser.add_argument("--runs", type=Path, default=Path("build/run/qa"))
     parser.add_argument("--workers", type=int, default=None)
+    parser.add_argument("--report", type=Path, default=Path("build/report"),
+                        help="where the histograms and a copy of summary.md go, as qa_*_CORNER")
     args = parser.parse_args(argv)
 
     try:
@@ -40,14 +44,25 @@ def main(argv=None):
                     log=lambda text: print(text, file=sys.stderr))
     try:
         with runner:
-            outcomes = run_checks(args.lib, corner, points, netlist_text, runner, args.checks)
+            outcomes = run_checks(args.lib, corner, points, netlist_text, runner, args.checks, args.out)
     except KeyboardInterrupt:
         print("qa: stopped; finished runs are cached", file=sys.stderr)
         return 130
-    write_report(outcomes, args.out, args.lib, corner)
+    write_report(outcomes, args.out, args.lib, corner, run_record(sys.argv[1:] if argv is None else argv))
     for outcome in outcomes:
         print(line(outcome))
-    return 0 if all(outcome.passed for outcome in outcomes) else 1
+
+    # Histograms need both rows' entries; a row that could not run has already failed above
+    drawn = True
+    try:
+        for path in draw(args.out, args.report, corner.name):
+            print(f"qa: drew {path}")
+        args.report.mkdir(parents=True, exist_ok=True)
+        (args.report / f"qa_{corner.name}.md").write_text((args.out / "summary.md").read_text())
+    except (QAError, OSError) as error:
+        print(f"qa: histograms: FAIL, can't draw: {error}")
+        drawn = False
+    return 0 if drawn and all(outcome.passed for outcome in outcomes) else 1
 
 
 if __name__ == "__main__":

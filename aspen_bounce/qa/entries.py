@@ -47,6 +47,7 @@ class Outcome:
     name: str
     entries: list = field(default_factory=list)
     problem: str = None
+    kit: object = None
 
     @property
     def worst(self):

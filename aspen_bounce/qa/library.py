@@ -151,6 +151,21 @@ class Library:
             raise QAError(f"{self.path}: {where} has {len(found)} {kind} timing groups from {related}, not one")
         return found[0]
 
+    def timings(self, cell):
+        """(pin, related pin, timing type) of every timing group of the cell that holds a delay or slew table."""
+        found = []
+        for pin in self.cell(cell).get_groups("pin"):
+            for group in pin.get_groups("timing"):
+                if not any(group.get_groups(name) for name in TABLES):
+                    continue
+                relateds = [_text(value).strip('"') for value in group.get_attributes("related_pin")]
+                kinds = [_text(value).strip('"') for value in group.get_attributes("timing_type")] or ["combinational"]
+                if len(relateds) != 1 or len(kinds) != 1:
+                    raise QAError(f"{self.path}: {cell} pin {_name(pin)} has a timing group with "
+                                  f"{len(relateds)} related_pin and {len(kinds)} timing_type attributes")
+                found.append((_name(pin), relateds[0], kinds[0]))
+        return found
+
     def table(self, cell, pin, related, kind, name):
         where = f"{cell} pin {pin} {kind} from {related} {name}"
         groups = self.timing(cell, pin, related, kind).get_groups(name)
