@@ -88,7 +88,7 @@ Findings
      - Own QA rows against a small-signal AC run and direct ngspice, with a planted bench
        that leaves the driver on.
      - The pad capacitance and bidirectional input rows of ``make qa`` (figures in
-       build/sample/typ/qa/summary.md), and the capacitance_driver_on [[fault]] entry, which
+       build/qa/typ/summary.md), and the capacitance_driver_on [[fault]] entry, which
        leaves the driver on in the check's AC bench and must make ``make qa`` fail. A
        characterisation bench with the driver on can't write a value at all, because its fall
        charge comes out negative

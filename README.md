@@ -64,7 +64,10 @@ pads, and CI runs it before signoff.
 | build/lib/CORNER/templates.json | the noise_lut_template groups that the header adds to the kit's templates |
 | build/lib/CORNER/misses.json | arcs left out of the library because a between-point check missed |
 | build/lib/CORNER/runs.json | what the build ran: arc decks, and the noise searches with their pulses and model loads |
-| build/sample/typ/qa/summary.md, entries.json | the own QA of the CI sample: worst entry per check, and every compared entry |
+| build/qa/typ/summary.md, entries.json | the own QA of the CI sample: worst entry per check, and every compared entry |
+| build/qa/typ/kit_errors.csv | every written delay and slew entry against the kit's table at the same point |
+| build/report/qa_typ.md, qa_*_typ.png | a copy of the QA summary with the run that made it, and histograms of the kit and unseen-point errors |
+| reports/qa_typ.md | the committed copy of that summary for the release library |
 | build/cache/KEY.json | ngspice results, keyed on the deck, its models, .spiceinit, OSDI files and `ngspice -v` |
 | liberty/typ/*.lib | committed sample of the CI build, held equal to it by signoff's rebuilt check |
 
@@ -190,6 +193,7 @@ the command exit non-zero, and CI stops there.
 
 | row | compares | bound |
 |---|---|---|
+| kit median | every delay and slew entry of the library that lies inside the kit's index range, against the kit's sg13g2_io table of the same cell, arc and corner interpolated at the entry's slew and load, pooled over the corner | median of the absolute relative errors 25% |
 | pad capacitance | the written pad capacitance of TriOut16mA and InOut30mA (driver off) with a small-signal AC run at vddio/2 and 10 MHz | 5% |
 | bidirectional input | the InOut30mA pad-to-p2c tables, interpolated as OpenSTA does, with direct runs with c2p_en low | 5% or 2 ps |
 | disable arcs | the three_state_disable tables of both cells with direct runs | 5% or 2 ps |
@@ -197,6 +201,16 @@ the command exit non-zero, and CI stops there.
 | three-state logic | the pad's written function and three_state with operating points of every (c2p, c2p_en) vector, the pad pulled to each rail through 35 kOhm | 10% of vddio |
 | unseen widths | each noise table of IOPadIn and InOut30mA, interpolated bilinearly, at five (width, load) points a side that the fit never saw, one in the last interval of both axes, against a direct bisection | 5% or 20 mV |
 | noise playback | each noise table at four points a side: a pulse 5% under the written height must leave p2c, one 5% over must flip it | every point |
+
+The kit median is pooled as signoff's reference check pools it, over every delay and slew entry
+of the corner, and its per-table medians are listed beside it in the summary without a bound.
+The pad-to-p2c cell_rise tables stand apart there (about 78% at typ), because the kit floors
+those entries near 83 ps where our receiver's delay goes negative at large slews. A corner whose
+pooled median misses is left out of the written library and listed in signoff/pending with its
+median until it passes. `make qa` also draws histograms of the kit errors and of the
+unseen-point errors into build/report and copies the summary there with the command, commit
+and date of the run. `QA_LIB=build/lib/typ/aspen_bounce_typ.lib` runs the same rows on the
+whole cell list, which is how reports/qa_typ.md is made.
 
 The enable row covers InOut30mA only, because signoff's arcs check simulates the TriOut16mA
 enable arcs. signoff simulates no noise table, so the two noise rows cover them. The unseen row
@@ -228,7 +242,7 @@ in for signoff's logic check on released pads (see below).
 - The CDL declares `sub!` global. We keep it global inside one pad and local between pads, so
   that a bench with several pads does not short their grounds through a zero-ohm substrate.
 - signoff's reference check reports N/A for these pads (its kit list holds only
-  sg13g2_stdcell). The kit-median comparison is the project's own QA and is not built yet.
+  sg13g2_stdcell). The kit-median row of make qa stands in for it.
 - signoff drives no inout pad, so it simulates neither the InOut30mA enable arcs nor its
   pad-to-p2c arc, and it notes that the library has no c2p to p2c arc on that cell. That path
   runs through the pad pin (c2p to pad, then pad to p2c), as in the kit's library. The enable
