@@ -1,10 +1,10 @@
 """Own QA of a written library: driver-off pad capacitance, bidirectional input, three-state arcs and logic,
-and the noise immunity of the receiving pads."""
+the noise immunity of the receiving pads, and every delay and slew table at off-grid points."""
 
 from pathlib import Path
 
 from ..spice import SpiceError
-from . import noise, pins
+from . import arcs, noise, pins
 from .entries import Entry, NoiseEntry, Outcome, PlaybackEntry
 from .library import Library, QAError, Table
 from .points import SECTIONS, read_points
@@ -14,7 +14,7 @@ __all__ = ["CHECKS", "Entry", "Library", "NoiseEntry", "Outcome", "PlaybackEntry
            "line", "read_points", "run_checks", "summary", "write_report"]
 
 CHECKS = ("pad capacitance", "bidirectional input", "disable arcs", "enable arcs", "three-state logic",
-          "unseen widths", "noise playback")
+          "unseen widths", "noise playback", "unseen points")
 
 
 def run_checks(library_path, corner, points, netlist_text, runner, checks_dir=None):
@@ -27,7 +27,8 @@ def run_checks(library_path, corner, points, netlist_text, runner, checks_dir=No
         return [Outcome(name, problem=str(error)) for name in CHECKS]
     outcomes = []
     checks = (pins.check_capacitance, pins.check_bidirectional, pins.check_disable, pins.check_enable,
-              pins.check_logic, lambda *arguments: noise.check_unseen(*arguments, checks_dir), noise.check_playback)
+              pins.check_logic, lambda *arguments: noise.check_unseen(*arguments, checks_dir), noise.check_playback,
+              arcs.check_unseen_points)
     for name, check, section in zip(CHECKS, checks, SECTIONS):
         if section not in points:
             outcomes.append(Outcome(name, problem=f"no [{section}] settings"))

@@ -7,9 +7,10 @@ from pathlib import Path
 
 from .library import NS, PF, QAError, _number
 
-SECTIONS = ("capacitance", "bidirectional", "disable", "enable", "logic", "unseen", "playback")
+SECTIONS = ("capacitance", "bidirectional", "disable", "enable", "logic", "unseen", "playback", "unseen_points")
 NOISE_SECTIONS = ("unseen", "playback")
 SIDES = ("low", "high")
+GRIDS = ("pad", "core")
 SAMPLED_TOLERANCE = 1e-6
 
 
@@ -24,10 +25,30 @@ def _pairs(listed, where, form):
     return points
 
 
+def _grid_points(entry, where):
+    """A (slew, load) list per table grid, and any cell's own lists under its name."""
+    found = {"cells": {}}
+    lists = {None: {grid: entry.get(grid) for grid in GRIDS}}
+    for name, own in entry.items():
+        if name not in GRIDS:
+            if not isinstance(own, dict) or not own or set(own) - set(GRIDS):
+                raise QAError(f"{where} {name} must be a table of {' or '.join(GRIDS)} lists")
+            lists[name] = own
+    for name, own in lists.items():
+        points = found["cells"].setdefault(name, {}) if name else found
+        for grid, listed in own.items():
+            label = f"{where} {name + ' ' if name else ''}{grid}"
+            if not isinstance(listed, list) or not listed:
+                raise QAError(f"{label} lists no points")
+            points[grid] = _pairs(listed, label, "slew_ns, load_pf")
+    return found
+
+
 def read_points(path):
     """Cells and (slew, load) points in seconds and farads for each check.
 
-    The noise sections hold (width, load) points for each side instead of one list.
+    The noise sections hold (width, load) points for each side instead of one list, and
+    unseen_points one list per table grid.
     """
     try:
         data = tomllib.loads(Path(path).read_text())
@@ -38,6 +59,9 @@ def read_points(path):
         entry = data.get(section)
         if not isinstance(entry, dict):
             raise QAError(f"{path}: no [{section}] table")
+        if section == "unseen_points":
+            found[section] = _grid_points(entry, f"{path}: [{section}]")
+            continue
         cells = entry.get("cells")
         if not isinstance(cells, list) or not cells or not all(isinstance(name, str) for name in cells):
             raise QAError(f"{path}: [{section}] cells must list cell names")
