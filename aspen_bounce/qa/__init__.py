@@ -14,7 +14,7 @@ __all__ = ["CHECKS", "Entry", "Library", "NoiseEntry", "Outcome", "PlaybackEntry
            "line", "read_points", "run_checks", "summary", "write_report"]
 
 CHECKS = ("pad capacitance", "bidirectional input", "disable arcs", "enable arcs", "three-state logic",
-          "unseen widths", "noise playback", "unseen points")
+          "unseen points", "unseen widths", "noise playback")
 
 
 def run_checks(library_path, corner, points, netlist_text, runner, checks_dir=None):
@@ -27,8 +27,8 @@ def run_checks(library_path, corner, points, netlist_text, runner, checks_dir=No
         return [Outcome(name, problem=str(error)) for name in CHECKS]
     outcomes = []
     checks = (pins.check_capacitance, pins.check_bidirectional, pins.check_disable, pins.check_enable,
-              pins.check_logic, lambda *arguments: noise.check_unseen(*arguments, checks_dir), noise.check_playback,
-              arcs.check_unseen_points)
+              pins.check_logic, arcs.check_unseen_points, lambda *arguments: noise.check_unseen(*arguments, checks_dir),
+              noise.check_playback)
     for name, check, section in zip(CHECKS, checks, SECTIONS):
         if section not in points:
             outcomes.append(Outcome(name, problem=f"no [{section}] settings"))

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .library import NS, PF, QAError, _number
 
-SECTIONS = ("capacitance", "bidirectional", "disable", "enable", "logic", "unseen", "playback", "unseen_points")
+SECTIONS = ("capacitance", "bidirectional", "disable", "enable", "logic", "unseen_points", "unseen", "playback")
 NOISE_SECTIONS = ("unseen", "playback")
 SIDES = ("low", "high")
 GRIDS = ("pad", "core")
