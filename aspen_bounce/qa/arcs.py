@@ -138,6 +138,11 @@ def _text_of(slew, load):
     return f"[{slew / NS:.4g}, {load / PF:.4g}]"
 
 
+def _span(table, first):
+    return (f"{table.slews[first] / NS:.4g} to {table.slews[-1] / NS:.4g} ns, "
+            f"{table.loads[first] / PF:.4g} to {table.loads[-1] / PF:.4g} pF")
+
+
 def refusals(table, points, delay=False):
     """What makes a point list unfit for a table: a point outside the index or on a grid line, no point
     in the last interval of both axes, and for a delay table that changes sign along the slew, no point
@@ -151,15 +156,13 @@ def refusals(table, points, delay=False):
         if on:
             problems.append(f"{where} lies on a {' and '.join(on)} grid line")
         elif _interval(slew, table.slews) is None or _interval(load, table.loads) is None:
-            problems.append(f"{where} lies outside the index ({table.slews[0] / NS:.4g} to {table.slews[-1] / NS:.4g} ns, "
-                            f"{table.loads[0] / PF:.4g} to {table.loads[-1] / PF:.4g} pF)")
+            problems.append(f"{where} lies outside the index ({_span(table, 0)})")
         else:
             inside.append((slew, load))
 
     last = (len(table.slews) - 2, len(table.loads) - 2)
     if not any((_interval(slew, table.slews), _interval(load, table.loads)) == last for slew, load in inside):
-        problems.append(f"no point lies in the last interval of both axes ({table.slews[-2] / NS:.4g} to "
-                        f"{table.slews[-1] / NS:.4g} ns, {table.loads[-2] / PF:.4g} to {table.loads[-1] / PF:.4g} pF)")
+        problems.append(f"no point lies in the last interval of both axes ({_span(table, -2)})")
 
     if delay:
         columns = list(zip(*table.values))
