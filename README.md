@@ -195,11 +195,12 @@ the command exit non-zero, and CI stops there.
 | disable arcs | the three_state_disable tables of both cells with direct runs | 5% or 2 ps |
 | enable arcs | the InOut30mA three_state_enable tables with direct runs | 5% or 2 ps |
 | three-state logic | the pad's written function and three_state with operating points of every (c2p, c2p_en) vector, the pad pulled to each rail through 35 kOhm | 10% of vddio |
+| unseen points | every delay and slew table of the library (c2p to pad, pad to p2c, three-state enable and disable), interpolated, at six off-grid (slew, load) points per grid with direct runs | 5% or 2 ps |
 | unseen widths | each noise table of IOPadIn and InOut30mA, interpolated bilinearly, at five (width, load) points a side that the fit never saw, one in the last interval of both axes, against a direct bisection | 5% or 20 mV |
 | noise playback | each noise table at four points a side: a pulse 5% under the written height must leave p2c, one 5% over must flip it | every point |
 
 The enable row covers InOut30mA only, because signoff's arcs check simulates the TriOut16mA
-enable arcs. signoff simulates no noise table, so the two noise rows cover them. The unseen row
+enable arcs. signoff simulates no noise table, so the two noise rows cover them. The unseen widths row
 fails when a listed point is one the fit sampled (build/sample/typ/checks/CELL.json lists them)
 or lies outside the table. Its direct search starts at the written height and steps out by 10 mV,
 doubling until it holds a crossing, so its result is the receiver's to 5 mV whatever the table
@@ -208,6 +209,17 @@ which each planted QA fault must bring about. The playback row runs every listed
 off its table is an entry of its own that fails the row, and the row's line counts the heights that
 flipped 5% under, those that held 5% over and the points off the table apart. The logic row stands
 in for signoff's logic check on released pads (see below).
+
+The unseen points row takes the pad list of [unseen_points] for the pad-to-p2c tables and the
+core list for those related to c2p or c2p_en. Out30mA has a core list of its own, because its
+kit grid runs to 30 pF. Before any run, the row refuses a list unless, for every table it serves,
+each point lies inside the index and off every grid line of the written table (0.1% apart at
+least), one point lies in the last interval of both axes, and, where a delay changes sign along
+the slew, one point lies in a slew interval where it does so at that point's load. The pad-to-p2c
+cell_rise does so between 0.48 and 1.8 ns at typ, and there the 2 ps floor is the bound. c2p to pad has
+a deck of its own (qa_driver.sp.j2), with c2p_en held high where the cell has one, and it waits
+for the pad to settle 4 ns plus 2.5 ns per pF after each edge. Each entry in entries.json names
+its pin, related pin and timing type.
 
 ## Known kit hazards
 
