@@ -1,5 +1,4 @@
-"""The unseen-points row: every delay and slew table of the library at fixed off-grid points, with the
-c2p-to-pad deck that only this row runs."""
+"""The unseen points row: every delay and slew table at fixed off-grid points, and the c2p-to-pad deck."""
 
 import math
 from dataclasses import asdict, dataclass
