@@ -1,10 +1,10 @@
 """Own QA of a written library: the kit median, driver-off pad capacitance, bidirectional input, three-state
-arcs and logic, and the noise immunity of the receiving pads."""
+arcs and logic, every delay and slew table at off-grid points, and the noise immunity of the receiving pads."""
 
 from pathlib import Path
 
 from ..spice import SpiceError
-from . import kit, noise, pins
+from . import arcs, kit, noise, pins
 from .entries import Entry, NoiseEntry, Outcome, PlaybackEntry
 from .library import Library, QAError, Table
 from .points import SECTIONS, read_points
@@ -15,7 +15,7 @@ __all__ = ["CHECKS", "Entry", "Library", "NoiseEntry", "Outcome", "PlaybackEntry
 
 KIT_MEDIAN = "kit median"
 CHECKS = (KIT_MEDIAN, "pad capacitance", "bidirectional input", "disable arcs", "enable arcs", "three-state logic",
-          "unseen widths", "noise playback")
+          "unseen points", "unseen widths", "noise playback")
 
 
 def check_kit(library, corner, out_dir, kit_library=None):
@@ -38,7 +38,8 @@ def run_checks(library_path, corner, points, netlist_text, runner, checks_dir=No
         return [Outcome(name, problem=str(error)) for name in CHECKS]
     outcomes = [check_kit(library, corner, out_dir, kit_library)]
     checks = (pins.check_capacitance, pins.check_bidirectional, pins.check_disable, pins.check_enable,
-              pins.check_logic, lambda *arguments: noise.check_unseen(*arguments, checks_dir), noise.check_playback)
+              pins.check_logic, arcs.check_unseen_points, lambda *arguments: noise.check_unseen(*arguments, checks_dir),
+              noise.check_playback)
     for name, check, section in zip(CHECKS[1:], checks, SECTIONS):
         if section not in points:
             outcomes.append(Outcome(name, problem=f"no [{section}] settings"))
