@@ -112,7 +112,8 @@ def test_garbled_or_missing_noise_table_fails_playback(tmp_path, old, new, messa
 
 def test_missing_noise_sections_fail_their_rows(tmp_path):
     outcomes = run_checks(NOISE, TYP, {}, NETLIST, NoRunner(), tmp_path)
-    assert [outcome.problem for outcome in outcomes[-2:]] == ["no [unseen] settings", "no [playback] settings"]
+    problems = {outcome.name: outcome.problem for outcome in outcomes}
+    assert [problems["unseen widths"], problems["noise playback"]] == ["no [unseen] settings", "no [playback] settings"]
     points = read_points(ROOT / "config" / "qa.toml")
     assert all(points[section]["points"][side] for section in NOISE_SECTIONS for side in SIDES)
     path = tmp_path / "qa.toml"

@@ -40,7 +40,7 @@ def main(argv=None):
                     log=lambda text: print(text, file=sys.stderr))
     try:
         with runner:
-            outcomes = run_checks(args.lib, corner, points, netlist_text, runner, args.checks)
+            outcomes = run_checks(args.lib, corner, points, netlist_text, runner, args.checks, args.out)
     except KeyboardInterrupt:
         print("qa: stopped; finished runs are cached", file=sys.stderr)
         return 130

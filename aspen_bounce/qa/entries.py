@@ -142,3 +142,78 @@ class OffTableEntry:
         return {"cell": self.cell, "table": self.table, "width_s": self.width, "load_f": self.load,
                 "library": None, "off_table": True, "table_width_s": list(self.widths),
                 "table_load_f": list(self.loads), "pass": False}
+
+
+PATH_PERCENT = 10.0
+
+
+@dataclass
+class PathEntry(Entry):
+    """One edge of the timed path: OpenSTA's delay with the written library and the SPEF against the
+    ngspice run of the whole path. rc_only is the same run with the package inductance left out, and the
+    pad delays run from c2p to the receiver's pad, which tells the driver's share of an error from the
+    receiver's."""
+    rc_only: float = None
+    pad_library: float = None
+    pad_ngspice: float = None
+
+    def record(self):
+        record = super().record()
+        record.update({"ngspice_rc_only": self.rc_only, "library_to_pad": self.pad_library,
+                       "ngspice_to_pad": self.pad_ngspice})
+        return record
+
+
+def path_entry(driver, edge, sta, ngspice, rc_only, slew, load, condition, pads=(None, None)):
+    return PathEntry(driver, f"path {edge}", sta, ngspice, abs(ngspice) * PATH_PERCENT / 100, slew, load,
+                     condition, rc_only, *pads)
+
+
+@dataclass
+class RoundTripEntry:
+    """A path delay read back from the SDF against the delay of the run that wrote it."""
+    cell: str
+    table: str
+    library: float
+    sdf: float
+    tolerance: float
+    condition: str = None
+    slew = None
+
+    @property
+    def error(self):
+        return self.sdf - self.library
+
+    @property
+    def share(self):
+        return abs(self.error) / self.tolerance
+
+    @property
+    def passed(self):
+        return self.share <= 1
+
+    def record(self):
+        return {"cell": self.cell, "table": self.table, "library": self.library, "sdf": self.sdf,
+                "error": self.error, "bound": self.tolerance, "share": self.share, "pass": self.passed,
+                "condition": self.condition}
+
+
+@dataclass
+class ReaderEntry:
+    """What one tool made of one file. Any problem fails it, and the entry with the most ranks worst."""
+    tool: str
+    file: str
+    problems: list
+    detail: str
+
+    @property
+    def share(self):
+        return 1.0 + len(self.problems) if self.problems else 0.0
+
+    @property
+    def passed(self):
+        return not self.problems
+
+    def record(self):
+        return {"tool": self.tool, "file": self.file, "problems": list(self.problems), "detail": self.detail,
+                "pass": self.passed}

@@ -6,8 +6,10 @@ import tomllib
 from pathlib import Path
 
 from .library import NS, PF, QAError, _number
+from .paths import read_readers, read_timed_path
 
-SECTIONS = ("capacitance", "bidirectional", "disable", "enable", "logic", "unseen", "playback")
+SECTIONS = ("capacitance", "bidirectional", "disable", "enable", "logic", "unseen", "playback", "timed_path",
+            "readers")
 NOISE_SECTIONS = ("unseen", "playback")
 SIDES = ("low", "high")
 SAMPLED_TOLERANCE = 1e-6
@@ -38,6 +40,12 @@ def read_points(path):
         entry = data.get(section)
         if not isinstance(entry, dict):
             raise QAError(f"{path}: no [{section}] table")
+        if section == "timed_path":
+            found[section] = read_timed_path(entry, f"{path}: [{section}]", Path(path).parent)
+            continue
+        if section == "readers":
+            found[section] = read_readers(entry, f"{path}: [{section}]")
+            continue
         cells = entry.get("cells")
         if not isinstance(cells, list) or not cells or not all(isinstance(name, str) for name in cells):
             raise QAError(f"{path}: [{section}] cells must list cell names")

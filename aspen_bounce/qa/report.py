@@ -3,14 +3,16 @@
 import json
 from pathlib import Path
 
-from .entries import CAPACITANCE_PERCENT, LEVEL, LOGIC_PERCENT, PLAYBACK_SHARE, OffTableEntry, PlaybackEntry
+from .entries import (CAPACITANCE_PERCENT, LEVEL, LOGIC_PERCENT, PATH_PERCENT, PLAYBACK_SHARE, OffTableEntry,
+                      PathEntry, PlaybackEntry, ReaderEntry, RoundTripEntry)
 from .library import NS, PF
 
 # What a failed entry did wrong, in the words that line() counts, in the order it counts them
 MISSED = "missed"
 WRONG = {"under": "flipped 5% under", "over": "held 5% over"}
 OFF_TABLE = "off the table"
-KINDS = (MISSED, WRONG["under"], WRONG["over"], OFF_TABLE)
+READ_PROBLEM = "read with a problem"
+KINDS = (MISSED, WRONG["under"], WRONG["over"], OFF_TABLE, READ_PROBLEM)
 
 
 def _noise(entry):
@@ -32,6 +34,8 @@ def _kinds(entry):
         return [OFF_TABLE]
     if isinstance(entry, PlaybackEntry):
         return [WRONG[name] for name in entry.wrong]
+    if isinstance(entry, ReaderEntry):
+        return [] if entry.passed else [READ_PROBLEM]
     return [] if entry.passed else [MISSED]
 
 
@@ -41,6 +45,8 @@ def _span(entry):
 
 
 def _where(entry):
+    if isinstance(entry, ReaderEntry):
+        return f"{entry.tool} reading the {entry.file}"
     where = f"{entry.cell} {entry.table}"
     if entry.slew is not None:
         where += f" at {entry.slew / NS:.4g} ns, {entry.load / PF:.4g} pF"
@@ -56,6 +62,12 @@ def _figure(entry):
         if entry.passed:
             return "held 5% under and flipped 5% over"
         return " and ".join(WRONG[name] for name in entry.wrong)
+    if isinstance(entry, ReaderEntry):
+        return "no problem" if entry.passed else f"{len(entry.problems)} problem{'s' if len(entry.problems) > 1 else ''}"
+    if isinstance(entry, RoundTripEntry):
+        return f"{entry.error / 1e-12:+.3f} ps, {entry.share:.2f} of the SDF rounding"
+    if isinstance(entry, PathEntry):
+        return f"{entry.error / entry.ngspice * 100:+.2f}% (bound {PATH_PERCENT:g}%)"
     if _noise(entry):
         return f"{entry.error * 1e3:+.1f} mV, {entry.share:.2f} of the bound"
     if entry.table == "capacitance":
@@ -74,6 +86,16 @@ def _measured(entry):
     return f"{_quantity(entry, entry.ngspice)} ngspice"
 
 
+def _columns(entry):
+    """What the written and the measured column show for the timed path and readers entries."""
+    if isinstance(entry, ReaderEntry):
+        return entry.detail, entry.problems[0] if entry.problems else "no warning"
+    if isinstance(entry, RoundTripEntry):
+        return f"{entry.library / 1e-12:.4g} ps with the SPEF", f"{entry.sdf / 1e-12:.4g} ps from the SDF"
+    without = "" if entry.rc_only is None else f", {entry.rc_only / 1e-12:.4g} ps without the package L"
+    return f"{entry.library / 1e-12:.4g} ps OpenSTA", f"{entry.ngspice / 1e-12:.4g} ps ngspice{without}"
+
+
 def line(outcome):
     if outcome.problem:
         return f"qa {outcome.name}: FAIL, can't run: {outcome.problem}"
@@ -86,6 +108,8 @@ def line(outcome):
         f", {kinds.count(kind)} {kind}" for kind in KINDS if kind in kinds)
     if isinstance(worst, OffTableEntry):
         detail = f"{_span(worst)}; {_measured(worst)}"
+    elif isinstance(worst, (PathEntry, ReaderEntry, RoundTripEntry)):
+        detail = ", ".join(_columns(worst))
     else:
         written = "expected" if worst.table == LEVEL else "written"
         detail = f"{_quantity(worst, worst.library)} {written}, {_measured(worst)}"
@@ -98,7 +122,9 @@ def summary(outcomes, library_path, corner):
              "For three-state logic the written column holds the rail that the pad's function and "
              "three_state give, and the error is the distance from it. "
              "Noise playback runs each written height 5% under and 5% over, and the ngspice column "
-             "gives what p2c did. Every compared entry is listed in entries.json.", "",
+             "gives what p2c did. The timed path compares OpenSTA's delay through two pads and the board "
+             "net with one ngspice run of the path, and readers lists what OpenSTA and Yosys made of the "
+             "SPEF, the SDF and a mapped design. Every compared entry is listed in entries.json.", "",
              "| check | result | worst entry | written | ngspice | error |",
              "|---|---|---|---|---|---|"]
     problems = []
@@ -110,6 +136,8 @@ def summary(outcomes, library_path, corner):
         worst = outcome.worst
         if isinstance(worst, OffTableEntry):
             written, measured = _span(worst), _measured(worst)
+        elif isinstance(worst, (PathEntry, ReaderEntry, RoundTripEntry)):
+            written, measured = _columns(worst)
         elif isinstance(worst, PlaybackEntry):
             written, measured = _quantity(worst, worst.library), _measured(worst)
         else:
