@@ -474,13 +474,13 @@ def yosys_entry(log_text, status, input_pad, output_pad, cells):
     if status:
         problems.append(f"Yosys exited with status {status}")
 
-    ports = [PORT_BITS.match(line) for line in lines]
-    ports = [match for match in ports if match]
-    starts = [index for index, line in enumerate(lines) if STATISTICS.match(line)]
+    # synth prints statistics of its own, so only those after the port bit count are the mapped design's
+    ports = [(index, PORT_BITS.match(line)) for index, line in enumerate(lines) if PORT_BITS.match(line)]
     if len(ports) != 1:
         problems.append(f"{len(ports)} port bit counts in the log, not one")
+    starts = [index for index, line in enumerate(lines) if STATISTICS.match(line) and ports and index > ports[0][0]]
     if not starts:
-        problems.append("no statistics in the log")
+        problems.append("no statistics of the mapped design in the log")
     if problems:
         return ReaderEntry("Yosys", "iopadmap design", problems, "no pad counts")
 
@@ -498,7 +498,7 @@ def yosys_entry(log_text, status, input_pad, output_pad, cells):
             counts[match[2]] = counts.get(match[2], 0) + int(match[1])
     if not counts:
         problems.append("the last statistics list no cells")
-    inputs, outputs = int(ports[0][1]), int(ports[0][2])
+    inputs, outputs = int(ports[0][1][1]), int(ports[0][1][2])
     placed = {input_pad: counts.get(input_pad, 0), output_pad: counts.get(output_pad, 0)}
     for pad, wanted, kind in ((input_pad, inputs, "input"), (output_pad, outputs, "output")):
         if placed[pad] != wanted:
