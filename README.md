@@ -45,7 +45,7 @@ that finished are in the cache, so the next build takes them from there.
 | tool | used for |
 |---|---|
 | ngspice 45 | every simulation, with the kit's .spiceinit and OSDI models |
-| OpenSTA (`sta`), Yosys | reading the written Liberty (sign-off) |
+| OpenSTA (`sta`), Yosys | reading the written Liberty (sign-off), and the timed path and readers rows of `make qa` |
 | `signoff` | the project's sign-off: `signoff run signoff/aspen_bounce.toml` |
 
 `signoff` judges the library against fresh ngspice runs of the same netlist. Only a run whose
@@ -197,6 +197,8 @@ the command exit non-zero, and CI stops there.
 | three-state logic | the pad's written function and three_state with operating points of every (c2p, c2p_en) vector, the pad pulled to each rail through 35 kOhm | 10% of vddio |
 | unseen widths | each noise table of IOPadIn and InOut30mA, interpolated bilinearly, at five (width, load) points a side that the fit never saw, one in the last interval of both axes, against a direct bisection | 5% or 20 mV |
 | noise playback | each noise table at four points a side: a pulse 5% under the written height must leave p2c, one 5% over must flip it | every point |
+| timed path | OpenSTA's delay from c2p of TriOut16mA through its pad, a PGA1 board net and IOPadIn to p2c, with a SPEF of the net, against one ngspice run of the whole path | 10% each edge |
+| readers | OpenSTA reading the timed path's SPEF and SDF, and Yosys mapping a small counter (yosys/) with the written pads and sg13g2_stdcell | no warning, one pad a port bit |
 
 The enable row covers InOut30mA only, because signoff's arcs check simulates the TriOut16mA
 enable arcs. signoff simulates no noise table, so the two noise rows cover them. The unseen row
@@ -208,6 +210,21 @@ which each planted QA fault must bring about. The playback row runs every listed
 off its table is an entry of its own that fails the row, and the row's line counts the heights that
 flipped 5% under, those that held 5% over and the points off the table apart. The logic row stands
 in for signoff's logic check on released pads (see below).
+
+The timed path's board net is the PGA1 package from the die node (5 pF to ground, then 2 mOhm and
+5 nH) and 2 pF of board at the receiver's pad. The receiver's own package is left out, because it
+would take the driver's load past the 10 pF end of its table. SPEF holds no inductance, so OpenSTA
+sees R and C only, while the ngspice reference keeps the full RLC. The row runs the deck once more
+without L and reports that difference beside each edge without gating on it (+17 ps on the falling
+edge at typ). OpenSTA (sta/timed_path.tcl) writes an SDF of the path, and a second run that reads
+it back must give the same delays within the SDF's rounding (0.05 ps an arc at four decimals of a
+ns). The readers row reads that SPEF and SDF again in OpenSTA (sta/read_written.tcl), which must
+print no warning, give the net the SPEF's capacitance and annotate every delay arc. Yosys
+(yosys/pads.tcl) cannot map logic with a library of pads alone, so the counter's logic is mapped
+with the kit's sg13g2_stdcell, its inputs are placed on IOPadIn and its three-state outputs on
+TriOut16mA with iopadmap, and `stat -liberty` must count one pad a port bit and no cell outside
+the two libraries. Both rows keep their files and tool logs in timed_path/ and readers/ under the
+QA folder.
 
 ## Known kit hazards
 
