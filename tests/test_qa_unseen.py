@@ -339,7 +339,7 @@ def test_a_missing_value_fails_the_row_as_one_that_could_not_run(tmp_path):
 
     points = read_points(ROOT / "config" / "qa.toml")
     points["unseen_points"] = setting()
-    outcomes = run_checks(UNSEEN, TYP, points, NETLIST, CannedRunner(values), tmp_path)
+    outcomes = run_checks(UNSEEN, TYP, points, NETLIST, CannedRunner(values), tmp_path, out_dir=tmp_path)
     outcome = outcomes[CHECKS.index("unseen points")]
     assert not outcome.passed
     assert line(outcome).startswith("qa unseen points: FAIL, can't run: ")

@@ -4,7 +4,7 @@ arcs and logic, every delay and slew table at off-grid points, and the noise imm
 from pathlib import Path
 
 from ..spice import SpiceError
-from . import arcs, kit, noise, pins
+from . import arcs, kit, noise, paths, pins
 from .entries import Entry, NoiseEntry, Outcome, PlaybackEntry
 from .library import Library, QAError, Table
 from .points import SECTIONS, read_points
@@ -15,7 +15,7 @@ __all__ = ["CHECKS", "Entry", "Library", "NoiseEntry", "Outcome", "PlaybackEntry
 
 KIT_MEDIAN = "kit median"
 CHECKS = (KIT_MEDIAN, "pad capacitance", "bidirectional input", "disable arcs", "enable arcs", "three-state logic",
-          "unseen points", "unseen widths", "noise playback")
+          "unseen points", "unseen widths", "noise playback", "timed path", "readers")
 
 
 def check_kit(library, corner, out_dir, kit_library=None):
@@ -29,7 +29,8 @@ def check_kit(library, corner, out_dir, kit_library=None):
 def run_checks(library_path, corner, points, netlist_text, runner, checks_dir=None, out_dir=None,
                kit_library=None):
     """One outcome per check. The unseen row reads the fit's points from checks_dir, by default the
-    checks folder next to the library; the kit row writes kit_errors.csv to out_dir."""
+    checks folder next to the library. The kit row writes kit_errors.csv, and the timed path and readers
+    rows their files, under out_dir."""
     checks_dir = Path(checks_dir) if checks_dir else Path(library_path).parent / "checks"
     out_dir = Path(out_dir) if out_dir else Path(library_path).parent / "qa"
     try:
@@ -39,7 +40,8 @@ def run_checks(library_path, corner, points, netlist_text, runner, checks_dir=No
     outcomes = [check_kit(library, corner, out_dir, kit_library)]
     checks = (pins.check_capacitance, pins.check_bidirectional, pins.check_disable, pins.check_enable,
               pins.check_logic, arcs.check_unseen_points, lambda *arguments: noise.check_unseen(*arguments, checks_dir),
-              noise.check_playback)
+              noise.check_playback, lambda *arguments: paths.check_timed_path(*arguments, out_dir),
+              lambda *arguments: paths.check_readers(*arguments, out_dir))
     for name, check, section in zip(CHECKS[1:], checks, SECTIONS):
         if section not in points:
             outcomes.append(Outcome(name, problem=f"no [{section}] settings"))

@@ -5,7 +5,8 @@ import subprocess
 from datetime import datetime, timezone
 from pathlib import Path
 
-from .entries import CAPACITANCE_PERCENT, LEVEL, LOGIC_PERCENT, PLAYBACK_SHARE, OffTableEntry, PlaybackEntry
+from .entries import (CAPACITANCE_PERCENT, LEVEL, LOGIC_PERCENT, PATH_PERCENT, PLAYBACK_SHARE, OffTableEntry,
+                      PathEntry, PlaybackEntry, ReaderEntry, RoundTripEntry)
 from .kit import MedianEntry
 from .library import NS, PF
 
@@ -13,7 +14,8 @@ from .library import NS, PF
 MISSED = "missed"
 WRONG = {"under": "flipped 5% under", "over": "held 5% over"}
 OFF_TABLE = "off the table"
-KINDS = (MISSED, WRONG["under"], WRONG["over"], OFF_TABLE)
+READ_PROBLEM = "read with a problem"
+KINDS = (MISSED, WRONG["under"], WRONG["over"], OFF_TABLE, READ_PROBLEM)
 
 
 def _noise(entry):
@@ -35,6 +37,8 @@ def _kinds(entry):
         return [OFF_TABLE]
     if isinstance(entry, PlaybackEntry):
         return [WRONG[name] for name in entry.wrong]
+    if isinstance(entry, ReaderEntry):
+        return [] if entry.passed else [READ_PROBLEM]
     return [] if entry.passed else [MISSED]
 
 
@@ -44,6 +48,8 @@ def _span(entry):
 
 
 def _where(entry):
+    if isinstance(entry, ReaderEntry):
+        return f"{entry.tool} reading the {entry.file}"
     where = f"{entry.cell} {entry.table}"
     if entry.slew is not None:
         where += f" at {entry.slew / NS:.4g} ns, {entry.load / PF:.4g} pF"
@@ -59,6 +65,12 @@ def _figure(entry):
         if entry.passed:
             return "held 5% under and flipped 5% over"
         return " and ".join(WRONG[name] for name in entry.wrong)
+    if isinstance(entry, ReaderEntry):
+        return "no problem" if entry.passed else f"{len(entry.problems)} problem{'s' if len(entry.problems) > 1 else ''}"
+    if isinstance(entry, RoundTripEntry):
+        return f"{entry.error / 1e-12:+.3f} ps, {entry.share:.2f} of the SDF rounding"
+    if isinstance(entry, PathEntry):
+        return f"{entry.error / entry.ngspice * 100:+.2f}% (bound {PATH_PERCENT:g}%)"
     if _noise(entry):
         return f"{entry.error * 1e3:+.1f} mV, {entry.share:.2f} of the bound"
     if entry.table == "capacitance":
@@ -93,6 +105,16 @@ def kit_line(outcome):
             f"{largest.table}")
 
 
+def _columns(entry):
+    """What the written and the measured column show for the timed path and readers entries."""
+    if isinstance(entry, ReaderEntry):
+        return entry.detail, entry.problems[0] if entry.problems else "no warning"
+    if isinstance(entry, RoundTripEntry):
+        return f"{entry.library / 1e-12:.4g} ps with the SPEF", f"{entry.sdf / 1e-12:.4g} ps from the SDF"
+    without = "" if entry.rc_only is None else f", {entry.rc_only / 1e-12:.4g} ps without the package L"
+    return f"{entry.library / 1e-12:.4g} ps OpenSTA", f"{entry.ngspice / 1e-12:.4g} ps ngspice{without}"
+
+
 def line(outcome):
     if outcome.problem:
         return f"qa {outcome.name}: FAIL, can't run: {outcome.problem}"
@@ -107,6 +129,8 @@ def line(outcome):
         f", {kinds.count(kind)} {kind}" for kind in KINDS if kind in kinds)
     if isinstance(worst, OffTableEntry):
         detail = f"{_span(worst)}; {_measured(worst)}"
+    elif isinstance(worst, (PathEntry, ReaderEntry, RoundTripEntry)):
+        detail = ", ".join(_columns(worst))
     else:
         written = "expected" if worst.table == LEVEL else "written"
         detail = f"{_quantity(worst, worst.library)} {written}, {_measured(worst)}"
@@ -138,7 +162,9 @@ def summary(outcomes, library_path, corner, run=None):
              "For three-state logic the written column holds the rail that the pad's function and "
              "three_state give, and the error is the distance from it. "
              "Noise playback runs each written height 5% under and 5% over, and the ngspice column "
-             "gives what p2c did. Every compared entry is listed in entries.json.", "",
+             "gives what p2c did. The timed path compares OpenSTA's delay through two pads and the board "
+             "net with one ngspice run of the path, and readers lists what OpenSTA and Yosys made of the "
+             "SPEF, the SDF and a mapped design. Every compared entry is listed in entries.json.", "",
              "| check | result | worst entry | written | ngspice | error |",
              "|---|---|---|---|---|---|"]
     problems = []
@@ -155,6 +181,8 @@ def summary(outcomes, library_path, corner, run=None):
             continue
         if isinstance(worst, OffTableEntry):
             written, measured = _span(worst), _measured(worst)
+        elif isinstance(worst, (PathEntry, ReaderEntry, RoundTripEntry)):
+            written, measured = _columns(worst)
         elif isinstance(worst, PlaybackEntry):
             written, measured = _quantity(worst, worst.library), _measured(worst)
         else:
