@@ -14,6 +14,7 @@ from .library import QAError  # noqa: E402
 UNSEEN = "unseen points"
 PATH = "timed path"
 RECEIVER_RISE = ("p2c", "pad", "cell_rise")
+KIT_RANGE = 100.0
 
 
 def read_kit_errors(path):
@@ -60,11 +61,14 @@ def unseen_errors(entries_path):
 
 def draw_kit(errors, corner, path):
     figure, axes = plt.subplots(figsize=(6.4, 4.0))
-    apart = [error for error, receiver in errors if receiver]
-    rest = [error for error, receiver in errors if not receiver]
-    axes.hist([rest, apart], bins=40, stacked=True, label=["other delay and slew entries",
-                                                          "pad-to-p2c cell_rise (kit floors near 83 ps)"])
-    axes.set_xlabel("library minus kit, % of the kit's value")
+
+    # The negative receiver delays against the kit's 83 ps floor reach -1000%, so the end bins collect them
+    clipped = sum(1 for error, _ in errors if abs(error) > KIT_RANGE)
+    apart = [max(-KIT_RANGE, min(KIT_RANGE, error)) for error, receiver in errors if receiver]
+    rest = [max(-KIT_RANGE, min(KIT_RANGE, error)) for error, receiver in errors if not receiver]
+    axes.hist([rest, apart], bins=40, range=(-KIT_RANGE, KIT_RANGE), stacked=True,
+              label=["other delay and slew entries", "pad-to-p2c cell_rise (kit floors near 83 ps)"])
+    axes.set_xlabel(f"library minus kit, % of the kit's value ({clipped} beyond {KIT_RANGE:g}% in the end bins)")
     axes.set_ylabel("entries")
     axes.set_title(f"Kit errors at {corner}, {len(errors)} entries")
     axes.legend(fontsize="small")
