@@ -111,14 +111,20 @@ Findings
        misses by half the bound (build/lib/typ/checks; ``tests/test_refine.py`` holds the
        split rule just past and just inside that limit). At typ and 0.024 pF the sign change
        lies near 0.59 ns, later than the review's 0.29 ns. signoff's arcs check compares a
-       point between grid points. The fixed unseen-point QA is not built yet:
-       ``plan:qa:unseen_points``.
+       point between grid points. The unseen points row of ``make qa`` refuses a point list
+       that has no point in a slew interval where a delay changes sign at that point's load,
+       and two of its pad-to-p2c points (0.7 ns at 0.028 pF and 1.0 ns at 0.17 pF) lie there
+       (``tests/test_qa_unseen.py``). Its worst entry on the CI sample at typ is that
+       interval's: -1.14 ps against the 2 ps floor at 0.7 ns and 0.028 pF (make qa at 4ce6819).
    * - 9
      - Yosys can't map with a library of buffers alone
      - ``abc -liberty`` on a two-buffer library aborts.
      - medium
      - The small design places pads with iopadmap and maps its logic with sg13g2_stdcell.
-     - Not built yet: ``plan:qa:readers``.
+     - The readers row of ``make qa`` (yosys/pads.tcl on yosys/counter.v): Yosys places 4
+       IOPadIn and 4 TriOut16mA for the counter's 4 input and 4 output bits and maps its
+       logic to sg13g2_stdcell, with no warning. ``tests/test_qa_paths.py`` holds the log
+       reader to a pad count one short and to a warning.
    * - 10
      - The disable arc measured the testbench's pull resistor
      - TriOut16mA at 0.02 ns: the 1 kOhm pull adds 0.13 to 1.08 ns across the load index.
@@ -151,11 +157,17 @@ by the noise playback row of make qa. Where both tables are defined, the high ta
 above the low one at 20 ns and further at narrower widths (3.01 V against 0.72 V at 20 ns, make
 sample at typ). The enable and disable senses match the kit's
 (``tests/test_cells.py`` holds them in a table for both three-state cells). Between grid points the kit's other tables interpolate within 1.1%; our own
-midpoint checks give the figure for our tables in build/lib/typ/checks. An RC-only SPEF for the
-timed path moves it by 17 ps against the full package RLC, which the timed path will use
-(``plan:qa:timed_path``). The case 3 run below gives a reason to check that figure when the timed
-path is built: with ideal supplies, an Out30mA driving 10 pF through the DIP signal path crossed
-1.65 V at the board 56 ps later on its falling edge than the same pad into one lumped 15 pF.
+midpoint checks give the figure for our tables in build/lib/typ/checks. The review found that an
+RC-only SPEF moves the timed path by 17 ps against the full package RLC. The timed path row of
+make qa keeps the RLC in its ngspice run, gives OpenSTA the RC-only SPEF, and reports the deck
+run once more without L. On the CI sample at typ (TriOut16mA through PGA1 and 2 pF of board into
+IOPadIn, make qa at 4ce6819) leaving out L moved the path by -3.7 ps rising and +16.6 ps
+falling. The case 3 run below gave a reason to look again with a larger inductor: with ideal
+supplies, an Out30mA driving 10 pF through the DIP signal path crossed 1.65 V at the board 56 ps
+later on its falling edge than the same pad into one lumped 15 pF. The same row with Out30mA and
+the DIP package on the five-cell library (config/qa.toml changed in a copy, at 0e18388) gave
+-12 ps rising and +67 ps falling without L, 2.3% of the 2.90 ns falling path, and OpenSTA with
+the RC-only SPEF stayed within 3.4% of the RLC run on both edges.
 
 Second review
 -------------

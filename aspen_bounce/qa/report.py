@@ -158,7 +158,8 @@ def summary(outcomes, library_path, corner, run=None):
     if run:
         lines += [f"Run: `{run['command']}` at commit {run['commit']}, {run['date']}.", ""]
     lines += [
-             "Each check compares the written library with direct ngspice runs of its own decks. "
+             "The kit median compares the written library with the kit's shipped tables of the same corner, "
+             "and every other check with direct ngspice runs of its own decks. "
              "For three-state logic the written column holds the rail that the pad's function and "
              "three_state give, and the error is the distance from it. "
              "Noise playback runs each written height 5% under and 5% over, and the ngspice column "
@@ -191,6 +192,9 @@ def summary(outcomes, library_path, corner, run=None):
                      f"{written} | {measured} | {_figure(worst)} |")
     if problems:
         lines += [""] + problems
+    lines += ["", f"The same run draws histograms of the kit errors and of the unseen-point errors, "
+              f"qa_kit_errors_{corner.name}.png and qa_unseen_points_{corner.name}.png beside the copy of this "
+              "summary in the report folder."]
     for outcome in outcomes:
         if outcome.kit:
             lines += ["", *kit_tables(outcome.kit)]
@@ -205,7 +209,9 @@ def kit_tables(median):
              "at the entry's slew and load, and the error is taken relative to the kit's value. "
              f"{median.outside} entries lie outside the kit's index range and are left out. "
              "The per-table medians are reported and not bounded. The pad-to-p2c cell_rise tables stand apart, "
-             "because the kit floors them near 83 ps where the receiver's delay goes negative at large slews.", "",
+             "because the kit floors them near 83 ps where the receiver's delay goes negative at large slews. "
+             "So do the three_state_disable transitions, because ours is the 90% to 10% time of the driver's "
+             "current, not an edge of the pad's voltage.", "",
              "| cell | table | entries | median |", "|---|---|---|---|"]
     for entry in median.tables:
         lines.append(f"| {entry.cell} | {entry.table} | {len(entry.errors)} | {_percent(entry.median)} |")

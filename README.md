@@ -185,8 +185,8 @@ receiver's switching point near 0.59 V.
 
 ## Own QA
 
-`make qa` checks the CI sample for what signoff does not simulate on these pads. Each row runs
-decks of its own (aspen_bounce/decks/qa_*.sp.j2), written apart from the characteriser's, at
+`make qa` holds the CI sample against the kit's shipped tables and checks what signoff does not
+simulate on these pads. Each row after the kit median runs decks of its own (aspen_bounce/decks/qa_*.sp.j2), written apart from the characteriser's, at
 fixed points listed in config/qa.toml: grid points, points between grid lines in both axes,
 and points in the last interval of both axes. A row that misses its bound or can't run makes
 the command exit non-zero, and CI stops there.
@@ -241,8 +241,11 @@ The timed path's board net is the PGA1 package from the die node (5 pF to ground
 5 nH) and 2 pF of board at the receiver's pad. The receiver's own package is left out, because it
 would take the driver's load past the 10 pF end of its table. SPEF holds no inductance, so OpenSTA
 sees R and C only, while the ngspice reference keeps the full RLC. The row runs the deck once more
-without L and reports that difference beside each edge without gating on it (+17 ps on the falling
-edge at typ). OpenSTA (sta/timed_path.tcl) writes an SDF of the path, and a second run that reads
+without L and reports that difference beside each edge without gating on it (+16.6 ps on the
+falling edge at typ, make qa at 4ce6819). Most of the path's error is the receiver's. In that run
+OpenSTA's arrival at the IOPadIn pad lay within about 2% of ngspice, while the pad-to-p2c part
+differed by 115 ps rising and 227 ps falling, because the receiver switches near 0.59 V of a pad
+waveform that is not the ramp its table assumes. OpenSTA (sta/timed_path.tcl) writes an SDF of the path, and a second run that reads
 it back must give the same delays within the SDF's rounding (0.05 ps an arc at four decimals of a
 ns). The readers row reads that SPEF and SDF again in OpenSTA (sta/read_written.tcl), which must
 print no warning, give the net the SPEF's capacitance and annotate every delay arc. Yosys
