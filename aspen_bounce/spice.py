@@ -55,9 +55,12 @@ class SpiceError(RuntimeError):
 
 @dataclass
 class Deck:
+    """A deck and what it prints. A deck with waves also writes WAVES_FILE with wrdata and
+    wr_singlescale: a time column, then one column a wave in the order named."""
     name: str
     text: str
     expected: list[str]
+    waves: tuple = ()
 
 
 # Rendering
@@ -359,6 +362,35 @@ def values_from_log(log_text: str, expected: list[str]) -> dict[str, float]:
     return values
 
 
+WAVES_FILE = "waves.dat"
+TIME = "time"
+
+
+def waves_from_file(path, names):
+    """{time: [...], name: [...]} from a wrdata file whose columns are time and then names."""
+    try:
+        rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise SpiceError(f"no waves written ({error.strerror})") from None
+    if len(rows) < 2:
+        raise SpiceError(f"{len(rows)} rows of waves written, not two or more")
+    columns = [[] for _ in range(len(names) + 1)]
+    for number, row in enumerate(rows, 1):
+        if len(row) != len(columns):
+            raise SpiceError(f"waves row {number} has {len(row)} columns, not {len(columns)}")
+        for column, token in zip(columns, row):
+            try:
+                value = float(token)
+            except ValueError:
+                raise SpiceError(f"waves row {number} holds {token!r}, not a number") from None
+            if not math.isfinite(value):
+                raise SpiceError(f"waves row {number} holds {token!r}, not a finite number")
+            column.append(value)
+    if any(later <= earlier for earlier, later in zip(columns[0], columns[0][1:])):
+        raise SpiceError("the time column of the waves does not rise")
+    return dict(zip((TIME, *names), columns))
+
+
 def check_threads(deck: Deck):
     blocks = CONTROL.findall(deck.text)
     if not any(ONE_THREAD.search(block) for block in blocks):
@@ -420,6 +452,8 @@ def _run_deck(deck, spiceinit, guard_s):
     log_path = _folder / "deck.log"
     deck_path.write_text(deck.text)
     shutil.copyfile(spiceinit, _folder / ".spiceinit")
+    waves_path = _folder / WAVES_FILE
+    waves_path.unlink(missing_ok=True)
 
     problems = []
     with log_path.open("wb") as log:
@@ -441,6 +475,8 @@ def _run_deck(deck, spiceinit, guard_s):
     values = None
     try:
         values = values_from_log(log_path.read_text(errors="replace"), deck.expected)
+        if deck.waves and not problems:
+            values |= waves_from_file(waves_path, deck.waves)
     except SpiceError as error:
         problems.append(str(error))
     if not problems:
@@ -588,19 +624,25 @@ class _Cache:
     def __init__(self, folder):
         self.folder = Path(folder)
 
-    def get(self, key, expected):
+    def get(self, key, expected, waves=()):
         try:
             entry = json.loads((self.folder / f"{key}.json").read_text())
             values = entry["values"]
             if entry["key"] != key:
                 return None
             found = {name: values[name] for name in expected}
+            columns = {name: values[name] for name in ((TIME, *waves) if waves else ())}
         except (OSError, ValueError, KeyError, TypeError):
             return None
         for value in found.values():
             if type(value) not in (int, float) or not math.isfinite(value):
                 return None
-        return {name: float(value) for name, value in found.items()}
+        for column in columns.values():
+            if (not isinstance(column, list) or len(column) != len(columns[TIME])
+                    or not all(type(value) in (int, float) and math.isfinite(value) for value in column)):
+                return None
+        return {name: float(value) for name, value in found.items()} | {
+            name: [float(value) for value in column] for name, column in columns.items()}
 
     def put(self, key, name, values):
         self.folder.mkdir(parents=True, exist_ok=True)
@@ -700,7 +742,7 @@ class Runner:
         check_threads(task)
         key = key_of(task.text, self._environment(task.text))
         self.counts["decks"] += 1
-        values = self.cache.get(key, task.expected)
+        values = self.cache.get(key, task.expected, task.waves)
         if values is not None:
             self.counts["deck_hits"] += 1
         return values, key

@@ -137,9 +137,9 @@ def line(outcome):
     return f"qa {outcome.name}: {result}, {count}, worst {_figure(worst)} at {_where(worst)} ({detail})"
 
 
-def run_record(arguments):
-    """The command, commit and date of this QA run, for the report to name."""
-    command = " ".join(["python -m aspen_bounce.qa", *map(str, arguments)])
+def run_record(arguments, program="python -m aspen_bounce.qa"):
+    """The command, commit and date of a run, for its report to name."""
+    command = " ".join([program, *map(str, arguments)])
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
                                 check=True, timeout=30).stdout.strip()

@@ -1,0 +1,367 @@
+"""The switching-noise bench: N output pads of one cell on shared die rails in one package set,
+what each run shows (bounce, droop, return current, its rise time, the free ring) and the checks
+that a run must pass before its figures count.
+
+The N drivers are identical and see identical paths, so the group form is one instance of the
+group netlist with mult = N, its signal path scaled to R/N, L/N, N C and N times the load. A run
+with N explicit copies of the plain netlist is the same circuit and checks the group form."""
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from .cells import cell as cell_definition
+from .config import ConfigError, Package
+from .spice import WAVES_FILE, Deck, render, subcircuits
+
+NS, PS, PF, NF = 1e-9, 1e-12, 1e-12, 1e-9
+
+# Rails must sit within this share of their swing before each edge and at the end
+SETTLE_SHARE = 0.02
+# Die vdd minus vss must stay within this share of vdd
+CORE_SHARE = 0.10
+# It starts where it last rises through this share of its peak before the peak
+ONSET_SHARE = 0.05
+# Full periods of the free ring that the period is averaged over, at most
+RING_PERIODS = 3
+# The free ring's level is the median of the run's last stretch of this length
+REST_SPAN = 5e-9
+
+SLEW_SPAN = 0.8
+
+WAVES = (("iovss", "v(iovss_d)"), ("iovdd", "v(iovdd_d)"), ("vdd", "v(vdd_d)"), ("vss", "v(vss_d)"),
+         ("i_iovss", "i(liovss)"), ("i_vss", "i(lvss)"), ("i_iovdd", "i(liovdd)"), ("i_vdd", "i(lvdd)"),
+         ("board", "v(board_d1)"))
+
+
+class SsnError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Timing:
+    rise: float
+    gap: float
+    slew: float
+    step: float
+    sample: float
+
+    @property
+    def ramp(self):
+        return self.slew / SLEW_SPAN
+
+    @property
+    def fall(self):
+        return self.rise + self.gap
+
+    @property
+    def stop(self):
+        return self.fall + self.gap
+
+    def edge(self, name):
+        """The time c2p crosses 50% between the die rails on that edge."""
+        return (self.rise if name == "rise" else self.fall) + self.ramp / 2
+
+
+@dataclass(frozen=True)
+class Settings:
+    board_load: float
+    shared: int
+    decoupling_capacitance: float
+    decoupling_resistance: float
+    timing: Timing
+
+
+@dataclass(frozen=True)
+class Study:
+    cells: tuple
+    packages: tuple
+    counts: tuple
+    extra: int
+    group_check: int
+
+
+def _positive(data, key, where, scale=1.0, whole=False):
+    value = data.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise SsnError(f"{where}: {key} must be a positive number, not {value!r}")
+    if whole and value != int(value):
+        raise SsnError(f"{where}: {key} must be a whole number, not {value!r}")
+    return int(value) if whole else value * scale
+
+
+def _counts(data, key, where):
+    counts = data.get(key)
+    if not isinstance(counts, list) or not counts:
+        raise SsnError(f"{where}: {key} must list the numbers of drivers")
+    for count in counts:
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise SsnError(f"{where}: {key} holds {count!r}; a count of drivers is a whole number from 1")
+    if len(set(counts)) != len(counts):
+        raise SsnError(f"{where}: {key} lists a count twice")
+    return tuple(sorted(counts))
+
+
+def _names(data, key, where, known):
+    names = data.get(key)
+    if not isinstance(names, list) or not names or not all(isinstance(name, str) for name in names):
+        raise SsnError(f"{where}: {key} must list names")
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise SsnError(f"{where}: {key} names {', '.join(unknown)}, not among {', '.join(sorted(known))}")
+    return tuple(names)
+
+
+def read_settings(path, packages, cells):
+    """(Settings, full Study, CI sample Study) from config/ssn.toml."""
+    where = str(path)
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SsnError(f"can't read {path}: {error}") from None
+    timing = data.get("timing")
+    if not isinstance(timing, dict):
+        raise SsnError(f"{where}: no [timing] table")
+    settings = Settings(
+        board_load=_positive(data, "board_load_pf", where, PF),
+        shared=_positive(data, "shared_connections", where, whole=True),
+        decoupling_capacitance=_positive(data, "decoupling_nf", where, NF),
+        decoupling_resistance=_positive(data, "decoupling_ohm", where),
+        timing=Timing(*(_positive(timing, key, f"{where} [timing]", scale) for key, scale in (
+            ("rise_ns", NS), ("gap_ns", NS), ("slew_ns", NS), ("step_ps", PS), ("sample_ps", PS)))))
+    if settings.timing.sample < settings.timing.step:
+        raise SsnError(f"{where}: sample_ps must not be finer than step_ps")
+
+    check = data.get("group_check")
+    sample = data.get("sample")
+    if not isinstance(check, dict) or not isinstance(sample, dict):
+        raise SsnError(f"{where}: no [group_check] or [sample] table")
+    full = Study(_names(data, "cells", where, cells), _names(data, "packages", where, packages),
+                 _counts(data, "counts", where), _whole(data, "extra_counts", where),
+                 _positive(check, "count", f"{where} [group_check]", whole=True))
+    small = Study(_names(sample, "cells", f"{where} [sample]", cells),
+                  _names(sample, "packages", f"{where} [sample]", packages),
+                  _counts(sample, "counts", f"{where} [sample]"), _whole(sample, "extra_counts", f"{where} [sample]"),
+                  _positive(sample, "group_check", f"{where} [sample]", whole=True))
+    return settings, full, small
+
+
+def _whole(data, key, where):
+    value = data.get(key)
+    if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+        raise SsnError(f"{where}: {key} must be a whole number from 0, not {value!r}")
+    return value
+
+
+# Bench
+
+@dataclass(frozen=True)
+class Bench:
+    cell: str
+    package: Package
+    count: int
+    settings: Settings
+    group: bool = True
+
+    def __post_init__(self):
+        if isinstance(self.count, bool) or not isinstance(self.count, int) or self.count < 1:
+            raise SsnError(f"{self.count!r} drivers: a bench holds one driver or more")
+
+    @property
+    def label(self):
+        form = "group" if self.group else "copies"
+        return f"{self.cell}/{self.package.name}/n{self.count}/{form}"
+
+
+def _nodes(cell, name):
+    """Die nodes of a driver's ports; c2p_en is held high so the driver drives."""
+    fixed = {"c2p": "c2p", "c2p_en": "vdd_d", "iovdd": "iovdd_d", "iovss": "iovss_d", "vdd": "vdd_d",
+             "vss": "vss_d", "pad": f"pad_{name}", "p2c": f"p2c_{name}"}
+    missing = [port for port in cell.ports if port not in fixed]
+    if missing or "pad" not in cell.ports or "c2p" not in cell.ports:
+        raise SsnError(f"{cell.name} is not an output pad the bench can drive (ports {', '.join(cell.ports)})")
+    return [fixed[port] for port in cell.ports]
+
+
+def _number(value):
+    return f"{value:.6g}"
+
+
+def drivers(bench):
+    """One group instance with its path scaled, or count explicit copies with a path each."""
+    cell = cell_definition(bench.cell)
+    package, load = bench.package, bench.settings.board_load
+    if bench.group:
+        scale, names, mult = bench.count, ["d1"], bench.count
+    else:
+        scale, names, mult = 1, [f"d{index}" for index in range(1, bench.count + 1)], None
+    return [{"name": name, "nodes": _nodes(cell, name), "mult": mult,
+             "resistance": _number(package.resistance / scale), "inductance": _number(package.inductance / scale),
+             "capacitance": _number(package.capacitance * scale), "load": _number(load * scale)}
+            for name in names]
+
+
+def supplies(bench):
+    package, shared = bench.package, bench.settings.shared
+    found = []
+    for name, board, count in (("iovdd", "iovdd_b", shared), ("iovss", "0", shared), ("vdd", "vdd_b", 1),
+                               ("vss", "0", 1)):
+        found.append({"name": name, "board": board, "resistance": _number(package.resistance / count),
+                      "inductance": _number(package.inductance / count),
+                      "capacitance": _number(package.capacitance * count)})
+    return found
+
+
+def deck(bench, corner, netlist_text, group_text, loaded=True, ac=None):
+    """The bench's deck; group_text is the group netlist, netlist_text the plain one. Without its load
+    each pad is left open, and with ac = {points, start, stop} the deck is a small-signal run with the
+    outputs held low and a 1 A probe into die iovss."""
+    timing = bench.settings.timing
+    suffix = ("" if loaded else "/open") + ("/ac" if ac else "")
+    text = render("ssn.sp.j2", cell=bench.cell, count=bench.count, package=bench.package, corner=corner,
+                  loaded=loaded, ac=ac,
+                  subcircuits=subcircuits(group_text if bench.group else netlist_text, [bench.cell]),
+                  supplies=supplies(bench), drivers=drivers(bench),
+                  decoupling={"capacitance": _number(bench.settings.decoupling_capacitance),
+                              "resistance": _number(bench.settings.decoupling_resistance)},
+                  rise_start=_number(timing.rise), rise_end=_number(timing.rise + timing.ramp),
+                  fall_start=_number(timing.fall), fall_end=_number(timing.fall + timing.ramp),
+                  sample=_number(timing.sample), stop=_number(timing.stop), step=_number(timing.step),
+                  waves_file=WAVES_FILE, waves=[expression for _, expression in WAVES])
+    if ac:
+        return Deck(f"ssn/{corner.name}/{bench.label}{suffix}", text, ["peak_frequency", "peak_impedance"])
+    return Deck(f"ssn/{corner.name}/{bench.label}{suffix}", text, [], tuple(name for name, _ in WAVES))
+
+
+# Reading the waves
+
+def _window(times, start, stop):
+    return [index for index, time in enumerate(times) if start <= time <= stop]
+
+
+def _at(times, wave, time):
+    """Linear interpolation of a wave at one time inside it."""
+    if not times[0] <= time <= times[-1]:
+        raise SsnError(f"{time:.4g} s lies outside the run (0 to {times[-1]:.4g} s)")
+    for index in range(1, len(times)):
+        if times[index] >= time:
+            share = (time - times[index - 1]) / (times[index] - times[index - 1])
+            return wave[index - 1] + share * (wave[index] - wave[index - 1])
+    return wave[-1]
+
+
+def peak(times, wave, start, stop):
+    """(value, time) of the largest value in [start, stop]; the first one where two are equal."""
+    window = _window(times, start, stop)
+    if not window:
+        raise SsnError(f"no sample between {start:.4g} s and {stop:.4g} s")
+    best = max(window, key=lambda index: (wave[index], -index))
+    return wave[best], times[best]
+
+
+def rising_crossings(times, wave, level, start, stop):
+    """Times in [start, stop] at which the wave rises through level, interpolated."""
+    found = []
+    for index in range(1, len(times)):
+        if times[index - 1] < start or times[index] > stop:
+            continue
+        before, after = wave[index - 1] - level, wave[index] - level
+        if before < 0 <= after:
+            found.append(times[index - 1] + (times[index] - times[index - 1]) * -before / (after - before))
+    return found
+
+
+def onset(times, current, peak_value, peak_time, start):
+    """Where the current last rises through ONSET_SHARE of its peak before the peak."""
+    found = rising_crossings(times, current, ONSET_SHARE * peak_value, start, peak_time)
+    if not found:
+        raise SsnError(f"the return current does not rise through {ONSET_SHARE:.0%} of its peak before it")
+    return found[-1]
+
+
+def ring_period(times, wave, start, stop):
+    """Period of the free ring of a wave after start (the return current's peak), from its rising
+    crossings of its own rest level, the median of the window's last REST_SPAN. Maxima before start
+    (a bump before the current's onset, the forced hump while it rises) never enter."""
+    tail = [wave[index] for index in _window(times, max(start, stop - REST_SPAN), stop)]
+    if len(tail) < 3:
+        raise SsnError("the run is too short to give the ring's rest level")
+    rest = sorted(tail)[len(tail) // 2]
+    crossings = rising_crossings(times, wave, rest, start, stop)[:RING_PERIODS + 1]
+    if len(crossings) < 2:
+        raise SsnError(f"the wave crosses its rest level {rest:.4g} upward {len(crossings)} time(s) after "
+                       f"{start:.4g} s, so it shows no full period of a free ring")
+    return (crossings[-1] - crossings[0]) / (len(crossings) - 1)
+
+
+def check_rails(values, corner, timing, where):
+    """Rest levels before each edge and at the end, and the core rails' spread over the whole run."""
+    times = values["time"]
+    if times[-1] < timing.stop * (1 - 1e-6):
+        raise SsnError(f"{where}: the run ends at {times[-1]:.4g} s, before {timing.stop:.4g} s")
+    rails = (("iovss", 0.0, corner.vddio), ("iovdd", corner.vddio, corner.vddio), ("vss", 0.0, corner.vdd),
+             ("vdd", corner.vdd, corner.vdd))
+    for moment, board in ((timing.rise, 0.0), (timing.fall, corner.vddio), (timing.stop, 0.0)):
+        for name, rest, swing in rails:
+            found = _at(times, values[name], moment)
+            if abs(found - rest) > SETTLE_SHARE * swing:
+                raise SsnError(f"{where}: die {name} at {found:.4g} V at {moment / NS:.4g} ns, more than "
+                               f"{SETTLE_SHARE:.0%} of {swing:g} V off its rest {rest:g} V")
+        found = _at(times, values["board"], moment)
+        if abs(found - board) > SETTLE_SHARE * corner.vddio:
+            raise SsnError(f"{where}: the board node at {found:.4g} V at {moment / NS:.4g} ns, not settled "
+                           f"within {SETTLE_SHARE:.0%} of {board:g} V")
+    spread = max(abs(high - low - corner.vdd) for high, low in zip(values["vdd"], values["vss"]))
+    if spread > CORE_SHARE * corner.vdd:
+        raise SsnError(f"{where}: die vdd minus vss moves by {spread * 1e3:.4g} mV, more than "
+                       f"{CORE_SHARE:.0%} of vdd")
+    return spread
+
+
+def figures(values, corner, timing, where):
+    """What one run shows: the ground side on the falling output edge, the supply side on the rising."""
+    spread = check_rails(values, corner, timing, where)
+    times = values["time"]
+    fall, rise = timing.edge("fall"), timing.edge("rise")
+    try:
+        bounce, bounce_time = peak(times, values["iovss"], fall, timing.stop)
+        droop, droop_time = peak(times, [corner.vddio - value for value in values["iovdd"]], rise, timing.fall)
+        returned = [ground + core for ground, core in zip(values["i_iovss"], values["i_vss"])]
+        current, current_time = peak(times, returned, fall, timing.stop)
+        supplied = [-(pad + core) for pad, core in zip(values["i_iovdd"], values["i_vdd"])]
+        supply, supply_time = peak(times, supplied, rise, timing.fall)
+        if bounce <= 0 or current <= 0 or droop <= 0 or supply <= 0:
+            raise SsnError("the bounce, droop or a peak current is not positive")
+        start = onset(times, returned, current, current_time, fall)
+        supply_start = onset(times, supplied, supply, supply_time, rise)
+        ground_share = _at(times, values["i_iovss"], current_time) / current
+        return {
+            "bounce": bounce, "bounce_time": bounce_time - fall,
+            "droop": droop, "droop_time": droop_time - rise,
+            "current": current, "iovss_share": ground_share,
+            "current_iovss": peak(times, values["i_iovss"], fall, timing.stop)[0],
+            "current_vss": peak(times, values["i_vss"], fall, timing.stop)[0],
+            "rise_time": current_time - start,
+            "supply_current": supply, "supply_rise_time": supply_time - supply_start,
+            "period": ring_period(times, values["iovss"], current_time, timing.stop),
+            "core_spread": spread,
+        }
+    except (SsnError, KeyError) as error:
+        raise SsnError(f"{where}: {error}") from None
+
+
+def run_figures(runner, benches, corner, netlist_text, group_text, label="ssn"):
+    """{bench: figures} for every bench, run side by side."""
+    decks = [deck(bench, corner, netlist_text, group_text) for bench in benches]
+    results = runner.run(decks, label=label)
+    found = {}
+    for bench, each, values in zip(benches, decks, results):
+        found[bench] = figures(values, corner, bench.settings.timing, each.name)
+    return found
+
+
+def package_of(packages, name):
+    if name not in packages:
+        raise ConfigError(f"package {name!r} is not in config/packages.toml ({', '.join(sorted(packages))})")
+    return packages[name]

@@ -1,0 +1,328 @@
+"""python -m aspen_bounce.ssn_study: the switching-noise study, its checks and its report."""
+
+import argparse
+import json
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+from . import fit, ssn, ssn_checks
+from .cells import cell as cell_definition
+from .config import ConfigError, read_corners, read_packages
+from .qa.report import run_record
+from .spice import Deck, Runner, SpiceError, render, stop_on_sigterm, subcircuits
+
+
+def saturation_deck(cell_name, corner, netlist_text):
+    cell = cell_definition(cell_name)
+    text = render("ssn_saturation.sp.j2", cell=cell_name, corner=corner, ports=cell.ports,
+                  enabled="c2p_en" in cell.ports, subcircuits=subcircuits(netlist_text, [cell_name]))
+    return Deck(f"ssn/{corner.name}/{cell_name}/saturation", text, ["saturation_current"])
+
+
+def fit_curves(curves, corner, packages):
+    """Equation 1.3 on the ground side (bounce with the return current) and on the supply side (droop with
+    the supply current), for each (cell, package) curve of {count: figures}."""
+    fitted = {}
+    for (cell, package), runs in curves.items():
+        inductance = packages[package].inductance
+        ground = [(count, found["bounce"], found["current"]) for count, found in sorted(runs.items())]
+        supply = [(count, found["droop"], found["supply_current"]) for count, found in sorted(runs.items())]
+        fitted[(cell, package)] = {side: fit.fit_bounce(points, corner.vddio, inductance)
+                                   for side, points in (("ground", ground), ("supply", supply))}
+    return fitted
+
+
+def study_runs(runner, study, settings, corner, packages, netlist_text, group_text):
+    """{(cell, package): {count: figures}} over the study's counts, then up to study.extra further counts a
+    curve where the ground-side fit is least certain."""
+    benches = [ssn.Bench(cell, packages[package], count, settings)
+               for cell in study.cells for package in study.packages for count in study.counts]
+    found = ssn.run_figures(runner, benches, corner, netlist_text, group_text, label="ssn")
+    curves = {}
+    for bench, figures in found.items():
+        curves.setdefault((bench.cell, bench.package.name), {})[bench.count] = figures
+    if study.extra:
+        fitted = fit_curves(curves, corner, packages)
+        more = []
+        for (cell, package), runs in curves.items():
+            for count in fit.next_counts(fitted[(cell, package)]["ground"], sorted(runs),
+                                         range(1, max(study.counts) + 1), study.extra):
+                more.append(ssn.Bench(cell, packages[package], count, settings))
+        for bench, figures in ssn.run_figures(runner, more, corner, netlist_text, group_text,
+                                              label="ssn further counts").items():
+            curves[(bench.cell, bench.package.name)][bench.count] = figures
+    return curves
+
+
+def value_checks(runner, study, settings, corner, packages, netlist_text, group_text, curves):
+    """Every comparison of the second computations, and the figures they were made from."""
+    package = packages[ssn_checks.CHECK_PACKAGE]
+    point = ssn.Bench(ssn_checks.CHECK_CELL, package, ssn_checks.CHECK_COUNT, settings)
+    largest = max(study.counts)
+    ring_bench = replace(point, count=largest)
+    copies = replace(point, count=study.group_check, group=False)
+    group = replace(point, count=study.group_check)
+    decks = [ssn_checks.hand_deck(netlist_text, settings, package),
+             ssn.deck(point, corner, netlist_text, group_text, loaded=False),
+             ssn.deck(ring_bench, corner, netlist_text, group_text, ac=ssn_checks.AC_SWEEP),
+             ssn.deck(copies, corner, netlist_text, group_text)]
+    known = curves.get((point.cell, package.name), {})
+    wanted = {bench: None for bench in (point, ring_bench, group) if bench.count not in known}
+    results = runner.run(decks, label="ssn checks")
+    hand, unloaded, ac, explicit = results
+    extra = ssn.run_figures(runner, list(wanted), corner, netlist_text, group_text, label="ssn check points")
+
+    def figures_of(bench):
+        return extra[bench] if bench in extra else known[bench.count]
+
+    loaded_values = runner.run([ssn.deck(point, corner, netlist_text, group_text)], label="ssn charge")[0]
+    timing = settings.timing
+    # The open pads leave the die's common mode ringing on the package inductors with nothing to damp it,
+    # so only the run's length is checked; the ring carries no net charge over the window
+    if unloaded["time"][-1] < timing.stop * (1 - 1e-6):
+        raise ssn.SsnError(f"{decks[1].name}: the run ends at {unloaded['time'][-1]:.4g} s, before {timing.stop:.4g} s")
+    comparisons = ssn_checks.compare_hand(figures_of(point), hand)
+    comparisons.append(ssn_checks.compare_charge(loaded_values, unloaded, point, corner))
+    comparisons.append(ssn_checks.compare_ring(figures_of(ring_bench)["period"], ac, decks[2].name))
+    comparisons += ssn_checks.compare_group(figures_of(group),
+                                            ssn.figures(explicit, corner, timing, decks[3].name))
+    return comparisons, {"ring_count": largest, "group_count": study.group_check,
+                         "ac_impedance": ac["peak_impedance"], "hand": hand}
+
+
+def saturation_currents(runner, cells, corner, netlist_text):
+    decks = [saturation_deck(cell, corner, netlist_text) for cell in cells]
+    results = runner.run(decks, label="ssn saturation")
+    found = {}
+    for cell, deck, values in zip(cells, decks, results):
+        current = values["saturation_current"]
+        if current <= 0:
+            raise ssn.SsnError(f"{deck.name}: saturation current {current:.4g} A is not positive")
+        found[cell] = current
+    return found
+
+
+# Report
+
+def _fit_record(result):
+    return {"k": result.k, "k_error": result.k_error, "vt": result.vt, "vt_error": result.vt_error,
+            "rise_time": result.rise_time, "rise_time_error": result.rise_time_error,
+            "residuals": {str(count): list(pair) for count, pair in result.residuals.items()},
+            "worst_residual": result.worst_residual}
+
+
+def study_record(curves, fitted, saturation, comparisons, checks, settings, packages, corner, run):
+    record = {"run": run, "corner": corner.name,
+              "bench": {"board_load_f": settings.board_load, "shared_connections": settings.shared,
+                        "decoupling_f": settings.decoupling_capacitance,
+                        "decoupling_ohm": settings.decoupling_resistance,
+                        "stop_s": settings.timing.stop, "step_s": settings.timing.step,
+                        "sample_s": settings.timing.sample, "slew_s": settings.timing.slew,
+                        "gap_s": settings.timing.gap},
+              "packages": {name: {"l_h": package.inductance, "c_f": package.capacitance, "r_ohm": package.resistance,
+                                  "quasi_period_s": ssn_checks.quasi_period(package)}
+                           for name, package in packages.items()},
+              "curves": [], "saturation_current": saturation,
+              "checks": [comparison.record() for comparison in comparisons],
+              "check_runs": {key: value for key, value in checks.items() if key != "hand"}}
+    for (cell, package), runs in curves.items():
+        record["curves"].append({"cell": cell, "package": package,
+                                 "runs": {str(count): figures for count, figures in sorted(runs.items())},
+                                 "fits": {side: _fit_record(result) for side, result in fitted[(cell, package)].items()}})
+    return record
+
+
+def _plots(record, report_dir, corner):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    paths = []
+    cells = list(dict.fromkeys(curve["cell"] for curve in record["curves"]))
+    for cell in cells:
+        figure, axes = plt.subplots(1, 2, figsize=(9.0, 3.8))
+        for curve in (curve for curve in record["curves"] if curve["cell"] == cell):
+            counts = sorted(int(count) for count in curve["runs"])
+            for axis, key, side in ((axes[0], "bounce", "ground"), (axes[1], "droop", "supply")):
+                fitted = curve["fits"][side]
+                points = axis.plot(counts, [curve["runs"][str(count)][key] * 1e3 for count in counts], "o",
+                                   label=curve["package"])
+                dense = [1 + step * (max(counts) - 1) / 100 for step in range(101)]
+                model = [fit.bounce_model(count, fitted["k"], fitted["vt"], fitted["rise_time"],
+                                          corner.vddio, record["packages"][curve["package"]]["l_h"]) * 1e3
+                         for count in dense]
+                axis.plot(dense, model, "-", color=points[0].get_color(), linewidth=0.8)
+        for axis, title in ((axes[0], "iovss bounce"), (axes[1], "iovdd droop")):
+            axis.set_xscale("log", base=2)
+            axis.set_xlabel("drivers switching together, N")
+            axis.set_ylabel("mV")
+            axis.set_title(title)
+            axis.legend(fontsize="small")
+        figure.suptitle(f"{cell} at {corner.name}: points and equation 1.3 fit")
+        figure.tight_layout()
+        path = Path(report_dir) / f"ssn_{cell}_{corner.name}.png"
+        figure.savefig(path, dpi=100)
+        plt.close(figure)
+        paths.append(path)
+    return paths
+
+
+def _milli(value):
+    return f"{value * 1e3:.1f}"
+
+
+def _nano(value):
+    return f"{value * 1e9:.3f}"
+
+
+def report_text(record, plots):
+    bench = record["bench"]
+    run = record["run"]
+    lines = [f"<!-- Generated by python -m aspen_bounce.ssn_study (aspen_bounce/ssn_study.py). -->",
+             f"# Simultaneous switching noise at {record['corner']}", "",
+             f"Run: `{run['command']}` at commit {run['commit']}, {run['date']}.", "",
+             "N identical output pads switch together on one die iovss and one die iovdd node, each rail reaching "
+             "the board through its package connection (series R and L, C from the die node to board ground). "
+             "Die vdd and vss have their own connection of the same set, and each pad drives its own signal path "
+             "of the set into a board load. c2p comes from a source on the die rails, and times are taken at its "
+             "50% point between them. The group of N is one instance of the group netlist with its path scaled, "
+             "held against explicit copies below.", "",
+             "| setting | value |", "|---|---|",
+             f"| board load a pad | {bench['board_load_f'] * 1e12:g} pF |",
+             f"| iovdd and iovss connections shared by the group | {bench['shared_connections']} |",
+             f"| core decoupling between die vdd and vss | {bench['decoupling_f'] * 1e9:g} nF in series with "
+             f"{bench['decoupling_ohm']:g} Ohm |",
+             f"| transient | {bench['stop_s'] * 1e9:g} ns, step at most {bench['step_s'] * 1e12:g} ps, waves on a "
+             f"{bench['sample_s'] * 1e12:g} ps grid |",
+             f"| c2p edges | {bench['slew_s'] * 1e9:g} ns 10-90%, rising then falling {bench['gap_s'] * 1e9:g} ns later |",
+             "", "| package | L (nH) | C (pF) | R (mOhm) | quasi-period of equation 3.3 (ns) |", "|---|---|---|---|---|"]
+    for name, package in record["packages"].items():
+        period = package["quasi_period_s"]
+        lines.append(f"| {name} | {package['l_h'] * 1e9:g} | {package['c_f'] * 1e12:g} | {package['r_ohm'] * 1e3:g} | "
+                     f"{'not underdamped' if period is None else _nano(period)} |")
+
+    lines += ["", "## Bounce, droop and return current", "",
+              "The bounce is the peak of die iovss against board ground after the falling output edge, the droop "
+              "the peak drop of die iovdd after the rising one. It is the return current summed over the iovss "
+              "and vss package inductors, since die vss, tied to iovss through each pad's substrate taps, is a "
+              "second return, and the iovss share is taken at its peak. T runs from where It last rises through "
+              "5% of its peak to the peak. The ringing period is read from the bounce's free ring after It has "
+              "peaked. Every run held die vdd minus vss within 10% of vdd and had its rails back within 2% of "
+              "their swing before each edge.", "",
+              "| cell | package | N | bounce (mV) | droop (mV) | It (mA) | iovss share | T (ns) | period (ns) | "
+              "vdd - vss spread (mV) |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for curve in record["curves"]:
+        for count, found in curve["runs"].items():
+            lines.append(f"| {curve['cell']} | {curve['package']} | {count} | {_milli(found['bounce'])} | "
+                         f"{_milli(found['droop'])} | {_milli(found['current'])} | {found['iovss_share']:.0%} | "
+                         f"{_nano(found['rise_time'])} | {_nano(found['period'])} | {_milli(found['core_spread'])} |")
+
+    lines += ["", "## Equation 1.3", "",
+              "Vn = a + b - sqrt((a + b)^2 - a^2) with a = Vin - Vt and b = T / (n k L), fitted together with "
+              "It = n k/2 (Vin - Vt - Vn)^2 by least squares on relative errors, with Vin = vddio and L the "
+              "package's. Equation 1.3 is written for the ground side. The supply side is fitted with the same "
+              "form on the droop and the supply current, as a description only. The measured T is given beside "
+              "the fitted one, and the saturation current of one driver's output NMOS (pad at vddio, DC) beside "
+              "k/2 (Vin - Vt)^2. Neither comparison has a pass mark.", "",
+              "| cell | package | side | k (mA/V^2) | Vt (V) | T (ns) | measured T (ns) | worst residual "
+              "(Vn, It) | k/2 (Vin - Vt)^2 (mA) | DC saturation current (mA) |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for curve in record["curves"]:
+        measured = [found["rise_time"] for found in curve["runs"].values()]
+        for side, result in curve["fits"].items():
+            worst = result["worst_residual"]
+            model_current = result["k"] / 2 * (record["vin"] - result["vt"]) ** 2
+            lines.append(f"| {curve['cell']} | {curve['package']} | {side} | {result['k'] * 1e3:.2f} ± "
+                         f"{result['k_error'] * 1e3:.2f} | {result['vt']:.3f} ± {result['vt_error']:.3f} | "
+                         f"{_nano(result['rise_time'])} ± {_nano(result['rise_time_error'])} | "
+                         f"{_nano(min(measured))} to {_nano(max(measured))} | {worst[0]:+.1%}, {worst[1]:+.1%} | "
+                         f"{_milli(model_current)} | {_milli(record['saturation_current'][curve['cell']])} |")
+
+    lines += ["", "## Second computations", "",
+              f"At {ssn_checks.CHECK_CELL} in {ssn_checks.CHECK_PACKAGE}: bounce, peak return current and T against "
+              f"a deck of {ssn_checks.CHECK_COUNT} explicit copies written apart from the template (its measures "
+              "select the falling c2p edge), the return charge of the falling edge against N vddio times the board "
+              "load and path capacitance plus the charge of the same edge with the pads left open, the ringing "
+              f"period at N = {record['check_runs']['ring_count']} against the impedance peak at die iovss of a "
+              "small-signal run with the outputs held low, and the group form against "
+              f"{record['check_runs']['group_count']} explicit copies.", "",
+              "| check | study | second computation | difference | bound |", "|---|---|---|---|---|"]
+    for check in record["checks"]:
+        scale, unit = {"V": (1e3, "mV"), "A": (1e3, "mA"), "s": (1e9, "ns"), "C": (1e12, "pC")}[check["unit"]]
+        lines.append(f"| {check['name']} | {check['study'] * scale:.4g} {unit} | {check['other'] * scale:.4g} {unit} | "
+                     f"{check['error']:+.2%} | {check['limit']:.0%} |")
+    lines += ["", "Plots: " + ", ".join(path.name for path in plots) + "."]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m aspen_bounce.ssn_study",
+                                     description="Run the switching-noise study and write its report.")
+    parser.add_argument("--config", type=Path, default=Path("config/ssn.toml"))
+    parser.add_argument("--packages", type=Path, default=Path("config/packages.toml"))
+    parser.add_argument("--corners", type=Path, default=Path("config/corners.toml"))
+    parser.add_argument("--corner", default="typ")
+    parser.add_argument("--sample", action="store_true", help="the CI sample instead of the full study")
+    parser.add_argument("--netlist", type=Path, default=Path("netlist/sg13g2_io.sp"))
+    parser.add_argument("--group-netlist", type=Path, default=Path("netlist/sg13g2_io_group.sp"))
+    parser.add_argument("--out", type=Path, default=Path("build/ssn"))
+    parser.add_argument("--report", type=Path, default=Path("build/report"))
+    parser.add_argument("--cache", type=Path, default=Path("build/cache"))
+    parser.add_argument("--runs", type=Path, default=Path("build/run/ssn"))
+    parser.add_argument("--workers", type=int, default=None)
+    args = parser.parse_args(argv)
+
+    try:
+        corner = read_corners(args.corners, [args.corner])[args.corner]
+        packages = read_packages(args.packages)
+        from .cells import CELLS
+        settings, full, sample = ssn.read_settings(args.config, packages, CELLS)
+        netlist_text, group_text = args.netlist.read_text(), args.group_netlist.read_text()
+    except (ValueError, OSError) as error:
+        print(f"ssn: {error}", file=sys.stderr)
+        return 2
+    study = sample if args.sample else full
+
+    stop_on_sigterm()
+    runner = Runner(cache_dir=args.cache, run_dir=args.runs, workers=args.workers,
+                    log=lambda text: print(text, file=sys.stderr))
+    try:
+        with runner:
+            curves = study_runs(runner, study, settings, corner, packages, netlist_text, group_text)
+            fitted = fit_curves(curves, corner, packages)
+            saturation = saturation_currents(runner, study.cells, corner, netlist_text)
+            comparisons, checks = value_checks(runner, study, settings, corner, packages, netlist_text,
+                                               group_text, curves)
+    except KeyboardInterrupt:
+        print("ssn: stopped; finished runs are cached", file=sys.stderr)
+        return 130
+    except (ValueError, SpiceError) as error:
+        print(f"ssn: FAIL, can't run: {error}")
+        return 1
+
+    record = study_record(curves, fitted, saturation, comparisons, checks, settings,
+                          {name: packages[name] for name in study.packages}, corner,
+                          run_record(sys.argv[1:] if argv is None else argv, "python -m aspen_bounce.ssn_study"))
+    record["vin"] = corner.vddio
+    args.out.mkdir(parents=True, exist_ok=True)
+    args.report.mkdir(parents=True, exist_ok=True)
+    (args.out / f"ssn_{corner.name}.json").write_text(json.dumps(record, indent=1) + "\n")
+    plots = _plots(record, args.report, corner)
+    (args.report / "ssn.md").write_text(report_text(record, plots))
+
+    for comparison in comparisons:
+        result = "pass" if comparison.passed else "FAIL on values"
+        print(f"ssn check {comparison.name}: {result}, {comparison.error:+.2%} (bound {comparison.limit:.0%})")
+    for (cell, package), sides in fitted.items():
+        ground = sides["ground"]
+        print(f"ssn fit {cell} {package}: k {ground.k * 1e3:.2f} mA/V^2, Vt {ground.vt:.3f} V, "
+              f"T {ground.rise_time * 1e9:.3f} ns, worst residual {ground.worst_residual[0]:+.1%} on Vn, "
+              f"{ground.worst_residual[1]:+.1%} on It")
+    print(f"ssn: wrote {args.report / 'ssn.md'}")
+    return 0 if all(comparison.passed for comparison in comparisons) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
