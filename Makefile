@@ -2,7 +2,8 @@
 #   make            the default cell list at typ, build/lib/typ/aspen_bounce_typ.lib
 #   make test       the unit tests
 #   make sample     the CI sample, build/sample/typ/aspen_bounce_typ.lib
-#   make netlist    the kit CDL converted again, build/netlist/sg13g2_io.sp
+#   make netlist    the kit CDL converted again, build/netlist/sg13g2_io.sp and its group form
+#                   build/netlist/sg13g2_io_group.sp
 #   make signoff    signoff run on the CI sample
 #   make qa         own QA of the CI sample against the kit and direct ngspice runs, build/qa/typ
 #                   and build/report (QA_LIB=build/lib/typ/aspen_bounce_typ.lib for the whole cell list)
@@ -44,7 +45,7 @@ check: $(SETUP)
 	$(PY) -m aspen_bounce.cli check --cells $(CELLS)
 
 netlist: $(SETUP)
-	$(PY) -m aspen_bounce.netlist --out build/netlist/sg13g2_io.sp
+	$(PY) -m aspen_bounce.netlist --out build/netlist/sg13g2_io.sp --group-out build/netlist/sg13g2_io_group.sp
 
 # One library per corner and cell list; ngspice results come from build/cache when nothing changed
 define library

@@ -13,6 +13,8 @@ KIT_DIODES = "ihp-sg13g2/libs.tech/ngspice/models/diodes.lib"
 
 SUBSTRATE = "sub"
 ANTENNA = "dantenna_tt0"
+P_ANTENNA = "dpantenna"
+P_ANTENNA_GROUP = "dpantenna_group"
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 MOS_PARAMETERS = ("w", "l", "ng", "m")
 RPPD_PARAMETERS = ("w", "l", "ps", "b", "m")
@@ -125,7 +127,18 @@ def callee(words):
     return next(word for word in reversed(words) if "=" not in word and not word.startswith("$"))
 
 
-def convert_card(words, cells, reach):
+def scaled(value):
+    """A device multiplier times the group's mult, as an ngspice expression."""
+    return "{mult}" if value in (None, "1") else f"{{{value}*mult}}"
+
+
+def listed(values, names, group):
+    if group:
+        values = dict(values, m=scaled(values.get("m")))
+    return " ".join(f"{name}={values[name]}" for name in names if name in values)
+
+
+def convert_card(words, cells, reach, group=False):
     card = " ".join(words)
     kind = words[0][0].upper()
     if kind == "M":
@@ -134,7 +147,7 @@ def convert_card(words, cells, reach):
             raise NetlistError(f"unknown MOS model {model} in {card}")
         values = parameters(words[6:], words)
         require(values, ("w", "l"), words)
-        text = " ".join(f"{name}={values[name]}" for name in MOS_PARAMETERS if name in values)
+        text = listed(values, MOS_PARAMETERS, group)
         return f"{instance_name(clean(words[0]))} {node(drain)} {node(gate)} {node(source)} {node(bulk)} {model} {text}"
     if kind == "D":
         anode, cathode, model = words[1:4]
@@ -144,8 +157,12 @@ def convert_card(words, cells, reach):
         if values.get("m", "1") != "1":
             raise NetlistError(f"{card}: a diode multiplier other than 1 is not supported")
         require(values, ("w", "l"), words)
-        model = ANTENNA if model == "dantenna" else model
-        return f"{instance_name(clean(words[0]))} {node(anode)} {node(cathode)} {model} w={values['w']} l={values['l']}"
+        if model == "dantenna":
+            model = ANTENNA
+        elif group:
+            model = P_ANTENNA_GROUP
+        text = f"{instance_name(clean(words[0]))} {node(anode)} {node(cathode)} {model} w={values['w']} l={values['l']}"
+        return text + " m={mult}" if group else text
     if kind == "R":
         first, second = words[1:3]
         values = parameters([word for word in words[4:] if not word.startswith("$")], words)
@@ -153,7 +170,7 @@ def convert_card(words, cells, reach):
         if "$[res_rppd]" not in words or bulk is None:
             raise NetlistError(f"only rppd resistors with a $SUB terminal are supported: {card}")
         require(values, ("w", "l"), words)
-        text = " ".join(f"{name}={values[name]}" for name in RPPD_PARAMETERS if name in values)
+        text = listed(values, RPPD_PARAMETERS, group)
         return f"{instance_name(clean(words[0]))} {node(first)} {node(second)} {node(bulk)} rppd {text}"
     if kind == "X":
         name = callee(words)
@@ -165,41 +182,92 @@ def convert_card(words, cells, reach):
             values = parameters(words[words.index(name) + 1:], words)
         if name in ("ptap1", "ntap1"):
             require(values, ("r",), words)
-            return f"{instance_name(clean(words[0]))} {' '.join(map(node, nodes))} {name} r={values['r']}"
+            value = f"{{{values['r']}/mult}}" if group else values["r"]
+            return f"{instance_name(clean(words[0]))} {' '.join(map(node, nodes))} {name} r={value}"
         if name not in cells:
             raise NetlistError(f"{card} instantiates {name}, which the CDL does not define")
         ports = cells[name][0]
         if len(nodes) != len(ports):
             raise NetlistError(f"{card} gives {len(nodes)} nodes to {name}, which has {len(ports)} ports")
         nodes = [node(each) for each in nodes] + ([SUBSTRATE] if name in reach else [])
-        return f"{instance_name(clean(words[0]))} {' '.join(nodes)} {name}"
+        text = f"{instance_name(clean(words[0]))} {' '.join(nodes)} {name}"
+        return text + " mult={mult}" if group else text
     raise NetlistError(f"unsupported card {card}")
 
 
-def antenna_substitute(diodes_text):
+def antenna_substitute(diodes_text, group=False):
     """The kit's dantenna with tt = 0 on its area and perimeter diodes."""
     models = {}
     for line in cards(diodes_text):
         found = re.match(r"\.model\s+(\w+)\s+D\s*\((.*)\)\s*$", line, re.I)
         if found:
             models[found.group(1).lower()] = found.group(2)
-    lines = [f".subckt {ANTENNA} 1 2 l=780n w=780n"]
+    lines = [f".subckt {ANTENNA} 1 2 l=780n w=780n" + (" m=1" if group else "")]
     for name in ("darea", "dperim", "dcorner"):
         if name not in models:
             raise NetlistError(f"the kit's diodes.lib has no model {name}")
         body = re.sub(r"\btt\s*=\s*\S+", "", models[name], flags=re.I)
         body = re.sub(r"\s*=\s*", "=", " ".join(body.split()))
         lines.append(f".model {name}_tt0 D ({body} tt=0)")
-    lines += [
-        "D1 1 2 darea_tt0 area={l*w/1p}",
-        "D2 1 2 dperim_tt0 area={(l+w)/0.5u}",
-        "D3 1 2 dcorner_tt0 area=4",
-        f".ends {ANTENNA}",
-    ]
+    if group:
+        lines += [
+            "D1 1 2 darea_tt0 area={m*l*w/1p}",
+            "D2 1 2 dperim_tt0 area={m*(l+w)/0.5u}",
+            "D3 1 2 dcorner_tt0 area={m*4}",
+        ]
+    else:
+        lines += [
+            "D1 1 2 darea_tt0 area={l*w/1p}",
+            "D2 1 2 dperim_tt0 area={(l+w)/0.5u}",
+            "D3 1 2 dcorner_tt0 area=4",
+        ]
+    lines.append(f".ends {ANTENNA}")
     return lines
 
 
-def convert(cdl_text, tops, diodes_text, source="", digest=""):
+def p_antenna_group(diodes_text):
+    """The kit's dpantenna with an m that scales the area of each of its diodes."""
+    body = None
+    for line in cards(diodes_text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and words[1:2] == [P_ANTENNA]:
+            body = []
+            ports = words[2:]
+        elif body is not None and keyword == ".ends":
+            break
+        elif body is not None:
+            body.append(line)
+    else:
+        raise NetlistError(f"the kit's diodes.lib has no complete subcircuit {P_ANTENNA}")
+
+    settings = {}
+    diodes = []
+    for line in body:
+        words = line.split()
+        if words[0].lower() in (".param", ".params"):
+            settings.update(re.findall(r"(\w+)\s*=\s*(\S+)", line[len(words[0]):]))
+        elif words[0][0].upper() == "D" and len(words) == 5 and words[4].lower().startswith("area="):
+            diodes.append(words)
+        else:
+            raise NetlistError(f"unexpected card in the kit's {P_ANTENNA}: {line!r}")
+    if not diodes:
+        raise NetlistError(f"the kit's {P_ANTENNA} has no diode")
+
+    # Derived settings (DEV_A and the like) go into the areas, the rest stay as formals
+    lines = []
+    derived = set()
+    for name, anode, cathode, model, area in diodes:
+        value = area.split("=", 1)[1]
+        if value in settings:
+            derived.add(value)
+            value = settings[value]
+        lines.append(f"{name} {anode} {cathode} {model} area={{m*({value})}}")
+    formals = " ".join(f"{name}={value}" for name, value in settings.items() if name not in derived)
+    return [f".subckt {P_ANTENNA_GROUP} {' '.join(ports)} {formals} m=1", *lines, f".ends {P_ANTENNA_GROUP}"]
+
+
+def convert(cdl_text, tops, diodes_text, source="", digest="", group=False):
     cells = parse(cdl_text)
     unknown = [name for name in tops if name not in cells]
     if unknown:
@@ -211,7 +279,7 @@ def convert(cdl_text, tops, diodes_text, source="", digest=""):
             raise NetlistError(f"{name} already has a net named {SUBSTRATE}")
 
     out = [
-        "* sg13g2_io pads for ngspice",
+        "* sg13g2_io pads for ngspice" + (", group form" if group else ""),
         "* Generated by aspen_bounce/netlist.py (make netlist); do not edit.",
         f"* Source: {source}",
         f"* Source SHA-256: {digest}",
@@ -219,13 +287,24 @@ def convert(cdl_text, tops, diodes_text, source="", digest=""):
         f"* sub! is a local node '{SUBSTRATE}' in each pad cell and a last port of the blocks below it.",
         f"* dantenna is replaced by {ANTENNA}, the kit's model with tt = 0, because the kit's",
         "* 0.7 us transit time stops ngspice 45 with 'Timestep too small' in output-pad transients.",
-        "",
     ]
-    out += antenna_substitute(diodes_text)
+    if group:
+        out += [
+            "* An instance with mult=N stands for N identical copies in parallel. Each subcircuit passes",
+            "* mult down, multiplies the m of every device and antenna diode by it and divides every",
+            "* ptap1 and ntap1 r by it, because ngspice 45 refuses m= on these subcircuits.",
+            f"* dpantenna is replaced by {P_ANTENNA_GROUP}, the kit's subcircuit with an m on its areas.",
+        ]
+    out.append("")
+    out += antenna_substitute(diodes_text, group)
+    if group:
+        out.append("")
+        out += p_antenna_group(diodes_text)
     for name, (ports, body) in cells.items():
         out.append("")
-        out.append(f".subckt {name} {' '.join(ports + ([SUBSTRATE] if name in reach else []))}")
-        out += [convert_card(words, cells, reach) for words in body]
+        out.append(f".subckt {name} {' '.join(ports + ([SUBSTRATE] if name in reach else []))}"
+                   + (" mult=1" if group else ""))
+        out += [convert_card(words, cells, reach, group) for words in body]
         out.append(f".ends {name}")
     return "\n".join(out) + "\n"
 
@@ -243,8 +322,11 @@ def kit_root():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="convert the kit's sg13g2_io CDL for ngspice")
-    parser.add_argument("--out", type=Path, required=True)
+    parser.add_argument("--out", type=Path, help="the plain netlist")
+    parser.add_argument("--group-out", type=Path, help="the group form, in which every subcircuit takes mult")
     args = parser.parse_args(argv)
+    if not args.out and not args.group_out:
+        parser.error("give --out, --group-out or both")
     root = kit_root()
     paths = [root / KIT_CDL, root / KIT_LEF, root / KIT_DIODES]
     for path in paths:
@@ -252,11 +334,14 @@ def main(argv=None):
             raise SystemExit(f"netlist: kit file missing: {path}")
     cdl = paths[0].read_text()
     tops = lef_macros(paths[1].read_text())
-    text = convert(cdl, tops, paths[2].read_text(), source=f"$PDK_ROOT/{KIT_CDL}",
-                   digest=hashlib.sha256(cdl.encode()).hexdigest())
-    args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(text)
-    print(f"netlist: wrote {args.out}")
+    for out, group in ((args.out, False), (args.group_out, True)):
+        if not out:
+            continue
+        text = convert(cdl, tops, paths[2].read_text(), source=f"$PDK_ROOT/{KIT_CDL}",
+                       digest=hashlib.sha256(cdl.encode()).hexdigest(), group=group)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(text)
+        print(f"netlist: wrote {out}")
 
 
 if __name__ == "__main__":
