@@ -4,10 +4,13 @@ from pathlib import Path
 
 import pytest
 
-from aspen_bounce.netlist import KIT_CDL, KIT_DIODES, KIT_LEF, NetlistError, convert, lef_macros
+from aspen_bounce.config import Corner
+from aspen_bounce.netlist import (KIT_CDL, KIT_DIODES, KIT_LEF, NetlistError, convert, lef_macros, main,
+                                  p_antenna_group)
 from aspen_bounce.spice import Deck, Runner, subcircuits
 from tolerance import close
 
+ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "netlist"
 PDK_ROOT = Path(os.environ["PDK_ROOT"])
 PADS = ["pad_out", "pad_ground"]
@@ -17,8 +20,8 @@ def diodes_text():
     return (PDK_ROOT / KIT_DIODES).read_text()
 
 
-def converted(case="small.cdl", tops=PADS):
-    return convert((CASES / case).read_text(), tops, diodes_text(), source=case, digest="0")
+def converted(case="small.cdl", tops=PADS, group=False):
+    return convert((CASES / case).read_text(), tops, diodes_text(), source=case, digest="0", group=group)
 
 
 def blocks(text):
@@ -46,6 +49,11 @@ def runner(tmp_path):
 @pytest.fixture(scope="module")
 def small():
     return blocks(converted())
+
+
+@pytest.fixture(scope="module")
+def small_group():
+    return blocks(converted(group=True))
 
 
 @pytest.fixture(scope="module")
@@ -180,9 +188,10 @@ def test_kit_substrate_ports(kit_netlist, cell, has_sub):
     ("diode_no_w.cdl", r"DD0 .* has no w$"),
     ("rppd_no_w.cdl", r"RR0 .* has no w$"),
 ])
-def test_bad_input(case, message):
+@pytest.mark.parametrize("group", [False, True])
+def test_bad_input(case, message, group):
     with pytest.raises(NetlistError, match=message):
-        converted(case, ["pad_a"])
+        converted(case, ["pad_a"], group)
 
 
 def test_bracketed_tie_name_is_cleaned():
@@ -267,3 +276,186 @@ def test_antenna_substitute_keeps_edge_delays(tmp_path, kit_netlist):
     for table in ("cell_rise", "cell_fall"):
         assert substitute[table] > 0 and kit[table] > 0, report
         assert abs(substitute[table] - kit[table]) <= 1e-3 * kit[table], report
+
+
+# Committed netlists
+
+def test_committed_netlists_are_the_kit_conversion(tmp_path):
+    main(["--out", str(tmp_path / "plain.sp"), "--group-out", str(tmp_path / "group.sp")])
+    assert (tmp_path / "plain.sp").read_bytes() == (ROOT / "netlist/sg13g2_io.sp").read_bytes()
+    assert (tmp_path / "group.sp").read_bytes() == (ROOT / "netlist/sg13g2_io_group.sp").read_bytes()
+
+
+def test_no_output_is_refused():
+    with pytest.raises(SystemExit):
+        main([])
+
+
+# Group form
+
+@pytest.mark.parametrize("cell, line", [
+    ("inverter", "XMN0_1 o i vss sub sg13_lv_nmos w=2.75u l=130.00n ng=1 m={mult}"),
+    ("inverter", "XMP0 o i vdd vdd sg13_lv_pmos w=4.75u l=130.00n ng=1 m={2*mult}"),
+    ("antenna_pair", "XDD0 sub gate dantenna_tt0 w=480n l=480n m={mult}"),
+    ("antenna_pair", "XDD1 gate iovdd dpantenna_group w=480n l=480n m={mult}"),
+    ("ballast", "XRR0 a net1 sub rppd w=1u l=20u ps=180n b=0 m={mult}"),
+    ("tie_leaf", "XR0 tie sub ptap1 r={60/mult}"),
+    ("well_tie", "XR0 nwell iovdd ntap1 r={50/mult}"),
+    ("tie_middle", "XI0 tie sub tie_leaf mult={mult}"),
+    ("tie_outer", "XI0_1 tie sub tie_middle mult={mult}"),
+    ("pad_out", "XI0 c2p net1 vdd vss sub inverter mult={mult}"),
+    ("pad_out", "XI3 iovdd net2 well_tie mult={mult}"),
+    ("pad_out", "XR1 iovss sub ptap1 r={169.45m/mult}"),
+    ("pad_ground", "XI0 iovss sub tie_outer mult={mult}"),
+])
+def test_group_card(small_group, cell, line):
+    assert line in small_group[cell][1], f"{cell} body:\n" + "\n".join(small_group[cell][1])
+
+
+def test_group_headers(small, small_group):
+    assert list(small_group) == ["dantenna_tt0", "dpantenna_group", *list(small)[1:]]
+    for name in list(small)[1:]:
+        assert small_group[name][0] == small[name][0] + " mult=1"
+        assert len(small_group[name][1]) == len(small[name][1])
+
+
+@pytest.mark.parametrize("card, plain, group", [
+    ("MN0 a b b b sg13_lv_nmos w=1u l=130n", "w=1u l=130n", "w=1u l=130n m={mult}"),
+    ("MN0 a b b b sg13_lv_nmos m=3 w=1u l=130n", "w=1u l=130n m=3", "w=1u l=130n m={3*mult}"),
+    ("RR0 a b 1K $SUB=sub! $[res_rppd] m=2 l=20u w=1u", "w=1u l=20u m=2", "w=1u l=20u m={2*mult}"),
+])
+def test_group_multiplier(card, plain, group):
+    cdl = f".SUBCKT pad_a a b\n{card}\n.ENDS\n"
+    plain_line = blocks(convert(cdl, ["pad_a"], diodes_text()))["pad_a"][1][0]
+    group_line = blocks(convert(cdl, ["pad_a"], diodes_text(), group=True))["pad_a"][1][0]
+    assert plain_line.endswith(" " + plain) and group_line.endswith(" " + group)
+    assert plain_line.removesuffix(plain) == group_line.removesuffix(group)
+
+
+def test_group_antennas(small_group):
+    header, body = small_group["dantenna_tt0"]
+    assert header == ".subckt dantenna_tt0 1 2 l=780n w=780n m=1"
+    assert body[3:] == ["D1 1 2 darea_tt0 area={m*l*w/1p}", "D2 1 2 dperim_tt0 area={m*(l+w)/0.5u}",
+                        "D3 1 2 dcorner_tt0 area={m*4}"]
+    assert small_group["dpantenna_group"] == (".subckt dpantenna_group 1 2 l=780n w=780n m=1", [
+        "D1 1 2 dparea area={m*((l*w)/1p)}",
+        "D2 1 2 dpperim area={m*((l+w)/0.5u)}",
+        "D3 1 2 dpcorner area={m*(4)}",
+    ])
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt dantenna 1 2\nD1 1 2 darea area=1\n.ends dantenna\n", "no complete subcircuit dpantenna"),
+    (".subckt dpantenna 1 2\nD1 1 2 dparea area=1\n", "no complete subcircuit dpantenna"),
+    (".subckt dpantenna 1 2\n.params l=1u\n.ends dpantenna\n", "dpantenna has no diode"),
+    (".subckt dpantenna 1 2\nD1 1 2 dparea area=1\nR1 1 2 1k\n.ends dpantenna\n", "unexpected card .*R1 1 2 1k"),
+    (".subckt dpantenna 1 2\nD1 1 2 dparea 1\n.ends dpantenna\n", "unexpected card .*D1 1 2 dparea 1"),
+])
+def test_group_antenna_bad_kit_text(text, message):
+    with pytest.raises(NetlistError, match=message):
+        p_antenna_group(text)
+
+
+def test_group_subcircuits_paste_the_antennas():
+    text = subcircuits((ROOT / "netlist/sg13g2_io_group.sp").read_text(), ["sg13g2_IOPadOut30mA"])
+    names = re.findall(r"^\.subckt (\S+)", text, re.M)
+    assert {"dantenna_tt0", "dpantenna_group", "sg13g2_IOPadOut30mA"} <= set(names)
+    assert names[-1] == "sg13g2_IOPadOut30mA"
+    assert not re.search(r"\sdpantenna\s", text)
+
+
+def control(names, analysis):
+    return ["", ".control", "set num_threads=1", *analysis, *[f'echo "{name} = $&{name}"' for name in names],
+            "quit", ".endc", ".end", ""]
+
+
+def test_group_ties_and_diodes_scale(tmp_path):
+    # pad_ground with mult=2 halves every tie, the leaf two levels down included, so 1 mA into
+    # its vss reads 10 mV on sub and 20 mV on vss, against 20 mV and 40 mV for one pad.
+    netlist = converted(group=True)
+    ties = "\n".join([
+        "* pad_ground group form, mult=2",
+        ".lib cornerRES.lib res_typ",
+        "",
+        subcircuits(netlist, ["pad_ground"]),
+        "Vvdd vdd 0 1.2",
+        "Viovdd iovdd 0 3.3",
+        "Viovss iovss 0 0",
+        "Ivss 0 vss 1m",
+        "X1 iovdd iovss vdd vss pad_ground mult=2",
+        *control(["sub", "vss"], ["op", "let sub = v(x1.sub)", "let vss = v(vss)"]),
+    ])
+
+    # Forward currents at 0.7 V, each diode on its own source
+    diodes = "\n".join([
+        "* antenna diodes of the group form against the kit",
+        ".lib cornerDIO.lib dio_tt",
+        "",
+        subcircuits(netlist, ["dantenna_tt0", "dpantenna_group"]),
+        *[f"V{index} a{index} 0 0.7" for index in range(1, 6)],
+        "X1 a1 0 dantenna_tt0 w=1.26u l=27.78u",
+        "X2 a2 0 dantenna_tt0 w=1.26u l=27.78u m=4",
+        "X3 a3 0 dpantenna w=1.26u l=27.78u",
+        "X4 a4 0 dpantenna_group w=1.26u l=27.78u",
+        "X5 a5 0 dpantenna_group w=1.26u l=27.78u m=4",
+        *control(["i1", "i3", "dantenna_ratio", "kit_ratio", "dpantenna_ratio"], [
+            "op",
+            *[f"let i{index} = -i(v{index})" for index in range(1, 6)],
+            "let dantenna_ratio = i2 / i1",
+            "let kit_ratio = i4 / i3",
+            "let dpantenna_ratio = i5 / i3",
+        ]),
+    ])
+    names = ["i1", "i3", "dantenna_ratio", "kit_ratio", "dpantenna_ratio"]
+    tie, diode = runner(tmp_path).run([Deck("netlist/group_ties", ties, ["sub", "vss"]),
+                                       Deck("netlist/group_diodes", diodes, names)])
+    assert tie["sub"] == close(10e-3, rel=1e-6)
+    assert tie["vss"] == close(20e-3, rel=1e-6)
+
+    # echo prints six digits
+    assert diode["i1"] > 1e-7 and diode["i3"] > 1e-7
+    assert diode["dantenna_ratio"] == close(4, rel=1e-5)
+    assert diode["kit_ratio"] == close(1, rel=1e-5)
+    assert diode["dpantenna_ratio"] == close(4, rel=1e-5)
+
+
+def out30ma_deck(name, netlist_text, instance, load):
+    corner = Corner("typ", "tt", 1.2, 3.3, 25.0, "sg13g2_io_typ_1p2V_3p3V_25C")
+    text = "\n".join([
+        f"* sg13g2_IOPadOut30mA c2p to pad, {name}",
+        *corner.model_lines(),
+        f".temp {corner.temp}",
+        "",
+        subcircuits(netlist_text, ["sg13g2_IOPadOut30mA"]),
+        "Vvdd vdd 0 1.2",
+        "Vvss vss 0 0",
+        "Viovdd iovdd 0 3.3",
+        "Viovss iovss 0 0",
+        "Vc2p c2p vss PULSE(0 1.2 0.5n 0.2n 0.2n 20n 40n)",
+        instance,
+        f"Cload pad 0 {load}",
+        *control(["delay", "transition"], [
+            "tran 5p 10n",
+            "meas tran delay trig v(c2p) val=0.6 rise=1 targ v(pad) val=1.65 rise=1",
+            "meas tran low when v(pad)=0.33 rise=1",
+            "meas tran high when v(pad)=2.97 rise=1",
+            "let transition = high - low",
+        ]),
+    ])
+    return Deck(f"netlist/{name}", text, ["delay", "transition"])
+
+
+def test_group_of_four_matches_one_pad(tmp_path):
+    plain = (ROOT / "netlist/sg13g2_io.sp").read_text()
+    group = (ROOT / "netlist/sg13g2_io_group.sp").read_text()
+    decks = [
+        out30ma_deck("one_pad", plain, "Xdut c2p iovdd iovss pad vdd vss sg13g2_IOPadOut30mA", "10p"),
+        out30ma_deck("group_of_four", group, "Xdut c2p iovdd iovss pad vdd vss sg13g2_IOPadOut30mA mult=4", "40p"),
+    ]
+    one, four = runner(tmp_path).run(decks)
+
+    report = ", ".join(f"{name}: one pad {one[name] * 1e12:.3f} ps, mult=4 {four[name] * 1e12:.3f} ps"
+                       for name in ("delay", "transition"))
+    assert one["delay"] > 0 and one["transition"] > 0, report
+    assert abs(four["delay"] - one["delay"]) <= 1e-3 * one["delay"], report
+    assert abs(four["transition"] - one["transition"]) <= 5e-3 * one["transition"], report
