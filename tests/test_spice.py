@@ -265,6 +265,14 @@ def test_subcircuits_reached_callees_first():
     assert text.count(".ENDS io_leaf") == 1
 
 
+def test_subcircuits_of_group_form():
+    text = subcircuits((CASES / "subcircuits_group.sp").read_text(), ["io_top"])
+    heads = [line.split()[1] for line in text.splitlines() if line.startswith(".subckt")]
+    assert heads == ["io_leaf", "ant_group", "io_mid", "io_top"]
+    assert ".subckt ant_group 1 2 l=780n w=780n m=1" in text
+    assert "+ io_leaf mult = {mult}" in text
+
+
 def test_subcircuits_unknown_name():
     with pytest.raises(SpiceError, match="nokit_cell"):
         subcircuits((CASES / "subcircuits.sp").read_text(), ["io_top", "nokit_cell"])
