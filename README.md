@@ -30,8 +30,8 @@ is served by PyPI here, so none was replaced.
 Other targets: `make sample` builds the CI sample (IOPadIn, TriOut16mA and InOut30mA) into
 build/sample/typ, `make qa` checks it against direct ngspice runs of decks written apart from
 the characteriser's (see below), `make netlist`
-converts the kit CDL again into build/netlist/sg13g2_io.sp, `make CORNERS="typ slow"` builds more
-corners once they are defined, and `WORKERS=N` sets the number of ngspice processes (default:
+converts the kit CDL again into build/netlist/sg13g2_io.sp and its group form (see below),
+`make CORNERS="typ slow"` builds more corners once they are defined, and `WORKERS=N` sets the number of ngspice processes (default:
 the cores this process may use). `make bench` builds the CI sample at typ from an empty cache
 into build/bench and prints its wall and CPU time, the busy share of the workers and what the
 noise tables cost (`BENCH_CELLS=config/cells.txt` for all five cells). It is a benchmark, and
@@ -111,6 +111,14 @@ The disable delay ends on the driver's own current (PSP103's ids of the pad's ou
 PMOS), so neither the pull's RC nor the pad's own capacitance enters. A point fails when the
 held current differs from 1 mA by more than half, when the pad does not start near its rail, or
 when the current has not fallen below 10% by the end of the window.
+
+For the switching-noise study the converter also writes a group form of the netlist
+(netlist/sg13g2_io_group.sp). Every subcircuit in it takes a parameter mult (default 1), passes it
+to the blocks below, multiplies the m of each MOS, rppd and antenna diode by it and divides each
+ptap1 and ntap1 r by it, so one Out30mA with mult=4 into 40 pF has the delay and transition of one
+pad into 10 pF at the CPU cost of one pad. We need a parameter of our own because ngspice 45
+refuses m= on the converted pad subcircuits, and the kit's dpantenna, which has no m, is replaced
+by dpantenna_group with m on its diode areas.
 
 ## Noise immunity
 
