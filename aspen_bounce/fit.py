@@ -1,10 +1,11 @@
-"""Gaussian process fits of noise immunity over pulse width and load, and the tables read off them."""
+"""Gaussian process fits of noise immunity and their tables, and the fit of switching noise against N."""
 
 import math
 import warnings
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.optimize import least_squares
 from sklearn.exceptions import ConvergenceWarning
 from sklearn.gaussian_process import GaussianProcessRegressor
 from sklearn.gaussian_process.kernels import RBF, ConstantKernel, WhiteKernel
@@ -266,3 +267,261 @@ def index_widths(model, floor, top, loads, count=8, percent=5.0, floor_volts=0.0
         if len(widths) + len(split) > limit:
             raise FitError(f"the table needs more than {limit} widths between {floor:.4g} s and {top:.4g} s")
         widths = sorted(widths + split)
+
+
+# Switching noise against the number of drivers
+
+PARAMETERS = ("k", "vt", "t")
+PICKS = 3
+EVALUATIONS = 200
+TOLERANCE = 1e-12
+NS = 1e-9
+
+
+def noise_model(counts, k, vt, t, vin, inductance):
+    """Noise Vn (volts) of n drivers switching together, from equation 1.3 of the thesis."""
+    counts = np.asarray(counts, dtype=float)
+    a = vin - vt
+    b = t / (counts * k * inductance)
+
+    # The thesis root a + b - sqrt((a + b)^2 - a^2) cancels badly where b is much larger than a
+    # (few drivers, a small k). The product of the two roots is a^2, so we divide by the other one.
+    return a * a / (a + b + np.sqrt(b * (b + 2 * a)))
+
+
+def current_model(counts, k, vt, t, vin, inductance):
+    """Peak current It (amperes) of n drivers at the noise of equation 1.3, from equation 1.1."""
+    counts = np.asarray(counts, dtype=float)
+    headroom = vin - vt - noise_model(counts, k, vt, t, vin, inductance)
+    return counts * k / 2 * headroom ** 2
+
+
+def scalar(values):
+    return float(values) if np.ndim(values) == 0 else values
+
+
+def check_count(value):
+    try:
+        count = float(value)
+    except (TypeError, ValueError):
+        raise FitError(f"a driver count must be a number, not {value!r}") from None
+    if not math.isfinite(count) or count != int(count):
+        raise FitError(f"a driver count must be a whole number, not {value!r}")
+    if count < 1:
+        raise FitError(f"a driver count must be 1 or more, not {value!r}")
+    return int(count)
+
+
+def check_points(points):
+    checked = []
+    for point in points:
+        try:
+            n, noise, current = point
+            noise, current = float(noise), float(current)
+        except (TypeError, ValueError):
+            raise FitError(f"a point is (n, Vn, It), not {point!r}") from None
+        if not (math.isfinite(noise) and math.isfinite(current)):
+            raise FitError(f"Vn and It must be finite, got {point!r}")
+        if noise <= 0 or current <= 0:
+            raise FitError(f"Vn and It must be positive, got {point!r}")
+        checked.append((check_count(n), noise, current))
+
+    counts = [n for n, _, _ in checked]
+    repeated = sorted({n for n in counts if counts.count(n) > 1})
+    if repeated:
+        raise FitError(f"each driver count may appear once, got {repeated} more than once")
+    if len(checked) < len(PARAMETERS):
+        raise FitError(f"equation 1.3 has {len(PARAMETERS)} parameters, so it needs that many points "
+                       f"or more, not {len(checked)}")
+    return checked
+
+
+@dataclass
+class NoiseFit:
+    """Equation 1.3 fitted to measured noise and current, with each parameter's standard error.
+
+    k is in A/V^2, vt in volts and t in seconds. Residuals are model / measured - 1, keyed by
+    driver count. bounded names the parameters that ended on a bound (vt at 0 V or at vin),
+    whose standard errors take no account of that bound.
+    """
+    vin: float
+    inductance: float
+    points: list
+    k: float
+    vt: float
+    t: float
+    k_error: float
+    vt_error: float
+    t_error: float
+    vn_residuals: dict
+    it_residuals: dict
+    degrees: int
+    bounded: tuple
+
+    @property
+    def counts(self):
+        return [n for n, _, _ in self.points]
+
+    @property
+    def worst(self):
+        """The residual of largest magnitude as (kind, n, residual), kind being "vn" or "it"."""
+        entries = ([("vn", n, value) for n, value in self.vn_residuals.items()]
+                   + [("it", n, value) for n, value in self.it_residuals.items()])
+        return max(entries, key=lambda entry: abs(entry[2]))
+
+    def vn(self, counts):
+        return scalar(noise_model(counts, self.k, self.vt, self.t, self.vin, self.inductance))
+
+    def it(self, counts):
+        return scalar(current_model(counts, self.k, self.vt, self.t, self.vin, self.inductance))
+
+
+def fit_noise(points, vin, inductance, start=None):
+    """Fit equations 1.3 and 1.1 of the thesis to points (n, Vn, It) together.
+
+    Vn is the peak noise in volts and It the peak current in amperes, either the ground bounce
+    with the current returned through iovss and vss or the iovdd droop with its supply current.
+    vin is the gate drive (vddio) and inductance the package L in henries. start is (k, Vt, T)
+    to start from, by default an estimate from the points.
+
+    Both kinds are weighted by relative error and solved with least_squares (trf, an analytic
+    Jacobian and fixed tolerances). The covariance is s^2 (J^T J)^-1 at the solution, with s^2
+    the sum of squared residuals over (residuals - parameters). Every point gives two residuals
+    and three points are the least accepted, so three degrees of freedom always remain.
+    """
+    vin, inductance = float(vin), float(inductance)
+    if not (math.isfinite(vin) and vin > 0 and math.isfinite(inductance) and inductance > 0):
+        raise FitError(f"vin and inductance must be positive and finite, got {vin} and {inductance}")
+    points = check_points(points)
+    counts = np.array([n for n, _, _ in points], dtype=float)
+    noise = np.array([value for _, value, _ in points])
+    current = np.array([value for _, _, value in points])
+
+    # Solved in ln k, Vt and ln T (ns) to keep k and T positive and the steps of one size
+    def parameters(x):
+        return math.exp(x[0]), float(x[1]), math.exp(x[2]) * NS
+
+    def residuals(x):
+        k, vt, t = parameters(x)
+        return np.concatenate([noise_model(counts, k, vt, t, vin, inductance) / noise - 1,
+                               current_model(counts, k, vt, t, vin, inductance) / current - 1])
+
+    def jacobian(x):
+        k, vt, t = parameters(x)
+        a = vin - vt
+        b = t / (counts * k * inductance)
+        root = np.sqrt(b * (b + 2 * a))
+        v = a * a / (a + b + root)
+
+        # Implicit derivatives of equation 1.3, then It = Vn T / L, which is equation 1.2
+        dv = np.column_stack([v * b / root, -(a - v) / root, -v * b / root])
+        di = t / inductance * dv
+        di[:, 2] += t / inductance * v
+        return np.vstack([dv / noise[:, None], di / current[:, None]])
+
+    # Start
+    if start is None:
+        vt = min(vin / 4, max((vin - noise.max()) / 2, vin / 100))
+        headroom = np.maximum(vin - vt - noise, vin / 10)
+        k = math.exp(float(np.mean(np.log(2 * current / (counts * headroom ** 2)))))
+        t = inductance * float(np.median(current / noise))
+    else:
+        k, vt, t = (float(value) for value in start)
+        if not (k > 0 and t > 0 and math.isfinite(k) and math.isfinite(t) and math.isfinite(vt)):
+            raise FitError(f"start must hold a positive k and T and a finite Vt, got {start!r}")
+    x0 = [math.log(k), min(max(vt, 0.0), vin), math.log(t / NS)]
+
+    with threadpool_limits(1):
+        solution = least_squares(residuals, x0, jac=jacobian, method="trf",
+                                 bounds=([-np.inf, 0.0, -np.inf], [np.inf, vin, np.inf]),
+                                 xtol=TOLERANCE, ftol=TOLERANCE, gtol=TOLERANCE, max_nfev=EVALUATIONS)
+        if solution.status <= 0 or not np.all(np.isfinite(solution.fun)):
+            raise FitError(f"equation 1.3 fit did not converge: {solution.message}")
+
+        # Standard errors
+        jac = jacobian(solution.x)
+        if np.linalg.matrix_rank(jac) < len(PARAMETERS):
+            raise FitError("k, Vt and T are not determined at the solution, the Jacobian is singular")
+        degrees = len(solution.fun) - len(PARAMETERS)
+        variance = float(solution.fun @ solution.fun) / degrees
+        covariance = variance * np.linalg.inv(jac.T @ jac)
+
+    k, vt, t = parameters(solution.x)
+    k_error, vt_error, t_error = np.sqrt(np.diag(covariance)) * np.array([k, 1.0, t])
+    size = len(points)
+    return NoiseFit(
+        vin=vin, inductance=inductance, points=points, k=k, vt=vt, t=t,
+        k_error=float(k_error), vt_error=float(vt_error), t_error=float(t_error),
+        vn_residuals={n: float(value) for (n, _, _), value in zip(points, solution.fun[:size])},
+        it_residuals={n: float(value) for (n, _, _), value in zip(points, solution.fun[size:])},
+        degrees=degrees,
+        bounded=tuple(name for name, active in zip(PARAMETERS, solution.active_mask) if active))
+
+
+def leave_one_out(fitted):
+    """The prediction error at each count of a fit, from the fit repeated without that count.
+
+    The error is the larger of |model / measured - 1| for Vn and It. Each refit starts from the
+    whole fit's parameters.
+    """
+    if len(fitted.points) <= len(PARAMETERS):
+        raise FitError(f"leave-one-out needs {len(PARAMETERS) + 1} points or more, "
+                       f"the fit holds {len(fitted.points)}")
+    errors = {}
+    for index, (n, noise, current) in enumerate(fitted.points):
+        rest = fitted.points[:index] + fitted.points[index + 1:]
+        refit = fit_noise(rest, fitted.vin, fitted.inductance, start=(fitted.k, fitted.vt, fitted.t))
+        errors[n] = max(abs(refit.vn(n) / noise - 1), abs(refit.it(n) / current - 1))
+    return errors
+
+
+def next_counts(fitted, limit=PICKS, candidates=None, skip=()):
+    """Up to limit driver counts not yet run, where equation 1.3 is least certain first.
+
+    We rank by model error rather than parameter error. The propagated error of Vn is largest
+    at N = 32 and would send every pick next to it, even when the misfit lies at small N. The
+    leave-one-out errors are drawn as a line over log n through the run counts, and each gap
+    between neighbouring counts is scored by the area under that line. The gap with the largest
+    score gets the free count nearest its middle in log n (ties to the smaller count). A pick
+    splits its gap and takes the line's value, so the halves come back with about half the score
+    and the next pick can go to another gap.
+
+    candidates default to every integer from the smallest to the largest run count and must lie
+    in that range. skip holds counts that were run but are not in the fit.
+    """
+    if limit < 1:
+        raise FitError(f"limit must be 1 or more, not {limit}")
+    errors = leave_one_out(fitted)
+    low, high = min(errors), max(errors)
+    if candidates is None:
+        candidates = range(low, high + 1)
+    free = set()
+    for candidate in candidates:
+        count = check_count(candidate)
+        if not low <= count <= high:
+            raise FitError(f"candidate n = {count} lies outside the run counts {low} to {high}")
+        free.add(count)
+    free -= set(errors) | {check_count(count) for count in skip}
+
+    nodes = dict(errors)
+    picks = []
+    while len(picks) < limit:
+        gaps = []
+        ordered = sorted(nodes)
+        for left, right in zip(ordered, ordered[1:]):
+            inside = [count for count in free if left < count < right]
+            if not inside:
+                continue
+            score = math.log(right / left) * (nodes[left] + nodes[right]) / 2
+            middle = math.log(left * right) / 2
+            best = min(inside, key=lambda count: (abs(math.log(count) - middle), count))
+            gaps.append((-score, left, right, best))
+        if not gaps:
+            break
+
+        _, left, right, best = min(gaps)
+        share = math.log(best / left) / math.log(right / left)
+        nodes[best] = nodes[left] + share * (nodes[right] - nodes[left])
+        free.discard(best)
+        picks.append(best)
+    return picks
