@@ -226,3 +226,122 @@ def test_sample_in_rounds_stops_at_the_limit_mid_round():
     except StopIteration as stop:
         assert len(stop.value.points) == 10 and stop.value.reason == "limit"
     assert sizes == [2]
+
+
+# switching noise against N (equations 1.1 and 1.3)
+
+K, VT, T, L, VIN = 0.05, 0.6, 0.5 * NS, 2e-9, 3.3
+COUNTS = [1, 2, 4, 8, 16, 32]
+
+
+def equation_points(counts=COUNTS, noise_factors=None, current_factors=None):
+    noise_factors = noise_factors or [1.0] * len(counts)
+    current_factors = current_factors or [1.0] * len(counts)
+    points = []
+    for n, noise_factor, current_factor in zip(counts, noise_factors, current_factors):
+        a, b = VIN - VT, T / (n * K * L)
+        noise = a + b - math.sqrt((a + b) ** 2 - a ** 2)
+        current = n * K / 2 * (VIN - VT - noise) ** 2
+        points.append((n, noise * noise_factor, current * current_factor))
+    return points
+
+
+def perturbed_points():
+    return equation_points(noise_factors=[1.02, 0.99, 1.015, 0.98, 1.01, 0.985],
+                           current_factors=[0.99, 1.02, 0.985, 1.01, 0.98, 1.015])
+
+
+def moved(factors):
+    return [(n, noise * factors.get(n, 1.0), current * factors.get(n, 1.0)) for n, noise, current in equation_points()]
+
+
+def test_noise_fit_recovers_the_parameters():
+    fitted = fitting.fit_noise(equation_points(), VIN, L)
+    assert fitted.k == close(K, rel=0.01)
+    assert fitted.vt == close(VT, rel=0.01)
+    assert fitted.t == close(T, rel=0.01)
+    assert fitted.counts == COUNTS and fitted.degrees == 9 and not fitted.bounded
+    assert abs(fitted.worst[2]) < 1e-9
+
+
+def test_noise_fit_errors_grow_when_a_point_is_dropped():
+    points = perturbed_points()
+    whole = fitting.fit_noise(points, VIN, L)
+    fewer = fitting.fit_noise([point for point in points if point[0] != 8], VIN, L)
+    assert 0 < whole.k_error < fewer.k_error
+    assert 0 < whole.vt_error < fewer.vt_error
+    assert 0 < whole.t_error < fewer.t_error
+
+
+def test_noise_fit_current_is_equation_1_1():
+    fitted = fitting.fit_noise(perturbed_points(), VIN, L)
+    for n, noise, current in perturbed_points():
+        expected = n * fitted.k / 2 * (VIN - fitted.vt - fitted.vn(n)) ** 2
+        assert fitted.it(n) == close(expected, rel=1e-12)
+        assert fitted.it_residuals[n] == close(expected / current - 1, rel=1e-9, absolute=1e-12)
+        assert fitted.vn_residuals[n] == close(fitted.vn(n) / noise - 1, rel=1e-9, absolute=1e-12)
+
+
+def test_noise_fit_reports_a_poor_fit():
+    # Out30mA in DIP, explicit copies, the iovss inductor's current alone
+    fitted = fitting.fit_noise([(1, 0.30, 0.028), (8, 1.10, 0.137), (32, 1.94, 0.367)], VIN, 7e-9)
+    assert fitted.degrees == 3 and abs(fitted.worst[2]) > 0.1
+
+
+@pytest.mark.parametrize("points, match", [
+    (equation_points()[:2], "needs that many points"),
+    ([(0, 0.4, 0.1)] + equation_points()[1:], "1 or more"),
+    ([(2.5, 0.4, 0.1)] + equation_points()[1:], "whole number"),
+    (equation_points() + [(32, 1.9, 0.48)], "once"),
+    ([(1, -0.4, 0.1)] + equation_points()[1:], "positive"),
+    ([(1, 0.4, 0.0)] + equation_points()[1:], "positive"),
+    ([(1, math.nan, 0.1)] + equation_points()[1:], "finite"),
+    ([(1, 0.4, math.inf)] + equation_points()[1:], "finite"),
+    ([(1, 0.4)] + equation_points()[1:], "not"),
+])
+def test_noise_fit_refuses_bad_points(points, match):
+    with pytest.raises(FitError, match=match):
+        fitting.fit_noise(points, VIN, L)
+
+
+def test_noise_fit_takes_three_points_from_n_1():
+    fitted = fitting.fit_noise(equation_points([1, 2, 4]), VIN, L)
+    assert fitted.k == close(K, rel=0.01) and fitted.degrees == 3
+
+
+def test_noise_fit_refuses_a_fit_that_did_not_converge(monkeypatch):
+    monkeypatch.setattr(fitting, "EVALUATIONS", 1)
+    with pytest.raises(FitError, match="did not converge"):
+        fitting.fit_noise(perturbed_points(), VIN, L)
+
+
+# picking the next N
+
+def test_next_counts_go_to_the_kink():
+    picks = fitting.next_counts(fitting.fit_noise(moved({2: 1.15, 4: 1.15}), VIN, L))
+    assert 1 < picks[0] < 8
+    assert len(picks) == len(set(picks)) <= fitting.PICKS
+    assert not set(picks) & set(COUNTS)
+
+
+@pytest.mark.parametrize("factors, low, high", [({2: 1.15}, 2, 4), ({4: 1.15, 8: 1.15}, 4, 8)])
+def test_next_counts_follow_the_kink_either_way(factors, low, high):
+    picks = fitting.next_counts(fitting.fit_noise(moved(factors), VIN, L))
+    assert low < picks[0] < high
+
+
+def test_next_counts_limit_and_candidates():
+    fitted = fitting.fit_noise(moved({2: 1.15, 4: 1.15}), VIN, L)
+    assert len(fitting.next_counts(fitted, limit=1)) == 1
+    assert fitting.next_counts(fitted, candidates=[3, 32]) == [3]
+    assert 3 not in fitting.next_counts(fitted, skip=[3])
+    assert fitting.next_counts(fitted) == fitting.next_counts(fitted)
+    with pytest.raises(FitError, match="1 or more"):
+        fitting.next_counts(fitted, limit=0)
+    with pytest.raises(FitError, match="outside"):
+        fitting.next_counts(fitted, candidates=[33])
+
+
+def test_next_counts_need_four_points():
+    with pytest.raises(FitError, match="4 points or more"):
+        fitting.next_counts(fitting.fit_noise(equation_points([1, 8, 32]), VIN, L))
