@@ -8,6 +8,7 @@
 #   make qa         own QA of the CI sample against the kit and direct ngspice runs, build/qa/typ
 #                   and build/report (QA_LIB=build/lib/typ/aspen_bounce_typ.lib for the whole cell list)
 #   make bench      a cold build of the CI sample, timed (BENCH_CELLS=config/cells.txt for all five)
+#   make ssn        the switching-noise study at typ, build/report/ssn.md (ssn-sample: the CI sample)
 
 PYTHON ?= python3
 CORNERS ?= typ
@@ -21,14 +22,14 @@ DATE := $(shell date +%F)
 VENV := .venv
 PY := $(VENV)/bin/python
 SETUP := $(VENV)/.installed
-SOURCES := $(filter-out aspen_bounce/qa/% aspen_bounce/bench.py aspen_bounce/decks/qa_%,$(wildcard aspen_bounce/*.py aspen_bounce/decks/*.j2))
+SOURCES := $(filter-out aspen_bounce/qa/% aspen_bounce/bench.py aspen_bounce/ssn% aspen_bounce/decks/qa_% aspen_bounce/decks/ssn%,$(wildcard aspen_bounce/*.py aspen_bounce/decks/*.j2))
 export PDK := ihp-sg13g2
 
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set; it must hold the ihp-sg13g2 kit)
 endif
 
-.PHONY: all test sample netlist signoff qa bench check clean
+.PHONY: all test sample netlist signoff qa bench ssn ssn-sample check clean
 .DELETE_ON_ERROR:
 
 all: $(foreach corner,$(CORNERS),build/lib/$(corner)/aspen_bounce_$(corner).lib)
@@ -63,6 +64,12 @@ signoff: sample netlist
 
 qa: $(QA_LIB) config/qa.toml
 	$(PY) -m aspen_bounce.qa --lib $< --corner typ --out build/qa/typ --report build/report $(if $(WORKERS),--workers $(WORKERS))
+
+ssn: $(SETUP)
+	$(PY) -m aspen_bounce.ssn_study --out build/ssn --report build/report $(if $(WORKERS),--workers $(WORKERS))
+
+ssn-sample: $(SETUP)
+	$(PY) -m aspen_bounce.ssn_study --sample --out build/ssn/sample --report build/report/sample $(if $(WORKERS),--workers $(WORKERS))
 
 bench: $(SETUP)
 	$(PY) -m aspen_bounce.bench --cells $(BENCH_CELLS) $(if $(WORKERS),--workers $(WORKERS))

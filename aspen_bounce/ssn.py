@@ -21,8 +21,11 @@ NS, PS, PF, NF = 1e-9, 1e-12, 1e-12, 1e-9
 SETTLE_SHARE = 0.02
 # Die vdd minus vss must stay within this share of vdd
 CORE_SHARE = 0.10
-# It starts where it last rises through this share of its peak before the peak
-ONSET_SHARE = 0.05
+# T is the 10% to 90% rise of It over 0.8, the time a straight ramp from zero to the peak takes. A weak
+# driver's current reaches a plateau with ripple on it, where the time of the peak itself is arbitrary.
+LOW_SHARE, HIGH_SHARE = 0.1, 0.9
+# The free ring starts once It has fallen back to this share of its peak
+FREE_SHARE = 0.5
 # Full periods of the free ring that the period is averaged over, at most
 RING_PERIODS = 3
 # The free ring's level is the median of the run's last stretch of this length
@@ -272,18 +275,33 @@ def rising_crossings(times, wave, level, start, stop):
     return found
 
 
-def onset(times, current, peak_value, peak_time, start):
-    """Where the current last rises through ONSET_SHARE of its peak before the peak."""
-    found = rising_crossings(times, current, ONSET_SHARE * peak_value, start, peak_time)
-    if not found:
-        raise SsnError(f"the return current does not rise through {ONSET_SHARE:.0%} of its peak before it")
-    return found[-1]
+def falling_crossings(times, wave, level, start, stop):
+    return rising_crossings(times, [-value for value in wave], -level, start, stop)
+
+
+def rise_time(times, current, peak_value, start, stop):
+    """T of equation 1.2: (t90 - t10) / 0.8, where t90 is the first rise of the current through 90% of its
+    peak and t10 its last rise through 10% before that, so a bump before the onset does not count."""
+    high = rising_crossings(times, current, HIGH_SHARE * peak_value, start, stop)
+    if not high:
+        raise SsnError(f"the current does not rise through {HIGH_SHARE:.0%} of its peak")
+    low = rising_crossings(times, current, LOW_SHARE * peak_value, start, high[0])
+    if not low:
+        raise SsnError(f"the current does not rise through {LOW_SHARE:.0%} of its peak before {HIGH_SHARE:.0%}")
+    return (high[0] - low[-1]) / (HIGH_SHARE - LOW_SHARE)
+
+
+def free_start(times, current, peak_value, peak_time, stop):
+    """Where the forced part ends: the current back below FREE_SHARE of its peak after the peak, or the
+    peak itself where it stays above (a weak driver's plateau, whose ripple is the ring)."""
+    found = falling_crossings(times, current, FREE_SHARE * peak_value, peak_time, stop)
+    return found[0] if found else peak_time
 
 
 def ring_period(times, wave, start, stop):
-    """Period of the free ring of a wave after start (the return current's peak), from its rising
-    crossings of its own rest level, the median of the window's last REST_SPAN. Maxima before start
-    (a bump before the current's onset, the forced hump while it rises) never enter."""
+    """Period of the free ring of a wave after start (the end of the return current's forced part), from
+    its rising crossings of its own rest level, the median of the window's last REST_SPAN. Maxima before
+    start (a bump before the current's onset, the forced hump while it rises) never enter."""
     tail = [wave[index] for index in _window(times, max(start, stop - REST_SPAN), stop)]
     if len(tail) < 3:
         raise SsnError("the run is too short to give the ring's rest level")
@@ -296,7 +314,9 @@ def ring_period(times, wave, start, stop):
 
 
 def check_rails(values, corner, timing, where):
-    """Rest levels before each edge and at the end, and the core rails' spread over the whole run."""
+    """Rest levels before each edge, the board node at rest at the end, and the core rails' spread over
+    the whole run. Returns (the spread, the largest share of its swing that a rail is off rest at the end);
+    no edge follows the end, so the rails' state there is reported, not bounded."""
     times = values["time"]
     if times[-1] < timing.stop * (1 - 1e-6):
         raise SsnError(f"{where}: the run ends at {times[-1]:.4g} s, before {timing.stop:.4g} s")
@@ -305,7 +325,7 @@ def check_rails(values, corner, timing, where):
     for moment, board in ((timing.rise, 0.0), (timing.fall, corner.vddio), (timing.stop, 0.0)):
         for name, rest, swing in rails:
             found = _at(times, values[name], moment)
-            if abs(found - rest) > SETTLE_SHARE * swing:
+            if moment < timing.stop and abs(found - rest) > SETTLE_SHARE * swing:
                 raise SsnError(f"{where}: die {name} at {found:.4g} V at {moment / NS:.4g} ns, more than "
                                f"{SETTLE_SHARE:.0%} of {swing:g} V off its rest {rest:g} V")
         found = _at(times, values["board"], moment)
@@ -316,12 +336,13 @@ def check_rails(values, corner, timing, where):
     if spread > CORE_SHARE * corner.vdd:
         raise SsnError(f"{where}: die vdd minus vss moves by {spread * 1e3:.4g} mV, more than "
                        f"{CORE_SHARE:.0%} of vdd")
-    return spread
+    end = max(abs(_at(times, values[name], timing.stop) - rest) / swing for name, rest, swing in rails)
+    return spread, end
 
 
 def figures(values, corner, timing, where):
     """What one run shows: the ground side on the falling output edge, the supply side on the rising."""
-    spread = check_rails(values, corner, timing, where)
+    spread, end = check_rails(values, corner, timing, where)
     times = values["time"]
     fall, rise = timing.edge("fall"), timing.edge("rise")
     try:
@@ -333,8 +354,6 @@ def figures(values, corner, timing, where):
         supply, supply_time = peak(times, supplied, rise, timing.fall)
         if bounce <= 0 or current <= 0 or droop <= 0 or supply <= 0:
             raise SsnError("the bounce, droop or a peak current is not positive")
-        start = onset(times, returned, current, current_time, fall)
-        supply_start = onset(times, supplied, supply, supply_time, rise)
         ground_share = _at(times, values["i_iovss"], current_time) / current
         return {
             "bounce": bounce, "bounce_time": bounce_time - fall,
@@ -342,10 +361,11 @@ def figures(values, corner, timing, where):
             "current": current, "iovss_share": ground_share,
             "current_iovss": peak(times, values["i_iovss"], fall, timing.stop)[0],
             "current_vss": peak(times, values["i_vss"], fall, timing.stop)[0],
-            "rise_time": current_time - start,
-            "supply_current": supply, "supply_rise_time": supply_time - supply_start,
-            "period": ring_period(times, values["iovss"], current_time, timing.stop),
-            "core_spread": spread,
+            "rise_time": rise_time(times, returned, current, fall, timing.stop),
+            "supply_current": supply, "supply_rise_time": rise_time(times, supplied, supply, rise, timing.fall),
+            "period": ring_period(times, values["iovss"],
+                                  free_start(times, returned, current, current_time, timing.stop), timing.stop),
+            "core_spread": spread, "end_offset": end,
         }
     except (SsnError, KeyError) as error:
         raise SsnError(f"{where}: {error}") from None

@@ -28,7 +28,7 @@ def fit_curves(curves, corner, packages):
         inductance = packages[package].inductance
         ground = [(count, found["bounce"], found["current"]) for count, found in sorted(runs.items())]
         supply = [(count, found["droop"], found["supply_current"]) for count, found in sorted(runs.items())]
-        fitted[(cell, package)] = {side: fit.fit_bounce(points, corner.vddio, inductance)
+        fitted[(cell, package)] = {side: fit.fit_noise(points, corner.vddio, inductance)
                                    for side, points in (("ground", ground), ("supply", supply))}
     return fitted
 
@@ -46,8 +46,7 @@ def study_runs(runner, study, settings, corner, packages, netlist_text, group_te
         fitted = fit_curves(curves, corner, packages)
         more = []
         for (cell, package), runs in curves.items():
-            for count in fit.next_counts(fitted[(cell, package)]["ground"], sorted(runs),
-                                         range(1, max(study.counts) + 1), study.extra):
+            for count in fit.next_counts(fitted[(cell, package)]["ground"], limit=study.extra):
                 more.append(ssn.Bench(cell, packages[package], count, settings))
         for bench, figures in ssn.run_figures(runner, more, corner, netlist_text, group_text,
                                               label="ssn further counts").items():
@@ -59,18 +58,18 @@ def value_checks(runner, study, settings, corner, packages, netlist_text, group_
     """Every comparison of the second computations, and the figures they were made from."""
     package = packages[ssn_checks.CHECK_PACKAGE]
     point = ssn.Bench(ssn_checks.CHECK_CELL, package, ssn_checks.CHECK_COUNT, settings)
-    largest = max(study.counts)
-    ring_bench = replace(point, count=largest)
+    largest = replace(point, count=max(study.counts))
     copies = replace(point, count=study.group_check, group=False)
     group = replace(point, count=study.group_check)
     decks = [ssn_checks.hand_deck(netlist_text, settings, package),
              ssn.deck(point, corner, netlist_text, group_text, loaded=False),
-             ssn.deck(ring_bench, corner, netlist_text, group_text, ac=ssn_checks.AC_SWEEP),
-             ssn.deck(copies, corner, netlist_text, group_text)]
+             ssn.deck(point, corner, netlist_text, group_text, ac=ssn_checks.AC_SWEEP),
+             ssn.deck(copies, corner, netlist_text, group_text),
+             ssn.deck(largest, corner, netlist_text, group_text, ac=ssn_checks.AC_SWEEP)]
     known = curves.get((point.cell, package.name), {})
-    wanted = {bench: None for bench in (point, ring_bench, group) if bench.count not in known}
+    wanted = {bench: None for bench in (point, largest, group) if bench.count not in known}
     results = runner.run(decks, label="ssn checks")
-    hand, unloaded, ac, explicit = results
+    hand, unloaded, ac, explicit, ac_largest = results
     extra = ssn.run_figures(runner, list(wanted), corner, netlist_text, group_text, label="ssn check points")
 
     def figures_of(bench):
@@ -84,11 +83,13 @@ def value_checks(runner, study, settings, corner, packages, netlist_text, group_
         raise ssn.SsnError(f"{decks[1].name}: the run ends at {unloaded['time'][-1]:.4g} s, before {timing.stop:.4g} s")
     comparisons = ssn_checks.compare_hand(figures_of(point), hand)
     comparisons.append(ssn_checks.compare_charge(loaded_values, unloaded, point, corner))
-    comparisons.append(ssn_checks.compare_ring(figures_of(ring_bench)["period"], ac, decks[2].name))
+    comparisons.append(ssn_checks.compare_ring(figures_of(point)["period"], ac, decks[2].name))
     comparisons += ssn_checks.compare_group(figures_of(group),
                                             ssn.figures(explicit, corner, timing, decks[3].name))
-    return comparisons, {"ring_count": largest, "group_count": study.group_check,
-                         "ac_impedance": ac["peak_impedance"], "hand": hand}
+    beside = ssn_checks.compare_ring(figures_of(largest)["period"], ac_largest, decks[4].name)
+    return comparisons, {"ring_count": point.count, "group_count": study.group_check,
+                         "ac_impedance": ac["peak_impedance"], "hand": hand,
+                         "largest": {"count": largest.count, "period": beside.study, "ac_period": beside.other}}
 
 
 def saturation_currents(runner, cells, corner, netlist_text):
@@ -106,10 +107,14 @@ def saturation_currents(runner, cells, corner, netlist_text):
 # Report
 
 def _fit_record(result):
+    kind, count, residual = result.worst
     return {"k": result.k, "k_error": result.k_error, "vt": result.vt, "vt_error": result.vt_error,
-            "rise_time": result.rise_time, "rise_time_error": result.rise_time_error,
-            "residuals": {str(count): list(pair) for count, pair in result.residuals.items()},
-            "worst_residual": result.worst_residual}
+            "rise_time": result.t, "rise_time_error": result.t_error,
+            "vn_residuals": {str(count): value for count, value in result.vn_residuals.items()},
+            "it_residuals": {str(count): value for count, value in result.it_residuals.items()},
+            "worst": {"kind": kind, "count": count, "residual": residual}, "bounded": list(result.bounded),
+            "vn_worst": max(result.vn_residuals.values(), key=abs),
+            "it_worst": max(result.it_residuals.values(), key=abs)}
 
 
 def study_record(curves, fitted, saturation, comparisons, checks, settings, packages, corner, run):
@@ -150,9 +155,8 @@ def _plots(record, report_dir, corner):
                 points = axis.plot(counts, [curve["runs"][str(count)][key] * 1e3 for count in counts], "o",
                                    label=curve["package"])
                 dense = [1 + step * (max(counts) - 1) / 100 for step in range(101)]
-                model = [fit.bounce_model(count, fitted["k"], fitted["vt"], fitted["rise_time"],
-                                          corner.vddio, record["packages"][curve["package"]]["l_h"]) * 1e3
-                         for count in dense]
+                model = fit.noise_model(dense, fitted["k"], fitted["vt"], fitted["rise_time"], corner.vddio,
+                                        record["packages"][curve["package"]]["l_h"]) * 1e3
                 axis.plot(dense, model, "-", color=points[0].get_color(), linewidth=0.8)
         for axis, title in ((axes[0], "iovss bounce"), (axes[1], "iovdd droop")):
             axis.set_xscale("log", base=2)
@@ -207,9 +211,9 @@ def report_text(record, plots):
               "The bounce is the peak of die iovss against board ground after the falling output edge, the droop "
               "the peak drop of die iovdd after the rising one. It is the return current summed over the iovss "
               "and vss package inductors, since die vss, tied to iovss through each pad's substrate taps, is a "
-              "second return, and the iovss share is taken at its peak. T runs from where It last rises through "
-              "5% of its peak to the peak. The ringing period is read from the bounce's free ring after It has "
-              "peaked. Every run held die vdd minus vss within 10% of vdd and had its rails back within 2% of "
+              "second return, and the iovss share is taken at its peak. T is the 10% to 90% rise of It over 0.8, "
+              "the time a straight ramp from zero to the peak takes. The ringing period is read from the bounce's "
+              "free ring once It has fallen back to half its peak. Every run held die vdd minus vss within 10% of vdd and had its rails back within 2% of "
               "their swing before each edge.", "",
               "| cell | package | N | bounce (mV) | droop (mV) | It (mA) | iovss share | T (ns) | period (ns) | "
               "vdd - vss spread (mV) |", "|---|---|---|---|---|---|---|---|---|---|"]
@@ -218,6 +222,12 @@ def report_text(record, plots):
             lines.append(f"| {curve['cell']} | {curve['package']} | {count} | {_milli(found['bounce'])} | "
                          f"{_milli(found['droop'])} | {_milli(found['current'])} | {found['iovss_share']:.0%} | "
                          f"{_nano(found['rise_time'])} | {_nano(found['period'])} | {_milli(found['core_spread'])} |")
+
+    ends = [(found["end_offset"], curve["cell"], curve["package"], count)
+            for curve in record["curves"] for count, found in curve["runs"].items()]
+    share, cell, package, count = max(ends)
+    lines += ["", f"No edge follows the end of a run, so the rails there are reported and not bounded: the "
+              f"largest offset from rest was {share:.1%} of a rail's swing, at {cell} in {package} with N = {count}."]
 
     lines += ["", "## Equation 1.3", "",
               "Vn = a + b - sqrt((a + b)^2 - a^2) with a = Vin - Vt and b = T / (n k L), fitted together with "
@@ -230,12 +240,14 @@ def report_text(record, plots):
               "(Vn, It) | k/2 (Vin - Vt)^2 (mA) | DC saturation current (mA) |",
               "|---|---|---|---|---|---|---|---|---|---|"]
     for curve in record["curves"]:
-        measured = [found["rise_time"] for found in curve["runs"].values()]
         for side, result in curve["fits"].items():
-            worst = result["worst_residual"]
+            measured = [found["rise_time" if side == "ground" else "supply_rise_time"]
+                        for found in curve["runs"].values()]
+            worst = (result["vn_worst"], result["it_worst"])
             model_current = result["k"] / 2 * (record["vin"] - result["vt"]) ** 2
             lines.append(f"| {curve['cell']} | {curve['package']} | {side} | {result['k'] * 1e3:.2f} ± "
-                         f"{result['k_error'] * 1e3:.2f} | {result['vt']:.3f} ± {result['vt_error']:.3f} | "
+                         f"{result['k_error'] * 1e3:.2f} | {result['vt']:.3f} ± {result['vt_error']:.3f}"
+                         f"{' (on its bound)' if 'vt' in result['bounded'] else ''} | "
                          f"{_nano(result['rise_time'])} ± {_nano(result['rise_time_error'])} | "
                          f"{_nano(min(measured))} to {_nano(max(measured))} | {worst[0]:+.1%}, {worst[1]:+.1%} | "
                          f"{_milli(model_current)} | {_milli(record['saturation_current'][curve['cell']])} |")
@@ -253,6 +265,11 @@ def report_text(record, plots):
         scale, unit = {"V": (1e3, "mV"), "A": (1e3, "mA"), "s": (1e9, "ns"), "C": (1e12, "pC")}[check["unit"]]
         lines.append(f"| {check['name']} | {check['study'] * scale:.4g} {unit} | {check['other'] * scale:.4g} {unit} | "
                      f"{check['error']:+.2%} | {check['limit']:.0%} |")
+    largest = record["check_runs"]["largest"]
+    lines += ["", f"At the study's largest N = {largest['count']} the same cell and package ring at "
+              f"{_nano(largest['period'])} ns after It has fallen back, where the small-signal run's impedance peak "
+              f"at die iovss lies at a period of {_nano(largest['ac_period'])} ns. This is a comparison without a "
+              "pass mark: with many drivers the ring after the edge is no longer the die node's own mode."]
     lines += ["", "Plots: " + ", ".join(path.name for path in plots) + "."]
     return "\n".join(lines) + "\n"
 
@@ -317,9 +334,9 @@ def main(argv=None):
         print(f"ssn check {comparison.name}: {result}, {comparison.error:+.2%} (bound {comparison.limit:.0%})")
     for (cell, package), sides in fitted.items():
         ground = sides["ground"]
+        kind, count, residual = ground.worst
         print(f"ssn fit {cell} {package}: k {ground.k * 1e3:.2f} mA/V^2, Vt {ground.vt:.3f} V, "
-              f"T {ground.rise_time * 1e9:.3f} ns, worst residual {ground.worst_residual[0]:+.1%} on Vn, "
-              f"{ground.worst_residual[1]:+.1%} on It")
+              f"T {ground.t * 1e9:.3f} ns, worst residual {residual:+.1%} on {kind} at N = {count}")
     print(f"ssn: wrote {args.report / 'ssn.md'}")
     return 0 if all(comparison.passed for comparison in comparisons) else 1
 

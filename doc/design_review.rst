@@ -169,12 +169,75 @@ the DIP package on the five-cell library (config/qa.toml changed in a copy, at 0
 -12 ps rising and +67 ps falling without L, 2.3% of the 2.90 ns falling path, and OpenSTA with
 the RC-only SPEF stayed within 3.4% of the RLC run on both edges.
 
+Review of the switching-noise study's plan
+------------------------------------------
+
+One reviewer read the noise study's plan against the requirements with a small linear model of
+the package and tie network, and explicit-copy probes in ngspice followed (the shared design
+review's rows 12 to 16, 20 and 21). The study's figures below are from ``make ssn`` (the full
+run named in reports/ssn_typ.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 27 48
+
+   * - #
+     - Finding
+     - Fix
+     - Covered by
+   * - 12
+     - Die vss is a second ground return through each pad's substrate taps.
+     - It is the sum of the iovss and vss inductor currents, and the iovss share is reported
+       at every N.
+     - The study's measures (``tests/test_ssn.py::test_figures_of_a_switching_run``). In the
+       full run the iovss share falls with N, for Out30mA in DIP from 92% at N = 1 to 58% at
+       N = 32, so fitting the iovss current alone would have taken up to 42% too little.
+   * - 13
+     - Without core decoupling die vdd minus vss collapses during a large bounce.
+     - Core decoupling between die vdd and vss as a config key (30 nF), and a run whose vdd
+       minus vss moves by more than 10% of vdd fails.
+     - ``tests/test_ssn.py::test_core_rails_just_past_ten_percent``; the largest spread in the
+       full run was 72 mV of the 120 mV limit (InOut30mA, PGA1, N = 32).
+   * - 14
+     - A bounce check from the run's own R I + L dI/dt can't see a wrong edge or window.
+     - A deck written apart from the template whose measures select the falling c2p edge.
+     - aspen_bounce/decks/ssn_check_pga2_n4.sp, run by ``make ssn`` and by ``make ssn-sample``
+       in CI, and ``tests/test_ssn_checks.py`` (each figure just inside and just past 5%, a
+       bounce before the edge or not positive).
+   * - 15
+     - Sampling by propagated parameter error crowds N = 32.
+     - Further N are ranked by leave-one-out model error among the integers not yet run, three
+       at most a curve.
+     - ``tests/test_fit.py::test_next_counts_go_to_the_kink`` and
+       ``test_next_counts_follow_the_kink_either_way``; the full run picked, for Out30mA in
+       PGA1, N = 3, 23 and 27.
+   * - 16
+     - The budget priced runs of two pads as one.
+     - The group form: one instance with mult = N costs about one pad, held against explicit
+       copies within 1%.
+     - ``tests/test_netlist.py`` (the group netlist against one pad), the group-form check of
+       ``make ssn`` at N = 8 and of CI at N = 4 (both agreed to 0.00%), and the CI time on two
+       cores in each closing note.
+   * - 20
+     - The first two maxima of the whole bounce are not the ringing period.
+     - The period is read from the free ring once the return current has fallen back.
+     - ``tests/test_ssn.py::test_ring_period_skips_the_bump_and_the_forced_hump`` (a wave with a
+       bump before the onset and a forced hump); in CI the period at N = 4 in PGA2 (0.358 ns)
+       lies 4.7% from the small-signal impedance peak (bound 15%).
+   * - 21
+     - The core decoupling rings with the vdd and vss package inductors.
+     - Decoupling sized at N = 32 with a damping resistance (30 nF, 0.3 Ohm), and a run fails
+       when a rail is more than 2% of its swing off rest before the next edge; the edges are
+       80 ns apart.
+     - ``tests/test_ssn.py::test_rails_just_past_two_percent_before_an_edge``; the sizing runs
+       are in README (Switching noise), and every run of the full study passed the check.
+
 Second review
 -------------
 
 A second reading of the plan, with nothing simulated, raised three cases about the
-switching-noise study. That study is not built yet, so each case is kept as a rule in the row of
-signoff/pending that the study must meet.
+switching-noise study. Cases 1 and 2 are met by the switching-noise bench and its second
+computations. Case 3 waits for the pushout and is kept as a rule in its row of signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -195,16 +258,21 @@ signoff/pending that the study must meet.
        gave the unbounced delay within 0.1 ps. The run lifted the rails together, so it shows
        the reference error and not how far die vss follows iovss in an N-driver bench. The
        decks are in doc/review/ (run from that folder with the kit's .spiceinit beside them).
-     - c2p is driven from a source referenced to on-die vdd and vss and timed between those
-       rails: ``plan:study:ssn_core_reference``.
+     - Met. The switching-noise bench drives c2p from a source stacked on die vss that swings
+       to die vdd and takes times at its 50% point between those rails
+       (``tests/test_ssn.py::test_deck_drives_c2p_from_the_die_rails``); the study's runs are
+       in build/report/ssn.md (make ssn).
    * - 2
      - Bounce, inductor current, pushout and quiet-driver amplitude have no one-point check,
        so a peak-to-peak or wrong-edge measure could ship wrong by a factor of 2.
-     - Not built yet.
-     - One-point checks against a deck written apart from the template, whose measures
-       select the falling edge, bounded well inside a factor of 2. R I + L dI/dt across the
-       package is the run's own circuit law and no check (design review row 14):
-       ``plan:study:ssn_value_checks``.
+     - Met for bounce, return current, T and the ringing period; pushout and the quiet-driver
+       amplitude come with their own studies (``plan:study:pushout``, ``plan:study:quiet_driver``).
+     - At Out30mA in PGA2: aspen_bounce/decks/ssn_check_pga2_n4.sp, four explicit copies
+       written apart from the template whose measures select the falling c2p edge (bounce, It
+       and T within 5%, the bounce positive and after that edge), the return charge against
+       the charge the edge moves (20%), and the ringing period against the impedance peak of
+       a small-signal run (15%), each run by ``make ssn`` and ``make ssn-sample`` in CI, with
+       each limit held just inside and just past in ``tests/test_ssn_checks.py``.
    * - 3
      - Pushout taken against one output switching in the same package is zero at N = 1, so
        library delay plus pushout misses the single-output part.

@@ -68,8 +68,8 @@ def test_ring_period_skips_the_bump_and_the_forced_hump():
     values = switching_run(period=0.35 * NS)
     found = ssn.figures(values, TYP, TIMING, "test")
     assert found["period"] == close(0.35 * NS, rel=0.01)
-    # T runs from the current's 5% point, so a linear 1 ns rise reads 0.95 ns
-    assert found["rise_time"] == close(0.95 * NS, rel=0.02)
+    # T is the 10-90% rise over 0.8, so a straight 1 ns rise from zero reads 1 ns
+    assert found["rise_time"] == close(1.0 * NS, rel=0.02)
 
 
 @pytest.mark.parametrize("period", [0.35 * NS, 0.84 * NS])
@@ -102,6 +102,24 @@ def test_peak_with_no_sample_in_the_window_fails():
         ssn.peak([0.0, 1.0], [1.0, 2.0], 1.5, 1.8)
 
 
+def test_rise_time_of_a_plateau_with_ripple_ignores_where_the_ripple_peaks():
+    times = [index * 1e-11 for index in range(2001)]
+    # 1 ns ramp to 10 mA, then a plateau with a 4% ripple whose highest crest comes 12 ns later
+    current = [min(time / 1e-9, 1.0) * 0.01 * (1 + (0.04 * math.sin(2 * math.pi * time / 0.4e-9) * time / 20e-9
+                                                  if time > 1e-9 else 0.0)) for time in times]
+    peak, _ = ssn.peak(times, current, 0.0, times[-1])
+    # The highest crest is 4% over the plateau near 20 ns; the ramp crosses 10% and 90% of it at 0.104
+    # and 0.936 ns, so T reads 1.04 ns rather than the 20 ns to that crest
+    assert peak == close(0.0104, rel=1e-3)
+    assert ssn.rise_time(times, current, peak, 0.0, times[-1]) == close(1.04 * NS, rel=1e-3)
+
+
+def test_rise_time_needs_both_crossings():
+    times = [index * 1e-11 for index in range(100)]
+    with pytest.raises(ssn.SsnError, match="does not rise through 90%"):
+        ssn.rise_time(times, [0.0] * 100, 1.0, 0.0, times[-1])
+
+
 def test_a_wave_with_no_free_ring_fails():
     times = [index * 1e-11 for index in range(1000)]
     flat = [0.0] * 1000
@@ -117,7 +135,7 @@ def test_core_rails_just_past_ten_percent(share, passes):
     middle = len(values["time"]) // 2
     values["vss"][middle] -= share * TYP.vdd
     if passes:
-        assert ssn.check_rails(values, TYP, TIMING, "test") == close(abs(share) * TYP.vdd, rel=1e-6)
+        assert ssn.check_rails(values, TYP, TIMING, "test")[0] == close(abs(share) * TYP.vdd, rel=1e-6)
     else:
         with pytest.raises(ssn.SsnError, match="vdd minus vss moves"):
             ssn.check_rails(values, TYP, TIMING, "test")
@@ -131,17 +149,21 @@ def test_rails_just_past_two_percent_before_an_edge(rail, swing, share, passes, 
     time = getattr(TIMING, moment)
     index = round(time / TIMING.sample)
     values[rail][index] += share * swing
-    if passes:
+    if moment == "stop":
+        # No edge follows the end, so a rail off rest there is reported and not bounded
+        assert ssn.check_rails(values, TYP, TIMING, "test")[1] == close(abs(share), rel=1e-6)
+    elif passes:
         ssn.check_rails(values, TYP, TIMING, "test")
     else:
         with pytest.raises(ssn.SsnError, match=f"die {rail} at .* off its rest"):
             ssn.check_rails(values, TYP, TIMING, "test")
 
 
-def test_board_node_not_settled_fails():
+@pytest.mark.parametrize("moment, level", [("fall", 0.9 * 3.3), ("stop", 0.021 * 3.3)])
+def test_board_node_not_settled_fails(moment, level):
     values = quiet_run()
-    index = round(TIMING.fall / TIMING.sample)
-    values["board"][index] = 0.9 * TYP.vddio
+    index = round(getattr(TIMING, moment) / TIMING.sample)
+    values["board"][index] = level
     with pytest.raises(ssn.SsnError, match="board node .* not settled"):
         ssn.check_rails(values, TYP, TIMING, "test")
 

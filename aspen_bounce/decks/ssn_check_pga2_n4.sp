@@ -72,9 +72,12 @@ meas tran bounce max v(die_gnd) from=81.0625n to=161n
 meas tran bounce_at max_at v(die_gnd) from=81.0625n to=161n
 meas tran current max back from=81.0625n to=161n
 meas tran current_at max_at back from=81.0625n to=161n
-let onset_level = 0.05 * current
-meas tran onset when back=$&onset_level rise=last from=81.0625n to=$&current_at
-let rise_time = current_at - onset
+* T is the 10% to 90% rise of the current over 0.8, as a straight ramp from zero to the peak takes
+let high_level = 0.9 * current
+let low_level = 0.1 * current
+meas tran high_at when back=$&high_level rise=1 from=81.0625n
+meas tran low_at when back=$&low_level rise=last from=81.0625n to=$&high_at
+let rise_time = (high_at - low_at) / 0.8
 let bounce_after = bounce_at - 81.0625e-9
 echo "bounce = $&bounce"
 echo "bounce_after = $&bounce_after"

@@ -1,0 +1,130 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from aspen_bounce import ssn, ssn_checks
+from aspen_bounce.config import Corner, Package
+from tolerance import close
+
+ROOT = Path(__file__).parents[1]
+TYP = Corner("typ", "tt", 1.2, 3.3, 25.0, "sg13g2_io_typ_1p2V_3p3V_25C")
+NETLIST = (ROOT / "netlist" / "sg13g2_io.sp").read_text()
+PGA2 = Package("PGA2", 2e-9, 2e-12, 2e-3)
+TIMING = ssn.Timing(rise=1e-9, gap=80e-9, slew=0.1e-9, step=2e-12, sample=10e-12)
+SETTINGS = ssn.Settings(board_load=10e-12, shared=1, decoupling_capacitance=30e-9, decoupling_resistance=0.3,
+                        timing=TIMING)
+STUDY = {"bounce": 0.2347, "current": 0.1031, "rise_time": 1.448e-9}
+
+
+@pytest.mark.parametrize("factor, passes", [(1.051, False), (0.949, False), (1.049, True), (0.951, True)])
+@pytest.mark.parametrize("key, position", [("bounce", 0), ("current", 1), ("rise_time", 2)])
+def test_deck_written_apart_just_past_five_percent(factor, passes, key, position):
+    hand = dict(STUDY, bounce_after=0.9e-9)
+    hand[key] = STUDY[key] / factor
+    comparisons = ssn_checks.compare_hand(STUDY, hand)
+    assert [comparison.name for comparison in comparisons] == ["bounce", "peak return current", "rise time T"]
+    assert comparisons[position].error == close(factor - 1)
+    assert [comparison.passed for comparison in comparisons] == [passes if index == position else True
+                                                                 for index in range(3)]
+
+
+@pytest.mark.parametrize("share, passes", [(0.051, False), (-0.051, False), (0.049, True), (-0.049, True)])
+def test_every_comparison_just_past_its_limit(share, passes):
+    for limit in (ssn_checks.HAND_SHARE, ssn_checks.CHARGE_SHARE, ssn_checks.RING_SHARE, ssn_checks.GROUP_SHARE):
+        scaled = share / 0.05 * limit
+        comparison = ssn_checks.Comparison("figure", 1 + scaled, 1.0, limit)
+        assert comparison.passed is passes
+
+
+@pytest.mark.parametrize("bounce, after", [(0.23, -0.1e-9), (-0.23, 0.9e-9), (0.0, 0.9e-9)])
+def test_a_bounce_before_the_falling_edge_or_not_positive_fails(bounce, after):
+    hand = {"bounce": bounce, "bounce_after": after, "current": 0.1, "rise_time": 1.4e-9}
+    with pytest.raises(ssn_checks.CheckError, match="must be positive and peak after the falling c2p edge"):
+        ssn_checks.compare_hand(STUDY, hand)
+
+
+def test_a_missing_value_of_the_deck_written_apart_fails():
+    with pytest.raises(ValueError, match="no value rise_time"):
+        ssn_checks.compare_hand(STUDY, {"bounce": 0.2, "bounce_after": 1e-9, "current": 0.1})
+
+
+def test_deck_written_apart_states_the_study_bench():
+    deck = ssn_checks.hand_deck(NETLIST, SETTINGS, PGA2)
+    assert ".subckt sg13g2_IOPadOut30mA" in deck.text and "* subcircuits" not in deck.text
+    assert deck.expected == list(ssn_checks.CHECK_NAMES)
+    # Four explicit copies, none rendered from the bench's template
+    assert [line.split()[0] for line in deck.text.splitlines() if line.endswith(" sg13g2_IOPadOut30mA")
+            and line.startswith("x")] == ["x1", "x2", "x3", "x4"]
+
+
+@pytest.mark.parametrize("change, name", [({"board_load": 20e-12}, "cboard"),
+                                          ({"decoupling_resistance": 1.0}, "rdec"),
+                                          ({"decoupling_capacitance": 10e-9}, "cdec")])
+def test_deck_written_apart_refuses_another_bench(change, name):
+    import dataclasses
+    with pytest.raises(ssn_checks.CheckError, match=f"another bench .*{name}"):
+        ssn_checks.hand_deck(NETLIST, dataclasses.replace(SETTINGS, **change), PGA2)
+    with pytest.raises(ssn_checks.CheckError, match="another bench .*lpkg"):
+        ssn_checks.hand_deck(NETLIST, SETTINGS, Package("PGA1", 5e-9, 5e-12, 2e-3))
+
+
+def test_spice_numbers():
+    assert ssn_checks.spice_number("30n") == close(30e-9)
+    assert ssn_checks.spice_number("2meg") == close(2e6)
+    assert ssn_checks.spice_number("0.3") == close(0.3)
+    with pytest.raises(ssn_checks.CheckError):
+        ssn_checks.spice_number("3x")
+
+
+def charge_run(charge, start, stop, sample=1e-11):
+    """A return current that carries the given charge as a square pulse inside [start, stop]."""
+    count = int(round(stop / sample)) + 1
+    times = [index * sample for index in range(count)]
+    width = 2e-9
+    level = charge / width
+    current = [level if start + 1e-9 <= time < start + 1e-9 + width else 0.0 for time in times]
+    return {"time": times, "i_iovss": [0.75 * value for value in current], "i_vss": [0.25 * value for value in current]}
+
+
+def test_return_charge_against_a_hand_calculation():
+    bench = ssn.Bench("sg13g2_IOPadOut30mA", PGA2, 4, SETTINGS)
+    start, stop = TIMING.edge("fall"), TIMING.stop
+    # 4 pads x 3.3 V x (10 pF board + 2 pF path) = 158.4 pC, plus 20 pC with the pads open
+    loaded = charge_run(178.4e-12, start, stop)
+    unloaded = charge_run(20e-12, start, stop)
+    comparison = ssn_checks.compare_charge(loaded, unloaded, bench, TYP)
+    assert comparison.other == close(178.4e-12, rel=1e-9)
+    assert comparison.study == close(178.4e-12, rel=2e-3)
+    assert comparison.passed
+    halved = ssn_checks.compare_charge(charge_run(89.2e-12, start, stop), unloaded, bench, TYP)
+    assert not halved.passed
+
+
+def test_return_charge_that_is_not_positive_fails():
+    with pytest.raises(ssn_checks.CheckError, match="carries"):
+        ssn_checks.carried_charge(charge_run(-1e-12, 0, 10e-9), 0, 10e-9)
+
+
+def test_ring_against_the_impedance_peak():
+    assert ssn_checks.compare_ring(0.36e-9, {"peak_frequency": 1 / 0.36e-9}).error == close(0.0, absolute=1e-12)
+    assert not ssn_checks.compare_ring(0.36e-9, {"peak_frequency": 1 / 0.72e-9}).passed
+    assert not ssn_checks.compare_ring(0.72e-9, {"peak_frequency": 1 / 0.36e-9}).passed
+    with pytest.raises(ssn_checks.CheckError, match="impedance peak"):
+        ssn_checks.compare_ring(0.36e-9, {"peak_frequency": 0.0})
+
+
+def test_group_form_against_copies():
+    copies = {"bounce": 0.2, "current": 0.1, "period": 0.36e-9}
+    assert all(comparison.passed for comparison in ssn_checks.compare_group(dict(copies), copies))
+    for key in copies:
+        assert not all(comparison.passed for comparison in ssn_checks.compare_group(
+            dict(copies, **{key: copies[key] * 1.0101}), copies))
+
+
+def test_quasi_period_of_equation_3_3():
+    # R = 1 mOhm, L = 5 nH, C = 1 pF: R^2 - 4L/C = -2.0e4 Ohm^2 and T_d' = 0.4443 ns
+    thesis = Package("thesis", 5e-9, 1e-12, 1e-3)
+    assert ssn_checks.quasi_period(thesis) == close(0.4443e-9, rel=1e-3)
+    assert ssn_checks.quasi_period(Package("damped", 5e-9, 1e-12, 150.0)) is None
+    assert ssn_checks.quasi_period(Package("inside", 5e-9, 1e-12, 141.0)) > 0

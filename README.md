@@ -68,6 +68,9 @@ pads, and CI runs it before signoff.
 | build/qa/typ/kit_errors.csv | every written delay and slew entry against the kit's table at the same point |
 | build/report/qa_typ.md, qa_*_typ.png | a copy of the QA summary with the run that made it, and histograms of the kit and unseen-point errors |
 | reports/qa_typ.md | the committed copy of that summary for the release library |
+| build/report/ssn.md, ssn_CELL_typ.png | the switching-noise study: figures per cell, package and N, the equation 1.3 fits and the second computations, with a plot per driver cell |
+| build/ssn/ssn_typ.json | every figure of the study, its fits and its checks |
+| reports/ssn_typ.md | the committed copy of the study's report |
 | build/cache/KEY.json | ngspice results, keyed on the deck, its models, .spiceinit, OSDI files and `ngspice -v` |
 | liberty/typ/*.lib | committed sample of the CI build, held equal to it by signoff's rebuilt check |
 
@@ -190,6 +193,87 @@ tables, because a search depends only on its own results and the first cell's ta
 order in which the workers finish. The high side sits near the full swing (3.26 to
 3.30 V at the floor, 3.01 V at 20 ns), because p2c falls only once the pad is below the
 receiver's switching point near 0.59 V.
+
+## Switching noise
+
+`make ssn` runs the study of simultaneous switching noise at typ (`python -m aspen_bounce.ssn_study`,
+settings in config/ssn.toml) and writes build/report/ssn.md. `make ssn-sample` runs the CI sample,
+Out30mA in PGA2 at N = 1, 2 and 4 with every check, into build/report/sample. CI runs it after
+`make qa`, and any check that misses makes it exit non-zero.
+
+The bench (aspen_bounce/decks/ssn.sp.j2, aspen_bounce/ssn.py) places N output pads of one cell on
+one die iovss and one die iovdd node. Each die rail, vdd and vss included, reaches the board
+through its own package connection of config/packages.toml, a series R and L with C from the die
+node to board ground, and each pad drives its own signal path of the same set into 10 pF. c2p
+comes from a source stacked on die vss that swings to die vdd, as a core driver on the same die
+would drive it, and times are taken at its 50% point between the die rails. One transient holds
+both edges: c2p rises at 1 ns and falls 80 ns later, and the run ends 80 ns after that. The step
+is at most 2 ps, so the shortest free ring (0.36 ns in PGA2) gets 180 steps a period, and the
+waves are written on a 10 ps grid. The gap is set by DIP at N = 32, where the iovdd connection
+rings with the 320 pF of board load near 9 ns and was still 2.6% of vddio off rest 40 ns after
+the rising edge.
+
+The N drivers of a group are one instance of the group netlist with mult = N and their path
+scaled to R/N, L/N, N C and N times the load. The study holds this against N explicit copies of
+the plain netlist (N = 8 in `make ssn`, N = 4 in CI), within 1% on the bounce, the peak return
+current and the ringing period.
+
+| setting (config/ssn.toml) | value |
+|---|---|
+| board load | 10 pF a pad |
+| iovdd and iovss connections shared by the group | 1, the thesis's worst case |
+| core decoupling between die vdd and vss | 30 nF in series with 0.3 Ohm |
+
+Each pad ties its vss to its iovss through its substrate taps, so die vss follows the bounce and
+its package connection is a second return. Without core decoupling die vdd stays put while vss
+rises, so the decoupling is part of the bench, and it rings with the vdd and vss inductors. We
+sized it in probe runs of this bench with Out30mA at N = 32: 10 nF with 1 Ohm let die vdd minus
+vss move 178 mV in PGA1, against the 120 mV that a run may move, while 30 nF with 0.3 Ohm held
+it to 67 mV in PGA1 and 68 mV in DIP and settled within the gap. With the 14 nH of the DIP vdd
+and vss inductors the loop's damping ratio is about 0.2.
+
+A run fails when die vdd minus vss moves by more than 10% of vdd, or when a die rail or the board
+node is more than 2% of its swing (vddio for the pad rails and the board node, vdd for the core
+rails) off rest before an edge or at the end. Its figures are read from the waves in Python:
+
+| figure | definition |
+|---|---|
+| bounce | peak of die iovss against board ground after the falling c2p edge |
+| droop | peak of vddio minus die iovdd after the rising edge |
+| It | peak of the current in the iovss and vss package inductors together, with the iovss share at that peak |
+| T | the 10% to 90% rise of It over 0.8, the time a straight ramp from zero to the peak takes; the 90% point is It's first rise through it and the 10% point its last rise before that |
+| ringing period | from the bounce's rising crossings of its rest level (the median of the run's last 5 ns) once It has fallen back to half its peak, over up to three periods |
+
+The 4 mA driver's return current reaches a plateau with ripple on it, where the time of the
+highest crest is arbitrary, so T is taken from the rise itself. The period is read once the
+forced part is over because the bounce can show a small bump before the current starts and a
+forced hump while it rises, and the first two maxima of the whole wave gave 0.72 ns against a
+0.35 ns ring in PGA2 at N = 4 in the design review's probes. Where It stays above half its peak
+(the plateau), the ring is read from the peak on.
+
+Equation 1.3 of the thesis is fitted per cell and package together with equation 1.1 on the
+measured It (aspen_bounce/fit.py, scipy's least_squares on relative errors, Vin = vddio, L the
+package's), so k, Vt and T are each determined with a standard error, and the report gives the
+residual at every N. The droop is fitted with the same form on the supply current, as a
+description only, because equation 1.3 is written for the ground side. After the counts of the
+study, up to three more N a curve are run where a leave-one-out refit misses most, so the picks
+go to where the model is wrong rather than to N = 31, where the propagated error is largest.
+Beside the fit stand the measured T and the DC saturation current of one driver's output NMOS
+(pad at vddio, c2p low), without a pass mark.
+
+Each figure that signoff does not simulate is computed a second time at one point, Out30mA in
+PGA2:
+
+| check | second computation | bound |
+|---|---|---|
+| bounce, It and T at N = 4 | aspen_bounce/decks/ssn_check_pga2_n4.sp, four explicit copies written apart from the template, whose measures select the falling c2p edge; its bounce must be positive and peak after that edge | 5% |
+| return charge at N = 4 | the integral of It over the falling edge against N vddio (board load plus path capacitance) plus the charge of the same edge with the pads left open | 20% |
+| ringing period at the largest N | the impedance peak at die iovss of a small-signal run with the outputs held low | 15% |
+| group form | N explicit copies | 1% |
+
+The deck written apart states its bench in .param lines, and the study refuses to compare when
+they differ from config/ssn.toml. The report puts the quasi-period of equation 3.3 with each
+package's own L and C beside the measured periods, without a pass mark.
 
 ## Own QA
 
