@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .cells import cell as cell_definition
-from .config import ConfigError, Package
+from .config import Package
 from .spice import WAVES_FILE, Deck, render, subcircuits
 
 NS, PS, PF, NF = 1e-9, 1e-12, 1e-12, 1e-9
@@ -379,9 +379,3 @@ def run_figures(runner, benches, corner, netlist_text, group_text, label="ssn"):
     for bench, each, values in zip(benches, decks, results):
         found[bench] = figures(values, corner, bench.settings.timing, each.name)
     return found
-
-
-def package_of(packages, name):
-    if name not in packages:
-        raise ConfigError(f"package {name!r} is not in config/packages.toml ({', '.join(sorted(packages))})")
-    return packages[name]

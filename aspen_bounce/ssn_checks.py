@@ -5,7 +5,6 @@ of a small-signal run, and the group form against explicit copies."""
 import math
 import re
 from dataclasses import dataclass
-from pathlib import Path
 
 from . import measure
 from .spice import DECKS, Deck, subcircuits
@@ -151,7 +150,3 @@ def quasi_period(package):
     if resistance ** 2 >= 4 * inductance / capacitance:
         return None
     return 2 * math.pi * math.sqrt(inductance * capacitance / (1 - resistance ** 2 * capacitance / (4 * inductance)))
-
-
-def hand_deck_path():
-    return Path(DECKS) / CHECK_DECK

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import fit, ssn, ssn_checks
 from .cells import cell as cell_definition
-from .config import ConfigError, read_corners, read_packages
+from .config import read_corners, read_packages
 from .qa.report import run_record
 from .spice import Deck, Runner, SpiceError, render, stop_on_sigterm, subcircuits
 
@@ -265,6 +265,12 @@ def report_text(record, plots):
         scale, unit = {"V": (1e3, "mV"), "A": (1e3, "mA"), "s": (1e9, "ns"), "C": (1e12, "pC")}[check["unit"]]
         lines.append(f"| {check['name']} | {check['study'] * scale:.4g} {unit} | {check['other'] * scale:.4g} {unit} | "
                      f"{check['error']:+.2%} | {check['limit']:.0%} |")
+    quasi = record["packages"].get(ssn_checks.CHECK_PACKAGE, {}).get("quasi_period_s")
+    ring = next((check for check in record["checks"] if check["name"] == "ringing period"), None)
+    if quasi is not None and ring is not None:
+        lines += ["", f"Equation 3.3's quasi-period with {ssn_checks.CHECK_PACKAGE}'s own L and C is {_nano(quasi)} ns, "
+                  f"beside the {_nano(ring['study'])} ns ring and the {_nano(ring['other'])} ns of the impedance peak, "
+                  "as a comparison without a pass mark."]
     largest = record["check_runs"]["largest"]
     lines += ["", f"At the study's largest N = {largest['count']} the same cell and package ring at "
               f"{_nano(largest['period'])} ns after It has fallen back, where the small-signal run's impedance peak "

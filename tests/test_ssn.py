@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from aspen_bounce import ssn
-from aspen_bounce.config import ConfigError, Corner, Package, read_packages
+from aspen_bounce.config import Corner, Package, read_packages
 from tolerance import close
 
 ROOT = Path(__file__).parents[1]
@@ -192,13 +192,6 @@ def test_a_bench_of_no_driver_is_refused():
     for count in (0, -1, 1.5, True):
         with pytest.raises(ssn.SsnError, match="a bench holds one driver or more"):
             ssn.Bench(OUT30, PGA2, count, SETTINGS)
-
-
-def test_an_unknown_package_is_refused():
-    packages = read_packages(ROOT / "config" / "packages.toml")
-    assert ssn.package_of(packages, "PGA2").inductance == close(2e-9)
-    with pytest.raises(ConfigError, match="package 'PGA9' is not in config/packages.toml"):
-        ssn.package_of(packages, "PGA9")
 
 
 def test_group_form_scales_the_path_and_copies_do_not():

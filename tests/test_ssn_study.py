@@ -1,5 +1,3 @@
-from pathlib import Path
-
 from aspen_bounce import fit, ssn, ssn_checks, ssn_study
 from aspen_bounce.config import Corner, Package
 from tolerance import close
@@ -27,6 +25,7 @@ def test_report_of_a_study_written_in_the_test(tmp_path):
     ground = fitted[(CELL, "PGA2")]["ground"]
     assert [ground.k, ground.vt, ground.t] == close([K, VT, T], rel=1e-3)
     comparisons = [ssn_checks.Comparison("bounce", 0.2347, 0.2346, 0.05, "V"),
+                   ssn_checks.Comparison("ringing period", 0.358e-9, 0.375e-9, 0.15, "s"),
                    ssn_checks.Comparison("return charge", 202e-12, 235e-12, 0.2, "C")]
     record = ssn_study.study_record(curves, fitted, {CELL: 0.03}, comparisons, {"ring_count": 4, "group_count": 4, "largest": {"count": 8, "period": 2.3e-9, "ac_period": 0.4e-9}},
                                     SETTINGS, {"PGA2": PGA2}, TYP,
@@ -42,6 +41,8 @@ def test_report_of_a_study_written_in_the_test(tmp_path):
     assert "| PGA2 | 2 | 2 | 2 | 0.397 |" in text
     assert f"| {CELL} | PGA2 | 8 |" in text
     assert "largest offset from rest was 8.0% of a rail's swing, at sg13g2_IOPadOut30mA in PGA2 with N = 8." in text
+    assert ("Equation 3.3's quasi-period with PGA2's own L and C is 0.397 ns, beside the 0.358 ns ring and the "
+            "0.375 ns of the impedance peak") in text
     assert "At the study's largest N = 8 the same cell and package ring at 2.300 ns" in text
     assert "| return charge | 202 pC | 235 pC | -14.04% | 20% |" in text
     assert f"| {CELL} | PGA2 | ground | 40.00 ± " in text
