@@ -36,6 +36,9 @@ SLEW_SPAN = 0.8
 WAVES = (("iovss", "v(iovss_d)"), ("iovdd", "v(iovdd_d)"), ("vdd", "v(vdd_d)"), ("vss", "v(vss_d)"),
          ("i_iovss", "i(liovss)"), ("i_vss", "i(lvss)"), ("i_iovdd", "i(liovdd)"), ("i_vdd", "i(lvdd)"),
          ("board", "v(board_d1)"))
+IDEAL_WAVES = (("board", "v(board_d1)"),)
+QUIET_WAVES = (("iovss", "v(iovss_d)"), ("iovdd", "v(iovdd_d)"), ("board", "v(board_d1)"),
+               ("quiet", "v(board_q)"))
 
 
 class SsnError(ValueError):
@@ -83,6 +86,8 @@ class Study:
     counts: tuple
     extra: int
     group_check: int
+    offsets: int
+    quiet_counts: tuple
 
 
 def _positive(data, key, where, scale=1.0, whole=False):
@@ -138,15 +143,23 @@ def read_settings(path, packages, cells):
 
     check = data.get("group_check")
     sample = data.get("sample")
-    if not isinstance(check, dict) or not isinstance(sample, dict):
-        raise SsnError(f"{where}: no [group_check] or [sample] table")
+    pushout = data.get("pushout")
+    if not isinstance(check, dict) or not isinstance(sample, dict) or not isinstance(pushout, dict):
+        raise SsnError(f"{where}: no [group_check], [pushout] or [sample] table")
     full = Study(_names(data, "cells", where, cells), _names(data, "packages", where, packages),
                  _counts(data, "counts", where), _whole(data, "extra_counts", where),
-                 _positive(check, "count", f"{where} [group_check]", whole=True))
+                 _positive(check, "count", f"{where} [group_check]", whole=True),
+                 _positive(pushout, "offsets", f"{where} [pushout]", whole=True),
+                 _counts(pushout, "counts", f"{where} [pushout]"))
     small = Study(_names(sample, "cells", f"{where} [sample]", cells),
                   _names(sample, "packages", f"{where} [sample]", packages),
                   _counts(sample, "counts", f"{where} [sample]"), _whole(sample, "extra_counts", f"{where} [sample]"),
-                  _positive(sample, "group_check", f"{where} [sample]", whole=True))
+                  _positive(sample, "group_check", f"{where} [sample]", whole=True),
+                  _positive(sample, "pushout_offsets", f"{where} [sample]", whole=True),
+                  _counts(sample, "pushout_counts", f"{where} [sample]"))
+    for study, name in ((full, "[pushout] counts"), (small, "[sample] pushout_counts")):
+        if set(study.quiet_counts) - set(study.counts):
+            raise SsnError(f"{where}: {name} must be among the study's counts")
     return settings, full, small
 
 
@@ -216,25 +229,34 @@ def supplies(bench):
     return found
 
 
-def deck(bench, corner, netlist_text, group_text, loaded=True, ac=None):
+def decoupling(settings):
+    """The template's decoupling, or None for a bench without it (the design review's case 3 deck)."""
+    if settings.decoupling_capacitance is None:
+        return None
+    return {"capacitance": _number(settings.decoupling_capacitance),
+            "resistance": _number(settings.decoupling_resistance)}
+
+
+def deck(bench, corner, netlist_text, group_text, loaded=True, ac=None, ideal=False):
     """The bench's deck; group_text is the group netlist, netlist_text the plain one. Without its load
-    each pad is left open, and with ac = {points, start, stop} the deck is a small-signal run with the
-    outputs held low and a 1 A probe into die iovss."""
+    each pad is left open, with ac = {points, start, stop} the deck is a small-signal run with the
+    outputs held low and a 1 A probe into die iovss, and with ideal the die rails are the board's."""
     timing = bench.settings.timing
-    suffix = ("" if loaded else "/open") + ("/ac" if ac else "")
+    suffix = ("" if loaded else "/open") + ("/ac" if ac else "") + ("/ideal" if ideal else "")
+    suffix += "" if ideal or decoupling(bench.settings) else "/no_decoupling"
+    waves = IDEAL_WAVES if ideal else WAVES
     text = render("ssn.sp.j2", cell=bench.cell, count=bench.count, package=bench.package, corner=corner,
-                  loaded=loaded, ac=ac,
+                  loaded=loaded, ac=ac, ideal=ideal, quiet=None, share_points=None,
                   subcircuits=subcircuits(group_text if bench.group else netlist_text, [bench.cell]),
                   supplies=supplies(bench), drivers=drivers(bench),
-                  decoupling={"capacitance": _number(bench.settings.decoupling_capacitance),
-                              "resistance": _number(bench.settings.decoupling_resistance)},
+                  decoupling=decoupling(bench.settings),
                   rise_start=_number(timing.rise), rise_end=_number(timing.rise + timing.ramp),
                   fall_start=_number(timing.fall), fall_end=_number(timing.fall + timing.ramp),
                   sample=_number(timing.sample), stop=_number(timing.stop), step=_number(timing.step),
-                  waves_file=WAVES_FILE, waves=[expression for _, expression in WAVES])
+                  waves_file=WAVES_FILE, waves=[expression for _, expression in waves])
     if ac:
         return Deck(f"ssn/{corner.name}/{bench.label}{suffix}", text, ["peak_frequency", "peak_impedance"])
-    return Deck(f"ssn/{corner.name}/{bench.label}{suffix}", text, [], tuple(name for name, _ in WAVES))
+    return Deck(f"ssn/{corner.name}/{bench.label}{suffix}", text, [], tuple(name for name, _ in waves))
 
 
 # Reading the waves
@@ -277,6 +299,16 @@ def rising_crossings(times, wave, level, start, stop):
 
 def falling_crossings(times, wave, level, start, stop):
     return rising_crossings(times, [-value for value in wave], -level, start, stop)
+
+
+def board_delay(times, board, edge_time, edge, vddio, where):
+    """From c2p's 50% point at edge_time to the board node's first crossing of vddio/2 in the edge's sense."""
+    cross = rising_crossings if edge == "rise" else falling_crossings
+    found = cross(times, board, vddio / 2, edge_time, times[-1])
+    if not found:
+        raise SsnError(f"{where}: the board node does not {edge} through {vddio / 2:g} V after "
+                       f"{edge_time / NS:.4g} ns")
+    return found[0] - edge_time
 
 
 def rise_time(times, current, peak_value, start, stop):
@@ -366,6 +398,8 @@ def figures(values, corner, timing, where):
             "period": ring_period(times, values["iovss"],
                                   free_start(times, returned, current, current_time, timing.stop), timing.stop),
             "core_spread": spread, "end_offset": end,
+            "delay_rise": board_delay(times, values["board"], rise, "rise", corner.vddio, where),
+            "delay_fall": board_delay(times, values["board"], fall, "fall", corner.vddio, where),
         }
     except (SsnError, KeyError) as error:
         raise SsnError(f"{where}: {error}") from None

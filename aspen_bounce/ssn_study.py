@@ -6,7 +6,7 @@ import sys
 from dataclasses import replace
 from pathlib import Path
 
-from . import fit, ssn, ssn_checks
+from . import fit, pushout, ssn, ssn_checks
 from .cells import cell as cell_definition
 from .config import read_corners, read_packages
 from .qa.report import run_record
@@ -92,6 +92,92 @@ def value_checks(runner, study, settings, corner, packages, netlist_text, group_
                          "largest": {"count": largest.count, "period": beside.study, "ac_period": beside.other}}
 
 
+# Pushout
+
+REVIEW_CASE = {"cell": "sg13g2_IOPadOut30mA", "package": "DIP", "rise": 69e-12, "fall": 44e-12}
+REVIEW_BOUND = 5e-12
+
+
+def baselines(runner, cells, package_names, settings, corner, packages, netlist_text, group_text):
+    """{(cell, package): Baseline}: one driver through the package's signal path on ideal supplies."""
+    pairs = [(cell, package) for cell in cells for package in package_names]
+    benches = [ssn.Bench(cell, packages[package], 1, settings) for cell, package in pairs]
+    decks = [ssn.deck(bench, corner, netlist_text, group_text, ideal=True) for bench in benches]
+    results = runner.run(decks, label="ssn baselines")
+    found = {}
+    for (cell, package), deck, values in zip(pairs, decks, results):
+        delays = pushout.switching_delays(values, settings.timing, corner, deck.name)
+        found[(cell, package)] = pushout.Baseline(cell, package, delays["rise"], delays["fall"])
+    return found
+
+
+def switching_pushouts(curves, bases):
+    for (cell, package), runs in curves.items():
+        for figures in runs.values():
+            figures["pushout"] = pushout.pushout({"rise": figures["delay_rise"], "fall": figures["delay_fall"]},
+                                                 cell, package, bases[(cell, package)])
+
+
+def quiet_benches(study, settings, packages, curves):
+    benches = []
+    for (cell, package), runs in curves.items():
+        for count in study.quiet_counts:
+            period = runs[count]["period"]
+            offsets = [index * period / study.offsets for index in range(study.offsets)]
+            for quiet_edge in pushout.EDGES:
+                for direction in pushout.DIRECTIONS:
+                    group_edge = quiet_edge if direction == "same" else pushout.other(quiet_edge)
+                    benches += [pushout.QuietBench(cell, packages[package], count, settings, group_edge, quiet_edge,
+                                                   offset) for offset in offsets]
+            for held in pushout.LEVELS:
+                benches += [pushout.QuietBench(cell, packages[package], count, settings, group_edge, held=held)
+                            for group_edge in pushout.EDGES]
+    return benches
+
+
+def quiet_outputs(runner, study, settings, corner, packages, group_text, curves, bases):
+    """Adds to each quiet count's figures the worst quiet pushout in each direction (over both quiet edges
+    and every offset, with the edge and offset where it lies) and the largest glitch held low and high."""
+    benches = quiet_benches(study, settings, packages, curves)
+    decks = [pushout.quiet_deck(bench, corner, group_text) for bench in benches]
+    results = runner.run(decks, label="ssn quiet output")
+    found = {}
+    for bench, deck, values in zip(benches, decks, results):
+        key = (bench.cell, bench.package.name, bench.count)
+        entry = found.setdefault(key, {"same": {}, "opposite": {}, "glitch_low": 0.0, "glitch_high": 0.0})
+        if bench.held:
+            entry[f"glitch_{bench.held}"] = max(entry[f"glitch_{bench.held}"],
+                                                pushout.glitch(values, bench, corner, deck.name))
+            continue
+        direction = "same" if bench.group_edge == bench.quiet_edge else "opposite"
+        delay = pushout.quiet_delay(values, bench, corner, deck.name)
+        base = bases[(bench.cell, bench.package.name)]
+        if (base.cell, base.package) != (bench.cell, bench.package.name):
+            raise pushout.PushoutError(f"{deck.name}: baseline of another bench")
+        entry[direction][(bench.offset, bench.quiet_edge)] = delay - base.of(bench.quiet_edge)
+    for (cell, package, count), entry in found.items():
+        quiet = {"glitch_low": entry["glitch_low"], "glitch_high": entry["glitch_high"]}
+        for direction in pushout.DIRECTIONS:
+            (offset, edge), value = pushout.worst(entry[direction])
+            quiet[direction] = {"pushout": value, "edge": edge, "offset": offset,
+                                "zero_offset": {quiet_edge: entry[direction][(0.0, quiet_edge)]
+                                                for quiet_edge in pushout.EDGES}}
+        curves[(cell, package)][count]["quiet"] = quiet
+
+
+def review_case(runner, settings, corner, packages, netlist_text, group_text):
+    """The design review's case 3 bench (one Out30mA in DIP, no core decoupling) against its +69 ps and +44 ps."""
+    plain = replace(settings, decoupling_capacitance=None, decoupling_resistance=None)
+    bench = ssn.Bench(REVIEW_CASE["cell"], packages[REVIEW_CASE["package"]], 1, plain)
+    decks = [ssn.deck(bench, corner, netlist_text, group_text),
+             ssn.deck(bench, corner, netlist_text, group_text, ideal=True)]
+    package_values, ideal_values = runner.run(decks, label="ssn review case 3")
+    measured = pushout.switching_delays(package_values, settings.timing, corner, decks[0].name)
+    ideal = pushout.switching_delays(ideal_values, settings.timing, corner, decks[1].name)
+    return [pushout.Difference(f"review case 3 pushout {edge}", measured[edge] - ideal[edge], REVIEW_CASE[edge],
+                               REVIEW_BOUND) for edge in pushout.EDGES]
+
+
 def saturation_currents(runner, cells, corner, netlist_text):
     decks = [saturation_deck(cell, corner, netlist_text) for cell in cells]
     results = runner.run(decks, label="ssn saturation")
@@ -167,6 +253,26 @@ def _plots(record, report_dir, corner):
         figure.suptitle(f"{cell} at {corner.name}: points and equation 1.3 fit")
         figure.tight_layout()
         path = Path(report_dir) / f"ssn_{cell}_{corner.name}.png"
+        figure.savefig(path, dpi=100)
+        plt.close(figure)
+        paths.append(path)
+
+        # pushout of the switching output against N
+        figure, axes = plt.subplots(1, 2, figsize=(9.0, 3.8), sharey=True)
+        for curve in (curve for curve in record["curves"] if curve["cell"] == cell):
+            counts = sorted(int(count) for count in curve["runs"])
+            for axis, edge in zip(axes, ("rise", "fall")):
+                axis.plot(counts, [curve["runs"][str(count)]["pushout"][edge] * 1e12 for count in counts], "o-",
+                          label=curve["package"])
+        for axis, edge in zip(axes, ("rising", "falling")):
+            axis.set_xscale("log", base=2)
+            axis.set_xlabel("drivers switching together, N")
+            axis.set_title(f"switching output, {edge} edge")
+            axis.legend(fontsize="small")
+        axes[0].set_ylabel("pushout against ideal supplies (ps)")
+        figure.suptitle(f"{cell} at {corner.name}: delay pushout at the board")
+        figure.tight_layout()
+        path = Path(report_dir) / f"pushout_{cell}_{corner.name}.png"
         figure.savefig(path, dpi=100)
         plt.close(figure)
         paths.append(path)
@@ -252,6 +358,8 @@ def report_text(record, plots):
                          f"{_nano(min(measured))} to {_nano(max(measured))} | {worst[0]:+.1%}, {worst[1]:+.1%} | "
                          f"{_milli(model_current)} | {_milli(record['saturation_current'][curve['cell']])} |")
 
+    lines += pushout_lines(record)
+
     lines += ["", "## Second computations", "",
               f"At {ssn_checks.CHECK_CELL} in {ssn_checks.CHECK_PACKAGE}: bounce, peak return current and T against "
               f"a deck of {ssn_checks.CHECK_COUNT} explicit copies written apart from the template (its measures "
@@ -278,6 +386,45 @@ def report_text(record, plots):
               "pass mark: with many drivers the ring after the edge is no longer the die node's own mode."]
     lines += ["", "Plots: " + ", ".join(path.name for path in plots) + "."]
     return "\n".join(lines) + "\n"
+
+
+def _pico(value):
+    return f"{value * 1e12:+.1f}"
+
+
+def pushout_lines(record):
+    lines = ["", "## Pushout", "",
+             "Pushout is the delay from c2p (50% between the die rails) to the board node (50% of vddio) with the "
+             "package, less the same delay of one driver through the same signal path and load on ideal supplies. "
+             "So the library's c2p-to-pad delay, plus the signal path's delay, plus the pushout is the delay at "
+             "the board, and N = 1 has a pushout of its own. The switching output is one driver of the group. The "
+             "quiet output is one more driver on the same die rails, launched at offsets spread over one ringing "
+             "period of the group's bounce, in the same direction as the group's edge and in the opposite one; "
+             "each column gives its largest pushout in size over both of its edges and every offset, with the "
+             "edge and the offset from the group's c2p edge where it lies. The glitches are the largest "
+             "excursions of the quiet output's board node from its rail while it is held low or high and the "
+             "group switches either way, which is what a pad that does not toggle shows.", "",
+             "| package | cell | N | switching rise (ps) | switching fall (ps) | quiet same direction (ps, edge, "
+             "offset ns) | quiet opposite direction (ps, edge, offset ns) | glitch held low (mV) | glitch held "
+             "high (mV) |", "|---|---|---|---|---|---|---|---|---|"]
+    for curve in record["curves"]:
+        for count, found in curve["runs"].items():
+            quiet = found.get("quiet")
+            if quiet:
+                same, opposite = quiet["same"], quiet["opposite"]
+                extra = (f"{_pico(same['pushout'])}, {same['edge']}, {same['offset'] * 1e9:.3f} | "
+                         f"{_pico(opposite['pushout'])}, {opposite['edge']}, {opposite['offset'] * 1e9:.3f} | "
+                         f"{_milli(quiet['glitch_low'])} | {_milli(quiet['glitch_high'])}")
+            else:
+                extra = "not run | not run | | "
+            lines.append(f"| {curve['package']} | {curve['cell']} | {count} | {_pico(found['pushout']['rise'])} | "
+                         f"{_pico(found['pushout']['fall'])} | {extra} |")
+    lines += ["", "The bench set as the design review's case 3 deck (one Out30mA in DIP, no core decoupling) gives:", "",
+              "| edge | pushout (ps) | review deck (ps) | bound (ps) |", "|---|---|---|---|"]
+    for difference in record["review_case"]:
+        lines.append(f"| {difference['name'].rsplit(' ', 1)[1]} | {_pico(difference['study'])} | "
+                     f"{_pico(difference['other'])} | {difference['bound'] * 1e12:g} |")
+    return lines
 
 
 def main(argv=None):
@@ -318,6 +465,11 @@ def main(argv=None):
             saturation = saturation_currents(runner, study.cells, corner, netlist_text)
             comparisons, checks = value_checks(runner, study, settings, corner, packages, netlist_text,
                                                group_text, curves)
+            bases = baselines(runner, study.cells, study.packages, settings, corner, packages, netlist_text,
+                              group_text)
+            switching_pushouts(curves, bases)
+            quiet_outputs(runner, study, settings, corner, packages, group_text, curves, bases)
+            review = review_case(runner, settings, corner, packages, netlist_text, group_text)
     except KeyboardInterrupt:
         print("ssn: stopped; finished runs are cached", file=sys.stderr)
         return 130
@@ -329,6 +481,9 @@ def main(argv=None):
                           {name: packages[name] for name in study.packages}, corner,
                           run_record(sys.argv[1:] if argv is None else argv, "python -m aspen_bounce.ssn_study"))
     record["vin"] = corner.vddio
+    record["baselines"] = {f"{cell}/{package}": {"rise": base.rise, "fall": base.fall}
+                           for (cell, package), base in bases.items()}
+    record["review_case"] = [difference.record() for difference in review]
     args.out.mkdir(parents=True, exist_ok=True)
     args.report.mkdir(parents=True, exist_ok=True)
     (args.out / f"ssn_{corner.name}.json").write_text(json.dumps(record, indent=1) + "\n")
@@ -338,13 +493,17 @@ def main(argv=None):
     for comparison in comparisons:
         result = "pass" if comparison.passed else "FAIL on values"
         print(f"ssn check {comparison.name}: {result}, {comparison.error:+.2%} (bound {comparison.limit:.0%})")
+    for difference in review:
+        result = "pass" if difference.passed else "FAIL on values"
+        print(f"ssn check {difference.name}: {result}, {difference.study * 1e12:+.1f} ps against "
+              f"{difference.other * 1e12:+.1f} ps (bound {difference.bound * 1e12:g} ps)")
     for (cell, package), sides in fitted.items():
         ground = sides["ground"]
         kind, count, residual = ground.worst
         print(f"ssn fit {cell} {package}: k {ground.k * 1e3:.2f} mA/V^2, Vt {ground.vt:.3f} V, "
               f"T {ground.t * 1e9:.3f} ns, worst residual {residual:+.1%} on {kind} at N = {count}")
     print(f"ssn: wrote {args.report / 'ssn.md'}")
-    return 0 if all(comparison.passed for comparison in comparisons) else 1
+    return 0 if all(check.passed for check in [*comparisons, *review]) else 1
 
 
 if __name__ == "__main__":

@@ -11,6 +11,13 @@
 Vboard_vdd vdd_b 0 {{ corner.vdd }}
 Vboard_iovdd iovdd_b 0 {{ corner.vddio }}
 
+{% if ideal %}
+* ideal supplies: the die rails are the board's
+Vdie_vdd vdd_d 0 {{ corner.vdd }}
+Vdie_vss vss_d 0 0
+Vdie_iovdd iovdd_d 0 {{ corner.vddio }}
+Vdie_iovss iovss_d 0 0
+{% else %}
 * package connections, die node to board: series R and L, C to board ground
 {% for supply in supplies %}
 R{{ supply.name }} {{ supply.name }}_d {{ supply.name }}_m {{ supply.resistance }}
@@ -18,14 +25,19 @@ L{{ supply.name }} {{ supply.name }}_m {{ supply.board }} {{ supply.inductance }
 C{{ supply.name }} {{ supply.name }}_d 0 {{ supply.capacitance }}
 {% endfor %}
 
+{% if decoupling %}
 * core decoupling, damped by its series resistance
 Rdecoupling vdd_d decoupling_m {{ decoupling.resistance }}
 Cdecoupling decoupling_m vss_d {{ decoupling.capacitance }}
+{% endif %}
+{% endif %}
 
 * c2p from a core driver on the die rails: vss_d + share * (vdd_d - vss_d)
 {% if ac %}
 Vshare share 0 0
 Iprobe 0 iovss_d DC 0 AC 1
+{% elif share_points %}
+Vshare share 0 PWL({{ share_points }})
 {% else %}
 Vshare share 0 PWL(0 0 {{ rise_start }} 0 {{ rise_end }} 1 {{ fall_start }} 1 {{ fall_end }} 0)
 {% endif %}
@@ -44,6 +56,17 @@ Cload_{{ driver.name }} board_{{ driver.name }} 0 {{ driver.load }}
 Rpath_{{ driver.name }} pad_{{ driver.name }} board_{{ driver.name }} 1e9
 {% endif %}
 {% endfor %}
+{% if quiet %}
+
+* quiet output on the same die rails, launched on its own
+Vshare_q share_q 0 PWL({{ quiet.share_points }})
+Bc2p_q c2p_q 0 V = v(vss_d) + v(share_q) * (v(vdd_d) - v(vss_d))
+Xq {{ quiet.nodes|join(' ') }} {{ cell }}
+Rpath_q pad_q path_q {{ quiet.resistance }}
+Lpath_q path_q board_q {{ quiet.inductance }}
+Cpath_q pad_q 0 {{ quiet.capacitance }}
+Cload_q board_q 0 {{ quiet.load }}
+{% endif %}
 
 .control
 set num_threads=1
