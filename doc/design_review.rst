@@ -41,8 +41,9 @@ Findings
      - sub! is global inside one pad and local between pads. vdd and vss get their own
        package connection in every package bench.
      - ``tests/test_netlist.py`` (two pad instances share only their ports; the kit's pad cells
-       have no sub port). The N = 8 PGA1 ringing test waits for the SSN study:
-       ``plan:study:ssn``.
+       have no sub port). In the switching-noise study (make ssn, reports/ssn_typ.md) eight
+       Out30mA in PGA1 ring at 0.824 ns after the edge, beside the 0.993 ns quasi-period of
+       equation 3.3 for PGA1's own L and C, as a comparison without a pass mark.
    * - 3
      - The receiver_nmos_long fault re-characterises everything or can't be caught
      - With the cache keyed on the whole netlist, every deck misses after the patch, and a
@@ -236,8 +237,8 @@ Second review
 -------------
 
 A second reading of the plan, with nothing simulated, raised three cases about the
-switching-noise study. Cases 1 and 2 are met by the switching-noise bench and its second
-computations. Case 3 waits for the pushout and is kept as a rule in its row of signoff/pending.
+switching-noise study. Each is met by the switching-noise bench, its pushout and its second
+computations.
 
 .. list-table::
    :header-rows: 1
@@ -251,7 +252,7 @@ computations. Case 3 waits for the pushout and is kept as a rule in its row of s
      - Package benches drive c2p from board ground while die vss follows the iovss bounce
        through the pads' substrate ties, so the level shifter triggers early and hides
        pushout, and a large bounce can switch a quiet pad.
-     - Holds; not built yet. One Out30mA at typ with all four die rails lifted 0.5 V against
+     - Holds. One Out30mA at typ with all four die rails lifted 0.5 V against
        the board and c2p falling on a 1.25 ns ramp from board ground triggered 0.52 ns early
        (the whole bounce over the 0.96 V/ns slope). With c2p held at 1.2 V against the board,
        the pad switched falsely from 0.7 V of bounce on. A c2p source stacked on the die rails
@@ -266,7 +267,8 @@ computations. Case 3 waits for the pushout and is kept as a rule in its row of s
      - Bounce, inductor current, pushout and quiet-driver amplitude have no one-point check,
        so a peak-to-peak or wrong-edge measure could ship wrong by a factor of 2.
      - Met for bounce, return current, T and the ringing period; pushout and the quiet-driver
-       amplitude come with their own studies (``plan:study:pushout``, ``plan:study:quiet_driver``).
+       amplitude: the pushout has its own deck written apart (below), and the quiet-driver study
+       comes with its own (``plan:study:quiet_driver``).
      - At Out30mA in PGA2: aspen_bounce/decks/ssn_check_pga2_n4.sp, four explicit copies
        written apart from the template whose measures select the falling c2p edge (bounce, It
        and T within 5%, the bounce positive and after that edge), the return charge against
@@ -276,12 +278,16 @@ computations. Case 3 waits for the pushout and is kept as a rule in its row of s
    * - 3
      - Pushout taken against one output switching in the same package is zero at N = 1, so
        library delay plus pushout misses the single-output part.
-     - Holds; not built yet. One Out30mA at typ in the DIP package (every supply and the
+     - Holds. One Out30mA at typ in the DIP package (every supply and the
        signal path through 4 mOhm, 7 nH and 5 pF, 10 pF on the board, c2p from the die rails
        with a 0.1 ns slew) against the same bench on ideal supplies: the board node's 50%
        crossing moved by +69 ps on the rising edge and +44 ps on the falling edge, about 3%
        of the delay, which a same-package baseline hides. Timed against die iovss instead of
        board ground the falling edge reads 12 ps early, so the table must name its
        reference. Decks: doc/review/case3_*.sp.
-     - The baseline is the same bench and path on ideal supplies, and N = 1 is reported as
-       its own row: ``plan:study:pushout_baseline``.
+     - Met. The pushout's baseline is one driver of the cell through the same signal path and
+       load on ideal supplies, and N = 1 has a row of its own in the pushout table of
+       build/report/ssn.md. The study sets its bench as the review deck (one Out30mA in DIP, no
+       core decoupling) and holds the pushout to +69 ps and +44 ps within 5 ps, in ``make ssn``
+       and in CI; ``tests/test_pushout.py`` holds a baseline of another cell or package to an
+       error.

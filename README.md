@@ -275,6 +275,28 @@ The deck written apart states its bench in .param lines, and the study refuses t
 they differ from config/ssn.toml. The report puts the quasi-period of equation 3.3 with each
 package's own L and C beside the measured periods, without a pass mark.
 
+### Pushout
+
+The pushout of an output is its delay from c2p (50% between the die rails) to its board node (50%
+of vddio) in the package bench, less the delay of one driver of the same cell through the same
+signal path and load on ideal supplies (aspen_bounce/pushout.py). The library's c2p-to-pad delay,
+plus the signal path's delay, plus the pushout is then the delay at the board, and N = 1 has a
+pushout of its own. The switching output is one driver of the group, read from the study's runs.
+The quiet output is one more driver of the cell on the same die rails, with the study's core
+decoupling in place. It is launched at offsets spread over one ringing period of the group's
+bounce by count (8 in `make ssn`, 4 in CI), with its edge in the same direction as the group's
+and in the opposite one, in short runs that start from the DC state and end when the cell's pad
+has settled. The report gives, for each direction, the largest pushout in size over both of the
+quiet output's edges and every offset, with its sign, edge and offset, and the largest glitch at
+the quiet output's board node while it is held low and held high, which is what a ring
+oscillator readout sees on a pad that does not toggle.
+
+The study also sets its bench as the design review's case 3 deck (one Out30mA in DIP, no core
+decoupling) and must give that deck's +69 ps rising and +44 ps falling within 5 ps. At Out30mA in
+PGA2 with N = 4, decks written apart from the template (aspen_bounce/decks/pushout_check_*.sp)
+give the switching and the quiet output's delays with the package and on ideal supplies, and the
+study's pushouts must agree within 10% or 5 ps, whichever is larger.
+
 ## Own QA
 
 `make qa` holds the CI sample against the kit's shipped tables and checks what signoff does not
