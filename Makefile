@@ -9,12 +9,16 @@
 #                   and build/report (QA_LIB=build/lib/typ/aspen_bounce_typ.lib for the whole cell list)
 #   make bench      a cold build of the CI sample, timed (BENCH_CELLS=config/cells.txt for all five)
 #   make ssn        the switching-noise study at typ, build/report/ssn.md (ssn-sample: the CI sample)
+#   make pushout-tcl  the study's pushout at one package and N as OpenSTA Tcl,
+#                   build/report/pushout_PGA2_4.tcl (PUSHOUT_PACKAGE, PUSHOUT_COUNT)
 
 PYTHON ?= python3
 CORNERS ?= typ
 CELLS ?= config/cells.txt
 SAMPLE_CELLS := config/ci_sample.txt
 BENCH_CELLS ?= $(SAMPLE_CELLS)
+PUSHOUT_PACKAGE ?= PGA2
+PUSHOUT_COUNT ?= 4
 QA_LIB ?= build/sample/typ/aspen_bounce_typ.lib
 WORKERS ?=
 DATE := $(shell date +%F)
@@ -22,14 +26,14 @@ DATE := $(shell date +%F)
 VENV := .venv
 PY := $(VENV)/bin/python
 SETUP := $(VENV)/.installed
-SOURCES := $(filter-out aspen_bounce/qa/% aspen_bounce/bench.py aspen_bounce/ssn% aspen_bounce/decks/qa_% aspen_bounce/decks/ssn%,$(wildcard aspen_bounce/*.py aspen_bounce/decks/*.j2))
+SOURCES := $(filter-out aspen_bounce/qa/% aspen_bounce/bench.py aspen_bounce/pushout_tcl.py aspen_bounce/ssn% aspen_bounce/decks/qa_% aspen_bounce/decks/ssn%,$(wildcard aspen_bounce/*.py aspen_bounce/decks/*.j2))
 export PDK := ihp-sg13g2
 
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set; it must hold the ihp-sg13g2 kit)
 endif
 
-.PHONY: all test sample netlist signoff qa bench ssn ssn-sample check clean
+.PHONY: all test sample netlist signoff qa bench ssn ssn-sample pushout-tcl check clean
 .DELETE_ON_ERROR:
 
 all: $(foreach corner,$(CORNERS),build/lib/$(corner)/aspen_bounce_$(corner).lib)
@@ -70,6 +74,10 @@ ssn: $(SETUP)
 
 ssn-sample: $(SETUP)
 	$(PY) -m aspen_bounce.ssn_study --sample --out build/ssn/sample --report build/report/sample $(if $(WORKERS),--workers $(WORKERS))
+
+pushout-tcl: $(SETUP)
+	$(PY) -m aspen_bounce.pushout_tcl --study build/ssn/ssn_typ.json --package $(PUSHOUT_PACKAGE) \
+	    --count $(PUSHOUT_COUNT) --out build/report/pushout_$(PUSHOUT_PACKAGE)_$(PUSHOUT_COUNT).tcl
 
 bench: $(SETUP)
 	$(PY) -m aspen_bounce.bench --cells $(BENCH_CELLS) $(if $(WORKERS),--workers $(WORKERS))

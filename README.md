@@ -275,6 +275,37 @@ The deck written apart states its bench in .param lines, and the study refuses t
 they differ from config/ssn.toml. The report puts the quasi-period of equation 3.3 with each
 package's own L and C beside the measured periods, without a pass mark.
 
+The study also records the pushout of each cell, package and N. It is the delay from c2p (at 50%
+between the die rails) to the board node (at 50% of vddio) with the package supplies, less the
+same delay with ideal supplies, and it is positive when the pad is slower. The library is
+characterised on ideal supplies, so the library delay plus the path delay plus the pushout is the
+delay of an output pad in its package when N outputs of that cell switch together on one pair of
+pad supply connections. To add it to an OpenSTA path, write the pushout of one package and N as
+Tcl and source it after reading SPEF or SDF and setting transitions and loads, and before reporting:
+
+```
+python -m aspen_bounce.pushout_tcl --study build/ssn/ssn_typ.json --package PGA2 --count 4 \
+    --out build/report/pushout_PGA2_4.tcl
+```
+
+```tcl
+read_spef chip.spef
+set_load 4 [get_ports pad*]
+source build/report/pushout_PGA2_4.tcl
+report_checks
+```
+
+`make pushout-tcl PUSHOUT_PACKAGE=PGA2 PUSHOUT_COUNT=4` runs the first command. OpenSTA 3.1.0 has
+no incremental form of set_annotated_delay, so the file reads the c2p to pad delay of every
+instance of each cell in the linked design and sets it with set_assigned_delay to that delay plus
+the pushout, for min and max and each edge. An assigned delay no longer follows later parasitics,
+transitions or loads, which is why the file must come last, and sourcing it a second time stops
+with an error rather than adding the pushout again. The file holds its values in ns and converts
+them to the session's command units itself. sta/pushout_path.tcl times one TriOut16mA pad
+(sta/pushout_path.v) before and after such a file, and tests/test_pushout_tcl.py runs it with a
+pushout of 69 ps rise and 44 ps fall written in the test: at 0.2 ns on c2p and 4 pF on pad the
+rise goes from 1.840103 to 1.909103 ns and the fall from 1.575894 to 1.619894 ns.
+
 ## Own QA
 
 `make qa` holds the CI sample against the kit's shipped tables and checks what signoff does not
