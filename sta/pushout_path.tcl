@@ -1,6 +1,8 @@
 # Pushout on one output pad: c2p to pad before and after sourcing the pushout Tcl. A preamble sets
 # liberty, slew (ns), load (pF) and pushout (the file of python -m aspen_bounce.pushout_tcl).
 read_liberty $liberty
+
+# The first library read sets the command units, so ours go after it
 set_cmd_units -time ns -capacitance pF
 read_verilog [file join [file dirname [info script]] pushout_path.v]
 link_design pushout_path

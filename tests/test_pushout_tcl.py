@@ -148,18 +148,29 @@ def test_path_output_with_a_warning_an_unknown_line_or_a_missing_value_fails(tex
 
 # The real OpenSTA on the one-pad path
 
-def test_sta_adds_exactly_the_pushout_to_the_path(pads_library, tmp_path):  # noqa: F811
-    pushout = {TRI: {"rise": 0.069 * NS, "fall": 0.044 * NS}, OUT: {"rise": 0.081 * NS, "fall": 0.052 * NS}}
-    (tmp_path / "pushout.tcl").write_text(pushout_tcl.tcl_text(table(pushout)))
+PUSHOUT = {TRI: {"rise": 0.069 * NS, "fall": 0.044 * NS}, OUT: {"rise": 0.081 * NS, "fall": 0.052 * NS}}
+
+
+def run_path(library_path, folder, again=False):
+    (folder / "pushout.tcl").write_text(pushout_tcl.tcl_text(table(PUSHOUT)))
 
     # 0.2 ns and 4 pF lie inside the c2p to pad tables (0.02 to 2.5 ns, 1 to 10 pF)
-    preamble = tmp_path / "pushout_path_run.tcl"
-    preamble.write_text(f"set liberty {{{pads_library.path}}}\nset slew 0.2\nset load 4\n"
-                        f"set pushout {{{tmp_path / 'pushout.tcl'}}}\nsource {{{ROOT / 'sta' / 'pushout_path.tcl'}}}\n")
-    status, output = paths.run_sta(preamble, tmp_path / "sta.log")
-    found = pushout_tcl.path_delays(output, status)
+    preamble = folder / "pushout_path_run.tcl"
+    preamble.write_text(f"set liberty {{{library_path}}}\nset slew 0.2\nset load 4\n"
+                        f"set pushout {{{folder / 'pushout.tcl'}}}\nsource {{{ROOT / 'sta' / 'pushout_path.tcl'}}}\n"
+                        + ("source $pushout\n" if again else ""))
+    status, output = paths.run_sta(preamble, folder / "sta.log")
+    return pushout_tcl.path_delays(output, status)
 
+
+def test_sta_adds_exactly_the_pushout_to_the_path(pads_library, tmp_path):
+    found = run_path(pads_library.path, tmp_path)
     assert 1.0 < found[("before", "rise")] < 3.0 and 1.0 < found[("before", "fall")] < 3.0
     for edge in ("rise", "fall"):
         # Both delays are printed to 1e-9 ns, and OpenSTA holds delays as 32-bit floats
-        assert found[("after", edge)] - found[("before", edge)] == close(pushout[TRI][edge] / NS, absolute=1e-6)
+        assert found[("after", edge)] - found[("before", edge)] == close(PUSHOUT[TRI][edge] / NS, absolute=1e-6)
+
+
+def test_sta_refuses_the_pushout_a_second_time(pads_library, tmp_path):
+    with pytest.raises(PushoutError, match=f"OpenSTA printed 'Error: .* the rise pushout of {TRI} is applied already'"):
+        run_path(pads_library.path, tmp_path, again=True)
