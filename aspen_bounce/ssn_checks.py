@@ -1,6 +1,7 @@
 """Second computations of the switching-noise figures at one point: a deck written apart from the
 bench's template, the charge that the return current carries, the ring against the impedance peak
-of a small-signal run, and the group form against explicit copies."""
+of a small-signal run, the group form against explicit copies, and the delay pushout from a pair of
+decks written apart, one with the package supplies and one with ideal supplies."""
 
 import math
 import re
@@ -16,6 +17,11 @@ CHECK_COUNT = 4
 CHECK_NAMES = ("bounce", "bounce_after", "current", "rise_time")
 SUBCIRCUITS_LINE = "* subcircuits\n"
 
+PUSHOUT_DECKS = {"package": "pushout_check_pga2_n4.sp", "ideal": "pushout_check_ideal_n4.sp"}
+PUSHOUT_NAMES = ("switching_rise", "switching_fall", "quiet_rise", "quiet_fall")
+PUSHOUT_SHARE = 0.10
+PUSHOUT_FLOOR = 5e-12
+
 HAND_SHARE = 0.05
 CHARGE_SHARE = 0.20
 RING_SHARE = 0.15
@@ -25,6 +31,7 @@ GROUP_SHARE = 0.01
 AC_SWEEP = {"points": 200, "start": "100meg", "stop": "20g"}
 
 PARAMETER = re.compile(r"^\.param\s+(.*)$", re.IGNORECASE | re.MULTILINE)
+TRANSIENT = re.compile(r"^\s*tran\s+(.*)$", re.IGNORECASE | re.MULTILINE)
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -74,24 +81,65 @@ def deck_parameters(text):
     return found
 
 
+def _bench_wanted(settings, package, decoupling=True):
+    timing = settings.timing
+    wanted = {"lpkg": package.inductance, "cpkg": package.capacitance, "rpkg": package.resistance,
+              "cboard": settings.board_load}
+    if decoupling:
+        wanted |= {"cdec": settings.decoupling_capacitance, "rdec": settings.decoupling_resistance}
+    return wanted | {"tlow": timing.rise, "tgap": timing.gap, "tramp": timing.ramp}
+
+
+def _differences(stated, wanted):
+    return [f"{name} {stated.get(name)!r} against {value:.6g}" for name, value in wanted.items()
+            if name not in stated or not math.isclose(stated[name], value, rel_tol=1e-6)]
+
+
+def _paste(name, text, netlist_text):
+    if SUBCIRCUITS_LINE not in text:
+        raise CheckError(f"{name} has no '{SUBCIRCUITS_LINE.strip()}' line")
+    return text.replace(SUBCIRCUITS_LINE, subcircuits(netlist_text, [CHECK_CELL]) + "\n", 1)
+
+
 def hand_deck(netlist_text, settings, package):
     """The deck written apart, after its stated bench is held against the study's settings."""
     text = (DECKS / CHECK_DECK).read_text()
-    stated = deck_parameters(text)
-    timing = settings.timing
-    wanted = {"lpkg": package.inductance, "cpkg": package.capacitance, "rpkg": package.resistance,
-              "cboard": settings.board_load, "cdec": settings.decoupling_capacitance,
-              "rdec": settings.decoupling_resistance, "tlow": timing.rise, "tgap": timing.gap, "tramp": timing.ramp}
-    differ = [f"{name} {stated.get(name)!r} against {value:.6g}" for name, value in wanted.items()
-              if name not in stated or not math.isclose(stated[name], value, rel_tol=1e-6)]
+    differ = _differences(deck_parameters(text), _bench_wanted(settings, package))
     if differ:
         raise CheckError(f"{CHECK_DECK} states another bench than config/ssn.toml: {'; '.join(differ)}")
     if settings.shared != 1:
         raise CheckError(f"{CHECK_DECK} holds one iovdd and one iovss connection, not {settings.shared}")
-    if SUBCIRCUITS_LINE not in text:
-        raise CheckError(f"{CHECK_DECK} has no '{SUBCIRCUITS_LINE.strip()}' line")
-    text = text.replace(SUBCIRCUITS_LINE, subcircuits(netlist_text, [CHECK_CELL]) + "\n", 1)
+    text = _paste(CHECK_DECK, text, netlist_text)
     return Deck(f"ssn/check/{CHECK_CELL}/{CHECK_PACKAGE}/n{CHECK_COUNT}/apart", text, list(CHECK_NAMES))
+
+
+def transient_differences(text, timing):
+    """The run's end and largest step as the deck's one tran line states them, against the study's."""
+    lines = TRANSIENT.findall(text)
+    if len(lines) != 1:
+        return [f"{len(lines)} tran lines, not one"]
+    words = lines[0].split()
+    if len(words) != 4:
+        return [f"tran {lines[0]!r} does not state step, end, start and largest step"]
+    stated = {"end": spice_number(words[1]), "largest step": spice_number(words[3])}
+    return _differences(stated, {"end": timing.stop, "largest step": timing.step})
+
+
+def pushout_decks(netlist_text, settings, package):
+    """(package deck, ideal deck) of the pushout check, after each one's stated bench is held against
+    the study's settings. The ideal deck has no supply package and so no decoupling."""
+    if settings.shared != 1:
+        raise CheckError(f"the pushout decks hold one iovdd and one iovss connection, not {settings.shared}")
+    decks = []
+    for form, name in PUSHOUT_DECKS.items():
+        text = (DECKS / name).read_text()
+        differ = _differences(deck_parameters(text), _bench_wanted(settings, package, decoupling=form == "package"))
+        differ += transient_differences(text, settings.timing)
+        if differ:
+            raise CheckError(f"{name} states another bench than config/ssn.toml: {'; '.join(differ)}")
+        decks.append(Deck(f"ssn/check/{CHECK_CELL}/{CHECK_PACKAGE}/n{CHECK_COUNT}/pushout/{form}",
+                          _paste(name, text, netlist_text), list(PUSHOUT_NAMES)))
+    return tuple(decks)
 
 
 def compare_hand(study, values, where=CHECK_DECK):
@@ -105,6 +153,58 @@ def compare_hand(study, values, where=CHECK_DECK):
     return [Comparison("bounce", study["bounce"], values["bounce"], HAND_SHARE, "V"),
             Comparison("peak return current", study["current"], values["current"], HAND_SHARE, "A"),
             Comparison("rise time T", study["rise_time"], values["rise_time"], HAND_SHARE, "s")]
+
+
+@dataclass
+class PushoutComparison:
+    """A study pushout against its second computation, bounded by PUSHOUT_SHARE of the second one or
+    PUSHOUT_FLOOR, whichever is larger. Unlike Comparison, error and limit are in seconds."""
+    name: str
+    study: float
+    other: float
+    unit: str = "s"
+
+    @property
+    def error(self):
+        return self.study - self.other
+
+    @property
+    def limit(self):
+        return max(PUSHOUT_SHARE * abs(self.other), PUSHOUT_FLOOR)
+
+    @property
+    def share(self):
+        return abs(self.error) / self.limit
+
+    @property
+    def passed(self):
+        return self.share <= 1
+
+    def record(self):
+        return {"name": self.name, "study": self.study, "other": self.other, "error": self.error,
+                "limit": self.limit, "share": self.share, "pass": self.passed, "unit": self.unit}
+
+
+def compare_pushout(study, package_values, ideal_values):
+    """The study's pushouts at the check point, switching and quiet, rise and fall, against the
+    package deck's delays less the ideal deck's."""
+    comparisons = []
+    for output in ("switching", "quiet"):
+        for edge in ("rise", "fall"):
+            name = f"{output}_{edge}"
+            delays = []
+            for form, values in (("package", package_values), ("ideal", ideal_values)):
+                delay = measure.value(values, name, PUSHOUT_DECKS[form])
+                if delay <= 0:
+                    raise CheckError(f"{PUSHOUT_DECKS[form]}: the {output} delay on the {edge} is "
+                                     f"{delay:.4g} s, not positive")
+                delays.append(delay)
+            side = study.get(output)
+            found = side.get(edge) if isinstance(side, dict) else None
+            if isinstance(found, bool) or not isinstance(found, (int, float)) or not math.isfinite(found):
+                raise CheckError(f"the study gives no finite {output} pushout on the {edge}, but {found!r}")
+            comparisons.append(PushoutComparison(f"{output} pushout {edge}", found, delays[0] - delays[1]))
+    return comparisons
 
 
 def carried_charge(values, start, stop):

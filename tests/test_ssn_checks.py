@@ -127,3 +127,109 @@ def test_quasi_period_of_equation_3_3():
     assert ssn_checks.quasi_period(thesis) == close(0.4443e-9, rel=1e-3)
     assert ssn_checks.quasi_period(Package("damped", 5e-9, 1e-12, 150.0)) is None
     assert ssn_checks.quasi_period(Package("inside", 5e-9, 1e-12, 141.0)) > 0
+
+
+# Pushout
+
+IDEAL = {"switching_rise": 2.49e-9, "switching_fall": 2.09e-9, "quiet_rise": 2.49e-9, "quiet_fall": 2.09e-9}
+
+
+def pushout_values(pushouts):
+    """Package and ideal delays whose differences are the given pushouts."""
+    return {name: IDEAL[name] + pushouts[name] for name in IDEAL}, dict(IDEAL)
+
+
+def study_of(pushouts):
+    return {output: {edge: pushouts[f"{output}_{edge}"] for edge in ("rise", "fall")}
+            for output in ("switching", "quiet")}
+
+
+def test_pushout_decks_state_the_study_bench():
+    package, ideal = ssn_checks.pushout_decks(NETLIST, SETTINGS, PGA2)
+    assert package.name == "ssn/check/sg13g2_IOPadOut30mA/PGA2/n4/pushout/package"
+    assert ideal.name == "ssn/check/sg13g2_IOPadOut30mA/PGA2/n4/pushout/ideal"
+    for deck in (package, ideal):
+        assert deck.text.startswith("* pushout check")
+        assert ".subckt sg13g2_IOPadOut30mA" in deck.text and "* subcircuits\n" not in deck.text
+        assert deck.expected == ["switching_rise", "switching_fall", "quiet_rise", "quiet_fall"]
+        pads = [line.split() for line in deck.text.splitlines() if line.startswith("x_pad")]
+        assert [pad[1] for pad in pads] == ["c2p_group"] * 4 + ["c2p_quiet"]
+    assert "rail_pin" in package.text and "c_decouple" in package.text
+    assert "rail_pin" not in ideal.text and "c_decouple" not in ideal.text
+
+
+@pytest.mark.parametrize("change, name", [({"board_load": 20e-12}, "cboard"),
+                                          ({"decoupling_capacitance": 10e-9}, "cdec"),
+                                          ({"timing": ssn.Timing(1e-9, 40e-9, 0.1e-9, 2e-12, 10e-12)}, "tgap"),
+                                          ({"timing": ssn.Timing(1e-9, 80e-9, 0.1e-9, 1e-12, 10e-12)},
+                                           "largest step")])
+def test_pushout_decks_refuse_another_bench(change, name):
+    import dataclasses
+    with pytest.raises(ssn_checks.CheckError, match=f"another bench .*{name}"):
+        ssn_checks.pushout_decks(NETLIST, dataclasses.replace(SETTINGS, **change), PGA2)
+    with pytest.raises(ssn_checks.CheckError, match="another bench .*lpkg"):
+        ssn_checks.pushout_decks(NETLIST, SETTINGS, Package("PGA1", 5e-9, 5e-12, 2e-3))
+    with pytest.raises(ssn_checks.CheckError, match="one iovdd and one iovss"):
+        ssn_checks.pushout_decks(NETLIST, dataclasses.replace(SETTINGS, shared=2), PGA2)
+
+
+def test_a_garbled_tran_line_is_refused():
+    assert ssn_checks.transient_differences(".control\ntran 10p 161n 0 2p\n.endc\n", TIMING) == []
+    assert ssn_checks.transient_differences(".control\ntran 10p 161n\n.endc\n", TIMING)
+    assert ssn_checks.transient_differences(".control\n.endc\n", TIMING)
+    assert ssn_checks.transient_differences("tran 10p 161n 0 2p\ntran 10p 161n 0 2p\n", TIMING)
+
+
+# Above 50 ps the bound is 10% of the second pushout, below it 5 ps
+@pytest.mark.parametrize("other, off, passes", [(80e-12, 7.9e-12, True), (80e-12, 8.1e-12, False),
+                                                (20e-12, 4.9e-12, True), (20e-12, 5.1e-12, False),
+                                                (-80e-12, 7.9e-12, True), (-80e-12, 8.1e-12, False)])
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("position, name", list(enumerate(IDEAL)))
+def test_pushout_just_inside_and_past_its_bound(other, off, passes, sign, position, name):
+    pushouts = dict.fromkeys(IDEAL, 30e-12)
+    pushouts[name] = other
+    study = dict(pushouts)
+    study[name] = other + sign * off
+    comparisons = ssn_checks.compare_pushout(study_of(study), *pushout_values(pushouts))
+    assert [comparison.name for comparison in comparisons] == [
+        "switching pushout rise", "switching pushout fall", "quiet pushout rise", "quiet pushout fall"]
+    assert comparisons[position].other == close(other, rel=1e-6)
+    assert comparisons[position].limit == close(max(0.1 * abs(other), 5e-12), rel=1e-6)
+    assert [comparison.passed for comparison in comparisons] == [passes if index == position else True
+                                                                 for index in range(4)]
+
+
+def test_pushout_speed_up_beside_slow_down():
+    pushouts = {"switching_rise": 69e-12, "switching_fall": 44e-12, "quiet_rise": -60e-12, "quiet_fall": 61e-12}
+    comparisons = ssn_checks.compare_pushout(study_of(pushouts), *pushout_values(pushouts))
+    assert [comparison.limit for comparison in comparisons] == [close(6.9e-12, rel=1e-6), close(5e-12, rel=1e-6),
+                                                                close(6e-12, rel=1e-6), close(6.1e-12, rel=1e-6)]
+    assert all(comparison.passed for comparison in comparisons)
+    # A slow-down where the decks show the same speed-up is off by twice the pushout
+    flipped = ssn_checks.compare_pushout(study_of(dict(pushouts, quiet_rise=60e-12)), *pushout_values(pushouts))
+    assert [comparison.passed for comparison in flipped] == [True, True, False, True]
+    assert flipped[2].share == close(20.0, rel=1e-6)
+    assert set(flipped[2].record()) == set(ssn_checks.Comparison("x", 1.0, 1.0, 0.1).record())
+
+
+def test_a_missing_or_garbled_pushout_value_fails():
+    pushouts = dict.fromkeys(IDEAL, 30e-12)
+    package, ideal = pushout_values(pushouts)
+    study = study_of(pushouts)
+    with pytest.raises(ValueError, match="pushout_check_pga2_n4.sp: no value quiet_fall"):
+        ssn_checks.compare_pushout(study, {name: package[name] for name in IDEAL if name != "quiet_fall"}, ideal)
+    with pytest.raises(ValueError, match="pushout_check_ideal_n4.sp: switching_rise = nan"):
+        ssn_checks.compare_pushout(study, package, dict(ideal, switching_rise=float("nan")))
+    with pytest.raises(ssn_checks.CheckError, match="no finite quiet pushout on the rise"):
+        ssn_checks.compare_pushout({"switching": study["switching"], "quiet": {"fall": 30e-12}}, package, ideal)
+    with pytest.raises(ssn_checks.CheckError, match="no finite switching pushout on the fall"):
+        ssn_checks.compare_pushout(dict(study, switching={"rise": 30e-12, "fall": float("inf")}), package, ideal)
+
+
+@pytest.mark.parametrize("delay", [0.0, -1e-9])
+def test_a_delay_that_is_not_positive_fails(delay):
+    pushouts = dict.fromkeys(IDEAL, 30e-12)
+    package, ideal = pushout_values(pushouts)
+    with pytest.raises(ssn_checks.CheckError, match="ideal_n4.sp: the quiet delay on the fall .* not positive"):
+        ssn_checks.compare_pushout(study_of(pushouts), package, dict(ideal, quiet_fall=delay))
