@@ -71,6 +71,7 @@ qa: $(QA_LIB) config/qa.toml
 
 ssn: $(SETUP)
 	$(PY) -m aspen_bounce.ssn_study --out build/ssn --report build/report $(if $(WORKERS),--workers $(WORKERS))
+	$(MAKE) pushout-tcl
 
 ssn-sample: $(SETUP)
 	$(PY) -m aspen_bounce.ssn_study --sample --out build/ssn/sample --report build/report/sample $(if $(WORKERS),--workers $(WORKERS))

@@ -26,6 +26,10 @@ class PushoutError(SsnError):
     pass
 
 
+class NotSettled(PushoutError):
+    pass
+
+
 def other(edge):
     return "fall" if edge == "rise" else "rise"
 
@@ -97,6 +101,7 @@ class QuietBench:
     quiet_edge: str = None
     offset: float = 0.0
     held: str = None
+    tail: float = None
 
     def __post_init__(self):
         if self.group_edge not in EDGES:
@@ -119,12 +124,14 @@ class QuietBench:
     def stop(self):
         # On the waves' grid, so the last sample lies at the stop time
         sample = self.settings.timing.sample
-        return math.ceil(round((self.quiet_start + self.settings.timing.ramp + settle(self.cell)) / sample, 6)) * sample
+        tail = self.tail if self.tail is not None else settle(self.cell)
+        return math.ceil(round((self.quiet_start + self.settings.timing.ramp + tail) / sample, 6)) * sample
 
     @property
     def label(self):
         quiet = f"{self.quiet_edge}_{self.offset / NS:.4g}ns" if self.quiet_edge else f"held_{self.held}"
-        return f"{self.cell}/{self.package.name}/n{self.count}/quiet/{self.group_edge}/{quiet}"
+        longer = "" if self.tail is None else f"/tail_{self.tail / NS:.4g}ns"
+        return f"{self.cell}/{self.package.name}/n{self.count}/quiet/{self.group_edge}/{quiet}{longer}"
 
 
 def settle(cell_name):
@@ -156,7 +163,8 @@ def quiet_deck(bench, corner, group_text):
                   subcircuits=subcircuits(group_text, [bench.cell]), supplies=supplies(group),
                   drivers=drivers(group), decoupling=decoupling(bench.settings),
                   rise_start=0, rise_end=0, fall_start=0, fall_end=0,
-                  sample=_number(timing.sample), stop=_number(bench.stop), step=_number(timing.step),
+                  sample=_number(timing.sample), stop=_number(bench.stop),
+                  step=_number(timing.quiet_step or timing.step),
                   waves_file=WAVES_FILE, waves=[expression for _, expression in QUIET_WAVES])
     return Deck(f"ssn/{corner.name}/{bench.label}", text, [], tuple(name for name, _ in QUIET_WAVES))
 
@@ -164,7 +172,7 @@ def quiet_deck(bench, corner, group_text):
 def _settled(values, level, corner, where, moment="the end"):
     found = values["quiet"][-1]
     if abs(found - level) > SETTLE_SHARE * corner.vddio:
-        raise PushoutError(f"{where}: the quiet output never settles; its board node is at {found:.4g} V at "
+        raise NotSettled(f"{where}: the quiet output never settles; its board node is at {found:.4g} V at "
                            f"{moment}, not within {SETTLE_SHARE:.0%} of {level:g} V")
 
 

@@ -52,6 +52,7 @@ class Timing:
     slew: float
     step: float
     sample: float
+    quiet_step: float = None
 
     @property
     def ramp(self):
@@ -137,7 +138,8 @@ def read_settings(path, packages, cells):
         decoupling_capacitance=_positive(data, "decoupling_nf", where, NF),
         decoupling_resistance=_positive(data, "decoupling_ohm", where),
         timing=Timing(*(_positive(timing, key, f"{where} [timing]", scale) for key, scale in (
-            ("rise_ns", NS), ("gap_ns", NS), ("slew_ns", NS), ("step_ps", PS), ("sample_ps", PS)))))
+            ("rise_ns", NS), ("gap_ns", NS), ("slew_ns", NS), ("step_ps", PS), ("sample_ps", PS),
+            ("quiet_step_ps", PS)))))
     if settings.timing.sample < settings.timing.step:
         raise SsnError(f"{where}: sample_ps must not be finer than step_ps")
 

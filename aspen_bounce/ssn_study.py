@@ -141,6 +141,24 @@ def quiet_outputs(runner, study, settings, corner, packages, group_text, curves,
     benches = quiet_benches(study, settings, packages, curves)
     decks = [pushout.quiet_deck(bench, corner, group_text) for bench in benches]
     results = runner.run(decks, label="ssn quiet output")
+
+    # A large group can leave the quiet output ringing past its cell's settle time; such a run is made
+    # once more with the study's gap between edges as its tail, and fails if it still has not settled
+    unsettled = []
+    for position, (bench, deck, values) in enumerate(zip(benches, decks, results)):
+        try:
+            if bench.held:
+                pushout.glitch(values, bench, corner, deck.name)
+            else:
+                pushout.quiet_delay(values, bench, corner, deck.name)
+        except pushout.NotSettled:
+            unsettled.append(position)
+    longer = [replace(benches[position], tail=settings.timing.gap) for position in unsettled]
+    again = [pushout.quiet_deck(bench, corner, group_text) for bench in longer]
+    for position, bench, deck, values in zip(unsettled, longer, again,
+                                             runner.run(again, label="ssn quiet output, longer tail")):
+        benches[position], decks[position], results[position] = bench, deck, values
+
     found = {}
     for bench, deck, values in zip(benches, decks, results):
         key = (bench.cell, bench.package.name, bench.count)
@@ -152,9 +170,15 @@ def quiet_outputs(runner, study, settings, corner, packages, group_text, curves,
         direction = "same" if bench.group_edge == bench.quiet_edge else "opposite"
         delay = pushout.quiet_delay(values, bench, corner, deck.name)
         base = bases[(bench.cell, bench.package.name)]
-        if (base.cell, base.package) != (bench.cell, bench.package.name):
-            raise pushout.PushoutError(f"{deck.name}: baseline of another bench")
-        entry[direction][(bench.offset, bench.quiet_edge)] = delay - base.of(bench.quiet_edge)
+        entry[direction][(bench.offset, bench.quiet_edge)] = pushout.pushout(
+            {bench.quiet_edge: delay}, bench.cell, bench.package.name, base)[bench.quiet_edge]
+
+        # The group's own delay beside a quiet output launched with it the other way
+        if direction == "opposite" and bench.offset == 0:
+            group = ssn.board_delay(values["time"], values["board"], pushout.LAUNCH + settings.timing.ramp / 2,
+                                    bench.group_edge, corner.vddio, deck.name)
+            entry.setdefault("group_beside", {})[bench.group_edge] = pushout.pushout(
+                {bench.group_edge: group}, bench.cell, bench.package.name, base)[bench.group_edge]
     for (cell, package, count), entry in found.items():
         quiet = {"glitch_low": entry["glitch_low"], "glitch_high": entry["glitch_high"]}
         for direction in pushout.DIRECTIONS:
@@ -162,7 +186,22 @@ def quiet_outputs(runner, study, settings, corner, packages, group_text, curves,
             quiet[direction] = {"pushout": value, "edge": edge, "offset": offset,
                                 "zero_offset": {quiet_edge: entry[direction][(0.0, quiet_edge)]
                                                 for quiet_edge in pushout.EDGES}}
+        quiet["group_beside"] = entry["group_beside"]
         curves[(cell, package)][count]["quiet"] = quiet
+
+
+def pushout_checks(runner, settings, corner, packages, netlist_text, curves):
+    """The pushouts at the check point against the decks written apart: the group's beside a quiet output
+    launched the other way with it, and that quiet output's own."""
+    package = packages[ssn_checks.CHECK_PACKAGE]
+    point = curves[(ssn_checks.CHECK_CELL, package.name)][ssn_checks.CHECK_COUNT]
+    if "quiet" not in point:
+        raise pushout.PushoutError(f"the quiet output was not run at {ssn_checks.CHECK_CELL}, {package.name}, "
+                                   f"N = {ssn_checks.CHECK_COUNT}, where its value check lies")
+    decks = ssn_checks.pushout_decks(netlist_text, settings, package)
+    package_values, ideal_values = runner.run(list(decks), label="ssn pushout checks")
+    study = {"switching": point["quiet"]["group_beside"], "quiet": point["quiet"]["opposite"]["zero_offset"]}
+    return ssn_checks.compare_pushout(study, package_values, ideal_values)
 
 
 def review_case(runner, settings, corner, packages, netlist_text, group_text):
@@ -419,6 +458,14 @@ def pushout_lines(record):
                 extra = "not run | not run | | "
             lines.append(f"| {curve['package']} | {curve['cell']} | {count} | {_pico(found['pushout']['rise'])} | "
                          f"{_pico(found['pushout']['fall'])} | {extra} |")
+    lines += ["", f"At {ssn_checks.CHECK_CELL} in {ssn_checks.CHECK_PACKAGE} with N = {ssn_checks.CHECK_COUNT}, decks "
+              "written apart from the template (one with the package, one on ideal supplies) give the group's "
+              "pushout beside a quiet output launched the other way with it, and that quiet output's own:", "",
+              "| pushout | study (ps) | decks written apart (ps) | difference (ps) | bound (ps) |",
+              "|---|---|---|---|---|"]
+    for check in record["pushout_checks"]:
+        lines.append(f"| {check['name']} | {_pico(check['study'])} | {_pico(check['other'])} | "
+                     f"{_pico(check['error'])} | {check['limit'] * 1e12:.1f} |")
     lines += ["", "The bench set as the design review's case 3 deck (one Out30mA in DIP, no core decoupling) gives:", "",
               "| edge | pushout (ps) | review deck (ps) | bound (ps) |", "|---|---|---|---|"]
     for difference in record["review_case"]:
@@ -470,6 +517,7 @@ def main(argv=None):
             switching_pushouts(curves, bases)
             quiet_outputs(runner, study, settings, corner, packages, group_text, curves, bases)
             review = review_case(runner, settings, corner, packages, netlist_text, group_text)
+            pushout_comparisons = pushout_checks(runner, settings, corner, packages, netlist_text, curves)
     except KeyboardInterrupt:
         print("ssn: stopped; finished runs are cached", file=sys.stderr)
         return 130
@@ -484,6 +532,7 @@ def main(argv=None):
     record["baselines"] = {f"{cell}/{package}": {"rise": base.rise, "fall": base.fall}
                            for (cell, package), base in bases.items()}
     record["review_case"] = [difference.record() for difference in review]
+    record["pushout_checks"] = [comparison.record() for comparison in pushout_comparisons]
     args.out.mkdir(parents=True, exist_ok=True)
     args.report.mkdir(parents=True, exist_ok=True)
     (args.out / f"ssn_{corner.name}.json").write_text(json.dumps(record, indent=1) + "\n")
@@ -493,6 +542,10 @@ def main(argv=None):
     for comparison in comparisons:
         result = "pass" if comparison.passed else "FAIL on values"
         print(f"ssn check {comparison.name}: {result}, {comparison.error:+.2%} (bound {comparison.limit:.0%})")
+    for comparison in pushout_comparisons:
+        result = "pass" if comparison.passed else "FAIL on values"
+        print(f"ssn check {comparison.name}: {result}, {comparison.study * 1e12:+.1f} ps against "
+              f"{comparison.other * 1e12:+.1f} ps (bound {comparison.limit * 1e12:.1f} ps)")
     for difference in review:
         result = "pass" if difference.passed else "FAIL on values"
         print(f"ssn check {difference.name}: {result}, {difference.study * 1e12:+.1f} ps against "
@@ -503,7 +556,7 @@ def main(argv=None):
         print(f"ssn fit {cell} {package}: k {ground.k * 1e3:.2f} mA/V^2, Vt {ground.vt:.3f} V, "
               f"T {ground.t * 1e9:.3f} ns, worst residual {residual:+.1%} on {kind} at N = {count}")
     print(f"ssn: wrote {args.report / 'ssn.md'}")
-    return 0 if all(check.passed for check in [*comparisons, *review]) else 1
+    return 0 if all(check.passed for check in [*comparisons, *review, *pushout_comparisons]) else 1
 
 
 if __name__ == "__main__":

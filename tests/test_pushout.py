@@ -141,3 +141,58 @@ def test_ideal_deck_has_no_package_and_the_no_decoupling_deck_no_decoupling():
     plain = dataclasses.replace(SETTINGS, decoupling_capacitance=None, decoupling_resistance=None)
     bare = ssn.deck(ssn.Bench(OUT30, PGA2, 1, plain), TYP, netlist, GROUP)
     assert "Liovss" in bare.text and "Cdecoupling" not in bare.text and bare.name.endswith("/no_decoupling")
+
+
+class QuietRunner:
+    """Answers quiet decks with waves: the group's and the quiet output's board nodes step at 5 ns. The
+    decks named in unsettled end 4% off the quiet output's rail unless they are the longer-tail run."""
+
+    def __init__(self, unsettled=(), still=False):
+        self.unsettled, self.still, self.decks = unsettled, still, []
+
+    def run(self, decks, label=""):
+        self.decks += decks
+        return [self.waves(deck) for deck in decks]
+
+    def waves(self, deck):
+        stop = float(next(line for line in deck.text.splitlines() if line.startswith("tran ")).split()[2])
+        times = [index * 1e-11 for index in range(int(round(stop / 1e-11)) + 1)]
+        parts = deck.name.split("/")
+        group_edge, quiet = parts[6], parts[7]
+        levels = {"rise": (0.0, TYP.vddio), "fall": (TYP.vddio, 0.0), "held_low": (0.0, 0.0),
+                  "held_high": (TYP.vddio, TYP.vddio)}
+        quiet_levels = levels["held_low" if quiet == "held_low" else "held_high" if quiet == "held_high"
+                              else quiet.split("_")[0]]
+        group = [levels[group_edge][time >= 5e-9] for time in times]
+        wave = [quiet_levels[time >= 5e-9] for time in times]
+        key = "/".join(parts[6:8])
+        if key in self.unsettled and ("tail_" not in deck.name or self.still):
+            wave[-1] += 0.04 * TYP.vddio * (1 if quiet_levels[1] == 0 else -1)
+        return {"time": times, "board": group, "quiet": wave, "iovss": [0.0] * len(times),
+                "iovdd": [TYP.vddio] * len(times)}
+
+
+def quiet_study():
+    from aspen_bounce import ssn_study
+    study = ssn.Study((OUT30,), ("PGA2",), (4,), 0, 4, 1, (4,))
+    curves = {(OUT30, "PGA2"): {4: {"period": 0.36e-9}}}
+    bases = {(OUT30, "PGA2"): pushout.Baseline(OUT30, "PGA2", 3.0e-9, 3.0e-9)}
+    return ssn_study, study, curves, bases
+
+
+def test_quiet_runs_that_have_not_settled_run_again_with_a_longer_tail():
+    ssn_study, study, curves, bases = quiet_study()
+    runner = QuietRunner(unsettled=("rise/rise_0ns",))
+    ssn_study.quiet_outputs(runner, study, SETTINGS, TYP, {"PGA2": PGA2}, GROUP, curves, bases)
+    assert len(runner.decks) == 8 + 1 and runner.decks[-1].name.endswith("/rise/rise_0ns/tail_80ns")
+    quiet = curves[(OUT30, "PGA2")][4]["quiet"]
+    # The quiet output's board node steps between the samples at 4.99 and 5 ns, so it crosses half of vddio
+    # at 4.995 ns, and its c2p crosses 50% at 1.0625 ns
+    assert quiet["same"]["zero_offset"]["rise"] == close(4.995e-9 - 1.0625e-9 - 3.0e-9, rel=1e-6)
+
+
+def test_a_quiet_output_that_never_settles_fails():
+    ssn_study, study, curves, bases = quiet_study()
+    runner = QuietRunner(unsettled=("fall/held_high",), still=True)
+    with pytest.raises(pushout.NotSettled, match="held_high/tail_80ns: the quiet output never settles"):
+        ssn_study.quiet_outputs(runner, study, SETTINGS, TYP, {"PGA2": PGA2}, GROUP, curves, bases)

@@ -39,6 +39,7 @@ def test_report_of_a_study_written_in_the_test(tmp_path):
     record["curves"][0]["runs"]["4"]["quiet"] = curves[(CELL, "PGA2")][4]["quiet"]
     record["review_case"] = [{"name": "review case 3 pushout rise", "study": 71.1e-12, "other": 69e-12,
                               "bound": 5e-12, "share": 0.42, "pass": True}]
+    record["pushout_checks"] = [ssn_checks.PushoutComparison("quiet pushout rise", -11.10e-12, -11.09e-12).record()]
     plots = ssn_study._plots(record, tmp_path, TYP)
     assert [path.name for path in plots] == [f"ssn_{CELL}_typ.png", f"pushout_{CELL}_typ.png"]
     assert all(path.stat().st_size > 1000 for path in plots)
@@ -55,6 +56,7 @@ def test_report_of_a_study_written_in_the_test(tmp_path):
             in text)
     assert f"| PGA2 | {CELL} | 2 | +36.0 | +34.0 | not run | not run | |  |" in text
     assert "| rise | +71.1 | +69.0 | 5 |" in text
+    assert "| quiet pushout rise | -11.1 | -11.1 | -0.0 | 5.0 |" in text
     assert "At the study's largest N = 8 the same cell and package ring at 2.300 ns" in text
     assert "| return charge | 202 pC | 235 pC | -14.04% | 20% |" in text
     assert f"| {CELL} | PGA2 | ground | 40.00 ± " in text

@@ -286,7 +286,10 @@ The quiet output is one more driver of the cell on the same die rails, with the 
 decoupling in place. It is launched at offsets spread over one ringing period of the group's
 bounce by count (8 in `make ssn`, 4 in CI), with its edge in the same direction as the group's
 and in the opposite one, in short runs that start from the DC state and end when the cell's pad
-has settled. The report gives, for each direction, the largest pushout in size over both of the
+has settled (its characterisation settle time after the quiet edge, with the step bounded at 5 ps).
+A run whose quiet output is not back within 2% of its rail by then, which happens with large
+groups in PGA1 and DIP, is made once more with the study's 80 ns gap as its tail, and one that has
+still not settled fails the study. The report gives, for each direction, the largest pushout in size over both of the
 quiet output's edges and every offset, with its sign, edge and offset, and the largest glitch at
 the quiet output's board node while it is held low and held high, which is what a ring
 oscillator readout sees on a pad that does not toggle.
