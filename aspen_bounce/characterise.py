@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import benches, immunity, measure
+from .spice import SpiceError
 from .cells import TABLES, cell as cell_definition, kit_grid
 from .config import KIT, kit_root
 
@@ -138,8 +139,12 @@ def characterise(names, corner, runner, netlist_text, out_dir, log=print):
     flows["capacitance"] = capacitance_flow(capacitance_decks)
     noise_flows = immunity.flows(cells, corner, netlist_text, immunity_loads, noise)
     flows.update(noise_flows)
+    # A run that fails (no convergence, a measure that can't be read) ends its own table only, which is
+    # then left out of the library and listed; nothing is defaulted
     with runner:
-        done = runner.drive(flows, label=corner.name, first=set(noise_flows))
+        done, failed = runner.drive(flows, label=corner.name, first=set(noise_flows), isolate=True)
+    if "capacitance" in failed:
+        raise SpiceError(f"{corner.name}: pin capacitance could not be measured: {failed['capacitance']}")
     capacitance_results = done["capacitance"]
     Path(out_dir).mkdir(parents=True, exist_ok=True)
     (Path(out_dir) / "templates.json").write_text(json.dumps(immunity.noise_templates(noise), indent=1) + "\n")
@@ -175,6 +180,10 @@ def characterise(names, corner, runner, netlist_text, out_dir, log=print):
                 if job.arc.kind == "combinational":
                     entry["function"] = job.arc.related
                 entry["max_capacitance"] = max(entry.get("max_capacitance", 0.0), job.loads[-1])
+                if job.label in failed:
+                    misses.append((job.label, {"failed": failed[job.label]}))
+                    report["arcs"][job.arc.name] = {"failed": failed[job.label]}
+                    continue
                 between = job.between()
                 worst = max(between.values(), key=lambda item: item["share"], default=None)
                 report["arcs"][job.arc.name] = {"slews": job.slews, "loads": job.loads, "between": between}
@@ -189,7 +198,11 @@ def characterise(names, corner, runner, netlist_text, out_dir, log=print):
                                for table in TABLES},
                 })
                 if job.arc is benches.receiving_arc(cell):
-                    tables = [noise[(cell.name, side)] for side in immunity.SIDES]
+                    for side in immunity.SIDES:
+                        if (cell.name, side) not in noise:
+                            misses.append((f"{cell.name} noise_immunity_{side}",
+                                           {"failed": failed.get(f"immunity {side}", "no table was written")}))
+                    tables = [noise[(cell.name, side)] for side in immunity.SIDES if (cell.name, side) in noise]
                     timings += immunity.noise_timings(job.arc, tables)
                     report["immunity"] = {table.side: immunity.immunity_record(table) for table in tables}
                     record["comment"] += [

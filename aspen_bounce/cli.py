@@ -71,6 +71,8 @@ def main(argv=None):
 
 
 def miss_message(label, worst):
+    if "failed" in worst:
+        return f"aspen-bounce: {label} left out of the library: {worst['failed']}"
     return (f"aspen-bounce: {label} left out of the library: worst between-point error "
             f"{worst['error_s'] * 1e12:.2f} ps ({worst['share']:.2f} of the bound) "
             f"at {worst['slew'] * 1e9:.4g} ns, {worst['load'] * 1e12:.4g} pF")

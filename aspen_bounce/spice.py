@@ -660,13 +660,14 @@ def stop_on_sigterm():
     signal.signal(signal.SIGTERM, interrupt)
 
 
-def drive(flows, answer):
+def drive(flows, answer, isolate=False):
     """Run flows one batch at a time, answering each task with answer(task); for tests and fakes.
 
     A flow is a generator that yields a list of tasks and is sent their results in the same order.
-    Returns {key: what the flow returned}.
+    Returns {key: what the flow returned}, or with isolate (done, {key: failure}) where a SpiceError
+    or ValueError ends its own flow only, as Runner.drive does.
     """
-    done = {}
+    done, ended = {}, {}
     for key, flow in flows.items():
         try:
             batch = next(flow)
@@ -674,7 +675,11 @@ def drive(flows, answer):
                 batch = flow.send([answer(task) for task in batch])
         except StopIteration as stop:
             done[key] = stop.value
-    return done
+        except (SpiceError, ValueError) as error:
+            if not isolate:
+                raise
+            ended[key] = str(error)
+    return (done, ended) if isolate else done
 
 
 class Runner:
@@ -753,7 +758,7 @@ class Runner:
                                     str(self.cache_dir), str(self.spiceinit), self.guard_s)
         return self.pool.submit(_run_deck, task, str(self.spiceinit), self.guard_s)
 
-    def drive(self, flows, label="", progress=None, total=None, first=()):
+    def drive(self, flows, label="", progress=None, total=None, first=(), isolate=False):
         """Run flows side by side on the pool; each flow goes on as soon as its own batch is done.
 
         A flow yields a list of tasks (Deck or SessionTask) and is sent their results: values
@@ -762,13 +767,14 @@ class Runner:
         has come furthest along its own batches, so that long chains of batches (a noise table's
         searches, a grid refined round after round) finish early rather than last. After a
         failure no flow goes on; the runs already started finish and are cached, and SpiceError
-        names every failure.
+        names every failure. With isolate, a failure ends only its own flow: the others go on, and
+        drive returns (done, {key: the failure}) instead of raising.
         """
         if self.pool is None:
             with self:
-                return self.drive(flows, label, progress, total, first)
+                return self.drive(flows, label, progress, total, first, isolate)
         flows = dict(flows)
-        done, failures = {}, []
+        done, failures, ended = {}, [], {}
         batches, depth = {}, dict.fromkeys(flows, 0)
         ready, running = [], {}
         order = itertools.count()
@@ -783,6 +789,12 @@ class Runner:
                     batch = next(flows[key]) if results is None else flows[key].send(results)
                 except StopIteration as stop:
                     done[key] = stop.value
+                    return
+                except (ValueError, SpiceError) as error:
+                    # A measure that fails on its results, such as an output that did not settle
+                    if not isolate:
+                        raise
+                    ended.setdefault(key, str(error))
                     return
                 if not isinstance(batch, list):
                     raise SpiceError(f"flow {key!r} yielded {type(batch).__name__}, not a list of tasks")
@@ -808,6 +820,8 @@ class Runner:
         def fill():
             while ready and len(running) < self.workers and not failures:
                 _, _, _, key, position, task, deck_key = heapq.heappop(ready)
+                if key in ended:
+                    continue
                 running[self._submit(task)] = (key, position, task, deck_key)
 
         for key in list(flows):
@@ -821,7 +835,11 @@ class Runner:
                 try:
                     result = future.result()
                 except SpiceError as error:
-                    failures.append(str(error))
+                    if isolate:
+                        ended.setdefault(key, str(error))
+                        batches.pop(key, None)
+                    else:
+                        failures.append(str(error))
                     report(task.name, finished, hits)
                     continue
                 except Exception as error:
@@ -838,6 +856,8 @@ class Runner:
                     self.cache.put(deck_key, task.name, result)
                     value = result
                 report(task.name, finished, hits)
+                if key in ended:
+                    continue
                 slots = batches[key]
                 slots[0][position] = value
                 slots[1] -= 1
@@ -849,6 +869,8 @@ class Runner:
             counted = (f"{len(failures)} of {total} decks" if total is not None
                        else f"{len(failures)} run{'s' if len(failures) > 1 else ''}")
             raise SpiceError(f"{counted} failed:\n" + "\n".join(failures))
+        if isolate:
+            return done, ended
         return done
 
     def run(self, decks: list[Deck], label: str = "") -> list[dict[str, float]]:

@@ -5,7 +5,7 @@ import pytest
 from aspen_bounce import benches, characterise, cli
 from aspen_bounce.cells import TABLES, Arc, Cell, Pin
 from aspen_bounce.config import Corner
-from aspen_bounce.spice import Deck, drive
+from aspen_bounce.spice import Deck, SpiceError, drive
 from tolerance import close
 
 PS, PF, NS = 1e-12, 1e-12, 1e-9
@@ -25,6 +25,8 @@ HEIGHTS = {"just_inside": 1.98 * PS, "at_the_bound": 2.0 * PS, "just_past": 2.02
 
 def fake_simulate(job, corner, netlist_text, points, tag, count):
     yield []
+    if job.cell.name == "no_convergence":
+        raise SpiceError(f"{job.label}/{tag}: Timestep too small")
     height = HEIGHTS[job.cell.name] if tag.startswith("grid") else 0.0
     return {(point.slew, point.load): dict.fromkeys(TABLES, height) for point in points}
 
@@ -39,8 +41,9 @@ class ChargeRunner:
     def __exit__(self, *error):
         pass
 
-    def drive(self, flows, label="", first=()):
-        return drive(flows, lambda deck: {"charge_rise": -0.06 * PF * TYP.vdd, "charge_fall": 0.04 * PF * TYP.vdd})
+    def drive(self, flows, label="", first=(), isolate=False):
+        return drive(flows, lambda deck: {"charge_rise": -0.06 * PF * TYP.vdd, "charge_fall": 0.04 * PF * TYP.vdd},
+                     isolate)
 
 
 def fake_cells(monkeypatch, definition, capacitance_deck):
@@ -89,6 +92,22 @@ def test_arc_inside_or_at_the_bound_is_written(characterised, name):
     assert timing["tables"]["cell_rise"] == [[HEIGHTS[name]] * 2] * 2
     report = json.loads((out / "checks" / f"{name}.json").read_text())
     assert report["arcs"]["a-y"]["between"]["cell_rise"]["share"] == close(HEIGHTS[name] / (2 * PS))
+
+
+def test_a_run_that_does_not_converge_leaves_its_table_out_and_lists_it(monkeypatch, tmp_path):
+    fake_cells(monkeypatch, driver,
+               lambda cell, pin, corner, netlist, label, loads: Deck(label, "", ["charge_rise", "charge_fall"]))
+    slow = Corner("slow", "ss", 1.08, 3.0, 125.0, "sg13g2_io_slow_1p08V_3p0V_125C")
+    out = tmp_path / "build" / "slow"
+    misses = characterise.characterise(["just_inside", "no_convergence"], slow, ChargeRunner(), "", out,
+                                       log=lambda line: None)
+    assert timings(out, "no_convergence") is None
+    assert timings(out, "just_inside") is not None
+    listed = json.loads((out / "misses.json").read_text())
+    assert listed == [{"arc": "arc/slow/no_convergence/a-y",
+                       "failed": "arc/slow/no_convergence/a-y/grid0: Timestep too small"}]
+    assert cli.miss_message(*misses[0]) == ("aspen-bounce: arc/slow/no_convergence/a-y left out of the library: "
+                                            "arc/slow/no_convergence/a-y/grid0: Timestep too small")
 
 
 def test_pin_capacitance_is_the_mean_of_rise_and_fall(characterised):

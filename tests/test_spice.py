@@ -307,6 +307,16 @@ def test_a_failed_deck_stops_its_flow_and_the_finished_ones_are_cached(tmp_path)
     assert len(cache_files(tmp_path)) == 1
 
 
+def test_an_isolated_failure_ends_its_own_flow_only(tmp_path):
+    seen = []
+    done, ended = runner(tmp_path).drive({"bad": flow([deck("rc_garbled", ["t50"])], seen),
+                                          "good": flow([deck("rc_two_values", ["t50", "vmax"])], seen)},
+                                         isolate=True)
+    assert list(done) == ["good"] and list(ended) == ["bad"]
+    assert ended["bad"].startswith("rc/rc_garbled")
+    assert len(cache_files(tmp_path)) == 1
+
+
 class Ramps:
     """Steps of the RC session: the input ramps to each level in 1 ns and out is read at 10 ns.
     A step from broken on also measures a node that does not exist."""

@@ -27,17 +27,19 @@ def check_kit(library, corner, out_dir, kit_library=None):
 
 
 def run_checks(library_path, corner, points, netlist_text, runner, checks_dir=None, out_dir=None,
-               kit_library=None):
-    """One outcome per check. The unseen row reads the fit's points from checks_dir, by default the
-    checks folder next to the library. The kit row writes kit_errors.csv, and the timed path and readers
-    rows their files, under out_dir."""
+               kit_library=None, kit_only=False):
+    """One outcome per check, or the kit row's alone with kit_only. The unseen row reads the fit's points
+    from checks_dir, by default the checks folder next to the library. The kit row writes kit_errors.csv,
+    and the timed path and readers rows their files, under out_dir."""
     checks_dir = Path(checks_dir) if checks_dir else Path(library_path).parent / "checks"
     out_dir = Path(out_dir) if out_dir else Path(library_path).parent / "qa"
     try:
         library = Library(library_path)
     except QAError as error:
-        return [Outcome(name, problem=str(error)) for name in CHECKS]
+        return [Outcome(name, problem=str(error)) for name in (CHECKS[:1] if kit_only else CHECKS)]
     outcomes = [check_kit(library, corner, out_dir, kit_library)]
+    if kit_only:
+        return outcomes
     checks = (pins.check_capacitance, pins.check_bidirectional, pins.check_disable, pins.check_enable,
               pins.check_logic, arcs.check_unseen_points, lambda *arguments: noise.check_unseen(*arguments, checks_dir),
               noise.check_playback, lambda *arguments: paths.check_timed_path(*arguments, out_dir),

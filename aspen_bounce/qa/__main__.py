@@ -29,6 +29,8 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=None)
     parser.add_argument("--report", type=Path, default=Path("build/report"),
                         help="where the histograms and a copy of summary.md go, as qa_*_CORNER")
+    parser.add_argument("--kit-only", action="store_true",
+                        help="the kit-median row alone, for a corner whose library the fixed points do not serve")
     args = parser.parse_args(argv)
 
     try:
@@ -44,7 +46,8 @@ def main(argv=None):
                     log=lambda text: print(text, file=sys.stderr))
     try:
         with runner:
-            outcomes = run_checks(args.lib, corner, points, netlist_text, runner, args.checks, args.out)
+            outcomes = run_checks(args.lib, corner, points, netlist_text, runner, args.checks, args.out,
+                                  kit_only=args.kit_only)
     except KeyboardInterrupt:
         print("qa: stopped; finished runs are cached", file=sys.stderr)
         return 130
@@ -55,7 +58,7 @@ def main(argv=None):
     # Histograms need both rows' entries; a row that could not run has already failed above
     drawn = True
     try:
-        for path in draw(args.out, args.report, corner.name):
+        for path in draw(args.out, args.report, corner.name, unseen=not args.kit_only):
             print(f"qa: drew {path}")
         args.report.mkdir(parents=True, exist_ok=True)
         (args.report / f"qa_{corner.name}.md").write_text((args.out / "summary.md").read_text())

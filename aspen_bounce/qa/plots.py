@@ -92,13 +92,15 @@ def draw_unseen(errors, corner, path):
     plt.close(figure)
 
 
-def draw(qa_dir, report_dir, corner):
-    """The two histograms of a QA run; returns their paths."""
+def draw(qa_dir, report_dir, corner, unseen=True):
+    """The histograms of a QA run, the unseen points' too unless unseen is False; returns their paths."""
     qa_dir, report_dir = Path(qa_dir), Path(report_dir)
     kit = read_kit_errors(qa_dir / "kit_errors.csv")
-    unseen = unseen_errors(qa_dir / "entries.json")
+    errors = unseen_errors(qa_dir / "entries.json") if unseen else None
     report_dir.mkdir(parents=True, exist_ok=True)
-    paths = (report_dir / f"qa_kit_errors_{corner}.png", report_dir / f"qa_unseen_points_{corner}.png")
+    paths = [report_dir / f"qa_kit_errors_{corner}.png"]
     draw_kit(kit, corner, paths[0])
-    draw_unseen(unseen, corner, paths[1])
+    if unseen:
+        paths.append(report_dir / f"qa_unseen_points_{corner}.png")
+        draw_unseen(errors, corner, paths[1])
     return paths
