@@ -5,6 +5,7 @@
 #   make netlist    the kit CDL converted again, build/netlist/sg13g2_io.sp and its group form
 #                   build/netlist/sg13g2_io_group.sp
 #   make signoff    signoff run on the CI sample
+#   make signoff-full  signoff run on every built corner and the whole cell list (before a release)
 #   make qa         own QA of the CI sample against the kit and direct ngspice runs, build/qa/typ
 #                   and build/report (QA_LIB=build/lib/typ/aspen_bounce_typ.lib for the whole cell list)
 #   make bench      a cold build of the CI sample, timed (BENCH_CELLS=config/cells.txt for all five)
@@ -33,7 +34,7 @@ ifndef PDK_ROOT
 $(error PDK_ROOT is not set; it must hold the ihp-sg13g2 kit)
 endif
 
-.PHONY: all test sample netlist signoff qa bench ssn ssn-sample pushout-tcl check clean
+.PHONY: all test sample netlist signoff signoff-full qa bench ssn ssn-sample pushout-tcl check clean
 .DELETE_ON_ERROR:
 
 all: $(foreach corner,$(CORNERS),build/lib/$(corner)/aspen_bounce_$(corner).lib)
@@ -58,13 +59,16 @@ $(1)/aspen_bounce_$(2).lib: $(SETUP) $(SOURCES) $(3) config/corners.toml netlist
 	$(PY) -m aspen_bounce.cli characterise --corner $(2) --cells $(3) --out $(1) --date $(DATE) $(if $(WORKERS),--workers $(WORKERS))
 	$(PY) -m aspen_bounce.liberty merge --header $(1)/header.lib --out $$@ $$$$(cat $(1)/cells.list)
 endef
-$(foreach corner,$(CORNERS),$(eval $(call library,build/lib/$(corner),$(corner),$(CELLS))))
+$(foreach corner,$(sort $(CORNERS) typ slow fast),$(eval $(call library,build/lib/$(corner),$(corner),$(CELLS))))
 $(eval $(call library,build/sample/typ,typ,$(SAMPLE_CELLS)))
 
 sample: build/sample/typ/aspen_bounce_typ.lib
 
 signoff: sample netlist
 	signoff run signoff/aspen_bounce.toml
+
+signoff-full: netlist $(foreach corner,typ slow fast,build/lib/$(corner)/aspen_bounce_$(corner).lib)
+	signoff run signoff/aspen_bounce_full.toml
 
 qa: $(QA_LIB) config/qa.toml
 	$(PY) -m aspen_bounce.qa --lib $< --corner typ --out build/qa/typ --report build/report $(if $(WORKERS),--workers $(WORKERS))

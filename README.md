@@ -31,8 +31,8 @@ Other targets: `make sample` builds the CI sample (IOPadIn, TriOut16mA and InOut
 build/sample/typ, `make qa` checks it against direct ngspice runs of decks written apart from
 the characteriser's (see below), `make netlist`
 converts the kit CDL again into build/netlist/sg13g2_io.sp and its group form (see below),
-`make CORNERS="typ slow"` builds more corners once they are defined, and `WORKERS=N` sets the number of ngspice processes (default:
-the cores this process may use). `make bench` builds the CI sample at typ from an empty cache
+`make CORNERS="typ slow fast"` builds the kit's extreme corners as well (see Corners), and
+`WORKERS=N` sets the number of ngspice processes (default: the cores this process may use). `make bench` builds the CI sample at typ from an empty cache
 into build/bench and prints its wall and CPU time, the busy share of the workers and what the
 noise tables cost (`BENCH_CELLS=config/cells.txt` for all five cells). It is a benchmark, and
 no test depends on its figures.
@@ -400,6 +400,26 @@ with the kit's sg13g2_stdcell, its inputs are placed on IOPadIn and its three-st
 TriOut16mA with iopadmap, and `stat -liberty` must count one pad a port bit and no cell outside
 the two libraries. Both rows keep their files and tool logs in timed_path/ and readers/ under the
 QA folder.
+
+## Corners
+
+Every corner is built by the same code from its own lines of config/corners.toml (the kit's MOS
+and diode sections, .temp, vdd and vddio) and its own kit header. slow is mos_ss at 1.08 V,
+3.0 V and 125 C, fast mos_ff at 1.32 V, 3.6 V and -40 C. Nothing is defaulted at 125 C or -40 C.
+A run that fails (no convergence, a measure that finds no crossing) ends its own table: the
+characteriser goes on with the others, leaves that table out of the corner's library and lists
+it in misses.json with the error, and the table stands in signoff/pending by cell, arc and corner
+until it passes.
+
+`make qa` runs the whole QA on the CI sample at typ. The fixed points of its other rows are
+chosen at typ (the noise tables' floors move with the corner), so a slow or fast library gets the
+kit-median row alone: `python -m aspen_bounce.qa --kit-only --corner slow --lib
+build/lib/slow/aspen_bounce_slow.lib --out build/qa/slow`. It is pooled per corner and bounded at
+25%, as at typ.
+
+`make signoff-full` runs signoff on typ, slow and fast and the whole cell list
+(signoff/aspen_bounce_full.toml, libraries in build/lib/CORNER). Only SIGNOFF PASS there clears
+a release.
 
 ## Known kit hazards
 
