@@ -196,3 +196,16 @@ def test_histograms_fail_on_missing_or_garbled_input(tmp_path):
     (tmp_path / "kit_errors.csv").write_text("\n".join(text[:3] + ["sg13g2_IOPadIn,p2c,pad"]) + "\n")
     with pytest.raises(QAError, match="line 4 is not a kit error row"):
         draw(tmp_path, tmp_path / "report", "typ")
+
+
+def test_kit_only_runs_the_kit_row_alone(tmp_path):
+    outcomes = run_checks(WRITTEN, TYP, {}, "", None, out_dir=tmp_path, kit_library=KIT, kit_only=True)
+    assert [outcome.name for outcome in outcomes] == [KIT_MEDIAN] and outcomes[0].passed
+    missing = run_checks(tmp_path / "none.lib", TYP, {}, "", None, out_dir=tmp_path, kit_only=True)
+    assert [outcome.name for outcome in missing] == [KIT_MEDIAN] and "can't read" in missing[0].problem
+
+
+def test_histograms_of_the_kit_row_alone(tmp_path):
+    check_kit(Library(WRITTEN), TYP, tmp_path, kit_library=KIT)
+    paths = draw(tmp_path, tmp_path / "report", "slow", unseen=False)
+    assert [path.name for path in paths] == ["qa_kit_errors_slow.png"]
