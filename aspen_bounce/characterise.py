@@ -15,6 +15,7 @@ REFINE_SHARE = 0.5
 REFINE_ROUNDS = 3
 ARC_PERCENT = 5.0
 ARC_FLOOR = 2e-12
+GRIDS = ("full", "reduced")
 
 
 @dataclass
@@ -108,14 +109,27 @@ def capacitance_flow(decks):
     return (yield [deck for _, _, deck in decks])
 
 
-def characterise(names, corner, runner, netlist_text, out_dir, log=print):
-    """Write out_dir/cells/CELL.json for each cell and out_dir/misses.json; returns the misses."""
+def reduced(index):
+    """First, middle and last point of a kit index."""
+    return sorted({index[0], index[len(index) // 2], index[-1]})
+
+
+def characterise(names, corner, runner, netlist_text, out_dir, log=print, grid="full", noise_tables=True):
+    """Write out_dir/cells/CELL.json for each cell and out_dir/misses.json; returns the misses.
+
+    grid="reduced" starts every arc from three points of each kit index, and noise_tables=False
+    leaves out the noise_immunity flows and tables. Added slews and refinement work as on the full grid.
+    """
+    if grid not in GRIDS:
+        raise ValueError(f"grid {grid!r} is not one of {', '.join(GRIDS)}")
     kit_lib = kit_root(KIT) / "libs.ref/sg13g2_io/lib" / f"{corner.kit_liberty}.lib"
     cells = [cell_definition(name) for name in names]
     jobs, immunity_loads = [], {}
     for cell in cells:
         for arc in cell.arcs:
             slews, loads = kit_grid(kit_lib, cell.name, arc)
+            if grid == "reduced":
+                slews, loads = reduced(slews), reduced(loads)
             slews = sorted(set(slews) | set(arc.added_slews))
             jobs.append(ArcJob(cell, arc, slews, list(loads), f"arc/{corner.name}/{cell.name}/{arc.name}"))
             if arc is benches.receiving_arc(cell):
@@ -136,7 +150,7 @@ def characterise(names, corner, runner, netlist_text, out_dir, log=print):
     noise = {}
     flows = {job.label: arc_flow(job, corner, netlist_text, count, log) for job in jobs}
     flows["capacitance"] = capacitance_flow(capacitance_decks)
-    noise_flows = immunity.flows(cells, corner, netlist_text, immunity_loads, noise)
+    noise_flows = immunity.flows(cells, corner, netlist_text, immunity_loads, noise) if noise_tables else {}
     flows.update(noise_flows)
     with runner:
         done = runner.drive(flows, label=corner.name, first=set(noise_flows))
@@ -188,7 +202,7 @@ def characterise(names, corner, runner, netlist_text, out_dir, log=print):
                     "tables": {table: [[job.values[(slew, load)][table] for load in job.loads] for slew in job.slews]
                                for table in TABLES},
                 })
-                if job.arc is benches.receiving_arc(cell):
+                if noise_tables and job.arc is benches.receiving_arc(cell):
                     tables = [noise[(cell.name, side)] for side in immunity.SIDES]
                     timings += immunity.noise_timings(job.arc, tables)
                     report["immunity"] = {table.side: immunity.immunity_record(table) for table in tables}

@@ -25,6 +25,10 @@ def main(argv=None):
     characterise.add_argument("--runs", type=Path, default=Path("build/run"))
     characterise.add_argument("--workers", type=int, default=None)
     characterise.add_argument("--date", required=True, help="library date, YYYY-MM-DD")
+    characterise.add_argument("--grid", choices=("full", "reduced"), default="full",
+                              help="reduced: first, middle and last point of each kit index")
+    characterise.add_argument("--no-noise", dest="noise_tables", action="store_false",
+                              help="no noise_immunity flows or tables")
     args = parser.parse_args(argv)
 
     try:
@@ -50,7 +54,8 @@ def main(argv=None):
     stop_on_sigterm()
     runner = Runner(cache_dir=args.cache, run_dir=args.runs, workers=args.workers)
     try:
-        misses = run(names, corner, runner, args.netlist.read_text(), args.out)
+        misses = run(names, corner, runner, args.netlist.read_text(), args.out,
+                     grid=args.grid, noise_tables=args.noise_tables)
     except KeyboardInterrupt:
         print("aspen-bounce: stopped; finished runs are cached", file=sys.stderr)
         return 130

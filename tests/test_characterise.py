@@ -2,8 +2,9 @@ import json
 
 import pytest
 
-from aspen_bounce import benches, characterise, cli
-from aspen_bounce.cells import TABLES, Arc, Cell, Pin
+from aspen_bounce import benches, characterise, cli, liberty
+from aspen_bounce.cells import RECEIVER_SLEWS, TABLES, Arc, Cell, Pin
+from aspen_bounce.cells import cell as cell_definition
 from aspen_bounce.config import Corner
 from aspen_bounce.spice import Deck, drive
 from tolerance import close
@@ -183,3 +184,65 @@ def test_max_capacitance_is_the_largest_load_of_every_arc_of_the_pin(monkeypatch
     characterise.characterise(["tri"], TYP, ChargeRunner(), "", tmp_path, log=lambda line: None)
     pins = {pin["name"]: pin for pin in json.loads((tmp_path / "cells/tri.json").read_text())["pins"]}
     assert pins["pad"]["max_capacitance"] == 9 * PF
+
+
+# Reduced grid and runs without noise tables
+
+KIT_SLEWS = [0.01 * NS, 0.05 * NS, 0.1 * NS, 0.2 * NS, 0.48 * NS, 1.2 * NS, 3.0 * NS]
+KIT_LOADS = [0.001 * PF, 0.005 * PF, 0.01 * PF, 0.024 * PF, 0.1 * PF, 0.24 * PF]
+
+
+def receiver_run(monkeypatch, tmp_path, **options):
+    monkeypatch.setitem(HEIGHTS, "sg13g2_IOPadIn", 1 * PS)
+    fake_cells(monkeypatch, cell_definition,
+               lambda cell, pin, corner, netlist, label, loads: Deck(label, "", ["charge_rise", "charge_fall"]))
+    monkeypatch.setattr(characterise, "kit_grid", lambda kit_lib, name, arc: (list(KIT_SLEWS), list(KIT_LOADS)))
+    monkeypatch.setattr(characterise.immunity, "flows", no_immunity_flows)
+    characterise.characterise(["sg13g2_IOPadIn"], TYP, ChargeRunner(), "", tmp_path, log=lambda line: None,
+                              noise_tables=False, **options)
+    report = json.loads((tmp_path / "checks/sg13g2_IOPadIn.json").read_text())
+    record = json.loads((tmp_path / "cells/sg13g2_IOPadIn.json").read_text())
+    return report["arcs"]["pad-p2c"], record
+
+
+def no_immunity_flows(*args):
+    raise AssertionError("noise_immunity flows were made")
+
+
+def test_reduced_grid_keeps_first_middle_and_last():
+    assert characterise.reduced(KIT_SLEWS) == [KIT_SLEWS[0], KIT_SLEWS[3], KIT_SLEWS[6]]
+    assert characterise.reduced(KIT_LOADS) == [KIT_LOADS[0], KIT_LOADS[3], KIT_LOADS[5]]
+
+
+def test_reduced_grid_keeps_the_added_slews(monkeypatch, tmp_path):
+    arc, _ = receiver_run(monkeypatch, tmp_path, grid="reduced")
+    assert arc["slews"] == sorted([KIT_SLEWS[0], KIT_SLEWS[3], KIT_SLEWS[6], *RECEIVER_SLEWS])
+    assert arc["loads"] == [KIT_LOADS[0], KIT_LOADS[3], KIT_LOADS[5]]
+
+
+def test_full_grid_is_the_kit_grid_and_the_added_slews(monkeypatch, tmp_path):
+    arc, _ = receiver_run(monkeypatch, tmp_path)
+    assert arc["slews"] == sorted([*KIT_SLEWS, *RECEIVER_SLEWS])
+    assert arc["loads"] == KIT_LOADS
+
+
+def test_unknown_grid_is_refused(monkeypatch, tmp_path):
+    with pytest.raises(ValueError, match="coarse"):
+        receiver_run(monkeypatch, tmp_path, grid="coarse")
+
+
+def test_no_noise_leaves_the_receiver_whole_without_noise_tables(monkeypatch, tmp_path):
+    # The noise flows are never made, and the pad-to-p2c arc is written with its delay tables only
+    _, record = receiver_run(monkeypatch, tmp_path, grid="reduced")
+    assert json.loads((tmp_path / "templates.json").read_text()) == {}
+    pins = {pin["name"]: pin for pin in record["pins"]}
+    [timing] = pins["p2c"]["timing"]
+    assert sorted(timing["tables"]) == sorted(TABLES)
+    assert pins["p2c"]["function"] == "pad" and pins["pad"]["capacitance"] == close(0.05 * PF * TYP.vdd / TYP.vddio)
+    assert not any("noise" in comment for comment in record["comment"])
+
+    header = liberty.read_header(characterise.kit_root(characterise.KIT) / "libs.ref/sg13g2_io/lib"
+                                 / f"{TYP.kit_liberty}.lib")
+    text = liberty.merge(liberty.header_text(header, "aspen_bounce_typ", "2025-01-01", {}),
+                         [liberty.cell_text(record, header)])
+    assert "noise" not in text and "cell (sg13g2_IOPadIn)" in text
