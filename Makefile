@@ -2,6 +2,8 @@
 #   make            the default cell list at typ, build/lib/typ/aspen_bounce_typ.lib
 #   make test       the unit tests
 #   make sample     the CI sample, build/sample/typ/aspen_bounce_typ.lib
+#   make corners-sample  the CI corners, build/corners/{slow,fast}/aspen_bounce_CORNER.lib
+#                   (config/ci_corners.txt, reduced grid, no noise tables)
 #   make netlist    the kit CDL converted again, build/netlist/sg13g2_io.sp and its group form
 #                   build/netlist/sg13g2_io_group.sp
 #   make signoff    signoff run on the CI sample
@@ -16,6 +18,8 @@ PYTHON ?= python3
 CORNERS ?= typ
 CELLS ?= config/cells.txt
 SAMPLE_CELLS := config/ci_sample.txt
+CI_CORNERS := slow fast
+CI_CORNER_CELLS := config/ci_corners.txt
 BENCH_CELLS ?= $(SAMPLE_CELLS)
 PUSHOUT_PACKAGE ?= PGA2
 PUSHOUT_COUNT ?= 4
@@ -33,7 +37,7 @@ ifndef PDK_ROOT
 $(error PDK_ROOT is not set; it must hold the ihp-sg13g2 kit)
 endif
 
-.PHONY: all test sample netlist signoff qa bench ssn ssn-sample pushout-tcl check clean
+.PHONY: all test sample corners-sample netlist signoff qa bench ssn ssn-sample pushout-tcl check clean
 .DELETE_ON_ERROR:
 
 all: $(foreach corner,$(CORNERS),build/lib/$(corner)/aspen_bounce_$(corner).lib)
@@ -52,16 +56,20 @@ check: $(SETUP)
 netlist: $(SETUP)
 	$(PY) -m aspen_bounce.netlist --out build/netlist/sg13g2_io.sp --group-out build/netlist/sg13g2_io_group.sp
 
-# One library per corner and cell list; ngspice results come from build/cache when nothing changed
+# One library per corner and cell list, with the characteriser's own options after them; ngspice
+# results come from build/cache when nothing changed
 define library
 $(1)/aspen_bounce_$(2).lib: $(SETUP) $(SOURCES) $(3) config/corners.toml netlist/sg13g2_io.sp
-	$(PY) -m aspen_bounce.cli characterise --corner $(2) --cells $(3) --out $(1) --date $(DATE) $(if $(WORKERS),--workers $(WORKERS))
+	$(PY) -m aspen_bounce.cli characterise --corner $(2) --cells $(3) --out $(1) --date $(DATE) $(4)$(if $(WORKERS),--workers $(WORKERS))
 	$(PY) -m aspen_bounce.liberty merge --header $(1)/header.lib --out $$@ $$$$(cat $(1)/cells.list)
 endef
 $(foreach corner,$(CORNERS),$(eval $(call library,build/lib/$(corner),$(corner),$(CELLS))))
 $(eval $(call library,build/sample/typ,typ,$(SAMPLE_CELLS)))
+$(foreach corner,$(CI_CORNERS),$(eval $(call library,build/corners/$(corner),$(corner),$(CI_CORNER_CELLS),--grid reduced --no-noise )))
 
 sample: build/sample/typ/aspen_bounce_typ.lib
+
+corners-sample: $(foreach corner,$(CI_CORNERS),build/corners/$(corner)/aspen_bounce_$(corner).lib)
 
 signoff: sample netlist
 	signoff run signoff/aspen_bounce.toml
