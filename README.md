@@ -54,6 +54,17 @@ is listed in signoff/pending. CI (.ci/run) runs the tests, builds the CI sample,
 whole and prints signoff/pending. `make qa` covers what signoff does not simulate for these
 pads, and CI runs it before signoff.
 
+CI also builds the slow and fast corners (mos_ss, 1.08 V, 3.0 V, 125 C and mos_ff, 1.32 V,
+3.6 V, -40 C), for IOPadIn and TriOut16mA only (config/ci_corners.txt). `make corners-sample`
+writes them into build/corners/slow and build/corners/fast with two options of the
+characteriser that a release build never uses. `--grid reduced` starts each arc from the first,
+middle and last point of each of the kit's indices (3x3 instead of 7x6), and the receiver's added
+slews and the refinement rounds then work as on the full grid, so an interval whose midpoint
+misses is still split. `--no-noise` leaves out the noise_immunity searches and tables. These
+libraries are judged by a second configuration, `signoff run signoff/aspen_bounce_corners.toml`,
+which holds the committed samples in liberty/slow and liberty/fast equal to the build. The full
+corner libraries come from `make CORNERS="slow fast"`.
+
 ## Outputs
 
 | file | contents |
@@ -73,6 +84,8 @@ pads, and CI runs it before signoff.
 | reports/ssn_typ.md | the committed copy of the study's report |
 | build/cache/KEY.json | ngspice results, keyed on the deck, its models, .spiceinit, OSDI files and `ngspice -v` |
 | liberty/typ/*.lib | committed sample of the CI build, held equal to it by signoff's rebuilt check |
+| build/corners/CORNER/aspen_bounce_CORNER.lib | the CI corners, slow and fast, on the reduced grid without noise tables |
+| liberty/slow/*.lib, liberty/fast/*.lib | committed samples of the CI corners, held equal to them in the same way |
 
 ## Method in brief
 
