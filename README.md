@@ -65,6 +65,14 @@ libraries are judged by a second configuration, `signoff run signoff/aspen_bounc
 which holds the committed samples in liberty/slow and liberty/fast equal to the build. The full
 corner libraries come from `make CORNERS="slow fast"`.
 
+Our refinement checks midpoints on the grid lines, while signoff's arcs check also takes the
+centre of a grid cell, where the reduced grid's larger cells show the most error. At slow the
+IOPadIn pad-to-p2c cell_rise misses there (43.02 ps in the table against 45.87 ps from ngspice at
+1063 ps and 54 fF, with 2.29 ps allowed), so the second configuration fails its arcs check until
+the refinement checks cell centres as well. Its reference check has nothing to judge, as at
+typ, and the kit-median row of make qa runs at typ only, so nothing holds these corners against
+the kit's tables yet.
+
 ## Outputs
 
 | file | contents |
