@@ -27,15 +27,20 @@ class ArcJob:
     label: str
     values: dict = field(default_factory=dict)
     checked: dict = field(default_factory=dict)
+    centres: bool = False
 
     def between(self):
-        """Worst midpoint error per table over the intervals of the final grid."""
+        """Worst midpoint error per table over the intervals (and cell centres) of the final grid."""
         worst = {}
-        for axis, index in (("slew", self.slews), ("load", self.loads)):
-            for low, high in zip(index, index[1:]):
-                for table, found in self.checked.get((axis, low, high), {}).items():
-                    if table not in worst or found["share"] > worst[table]["share"]:
-                        worst[table] = found
+        keys = [(axis, low, high) for axis, index in (("slew", self.slews), ("load", self.loads))
+                for low, high in zip(index, index[1:])]
+        keys += [("centre", (slew_low, load_low), (slew_high, load_high))
+                 for slew_low, slew_high in zip(self.slews, self.slews[1:])
+                 for load_low, load_high in zip(self.loads, self.loads[1:])]
+        for key in keys:
+            for table, found in self.checked.get(key, {}).items():
+                if table not in worst or found["share"] > worst[table]["share"]:
+                    worst[table] = found
         return worst
 
     def missing(self):
@@ -44,7 +49,8 @@ class ArcJob:
 
 
 def midpoints(job):
-    """Points between grid lines that have not been checked yet, each with its two neighbours."""
+    """Points between grid lines that have not been checked yet, each with its two neighbours, and with
+    job.centres the centre of every grid cell with its four corners."""
     found = []
     for axis, index, other in (("slew", job.slews, job.loads), ("load", job.loads, job.slews)):
         for low, high in zip(index, index[1:]):
@@ -55,6 +61,15 @@ def midpoints(job):
                 point = (middle, across) if axis == "slew" else (across, middle)
                 ends = ((low, across), (high, across)) if axis == "slew" else ((across, low), (across, high))
                 found.append((axis, low, high, point, ends))
+    if job.centres:
+        for slew_low, slew_high in zip(job.slews, job.slews[1:]):
+            for load_low, load_high in zip(job.loads, job.loads[1:]):
+                low, high = (slew_low, load_low), (slew_high, load_high)
+                if ("centre", low, high) in job.checked:
+                    continue
+                point = ((slew_low + slew_high) / 2, (load_low + load_high) / 2)
+                ends = ((slew_low, load_low), (slew_high, load_low), (slew_low, load_high), (slew_high, load_high))
+                found.append(("centre", low, high, point, ends))
     return found
 
 
@@ -85,14 +100,18 @@ def arc_flow(job, corner, netlist_text, count, log=print):
             interval = job.checked.setdefault((axis, low, high), {})
             truth = simulated[point]
             for table in TABLES:
-                guess = (job.values[ends[0]][table] + job.values[ends[1]][table]) / 2
+                # Linear along an edge, bilinear at a cell's centre: the mean of its ends either way
+                guess = sum(job.values[end][table] for end in ends) / len(ends)
                 error = abs(guess - truth[table])
                 share = error / measure.bound(truth[table], ARC_PERCENT, ARC_FLOOR)
                 if table not in interval or share > interval[table]["share"]:
                     interval[table] = {"share": share, "error_s": error, "slew": point[0],
                                        "load": point[1], "round": round_number}
                 if share > REFINE_SHARE and not last:
-                    added[axis].add(point[0] if axis == "slew" else point[1])
+                    if axis in ("slew", "centre"):
+                        added["slew"].add(point[0])
+                    if axis in ("load", "centre"):
+                        added["load"].add(point[1])
         for axis, index in (("slew", job.slews), ("load", job.loads)):
             if added[axis]:
                 index[:] = sorted(set(index) | added[axis])
@@ -131,7 +150,10 @@ def characterise(names, corner, runner, netlist_text, out_dir, log=print, grid="
             if grid == "reduced":
                 slews, loads = reduced(slews), reduced(loads)
             slews = sorted(set(slews) | set(arc.added_slews))
-            jobs.append(ArcJob(cell, arc, slews, list(loads), f"arc/{corner.name}/{cell.name}/{arc.name}"))
+            # A reduced grid's cells are large, so their centres are checked as well; the kit's full grids
+            # interpolate within 1.1% between points apart from the receiver's sign change
+            jobs.append(ArcJob(cell, arc, slews, list(loads), f"arc/{corner.name}/{cell.name}/{arc.name}",
+                               centres=grid == "reduced"))
             if arc is benches.receiving_arc(cell):
                 immunity_loads[cell.name] = list(loads)
 

@@ -54,3 +54,36 @@ def test_a_kink_that_three_rounds_cannot_mend_is_a_miss(monkeypatch):
     assert len(job.slews) <= 3 + 1 + 2 + 4
     assert job.between()["cell_rise"]["share"] > 1
 
+
+
+# A bump that is zero on every grid line misses bilinear interpolation only at the cells' centres,
+# where it reaches its height
+def centre_bump(height):
+    import math
+    return lambda slew, load: 10 + height * math.sin(math.pi * slew) * math.sin(math.pi * (load - 1))
+
+
+def centred(monkeypatch, shape, centres):
+    monkeypatch.setattr(characterise, "simulate", fake_simulate(shape))
+    job = ArcJob(cell=None, arc=ARC, slews=[0.0, 1 * NS, 2 * NS], loads=[1 * PF, 2 * PF], label="test",
+                 centres=centres)
+    count = {"decks": 0, "points": 0}
+    drive({"test": characterise.arc_flow(job, TYP, "", count, log=lambda line: None)}, lambda deck: None)
+    return job
+
+
+def test_a_cell_centre_just_past_half_the_bound_splits_both_axes(monkeypatch):
+    job = centred(monkeypatch, centre_bump(1.04), centres=True)
+    assert 0.5 * NS in job.slews and 1.5 * PF in job.loads
+
+
+def test_a_cell_centre_just_inside_half_the_bound_stays(monkeypatch):
+    job = centred(monkeypatch, centre_bump(0.96), centres=True)
+    assert job.slews == [0.0, 1 * NS, 2 * NS] and job.loads == [1 * PF, 2 * PF]
+    assert job.between()["cell_rise"]["share"] == close(0.96 / 2, rel=1e-6)
+
+
+def test_the_full_grid_checks_no_centre(monkeypatch):
+    job = centred(monkeypatch, centre_bump(1.04), centres=False)
+    assert job.slews == [0.0, 1 * NS, 2 * NS] and job.loads == [1 * PF, 2 * PF]
+    assert job.between()["cell_rise"]["share"] == close(0.0, absolute=1e-9)

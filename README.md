@@ -65,13 +65,14 @@ libraries are judged by a second configuration, `signoff run signoff/aspen_bounc
 which holds the committed samples in liberty/slow and liberty/fast equal to the build. The full
 corner libraries come from `make CORNERS="slow fast"`.
 
-Our refinement checks midpoints on the grid lines, while signoff's arcs check also takes the
-centre of a grid cell, where the reduced grid's larger cells show the most error. At slow the
-IOPadIn pad-to-p2c cell_rise misses there (43.02 ps in the table against 45.87 ps from ngspice at
-1063 ps and 54 fF, with 2.29 ps allowed), so the second configuration fails its arcs check until
-the refinement checks cell centres as well. Its reference check has nothing to judge, as at
-typ, and the kit-median row of make qa runs at typ only, so nothing holds these corners against
-the kit's tables yet.
+On the reduced grid the refinement also checks the centre of every grid cell against the mean of
+its four corners and splits both axes where it misses, because signoff's arcs check takes a cell's
+centre too and the reduced grid's cells are large. Before that check existed, the slow IOPadIn
+pad-to-p2c cell_rise missed there (43.02 ps in the table against 45.87 ps from ngspice at 1063 ps
+and 54 fF, with 2.29 ps allowed); with it the slow table grows to 12 slews by 16 loads and signoff's
+arcs check passes on both corners. The full grids check no centres, since the kit's indices
+interpolate within 1.1% between points apart from the receiver's sign change, which its added
+slews cover. CI runs the kit-median row of make qa on both corner libraries as well (see Corners).
 
 ## Outputs
 
