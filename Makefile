@@ -2,6 +2,9 @@
 #   make            the default cell list at typ, build/lib/typ/aspen_bounce_typ.lib
 #   make test       the unit tests
 #   make sample     the CI sample, build/sample/typ/aspen_bounce_typ.lib
+#   make corners-sample  the CI corners, build/corners/{slow,fast}/aspen_bounce_CORNER.lib
+#   make qa-corners the kit-median row of make qa on the CI corners, build/qa/{slow,fast}
+#                   (config/ci_corners.txt, reduced grid, no noise tables)
 #   make netlist    the kit CDL converted again, build/netlist/sg13g2_io.sp and its group form
 #                   build/netlist/sg13g2_io_group.sp
 #   make signoff    signoff run on the CI sample
@@ -17,6 +20,8 @@ PYTHON ?= python3
 CORNERS ?= typ
 CELLS ?= config/cells.txt
 SAMPLE_CELLS := config/ci_sample.txt
+CI_CORNERS := slow fast
+CI_CORNER_CELLS := config/ci_corners.txt
 BENCH_CELLS ?= $(SAMPLE_CELLS)
 PUSHOUT_PACKAGE ?= PGA2
 PUSHOUT_COUNT ?= 4
@@ -34,7 +39,7 @@ ifndef PDK_ROOT
 $(error PDK_ROOT is not set; it must hold the ihp-sg13g2 kit)
 endif
 
-.PHONY: all test sample netlist signoff signoff-full qa bench ssn ssn-sample pushout-tcl check clean
+.PHONY: all test sample corners-sample netlist signoff signoff-full qa qa-corners bench ssn ssn-sample pushout-tcl check clean
 .DELETE_ON_ERROR:
 
 all: $(foreach corner,$(CORNERS),build/lib/$(corner)/aspen_bounce_$(corner).lib)
@@ -53,16 +58,20 @@ check: $(SETUP)
 netlist: $(SETUP)
 	$(PY) -m aspen_bounce.netlist --out build/netlist/sg13g2_io.sp --group-out build/netlist/sg13g2_io_group.sp
 
-# One library per corner and cell list; ngspice results come from build/cache when nothing changed
+# One library per corner and cell list, with the characteriser's own options after them; ngspice
+# results come from build/cache when nothing changed
 define library
 $(1)/aspen_bounce_$(2).lib: $(SETUP) $(SOURCES) $(3) config/corners.toml netlist/sg13g2_io.sp
-	$(PY) -m aspen_bounce.cli characterise --corner $(2) --cells $(3) --out $(1) --date $(DATE) $(if $(WORKERS),--workers $(WORKERS))
+	$(PY) -m aspen_bounce.cli characterise --corner $(2) --cells $(3) --out $(1) --date $(DATE) $(4)$(if $(WORKERS),--workers $(WORKERS))
 	$(PY) -m aspen_bounce.liberty merge --header $(1)/header.lib --out $$@ $$$$(cat $(1)/cells.list)
 endef
 $(foreach corner,$(sort $(CORNERS) typ slow fast),$(eval $(call library,build/lib/$(corner),$(corner),$(CELLS))))
 $(eval $(call library,build/sample/typ,typ,$(SAMPLE_CELLS)))
+$(foreach corner,$(CI_CORNERS),$(eval $(call library,build/corners/$(corner),$(corner),$(CI_CORNER_CELLS),--grid reduced --no-noise )))
 
 sample: build/sample/typ/aspen_bounce_typ.lib
+
+corners-sample: $(foreach corner,$(CI_CORNERS),build/corners/$(corner)/aspen_bounce_$(corner).lib)
 
 signoff: sample netlist
 	signoff run signoff/aspen_bounce.toml
@@ -72,6 +81,10 @@ signoff-full: netlist $(foreach corner,typ slow fast,build/lib/$(corner)/aspen_b
 
 qa: $(QA_LIB) config/qa.toml
 	$(PY) -m aspen_bounce.qa --lib $< --corner typ --out build/qa/typ --report build/report $(if $(WORKERS),--workers $(WORKERS))
+
+# The kit-median row alone on the CI corners, whose libraries the typ fixed points of the other rows don't serve
+qa-corners: corners-sample
+	$(foreach corner,$(CI_CORNERS),$(PY) -m aspen_bounce.qa --kit-only --lib build/corners/$(corner)/aspen_bounce_$(corner).lib --corner $(corner) --out build/qa/$(corner) --report build/report &&) true
 
 ssn: $(SETUP)
 	$(PY) -m aspen_bounce.ssn_study --out build/ssn --report build/report $(if $(WORKERS),--workers $(WORKERS))
