@@ -10,9 +10,11 @@ doc/design_review.rst tracks each finding of its design review.
 
 This release covers sg13g2_IOPadIn, sg13g2_IOPadOut4mA, sg13g2_IOPadOut30mA,
 sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA at the typical corner (mos_tt, vdd 1.2 V,
-vddio 3.3 V, 25 C), with every arc kind these cells have: c2p to pad, pad to p2c, and the
-three-state enable and disable arcs, and noise_immunity_low and _high tables on the receiving
-pads. What is not built yet is listed in signoff/pending.
+vddio 3.3 V, 25 C) and at the kit's slow and fast corners (mos_ss, 1.08 V, 3.0 V, 125 C and
+mos_ff, 1.32 V, 3.6 V, -40 C), with every arc kind these cells have: c2p to pad, pad to p2c, and
+the three-state enable and disable arcs, and noise_immunity_low and _high tables on the receiving
+pads. A switching-noise study reports the ground bounce and the delay pushout of N outputs per
+package. What is not built yet, or is left out of a library, is listed in signoff/pending.
 
 ## Setting up
 
