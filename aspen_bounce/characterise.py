@@ -2,7 +2,7 @@
 
 import json
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from . import benches, immunity, measure
@@ -147,6 +147,8 @@ def characterise(names, corner, runner, netlist_text, out_dir, log=print, grid="
     jobs, immunity_loads = [], {}
     for cell in cells:
         for arc in cell.arcs:
+            if arc.kind == "three_state_disable" and corner.disable_window is not None:
+                arc = replace(arc, settle=corner.disable_window)
             slews, loads = kit_grid(kit_lib, cell.name, arc)
             if grid == "reduced":
                 slews, loads = reduced(slews), reduced(loads)

@@ -25,6 +25,7 @@ class Corner:
     vddio: float
     temp: float
     kit_liberty: str
+    disable_window: float = None
 
     def model_lines(self):
         """The kit's model sections, as signoff loads them for this kit."""
@@ -90,8 +91,10 @@ def read_corners(path, wanted=None):
     corners = {}
     for name, entry in data.get("corner", {}).items():
         try:
+            window = entry.get("disable_window_ns")
             corners[name] = Corner(name, entry["process"], float(entry["vdd"]), float(entry["vddio"]),
-                                   float(entry["temp"]), entry["kit_liberty"])
+                                   float(entry["temp"]), entry["kit_liberty"],
+                                   None if window is None else float(window) * 1e-9)
         except KeyError as missing:
             raise ConfigError(f"corner {name} in {path} has no {missing.args[0]}") from None
         if corners[name].process not in ("tt", "ss", "ff", "sf", "fs"):

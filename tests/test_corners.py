@@ -66,3 +66,35 @@ def test_a_header_without_operating_conditions_fails(tmp_path):
     path.write_text(stripped)
     with pytest.raises(ValueError, match="no operating_conditions group"):
         liberty.read_header(path)
+
+
+def test_the_disable_window_follows_the_corner(monkeypatch, tmp_path):
+    from aspen_bounce import characterise
+    assert CORNERS["slow"].disable_window == close(8e-9)
+    assert CORNERS["typ"].disable_window is None and CORNERS["fast"].disable_window is None
+    seen = {}
+
+    def flows(job, corner, netlist_text, count, log=print):
+        seen[job.arc.kind] = job.arc.settle
+        return iter(())
+
+    class Stop(Exception):
+        pass
+
+    class StopRunner:
+        counts = {}
+
+        def __enter__(self):
+            raise Stop
+
+        def __exit__(self, *error):
+            pass
+
+    monkeypatch.setattr(characterise, "arc_flow", flows)
+    for name, window in (("slow", 8e-9), ("typ", 3e-9)):
+        seen.clear()
+        with pytest.raises(Stop):
+            characterise.characterise(["sg13g2_IOPadTriOut16mA"], CORNERS[name], StopRunner(), NETLIST, tmp_path,
+                                      log=lambda line: None)
+        assert seen["three_state_disable"] == close(window)
+        assert seen["combinational"] == close(15e-9)

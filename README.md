@@ -137,7 +137,9 @@ transient per edge.
 The disable delay ends on the driver's own current (PSP103's ids of the pad's output NMOS or
 PMOS), so neither the pull's RC nor the pad's own capacitance enters. A point fails when the
 held current differs from 1 mA by more than half, when the pad does not start near its rail, or
-when the current has not fallen below 10% by the end of the window.
+when the current has not fallen below 10% by the end of the window. The window is 3 ns after the
+c2p_en edge, and 8 ns at slow (config/corners.toml, disable_window_ns), where InOut30mA's current
+was still at 0.72 mA of its 0.98 mA after 3 ns.
 
 For the switching-noise study the converter also writes a group form of the netlist
 (netlist/sg13g2_io_group.sp). Every subcircuit in it takes a parameter mult (default 1), passes it
