@@ -475,7 +475,7 @@ def leave_one_out(fitted):
     return errors
 
 
-def next_counts(fitted, limit=PICKS, candidates=None, skip=()):
+def next_counts(fitted, limit=PICKS, candidates=None, taken=()):
     """Up to limit driver counts not yet run, where equation 1.3 is least certain first.
 
     We rank by model error rather than parameter error. The propagated error of Vn is largest
@@ -487,7 +487,7 @@ def next_counts(fitted, limit=PICKS, candidates=None, skip=()):
     and the next pick can go to another gap.
 
     candidates default to every integer from the smallest to the largest run count and must lie
-    in that range. skip holds counts that were run but are not in the fit.
+    in that range. taken holds counts that were run but are not in the fit.
     """
     if limit < 1:
         raise FitError(f"limit must be 1 or more, not {limit}")
@@ -501,7 +501,7 @@ def next_counts(fitted, limit=PICKS, candidates=None, skip=()):
         if not low <= count <= high:
             raise FitError(f"candidate n = {count} lies outside the run counts {low} to {high}")
         free.add(count)
-    free -= set(errors) | {check_count(count) for count in skip}
+    free -= set(errors) | {check_count(count) for count in taken}
 
     nodes = dict(errors)
     picks = []

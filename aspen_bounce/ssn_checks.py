@@ -39,18 +39,8 @@ class CheckError(ValueError):
     pass
 
 
-@dataclass
-class Comparison:
-    """A study figure against its second computation; share is the difference over the bound."""
-    name: str
-    study: float
-    other: float
-    limit: float
-    unit: str = ""
-
-    @property
-    def error(self):
-        return self.study / self.other - 1
+class _Bounded:
+    """share is the error over the limit, and a figure passes at a share of 1 or less."""
 
     @property
     def share(self):
@@ -63,6 +53,20 @@ class Comparison:
     def record(self):
         return {"name": self.name, "study": self.study, "other": self.other, "error": self.error,
                 "limit": self.limit, "share": self.share, "pass": self.passed, "unit": self.unit}
+
+
+@dataclass
+class Comparison(_Bounded):
+    """A study figure against its second computation, the error relative to the second one."""
+    name: str
+    study: float
+    other: float
+    limit: float
+    unit: str = ""
+
+    @property
+    def error(self):
+        return self.study / self.other - 1
 
 
 def spice_number(text):
@@ -156,7 +160,7 @@ def compare_hand(study, values, where=CHECK_DECK):
 
 
 @dataclass
-class PushoutComparison:
+class PushoutComparison(_Bounded):
     """A study pushout against its second computation, bounded by PUSHOUT_SHARE of the second one or
     PUSHOUT_FLOOR, whichever is larger. Unlike Comparison, error and limit are in seconds."""
     name: str
@@ -172,17 +176,6 @@ class PushoutComparison:
     def limit(self):
         return max(PUSHOUT_SHARE * abs(self.other), PUSHOUT_FLOOR)
 
-    @property
-    def share(self):
-        return abs(self.error) / self.limit
-
-    @property
-    def passed(self):
-        return self.share <= 1
-
-    def record(self):
-        return {"name": self.name, "study": self.study, "other": self.other, "error": self.error,
-                "limit": self.limit, "share": self.share, "pass": self.passed, "unit": self.unit}
 
 
 def compare_pushout(study, package_values, ideal_values):

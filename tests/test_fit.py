@@ -334,7 +334,7 @@ def test_next_counts_limit_and_candidates():
     fitted = fitting.fit_noise(moved({2: 1.15, 4: 1.15}), VIN, L)
     assert len(fitting.next_counts(fitted, limit=1)) == 1
     assert fitting.next_counts(fitted, candidates=[3, 32]) == [3]
-    assert 3 not in fitting.next_counts(fitted, skip=[3])
+    assert 3 not in fitting.next_counts(fitted, taken=[3])
     assert fitting.next_counts(fitted) == fitting.next_counts(fitted)
     with pytest.raises(FitError, match="1 or more"):
         fitting.next_counts(fitted, limit=0)

@@ -19,6 +19,7 @@ from aspen_bounce.qa.pins import (
 from aspen_bounce.qa.points import read_points
 from aspen_bounce.qa.report import line
 from aspen_bounce.spice import Runner
+from fakes import CannedRunner
 from tolerance import close
 
 ROOT = Path(__file__).parents[1]
@@ -49,18 +50,6 @@ def edited(tmp_path, old, new, source=PADS):
 class NoRunner:
     def run(self, decks, label=""):
         raise AssertionError("no deck may run when the library is unusable or the row can't run")
-
-
-class CannedRunner:
-    """Prints what each deck would print, from a function of the deck."""
-
-    def __init__(self, values):
-        self.values = values
-        self.decks = []
-
-    def run(self, decks, label=""):
-        self.decks += decks
-        return [self.values(deck) for deck in decks]
 
 
 # Bounds

@@ -13,6 +13,7 @@ from aspen_bounce.qa.entries import Outcome, RoundTripEntry, path_entry
 from aspen_bounce.qa.library import Library, QAError
 from aspen_bounce.qa.points import read_points
 from aspen_bounce.qa.report import line, summary
+from fakes import CannedRunner
 from tolerance import close
 
 ROOT = Path(__file__).parents[1]
@@ -30,16 +31,6 @@ SETTING = {"driver": TRI, "receiver": IN, "package": PGA1, "board": 2 * PF, "sle
            "settle": 20 * NS}
 CELLS = {"sg13g2_IOPadIn", "sg13g2_IOPadTriOut16mA", "sg13g2_a21oi_1", "sg13g2_and3_1", "sg13g2_and4_1",
          "sg13g2_dfrbpq_1", "sg13g2_inv_1", "sg13g2_nor2_1", "sg13g2_nor3_1", "sg13g2_o21ai_1"}
-
-
-class CannedRunner:
-    def __init__(self, values):
-        self.values = values
-        self.decks = []
-
-    def run(self, decks, label=""):
-        self.decks += decks
-        return [self.values(deck) for deck in decks]
 
 
 def canned_path(deck, **changes):

@@ -13,6 +13,7 @@ from aspen_bounce.qa.pins import DISABLE_EDGES, ENABLE_EDGES
 from aspen_bounce.qa.points import read_points
 from aspen_bounce.qa.report import line
 from aspen_bounce.spice import Runner
+from fakes import CannedRunner
 from tolerance import close
 
 ROOT = Path(__file__).parents[1]
@@ -39,16 +40,6 @@ def setting(pad=PAD, core=CORE, cells=None):
 class NoRunner:
     def run(self, decks, label=""):
         raise AssertionError("no deck may run when a point list is refused")
-
-
-class CannedRunner:
-    def __init__(self, values):
-        self.values = values
-        self.decks = []
-
-    def run(self, decks, label=""):
-        self.decks += decks
-        return [self.values(deck) for deck in decks]
 
 
 def parsed(deck):

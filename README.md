@@ -350,7 +350,7 @@ instance of each cell in the linked design and sets it with set_assigned_delay t
 the pushout, for min and max and each edge. An assigned delay no longer follows later parasitics,
 transitions or loads, which is why the file must come last, and sourcing it a second time stops
 with an error rather than adding the pushout again. The file holds its values in ns and converts
-them to the session's command units itself. sta/pushout_path.tcl times one TriOut16mA pad
+them to OpenSTA's current command units itself. sta/pushout_path.tcl times one TriOut16mA pad
 (sta/pushout_path.v) before and after such a file, and tests/test_pushout_tcl.py runs it with a
 pushout of 69 ps rise and 44 ps fall written in the test: at 0.2 ns on c2p and 4 pF on pad the
 rise goes from 1.840103 to 1.909103 ns and the fall from 1.575894 to 1.619894 ns.
