@@ -22,10 +22,10 @@ class FitError(ValueError):
     pass
 
 
-def check_index(name, values, positive):
+def check_index(name, values, positive, least=2):
     values = [float(value) for value in values]
-    if len(values) < 2:
-        raise FitError(f"{name} must hold two values or more, not {len(values)}")
+    if len(values) < least:
+        raise FitError(f"{name} must hold {least} value{'s' if least > 1 else ''} or more, not {len(values)}")
     if not all(math.isfinite(value) for value in values):
         raise FitError(f"{name} must be finite: {values}")
     if any(b <= a for a, b in zip(values, values[1:])):
@@ -48,7 +48,8 @@ def check_amplitudes(amplitudes, count):
 
 
 class Fit:
-    """A fitted regressor with the scaling of its features (log width and load, each to [0, 1])."""
+    """A fitted regressor with the scaling of its features (log width and load, each to [0, 1]).
+    With a single load the load feature is 0 throughout."""
 
     def __init__(self, regressor, widths, loads, spread, points=(), amplitudes=()):
         self.regressor = regressor
@@ -68,7 +69,10 @@ class Fit:
             raise FitError("widths must be positive and points finite")
         low, high = self.log_widths
         width = (np.log(points[:, 0]) - low) / (high - low)
-        load = (points[:, 1] - self.loads[0]) / (self.loads[1] - self.loads[0])
+        if self.loads[1] == self.loads[0]:
+            load = np.zeros(len(points))
+        else:
+            load = (points[:, 1] - self.loads[0]) / (self.loads[1] - self.loads[0])
         return np.column_stack([width, load])
 
     def predict(self, points):
@@ -84,13 +88,14 @@ class Fit:
 
 
 def fit(points, amplitudes, seed=SEED):
-    """Fit the amplitudes (volts) at points (width, load); the features span the points' own range."""
+    """Fit the amplitudes (volts) at points (width, load); the features span the points' own range,
+    which may hold one load."""
     points = [(float(width), float(load)) for width, load in points]
     amplitudes = check_amplitudes(amplitudes, len(points))
     widths = sorted({width for width, _ in points})
     loads = sorted({load for _, load in points})
-    if len(widths) < 2 or len(loads) < 2:
-        raise FitError(f"a fit needs two widths and two loads or more, got {len(widths)} and {len(loads)}")
+    if len(widths) < 2:
+        raise FitError(f"a fit needs two widths or more, got {len(widths)}")
     if widths[0] <= 0:
         raise FitError(f"widths must be positive, got {widths[0]}")
 
@@ -163,10 +168,11 @@ def pick_round(model, candidates, taken, count, target=TARGET):
     return picks
 
 
-def starting_points(widths, loads, start=START):
-    """start widths spread evenly in log width, at the smallest and the largest load."""
+def starting_points(widths, loads, start=START, least_loads=2):
+    """start widths spread evenly in log width, at the smallest and the largest load (once where
+    least_loads allows a single load)."""
     widths = check_index("widths", widths, positive=True)
-    loads = check_index("loads", loads, positive=False)
+    loads = check_index("loads", loads, positive=False, least=least_loads)
     if start < 2:
         raise FitError(f"start must be 2 or more, not {start}")
 
@@ -178,7 +184,7 @@ def starting_points(widths, loads, start=START):
         nearest = int(np.argmin(np.abs(logs - aim)))
         if nearest not in chosen:
             chosen.append(nearest)
-    return [(widths[number], load) for load in (loads[0], loads[-1]) for number in sorted(chosen)]
+    return [(widths[number], load) for load in dict.fromkeys((loads[0], loads[-1])) for number in sorted(chosen)]
 
 
 @dataclass
@@ -198,18 +204,19 @@ class Round(list):
         self.model = model
 
 
-def sample(widths, loads, start=START, limit=LIMIT, target=TARGET, seed=SEED, batch=1):
+def sample(widths, loads, start=START, limit=LIMIT, target=TARGET, seed=SEED, batch=1, least_loads=2):
     """Choose points to measure among every width and load given, up to batch of them a round.
 
     The generator yields a list of points (width, load) and must be sent their amplitudes in the
     same order: first the starting points, then each round's picks. It returns (as
     StopIteration.value) a Sampled record whose reason is "target" when the largest deviation
-    fell below target and "limit" when limit points were taken.
+    fell below target and "limit" when limit points were taken. A table needs two loads; a curve
+    at one load passes least_loads=1.
     """
     widths = check_index("widths", widths, positive=True)
-    loads = check_index("loads", loads, positive=False)
+    loads = check_index("loads", loads, positive=False, least=least_loads)
     candidates = [(width, load) for width in widths for load in loads]
-    points = starting_points(widths, loads, start)
+    points = starting_points(widths, loads, start, least_loads)
     if limit < len(points):
         raise FitError(f"limit {limit} is below the {len(points)} starting points")
     if not target > 0:
@@ -238,7 +245,8 @@ def table(model, widths, loads):
     return mean.reshape(len(widths), len(loads)).tolist()
 
 
-def index_widths(model, floor, top, loads, count=8, percent=5.0, floor_volts=0.02, share=0.25, limit=32):
+def index_widths(model, floor, top, loads, count=8, percent=5.0, floor_volts=0.02, share=0.25, limit=32,
+                 least_loads=2):
     """Widths from floor to top at which linear interpolation of the table follows the fit.
 
     We start from count geometric widths and split an interval at its arithmetic midpoint while
@@ -249,7 +257,7 @@ def index_widths(model, floor, top, loads, count=8, percent=5.0, floor_volts=0.0
         raise FitError(f"widths need 0 < floor < top, got {floor} and {top}")
     if count < 2 or limit < count:
         raise FitError(f"count {count} must be 2 or more and at most the limit {limit}")
-    loads = check_index("loads", loads, positive=False)
+    loads = check_index("loads", loads, positive=False, least=least_loads)
 
     widths = [float(width) for width in np.geomspace(floor, top, count)]
     widths[0], widths[-1] = float(floor), float(top)

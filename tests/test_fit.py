@@ -345,3 +345,57 @@ def test_next_counts_limit_and_candidates():
 def test_next_counts_need_four_points():
     with pytest.raises(FitError, match="4 points or more"):
         fitting.next_counts(fitting.fit_noise(equation_points([1, 8, 32]), VIN, L))
+
+
+# one load
+
+CURVE_LOAD = 0.024 * PF
+
+
+def test_one_load_is_refused_unless_asked_for():
+    with pytest.raises(FitError, match="loads must hold 2 values or more"):
+        fitting.starting_points(WIDTHS, [CURVE_LOAD])
+    with pytest.raises(FitError, match="loads must hold 1 value or more"):
+        next(fitting.sample(WIDTHS, [], least_loads=1))
+
+
+def test_one_load_starting_points_are_not_repeated():
+    points = fitting.starting_points(WIDTHS, [CURVE_LOAD], least_loads=1)
+    assert len(points) == 4 and len(set(points)) == 4
+    assert points[0] == (WIDTHS[0], CURVE_LOAD) and points[-1] == (WIDTHS[-1], CURVE_LOAD)
+
+
+def test_one_load_curve_is_sampled_fitted_and_indexed():
+    result = run(fitting.sample(WIDTHS, [CURVE_LOAD], batch=2, least_loads=1))
+    assert {load for _, load in result.points} == {CURVE_LOAD}
+    assert len(set(result.points)) == len(result.points) <= len(WIDTHS)
+    between = [float(width) for width in np.geomspace(0.13 * NS, 17 * NS, 9)]
+    mean, _ = result.model.predict([(width, CURVE_LOAD) for width in between])
+    for width, value in zip(between, mean):
+        assert abs(value - amplitude(width, CURVE_LOAD)) < 0.02, width
+    assert np.all(result.model.features([(1 * NS, CURVE_LOAD)])[:, 1] == 0)
+
+    widths = fitting.index_widths(result.model, FLOOR, 20 * NS, [CURVE_LOAD], least_loads=1)
+    assert widths[0] == FLOOR and widths[-1] == 20 * NS
+    rows = fitting.table(result.model, widths, [CURVE_LOAD])
+    assert all(len(row) == 1 for row in rows) and len(rows) == len(widths)
+    for left, right, low, high in zip(widths, widths[1:], rows, rows[1:]):
+        middle = (left + right) / 2
+        assert abs((low[0] + high[0]) / 2 - amplitude(middle, CURVE_LOAD)) < 0.03, middle
+
+
+# The two-load sampler as it stood before a single load was allowed, on the same curve
+TWO_LOAD_POINTS = [(1e-10, 2.4e-14), (5.84804e-10, 2.4e-14), (3.41995e-09, 2.4e-14), (2e-08, 2.4e-14),
+                   (1e-10, 2.4e-13), (5.84804e-10, 2.4e-13), (3.41995e-09, 2.4e-13), (2e-08, 2.4e-13),
+                   (9.86793e-09, 2.4e-13), (2.02677e-10, 2.4e-14), (1.68739e-09, 2.4e-14), (2.8854e-10, 2.4e-13),
+                   (1.40484e-08, 2.4e-14), (1.42365e-10, 2.4e-13), (6.93145e-09, 2.4e-14)]
+
+
+def test_two_load_sampling_is_unchanged():
+    result = run(fitting.sample(WIDTHS, LOADS, batch=2))
+    assert [(float(f"{width:.6g}"), float(f"{load:.6g}")) for width, load in result.points] == TWO_LOAD_POINTS
+    assert result.max_std == close(0.004132825269919064, rel=1e-6) and result.reason == "target"
+    mean, deviation = result.model.predict([(0.5e-9, 0.1e-12), (7e-9, 0.2e-12)])
+    assert list(mean) == close([0.849563471224062, 0.6136264866361731], rel=1e-6)
+    assert list(deviation) == close([0.0019377262908144334, 0.0022016614487921447], rel=1e-4)
+    assert len(fitting.index_widths(result.model, FLOOR, 20 * NS, LOADS)) == 20
