@@ -580,7 +580,8 @@ def _immune(widths_nodes, receiver, corner):
 def curve_record(cell, package, side, found, receiver, corner):
     return {"cell": cell, "package": package, "side": side, "floor": found.floor, "widths": found.widths,
             "amplitudes": found.amplitudes, "max_std": found.max_std, "reason": found.reason, "runs": found.runs,
-            "sampled": [{"width": width, **_found(value)} for width, value in sorted(found.sampled.items())],
+            "sampled": [{"width": width, **_found(value), "fit": found.at(width)}
+                        for width, value in sorted(found.sampled.items())],
             "at": [{"width": width, "amplitude": found.at(width)} for width in REPORT_WIDTHS],
             "full_swing": [{"width": width, "flipped": flipped, "node": node}
                            for width, (flipped, node) in sorted(found.full_swing.items())],
@@ -682,7 +683,7 @@ def main(argv=None):
             del done["check"]
 
     record = {"run": run_record(sys.argv[1:] if argv is None else argv, "python -m aspen_bounce.quiet"),
-              "corner": corner.name, "sample": args.sample, "receiver": RECEIVER,
+              "corner": corner.name, "vdd": corner.vdd, "vddio": corner.vddio, "sample": args.sample, "receiver": RECEIVER,
               "receiver_lib": str(args.receiver_lib), "load_f": load,
               "bench": {"board_load_f": board_load, "start_s": START, "tail_s": TAIL, "step_s": STEP,
                         "steps_per_width": STEPS_PER_WIDTH, "pad_share": PAD_SHARE, "settled_share": measure.SETTLED,

@@ -11,10 +11,6 @@ def _nano(value):
     return f"{value / NS:.4g}"
 
 
-def _volts(value):
-    return "" if value is None else f"{value:.3f}"
-
-
 def along(widths, values, width):
     """Linear interpolation inside an index, None outside it."""
     if not widths or not widths[0] <= width <= widths[-1]:
@@ -43,6 +39,17 @@ def summary_line(entry):
 
 
 # Plots
+
+def _short(cell):
+    return cell.removeprefix("sg13g2_IOPad")
+
+
+def needed_levels(record, side):
+    """(widths, levels) the receiver's pad must pass, from its own table."""
+    own = record["receiver_curves"][side]
+    levels = own["amplitudes"] if side == "low" else [record["vddio"] - value for value in own["amplitudes"]]
+    return own["widths"], levels
+
 
 def plots(record, report_dir):
     import matplotlib
@@ -75,12 +82,14 @@ def plots(record, report_dir):
         axis.plot([point["width"] / NS for point in entry["sampled"]], [point["amplitude"] for point in entry["sampled"]],
                   "o", color=line[0].get_color(), markersize=3)
 
-    def finish(figure, axis, title, name):
+    def axes_of(axis, ylabel, title):
         axis.set_xscale("log")
         axis.set_xlabel("pulse base W (ns)")
-        axis.set_ylabel("threshold height A (V)")
+        axis.set_ylabel(ylabel)
         axis.set_title(title, fontsize="medium")
         axis.legend(fontsize="small")
+
+    def save(figure, name):
         figure.tight_layout()
         path = Path(report_dir) / name
         figure.savefig(path, dpi=100)
@@ -91,12 +100,21 @@ def plots(record, report_dir):
         chosen = [entry for entry in curves if entry["side"] == side and entry["package"] == first]
         if not chosen or sample:
             continue
-        figure, axis = plt.subplots(figsize=(6.4, 4.2))
+        figure, (left, right) = plt.subplots(1, 2, figsize=(11.0, 4.2))
         for entry in chosen:
-            draw(axis, entry, entry["cell"].removeprefix("sg13g2_IOPad"))
-        own(axis, side)
-        finish(figure, axis, f"quiet driver {SIDE_WORDS[side]}, {first}, p2c {load:.3g} pF, {corner}",
-               f"quiet_{side}_{first}_{corner}.png")
+            draw(left, entry, _short(entry["cell"]))
+        own(left, side)
+        axes_of(left, "threshold height A (V)", f"threshold, {first}, p2c {load:.3g} pF")
+        for entry, marker in zip(chosen, "osv^<>"):
+            immune = entry["immune"]
+            right.plot([point["width"] / NS for point in immune], [point["node"] for point in immune], f"{marker}-",
+                       markersize=4, fillstyle="none", label=_short(entry["cell"]))
+        widths, levels = needed_levels(record, side)
+        right.plot([width / NS for width in widths], levels, "k--", linewidth=1.0, label="level the receiver needs")
+        extreme = "highest" if side == "low" else "lowest"
+        axes_of(right, f"{extreme} receiver pad level (V)", "full swing at the immune widths")
+        figure.suptitle(f"quiet driver {SIDE_WORDS[side]}, {corner}")
+        save(figure, f"quiet_{side}_{first}_{corner}.png")
 
     by_cell = {}
     for entry in curves:
@@ -108,65 +126,69 @@ def plots(record, report_dir):
         for entry in entries:
             draw(axis, entry, entry["package"])
         own(axis, side)
-        finish(figure, axis, f"{cell} {SIDE_WORDS[side]}, p2c {load:.3g} pF, {corner}",
-               f"quiet_{cell}_{side}_packages_{corner}.png")
+        axes_of(axis, "threshold height A (V)", f"{cell} {SIDE_WORDS[side]}, p2c {load:.3g} pF, {corner}")
+        save(figure, f"quiet_{cell}_{side}_packages_{corner}.png")
     if sample and curves:
         figure, axis = plt.subplots(figsize=(6.4, 4.2))
         for entry in curves:
-            draw(axis, entry, f"{entry['cell'].removeprefix('sg13g2_IOPad')} {entry['package']} {entry['side']}")
+            draw(axis, entry, f"{_short(entry['cell'])} {entry['package']} {entry['side']}")
         own(axis, curves[0]["side"])
-        finish(figure, axis, f"CI sample, p2c {load:.3g} pF, {corner}", f"quiet_sample_{corner}.png")
+        axes_of(axis, "threshold height A (V)", f"CI sample, p2c {load:.3g} pF, {corner}")
+        save(figure, f"quiet_sample_{corner}.png")
     return paths
 
 
 # Words
 
 def narrow_words(curves, side):
-    """Which cell needs the largest pulse at the narrowest width that any curve of the side flips."""
-    flipping = [entry for entry in curves if entry["floor"] is not None]
-    if len(curves) < 2 or not flipping:
-        return None
-    width = min(entry["floor"] for entry in flipping)
-    levels = {}
-    for entry in curves:
-        if entry["floor"] is None or width < entry["floor"] * (1 - 1e-9):
-            levels[entry["cell"]] = math.inf
-        else:
-            levels[entry["cell"]] = along(entry["widths"], entry["amplitudes"], width)
-    ranked = sorted(levels.items(), key=lambda item: -item[1])
+    """Which cell needs the largest pulse at narrow widths: one that no width flips, else the one whose
+    floor lies widest, with the others' thresholds at that floor."""
+    flipping = sorted((entry for entry in curves if entry["floor"] is not None), key=lambda entry: -entry["floor"])
+    immune = [_short(entry["cell"]) for entry in curves if entry["floor"] is None]
+    if not flipping:
+        return f"On the {side} side no curve flips at any width up to 20 ns."
+    widest = flipping[0]
+    width = widest["floor"]
+    others = [f"{_short(entry['cell'])} {along(entry['widths'], entry['amplitudes'], width):.3f} V"
+              for entry in flipping[1:]]
+    words = (f"On the {side} side a full swing flips {_short(widest['cell'])} only from {_nano(width)} ns up, "
+             f"the widest floor of the curves that flip")
+    words += f", and at that width the others need {', '.join(others)}." if others else "."
+    largest = immune or [_short(widest["cell"])]
+    if immune:
+        words += f" No width flips {', '.join(immune)}."
+    answer = "does" if "Out4mA" in largest else "does not"
+    return words + f" So Out4mA {answer} need the largest pulse at narrow widths."
 
-    def said(cell, level):
-        short = cell.removeprefix("sg13g2_IOPad")
-        return f"{short} (immune at full swing)" if math.isinf(level) else f"{short} ({level:.3f} V)"
 
-    largest, other = ranked[0], ranked[1]
-    answer = "does" if largest[0] == "sg13g2_IOPadOut4mA" else "does not"
-    tie = " together with others" if math.isinf(largest[1]) and math.isinf(other[1]) else ""
-    return (f"On the {side} side at {_nano(width)} ns, the narrowest width that any curve flips, the largest "
-            f"pulse is needed by {said(*largest)}{tie}, ahead of {said(*other)}, so Out4mA {answer} need the "
-            f"largest pulse at narrow widths there.")
+def gaps(entry, receiver, widths):
+    """The curve's threshold less the receiver's own at each width, None below its floor."""
+    found = []
+    for width in widths:
+        mine = along(entry["widths"], entry["amplitudes"], width)
+        own = along(receiver["widths"], receiver["amplitudes"], width)
+        found.append(None if mine is None or own is None else mine - own)
+    return found
+
+
+WIDE_WIDTHS = (2e-9, 5e-9, 10e-9, 20e-9)
 
 
 def wide_words(curves, receiver, side):
-    """How far each curve lies from the receiver's own at the widest pulse and at its own floor."""
+    """Whether every curve's gap to the receiver's own shrinks as the pulse widens to 20 ns."""
     flipping = [entry for entry in curves if entry["floor"] is not None]
     if not flipping:
         return None
-    widest = receiver["widths"][-1]
-    own = receiver["amplitudes"][-1]
-    parts, approaching = [], True
+    parts, shrinking = [], True
     for entry in flipping:
-        wide = entry["amplitudes"][-1] - own
-        start = along(receiver["widths"], receiver["amplitudes"], entry["floor"])
-        narrow = None if start is None else entry["amplitudes"][0] - start
-        if narrow is not None and abs(wide) >= abs(narrow):
-            approaching = False
-        parts.append(f"{entry['cell'].removeprefix('sg13g2_IOPad')} in {entry['package']} {wide * 1e3:+.0f} mV"
-                     + ("" if narrow is None else f" (at its floor {narrow * 1e3:+.0f} mV)"))
-    verdict = ("every curve lies closer to the receiver's own at 20 ns than at its floor"
-               if approaching else "not every curve lies closer to the receiver's own at 20 ns than at its floor")
-    return (f"On the {side} side at {_nano(widest)} ns the receiver alone needs {own:.3f} V, and the curves lie "
-            f"from it by: {', '.join(parts)}. So {verdict}.")
+        found = [gap for gap in gaps(entry, receiver, WIDE_WIDTHS) if gap is not None]
+        shrinking &= all(later < earlier for earlier, later in zip(found, found[1:]))
+        parts.append(f"{_short(entry['cell'])} {found[-1] * 1e3:.0f} mV")
+    own = receiver["amplitudes"][-1]
+    verdict = "every curve approaches" if shrinking else "not every curve approaches"
+    return (f"At {_nano(receiver['widths'][-1])} ns the receiver alone needs {own:.3f} V on its pad, and the curves "
+            f"lie above it by {', '.join(parts)}. From 2 ns to 20 ns {verdict} the receiver's own, in the sense "
+            "that its gap to it shrinks at each wider width of the table below.")
 
 
 # Report
@@ -174,14 +196,31 @@ def wide_words(curves, receiver, side):
 def _threshold_table(record):
     widths = [point["width"] for point in record["curves"][0]["at"]] if record["curves"] else []
     lines = ["| cell | package | side | floor (ns) | " + " | ".join(f"{_nano(width)} ns (V)" for width in widths)
-             + " | measured widths (ns) | runs |",
-             "|---" * (6 + len(widths)) + "|"]
+             + " | measured widths (ns) | fit's largest miss (mV) | deviation left (mV) | runs |",
+             "|---" * (8 + len(widths)) + "|"]
     for entry in record["curves"]:
         floor = "none" if entry["floor"] is None else _nano(entry["floor"])
         cells = ["immune" if point["amplitude"] is None else f"{point['amplitude']:.3f}" for point in entry["at"]]
         measured = ", ".join(_nano(point["width"]) for point in entry["sampled"]) or "none"
+        if entry["sampled"]:
+            miss = max((point["fit"] - point["amplitude"] for point in entry["sampled"]), key=abs)
+            spent = "" if entry["reason"] == "target" else ", candidates spent"
+            fitted = f"{miss * 1e3:+.1f} | {entry['max_std'] * 1e3:.1f}{spent}"
+        else:
+            fitted = " | "
         lines.append(f"| {entry['cell']} | {entry['package']} | {entry['side']} | {floor} | " + " | ".join(cells)
-                     + f" | {measured} | {entry['runs']} |")
+                     + f" | {measured} | {fitted} | {entry['runs']} |")
+    return lines
+
+
+def _gap_table(record, package):
+    rows = [entry for entry in record["curves"] if entry["floor"] is not None and entry["package"] == package]
+    lines = ["| cell | side | " + " | ".join(f"{_nano(width)} ns (mV)" for width in WIDE_WIDTHS) + " |",
+             "|---" * (2 + len(WIDE_WIDTHS)) + "|"]
+    for entry in rows:
+        found = gaps(entry, record["receiver_curves"][entry["side"]], WIDE_WIDTHS)
+        lines.append(f"| {entry['cell']} | {entry['side']} | "
+                     + " | ".join("immune" if gap is None else f"{gap * 1e3:+.0f}" for gap in found) + " |")
     return lines
 
 
@@ -250,22 +289,23 @@ def text(record, plot_paths):
                   "Each curve runs from the narrowest width that a full swing flips (the floor) to "
                   f"{bench['widest_s'] / NS:g} ns. Its thresholds are bisected to 5 mV and sampled and fitted over "
                   "log width as the noise_immunity tables are, at the one p2c load. The table gives the fit at a few "
-                  "widths, immune below the floor, and the widths that were measured.", ""]
+                  "widths, immune below the floor, and the widths that were measured. The sampler stops once the fit's "
+                  "deviation is below 5 mV everywhere or every candidate width is measured, and the fit's largest "
+                  "miss at a measured width is given beside the deviation left.", ""]
         lines += _threshold_table(record)
         sides = sorted({entry["side"] for entry in record["curves"]}, key=["low", "high"].index)
-        words = []
         first = record["curves"][0]["package"] if record["curves"] else None
+        lines += ["", "## Beside the receiver alone", "",
+                  "These are comparisons without a pass mark. A curve's height is on the driver's rail and the "
+                  "receiver's own on its pad, so the difference is what the driver's channel and the paths filter "
+                  f"out. The curves in {first}:", ""]
         for side in sides:
             chosen = [entry for entry in record["curves"] if entry["side"] == side and entry["package"] == first]
-            for sentence in (narrow_words(chosen, side), wide_words(chosen, record["receiver_curves"][side], side)):
-                if sentence:
-                    words.append(sentence)
-        if words:
-            lines += ["", "## Beside the receiver alone", "",
-                      "These are comparisons without a pass mark. A curve's height is on the driver's rail, the "
-                      "receiver's own on its pad, so the difference is what the driver's channel and the paths "
-                      "filter out.", ""]
-            lines += [" ".join(words)]
+            words = [narrow_words(chosen, side), wide_words(chosen, record["receiver_curves"][side], side)]
+            lines += [" ".join(sentence for sentence in words if sentence), ""]
+        if any(entry["floor"] is not None and entry["package"] == first for entry in record["curves"]):
+            lines += [f"The threshold less the receiver's own at the same width, in {first}:", ""]
+            lines += _gap_table(record, first)
 
     lines += ["", "## Immune widths", "",
               "Where a full swing does not flip the receiver, the table gives the extreme level that the receiver's "
@@ -275,7 +315,12 @@ def text(record, plot_paths):
               + ("Where no width flips, the curve is reported at "
                  f"{bench['immune_widths']} geometric widths from {bench['narrowest_s'] / NS:g} to "
                  f"{bench['widest_s'] / NS:g} ns, and below a floor at the widths the floor search ran."
-                 if not record["sample"] else ""), ""]
+                 if not record["sample"] else "")
+              + " The receiver's own tables start at the narrowest width that a full swing on its pad flips it ("
+              + ", ".join(f"{_nano(curve['widths'][0])} ns on the {side} side"
+                          for side, curve in record["receiver_curves"].items())
+              + "), so below that no pulse through the path can flip it, and the level needed is outside the "
+              "table.", ""]
     lines += _immune_table(record)
 
     lines += ["", "## Value check", ""]

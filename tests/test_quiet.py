@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from aspen_bounce import bisect, immunity, measure, quiet, quiet_check
+from aspen_bounce import bisect, immunity, measure, quiet, quiet_check, quiet_report
 from aspen_bounce.cells import CELLS
 from aspen_bounce.config import Corner, Package, read_corners, read_packages
 from aspen_bounce.spice import Deck, Runner, SessionTask, SpiceError, check_threads, drive
@@ -454,3 +454,35 @@ def test_high_side_full_swing_in_ngspice(tmp_path):
     assert answer.value is False
     [probe] = answer.probes
     assert probe.height == 3.3 and 0.50 < probe.node < 0.53
+
+
+# Report words
+
+def drawn(cell, floor, widths=(), amplitudes=()):
+    return {"cell": cell, "floor": floor, "widths": list(widths), "amplitudes": list(amplitudes)}
+
+
+def test_narrow_words_name_the_widest_floor_in_either_order():
+    weak = drawn("sg13g2_IOPadOut4mA", 4 * NS, [4 * NS, 20 * NS], [3.2, 0.9])
+    strong = drawn(OUT30, 0.3 * NS, [0.3 * NS, 20 * NS], [3.2, 0.72])
+    for curves in ([weak, strong], [strong, weak]):
+        words = quiet_report.narrow_words(curves, "low")
+        assert "flips Out4mA only from 4 ns up" in words and "Out30mA 2.734 V" in words
+        assert words.endswith("So Out4mA does need the largest pulse at narrow widths.")
+    late = drawn(OUT30, 5 * NS, [5 * NS, 20 * NS], [3.2, 0.72])
+    assert quiet_report.narrow_words([weak, late], "low").endswith("Out4mA does not need the largest pulse at narrow widths.")
+    words = quiet_report.narrow_words([drawn("sg13g2_IOPadOut4mA", None), late], "low")
+    assert "No width flips Out4mA." in words and words.endswith("Out4mA does need the largest pulse at narrow widths.")
+    assert quiet_report.narrow_words([drawn(OUT30, None)], "high") == "On the high side no curve flips at any width up to 20 ns."
+
+
+WIDE = [1 * NS, 2 * NS, 5 * NS, 10 * NS, 20 * NS]
+OWN = {"widths": WIDE, "amplitudes": [1.0, 0.9, 0.8, 0.76, 0.7]}
+
+
+@pytest.mark.parametrize("last, verdict", [(0.72, "every curve approaches"), (0.80, "not every curve approaches")])
+def test_wide_words_say_whether_the_gap_shrinks(last, verdict):
+    curve = drawn(OUT30, 1 * NS, WIDE, [2.0, 1.2, 0.95, 0.85, last])
+    words = quiet_report.wide_words([curve], OWN, "low")
+    assert f"From 2 ns to 20 ns {verdict} the receiver's own" in words
+    assert f"Out30mA {(last - 0.7) * 1e3:.0f} mV" in words
