@@ -93,6 +93,8 @@ slews cover. CI runs the kit-median row of make qa on both corner libraries as w
 | build/report/ssn.md, ssn_CELL_typ.png | the switching-noise study: figures per cell, package and N, the equation 1.3 fits and the second computations, with a plot per driver cell |
 | build/ssn/ssn_typ.json | every figure of the study, its fits and its checks |
 | reports/ssn_typ.md | the committed copy of the study's report |
+| build/report/quiet.md, quiet_*_typ.png | the quiet-driver feed-through: threshold curves per cell, side and package, immune widths and the value check |
+| build/quiet/quiet_typ.json | every threshold, search and level of the quiet-driver curves, and the value check |
 | build/cache/KEY.json | ngspice results, keyed on the deck, its models, .spiceinit, OSDI files and `ngspice -v` |
 | liberty/typ/*.lib | committed sample of the CI build, held equal to it by signoff's rebuilt check |
 | build/corners/CORNER/aspen_bounce_CORNER.lib | the CI corners, slow and fast, on the reduced grid without noise tables |
@@ -354,6 +356,49 @@ them to OpenSTA's current command units itself. sta/pushout_path.tcl times one T
 (sta/pushout_path.v) before and after such a file, and tests/test_pushout_tcl.py runs it with a
 pushout of 69 ps rise and 44 ps fall written in the test: at 0.2 ns on c2p and 4 pF on pad the
 rise goes from 1.840103 to 1.909103 ns and the fall from 1.575894 to 1.619894 ns.
+
+### Quiet-driver feed-through
+
+`make quiet` runs the feed-through of the thesis's section 2.4 at typ (`python -m aspen_bounce.quiet`,
+settings in config/quiet.toml) and writes build/report/quiet.md. `make quiet-sample` runs the CI
+sample into build/report/sample: Out30mA on the low side in PGA2 at 1, 4 and 20 ns, bisections
+only, and the value check, in about 75 s on two workers.
+
+The bench (aspen_bounce/decks/quiet.sp.j2 and quiet_step.j2) holds one output pad on at DC with
+c2p_en at vdd: c2p at die vss for the low side, where the NMOS holds the pad at 0 V, and at die vdd
+for the high side, where the PMOS holds it at vddio. Each step puts a triangle of height A and base
+W on the driver's own source rail, positive from 0 V on iovss for the low side and negative from
+vddio on iovdd for the high side. The other io rail and die vdd and vss are ideal sources, so the
+current that the pad's substrate taps carry from the pulsed rail into vss comes from them. The pad
+drives the package set's signal path into the switching-noise study's board load (board_load_pf
+in config/ssn.toml), and the board node reaches an sg13g2_IOPadIn on ideal supplies through a
+second signal path of the same set. Its p2c carries the smallest load of the kit's index for the
+receiver's pad-to-p2c arc (0.024 pF), and it flips when p2c crosses vdd/2.
+
+A run fails unless, at the pulse's start, the driver's pad is within 10% of vddio of its rail and
+p2c is within 2% of vdd of the level the pad gives, and p2c must be back there at the end. The
+pulse starts at 1 ns and the run ends 12 ns after it, because Out4mA in PGA1 takes 7.8 ns after a
+20 ns full swing to bring p2c back. The step is bounded at W/50 and at most 5 ps, as on the
+immunity bench.
+
+A curve is searched as a noise_immunity table is, at the one load: the narrowest width that a full
+swing flips, then heights bisected to 5 mV at widths that the Gaussian process fit over log width
+picks, and the fit's table. fit.py takes a single load when the caller asks for it (`least_loads=1`);
+the library's tables keep their two-load check. A width that a full swing does not flip is immune,
+and a curve that no width up to 20 ns flips is a result. For each immune width the report gives
+the extreme level of the receiver's pad node beside the level the receiver needs, its rest level
+plus or minus its own noise_immunity height at that width and load from a Liberty file of ours
+(`--receiver-lib`, by default liberty/typ/sg13g2_IOPadIn.lib). Where no width flips, the curve is
+reported at 8 geometric widths from 0.05 to 20 ns, and below a floor at the widths that the floor
+search ran.
+
+At Out30mA in PGA1 with W = 2 ns, aspen_bounce/decks/quiet_check_pga1_2ns.sp is written apart from
+the template: a unit triangle scaled by a DC source in a B source on each io rail, swept in its own
+control loop in 100 mV steps to the first flip and then in 5 mV steps over the last 100 mV. Its
+first flip must lie within 10 mV of the bench's bisection, and the lowest receiver pad level of
+one high-side point at full swing within 10 mV of the bench's. The deck states its bench in
+.param lines and its tran lines, and the command refuses to compare when they differ from the
+bench's, and exits non-zero when a comparison misses.
 
 ## Own QA
 
