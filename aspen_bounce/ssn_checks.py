@@ -7,7 +7,7 @@ import math
 import re
 from dataclasses import dataclass
 
-from . import measure
+from . import measure, skew_equations
 from .spice import DECKS, Deck, subcircuits
 
 CHECK_DECK = "ssn_check_pga2_n4.sp"
@@ -239,7 +239,7 @@ def compare_group(group, copies):
 
 def quasi_period(package):
     """Equation 3.3's quasi-period of a series R, L with C, or None when the network is not underdamped."""
-    resistance, inductance, capacitance = package.resistance, package.inductance, package.capacitance
-    if resistance ** 2 >= 4 * inductance / capacitance:
+    try:
+        return skew_equations.network(package).quasi_period
+    except skew_equations.NotUnderdamped:
         return None
-    return 2 * math.pi * math.sqrt(inductance * capacitance / (1 - resistance ** 2 * capacitance / (4 * inductance)))

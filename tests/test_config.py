@@ -52,7 +52,7 @@ def test_corner_file_with_a_wrong_kit(tmp_path):
 def test_committed_configuration_reads():
     corners = config.read_corners("config/corners.toml", ["typ"])
     assert corners["typ"].vdd == 1.2 and corners["typ"].vddio == 3.3 and corners["typ"].temp == 25
-    assert set(config.read_packages("config/packages.toml")) == {"PGA1", "PGA2", "DIP"}
+    assert set(config.read_packages("config/packages.toml")) == {"PGA1", "PGA2", "DIP", "thesis"}
     config.read_cells("config/cells.txt")
     config.read_cells("config/ci_sample.txt")
 
