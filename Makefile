@@ -13,6 +13,8 @@
 #                   and build/report (QA_LIB=build/lib/typ/aspen_bounce_typ.lib for the whole cell list)
 #   make bench      a cold build of the CI sample, timed (BENCH_CELLS=config/cells.txt for all five)
 #   make ssn        the switching-noise study at typ, build/report/ssn.md (ssn-sample: the CI sample)
+#   make skew       two groups of drivers launched dT apart at typ, build/report/skew.md
+#                   (skew-sample: the CI sample, build/report/sample/skew.md)
 #   make pushout-tcl  the study's pushout at one package and N as OpenSTA Tcl,
 #                   build/report/pushout_PGA2_4.tcl (PUSHOUT_PACKAGE, PUSHOUT_COUNT)
 
@@ -32,14 +34,14 @@ DATE := $(shell date +%F)
 VENV := .venv
 PY := $(VENV)/bin/python
 SETUP := $(VENV)/.installed
-SOURCES := $(filter-out aspen_bounce/qa/% aspen_bounce/bench.py aspen_bounce/pushout_tcl.py aspen_bounce/ssn% aspen_bounce/decks/qa_% aspen_bounce/decks/ssn%,$(wildcard aspen_bounce/*.py aspen_bounce/decks/*.j2))
+SOURCES := $(filter-out aspen_bounce/qa/% aspen_bounce/bench.py aspen_bounce/pushout_tcl.py aspen_bounce/ssn% aspen_bounce/skew% aspen_bounce/decks/qa_% aspen_bounce/decks/ssn%,$(wildcard aspen_bounce/*.py aspen_bounce/decks/*.j2))
 export PDK := ihp-sg13g2
 
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set; it must hold the ihp-sg13g2 kit)
 endif
 
-.PHONY: all test sample corners-sample netlist signoff signoff-full qa qa-corners bench ssn ssn-sample pushout-tcl check clean
+.PHONY: all test sample corners-sample netlist signoff signoff-full qa qa-corners bench ssn ssn-sample skew skew-sample pushout-tcl check clean
 .DELETE_ON_ERROR:
 
 all: $(foreach corner,$(CORNERS),build/lib/$(corner)/aspen_bounce_$(corner).lib)
@@ -92,6 +94,12 @@ ssn: $(SETUP)
 
 ssn-sample: $(SETUP)
 	$(PY) -m aspen_bounce.ssn_study --sample --out build/ssn/sample --report build/report/sample $(if $(WORKERS),--workers $(WORKERS))
+
+skew: $(SETUP)
+	$(PY) -m aspen_bounce.skew --out build/skew --report build/report $(if $(WORKERS),--workers $(WORKERS))
+
+skew-sample: $(SETUP)
+	$(PY) -m aspen_bounce.skew --sample --out build/skew/sample --report build/report/sample $(if $(WORKERS),--workers $(WORKERS))
 
 pushout-tcl: $(SETUP)
 	$(PY) -m aspen_bounce.pushout_tcl --study build/ssn/ssn_typ.json --package $(PUSHOUT_PACKAGE) \

@@ -1,4 +1,4 @@
-* ssn {{ cell }} x{{ count }} in {{ package.name }}, {{ drivers|length }} instance(s), corner {{ corner.name }}
+* ssn {{ cell }} x{{ count }} in {{ package.name }}, {{ drivers|length }} instance(s), corner {{ corner.name }}{% if late is defined %}, then x{{ late.count }} {{ late.launch }}{% endif +%}
 {% for line in corner.model_lines() %}
 {{ line }}
 {% endfor %}
@@ -66,6 +66,17 @@ Rpath_q pad_q path_q {{ quiet.resistance }}
 Lpath_q path_q board_q {{ quiet.inductance }}
 Cpath_q pad_q 0 {{ quiet.capacitance }}
 Cload_q board_q 0 {{ quiet.load }}
+{% endif %}
+{% if late is defined %}
+
+* second group on the same die rails, with its own c2p source and signal path
+Vshare_{{ late.name }} share_{{ late.name }} 0 PWL({{ late.share_points }})
+Bc2p_{{ late.name }} c2p_{{ late.name }} 0 V = v(vss_d) + v(share_{{ late.name }}) * (v(vdd_d) - v(vss_d))
+X{{ late.name }} {{ late.nodes|join(' ') }} {{ cell }} mult={{ late.mult }}
+Rpath_{{ late.name }} pad_{{ late.name }} path_{{ late.name }} {{ late.resistance }}
+Lpath_{{ late.name }} path_{{ late.name }} board_{{ late.name }} {{ late.inductance }}
+Cpath_{{ late.name }} pad_{{ late.name }} 0 {{ late.capacitance }}
+Cload_{{ late.name }} board_{{ late.name }} 0 {{ late.load }}
 {% endif %}
 
 .control
