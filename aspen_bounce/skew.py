@@ -116,8 +116,8 @@ def read_settings(path, packages, cells):
     if count % 2:
         raise SkewError(f"{inside}: count {count} must be even, since the drivers form two equal groups")
     timing = settings.timing
-    skew_timing = SkewTiming(ssn._positive(skew, "launch_ns", inside, NS), ssn._positive(skew, "largest_ns", inside, NS),
-                             ssn._positive(skew, "tail_ns", inside, NS), timing.slew, timing.step, timing.sample)
+    skew_timing = SkewTiming(*(ssn._positive(skew, key, inside, NS) for key in ("launch_ns", "largest_ns", "tail_ns")),
+                             timing.slew, timing.step, timing.sample)
     sample = _table(skew, "sample", inside)
     sweeps = []
     for table, name in ((skew, inside), (sample, f"{inside} sample")):
@@ -336,7 +336,7 @@ class Pick:
                 "at_end": self.at_end, "text": self.text()}
 
 
-def best_skew(points, tolerance=FLOOR_TOLERANCE):
+def pick_best_skew(points, tolerance=FLOOR_TOLERANCE):
     """The best skew of a sweep of (dT, value) in rising dT. Values within tolerance of one another count as
     one level, so a contiguous run of two or more points within tolerance of the lowest is a floor."""
     if len(points) < 3:
@@ -422,7 +422,8 @@ def run_sets(runner, skew_settings, sweep, settings, corner, packages, group_tex
     if sweep.fine:
         more = []
         for package, entry in found.items():
-            pick = best_skew([(skew, figures["after_launch"]) for skew, (_, figures) in sorted(entry["runs"].items())])
+            runs = sorted(entry["runs"].items())
+            pick = pick_best_skew([(skew, figures["after_launch"]) for skew, (_, figures) in runs])
             more += [(package, bench(package, "skewed", skew))
                      for skew in fine_skews(coarse, pick, skew_settings.fine_step, timing.largest)]
         decks = [deck(each, corner, group_text) for _, each in more]
@@ -448,8 +449,8 @@ def set_record(entry, package, timing, corner, skew_settings):
     predictions = {"package": None if quasi is None else chapter.best_skew(group["rise_time"]),
                    "ring": (group["rise_time"] + group["period"] / 2) / 2,
                    "trough": group["peak_to_trough"]}
-    pick = best_skew([(figures["skew"], figures["after_launch"]) for figures in points])
-    whole_pick = best_skew([(figures["skew"], figures["whole"]) for figures in points])
+    pick = pick_best_skew([(figures["skew"], figures["after_launch"]) for figures in points])
+    whole_pick = pick_best_skew([(figures["skew"], figures["whole"]) for figures in points])
     distances = {name: pick.distance(value) for name, value in predictions.items() if value is not None}
     checks = bench_checks({skew: values for skew, (values, _) in runs.items()}, entry["whole"], entry["idle"], timing)
     rails = [(figures["core_spread"], figures["end_offset"]) for figures in points]
@@ -574,8 +575,8 @@ def report_text(record, plots):
              "own scaled signal path and board load. The second group is launched dT after the first on the "
              "falling output edge. Every run starts from the DC state with the outputs high, so only this edge "
              "happens in it. The sweep's figure is the peak iovss bounce from the second group's c2p 50% point "
-             "to the end of the run. The peak over the whole run, from the first group's launch, can't fall "
-             "below the first group's own peak and is kept as a second curve. Every run held die vdd minus vss "
+             "to the end of the run. The peak over the whole run, from the first group's launch, is kept as a "
+             "second curve. Every run held die vdd minus vss "
              "within 10% of vdd and had its rails within 2% of their swing at the launch and its boards at "
              "their final level at the end.", "",
              "| setting | value |", "|---|---|",
@@ -631,17 +632,22 @@ def report_text(record, plots):
     for name, found in record["sets"].items():
         group = found["group"]
         quasi = next(row["quasi_period"] for row in record["chapter3"] if row["name"] == name)
-        lines.append(f"| {name} | {_milli(group['bounce'])} | {_milli(group['current'])} | {_time(group['rise_time'])} | "
-                     f"{_time(group['rise_to_peak'])} | {_time(group['period'])} | {_time(group['ac_period'])} | "
-                     f"{_nano(quasi)} | {group['mode']} | {_milli(group['trough'])} | "
+        lines.append(f"| {name} | {_milli(group['bounce'])} | {_milli(group['current'])} | "
+                     f"{_time(group['rise_time'])} | {_time(group['rise_to_peak'])} | {_time(group['period'])} | "
+                     f"{_time(group['ac_period'])} | {_nano(quasi)} | {group['mode']} | {_milli(group['trough'])} | "
                      f"{_time(group['peak_to_trough'])} |")
 
     lines += ["", "## Peak over the whole run", "",
-              "The floor is the peak of the run with the second group idle. Where the whole run's peak sits on "
-              "it, its lowest dT is a tie and says nothing about the best skew.", "",
-              "| set | floor (mV) | whole-run peak |", "|---|---|---|"]
+              "The floor is the peak of the run with the second group idle. Once the second group launches "
+              "after the first group's peak, the whole run's peak is that peak and sits on the floor, so its "
+              "lowest dT is a tie that says nothing about the best skew. A second edge that lands shortly "
+              "before the first group's peak can lower that peak a little, and the curve then dips below the "
+              "floor.", "",
+              "| set | floor (mV) | whole-run peak | lowest against the floor |", "|---|---|---|---|"]
     for name, found in record["sets"].items():
-        lines.append(f"| {name} | {_milli(found['floor'])} | {found['whole_pick']['text']} |")
+        lowest = min(found["points"], key=lambda point: (point["whole"], point["skew"]))
+        lines.append(f"| {name} | {_milli(found['floor'])} | {found['whole_pick']['text']} | "
+                     f"{lowest['whole'] / found['floor'] - 1:+.1%} at {lowest['skew'] / NS:.3g} ns |")
 
     lines += ["", "## Bench checks", "",
               "At dT = 0 the two groups are held against one group instance of all the drivers, and at the "

@@ -84,46 +84,46 @@ def sweep(*values):
 
 @pytest.mark.parametrize("values, where", [((0.5, 0.30, 0.31, 0.4), 1), ((0.5, 0.31, 0.30, 0.4), 2)])
 def test_interior_minimum_in_both_orders(values, where):
-    pick = skew.best_skew(sweep(*values))
+    pick = skew.pick_best_skew(sweep(*values))
     assert (pick.kind, pick.low, pick.high, pick.value, pick.at_end) == ("minimum", where * 0.25 * NS,
                                                                         where * 0.25 * NS, 0.30, False)
 
 
 @pytest.mark.parametrize("values, where", [((0.5, 0.30, 0.45, 0.25, 0.4), 3), ((0.5, 0.25, 0.45, 0.30, 0.4), 1)])
 def test_two_local_minima_pick_the_lower(values, where):
-    pick = skew.best_skew(sweep(*values))
+    pick = skew.pick_best_skew(sweep(*values))
     assert pick.kind == "minimum" and pick.low == where * 0.25 * NS and pick.value == 0.25
 
 
 @pytest.mark.parametrize("values", [(0.30, 0.35, 0.40), (0.30, 0.30, 0.30, 0.4), (0.30, 0.2996, 0.31)])
 def test_a_sweep_that_never_falls_has_no_minimum(values):
-    pick = skew.best_skew(sweep(*values))
+    pick = skew.pick_best_skew(sweep(*values))
     assert pick.kind == "none" and "no minimum" in pick.text()
 
 
 def test_a_fall_just_past_the_tolerance_is_a_minimum():
-    pick = skew.best_skew(sweep(0.30, 0.2994, 0.31))
+    pick = skew.pick_best_skew(sweep(0.30, 0.2994, 0.31))
     assert pick.kind == "minimum" and pick.low == 0.25 * NS
 
 
 def test_flat_floor_is_a_range():
-    pick = skew.best_skew(sweep(0.75, 0.4664, 0.4664, 0.4664, 0.5))
+    pick = skew.pick_best_skew(sweep(0.75, 0.4664, 0.4664, 0.4664, 0.5))
     assert (pick.kind, pick.low, pick.high) == ("floor", 0.25 * NS, 0.75 * NS)
     assert "flat floor" in pick.text() and pick.distance(0.5 * NS) == 0.0
     assert pick.distance(1.0 * NS) == close(0.25 * NS)
 
 
 def test_floor_tolerance_from_both_sides():
-    inside = skew.best_skew(sweep(0.5, 0.3, 0.3 + 0.49e-3, 0.4))
-    past = skew.best_skew(sweep(0.5, 0.3, 0.3 + 0.51e-3, 0.4))
+    inside = skew.pick_best_skew(sweep(0.5, 0.3, 0.3 + 0.49e-3, 0.4))
+    past = skew.pick_best_skew(sweep(0.5, 0.3, 0.3 + 0.51e-3, 0.4))
     assert (inside.kind, inside.high) == ("floor", 0.5 * NS)
     assert (past.kind, past.high) == ("minimum", 0.25 * NS)
 
 
 def test_minimum_and_floor_at_the_range_end():
-    pick = skew.best_skew(sweep(0.5, 0.4, 0.3))
+    pick = skew.pick_best_skew(sweep(0.5, 0.4, 0.3))
     assert pick.kind == "minimum" and pick.at_end and "end of the range" in pick.text()
-    pick = skew.best_skew(sweep(0.5, 0.3, 0.3))
+    pick = skew.pick_best_skew(sweep(0.5, 0.3, 0.3))
     assert pick.kind == "floor" and pick.at_end
 
 
@@ -137,7 +137,7 @@ def test_minimum_and_floor_at_the_range_end():
     [(0.0, 0.5), (0.25e-9,), (0.5e-9, 0.4)]])
 def test_garbled_sweep_fails(points):
     with pytest.raises(skew.SkewError):
-        skew.best_skew(points)
+        skew.pick_best_skew(points)
 
 
 def test_fine_skews_around_the_coarse_pick():
@@ -218,7 +218,8 @@ def group_bounce(time, edge, height=0.2, period=0.5 * NS):
     if since < 1.1 * NS:
         shape = height * gauss(since, 1.1 * NS, 0.3 * NS)
     else:
-        shape = height * math.exp(-(since - 1.1 * NS) / (0.5 * NS)) * math.cos(2 * math.pi * (since - 1.1 * NS) / period)
+        ring = since - 1.1 * NS
+        shape = height * math.exp(-ring / (0.5 * NS)) * math.cos(2 * math.pi * ring / period)
     return shape - height * gauss(since, 4.5 * NS, 0.2 * NS)
 
 

@@ -355,6 +355,45 @@ them to OpenSTA's current command units itself. sta/pushout_path.tcl times one T
 pushout of 69 ps rise and 44 ps fall written in the test: at 0.2 ns on c2p and 4 pF on pad the
 rise goes from 1.840103 to 1.909103 ns and the fall from 1.575894 to 1.619894 ns.
 
+### Skewing
+
+`make skew` runs the skew study of the thesis's chapter 3 at typ (`python -m aspen_bounce.skew`,
+the [skew] table of config/ssn.toml) and writes build/report/skew.md with a plot a package set.
+`make skew-sample` runs PGA2 at four skews with both bench checks into build/report/sample, and CI
+runs it after the switching-noise sample.
+
+Eight Out30mA drivers sit on the switching-noise bench as two group instances of four (mult = 4),
+each with its own c2p source on the die rails and its own scaled signal path and load. The second
+group falls dT after the first. Only the falling edge is simulated: each run starts from the DC
+state with the outputs high, launches the first group at 1 ns and ends 20 ns after the latest
+launch (25.13 ns, about 9 s of CPU). Every peak that the sweep reads lies within 6 ns of the launch.
+dT takes 16 values from 0 to 4 ns, then every 0.1 ns multiple within one coarse step either side
+of the coarse best skew. The sets are PGA1, PGA2, DIP and the thesis's own network (1 mOhm, 5 nH,
+1 pF), which is the package set named thesis in config/packages.toml. Every run must pass the
+study's rail checks: rails within 2% of their swing at the launch, each board at its final level
+within 2% at the end, and die vdd minus vss within 10% of vdd throughout.
+
+The sweep's figure is the peak iovss bounce from the second group's c2p 50% point to the end of
+the run. The peak over the whole run is kept beside it. Once the second group launches after the
+first group's peak, that curve is the first group's own peak, so it sits on a floor whose argmin is
+a tie. The best skew is picked as follows (aspen_bounce/skew.py, pick_best_skew):
+
+| sweep | pick |
+|---|---|
+| lowest point inside the range | a minimum at its dT |
+| two or more adjoining points within 0.5 mV of the lowest | a floor, given as its dT range |
+| lowest point at the last dT | a minimum at the end of the range |
+| never more than 0.5 mV below its value at dT = 0 | no minimum |
+
+A group of four with the other held high gives the three figures that the report sets beside the
+best skew: dT_s of equation 3.5 from the group's T and T_d' of the set's own L and C, dT_s from T
+with the measured ring period in place of T_d', and the time from the bounce peak to its deepest
+trough. The ring is named for the mode whose period it lies closest to within 15%, the die node's
+mode (the impedance peak at die iovss of a small-signal run of the same bench) or the package LC
+mode (T_d'), and neither otherwise. The bench is held within 1% of one group instance of all
+eight drivers at dT = 0, and of the run with the second group idle at 4 ns on the first group's
+peak before the second launches. A miss makes the command exit non-zero.
+
 ## Own QA
 
 `make qa` holds the CI sample against the kit's shipped tables and checks what signoff does not
