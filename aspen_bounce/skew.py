@@ -1,5 +1,4 @@
-"""python -m aspen_bounce.skew: two groups of drivers launched dT apart on the falling edge, the best skew
-that the sweep shows and the figures of the thesis's chapter 3 beside it."""
+"""python -m aspen_bounce.skew: two groups of drivers launched dT apart, against the thesis's chapter 3."""
 
 import argparse
 import json
@@ -14,8 +13,9 @@ import numpy
 from . import ssn, ssn_checks
 from .cells import CELLS, cell as cell_definition
 from .config import Package, read_corners, read_packages
-from .skew_equations import NotUnderdamped, network
 from .qa.report import run_record
+from .skew_equations import NotUnderdamped, network
+from .skew_equations import best_skew as equation_skew
 from .spice import WAVES_FILE, Deck, Runner, SpiceError, render, stop_on_sigterm, subcircuits
 from .ssn import NS, SsnError
 
@@ -79,10 +79,6 @@ class SkewSettings:
     full: Sweep
     sample: Sweep
 
-    @property
-    def half(self):
-        return self.count // 2
-
     def coarse(self, sweep):
         return [float(value) for value in numpy.linspace(0.0, self.timing.largest, sweep.skews)]
 
@@ -110,7 +106,7 @@ def read_settings(path, packages, cells):
     skew = _table(data, "skew", where)
     inside = f"{where} [skew]"
     cell = skew.get("cell")
-    if cell not in cells:
+    if not isinstance(cell, str) or cell not in cells:
         raise SkewError(f"{inside}: cell {cell!r} is not among {', '.join(sorted(cells))}")
     count = ssn._positive(skew, "count", inside, whole=True)
     if count % 2:
@@ -178,8 +174,8 @@ def deck(bench, corner, group_text, ac=None):
         path = ssn.drivers(group)[0]
         nodes = ssn._nodes(cell_definition(bench.cell), "d2")
         if bench.kind == "skewed":
-            points, launch = _falling(timing.launch + bench.skew, timing.ramp), \
-                f"launched {ssn._number(bench.skew)} s later"
+            points = _falling(timing.launch + bench.skew, timing.ramp)
+            launch = f"launched {ssn._number(bench.skew)} s later"
         else:
             points, launch = f"0 1 {ssn._number(timing.stop)} 1", "held high"
         context["late"] = dict(path, name="d2", count=first, launch=launch, share_points=points,
@@ -204,6 +200,10 @@ def check_run(values, bench, corner, where):
     """Rest levels at the launch, the boards at their final level at the end, and the core rails' spread
     over the whole run. Returns (the spread, the largest share of its swing that a rail is off rest at the
     end), the second reported and not bounded as in the switching-noise study."""
+    missing = [name for name in ("time", "iovss", "iovdd", "vss", "vdd", "board") if name not in values]
+    missing += ["board_late"] if bench.kind != "whole" and "board_late" not in values else []
+    if missing:
+        raise SkewError(f"{where}: the run gives no {', '.join(missing)} wave")
     timing = bench.timing
     times = values["time"]
     if times[-1] < timing.stop * (1 - 1e-6):
@@ -447,7 +447,7 @@ def set_record(entry, package, timing, corner, skew_settings):
     mode, differences = name_mode(group["period"], entry["ac_period"], quasi)
     group |= {"ac_period": entry["ac_period"], "mode": mode, "mode_differences": differences}
     predictions = {"package": None if quasi is None else chapter.best_skew(group["rise_time"]),
-                   "ring": (group["rise_time"] + group["period"] / 2) / 2,
+                   "ring": equation_skew(group["rise_time"], group["period"]),
                    "trough": group["peak_to_trough"]}
     pick = pick_best_skew([(figures["skew"], figures["after_launch"]) for figures in points])
     whole_pick = pick_best_skew([(figures["skew"], figures["whole"]) for figures in points])
@@ -549,20 +549,27 @@ def _plots(record, report_dir, corner):
     return paths
 
 
+def _span(values):
+    low, high = min(values) / NS, max(values) / NS
+    return f"{low:.2f} ns" if round(low, 2) == round(high, 2) else f"{low:.2f} to {high:.2f} ns"
+
+
 def tracking_text(record):
     """Which figure lies nearest to the simulated best skew, in words."""
     titles = dict(PREDICTIONS)
-    lines = []
-    for name, found in record["sets"].items():
-        nearest = found["nearest"]
-        lines.append(f"In {name} the {titles[nearest]} lies nearest to the simulated best skew "
-                     f"({found['distances'][nearest] * 1e9:.2f} ns from it).")
-    counts = {}
-    for found in record["sets"].values():
-        counts[found["nearest"]] = counts.get(found["nearest"], 0) + 1
-    best = max(sorted(counts), key=lambda key: counts[key])
-    lines.append(f"Over the {len(record['sets'])} set(s) the {titles[best]} is nearest in {counts[best]}.")
-    return " ".join(lines)
+    sets = record["sets"]
+    nearest = {}
+    for name, found in sets.items():
+        nearest.setdefault(found["nearest"], []).append(name)
+    sentences = []
+    for key, names in nearest.items():
+        where = "every set" if len(names) == len(sets) > 1 else " and ".join(names)
+        sentences.append(f"In {where} the {titles[key]} lies nearest to the simulated best skew "
+                         f"({_span([sets[name]['distances'][key] for name in names])} from it).")
+    package = [found["distances"]["package"] for found in sets.values() if "package" in found["distances"]]
+    if package and "package" not in nearest:
+        sentences.append(f"The {titles['package']} lies {_span(package)} from it.")
+    return " ".join(sentences)
 
 
 def report_text(record, plots):
