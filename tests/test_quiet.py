@@ -7,7 +7,7 @@ import pytest
 from aspen_bounce import bisect, immunity, measure, quiet, quiet_check, quiet_report
 from aspen_bounce.cells import CELLS
 from aspen_bounce.config import Corner, Package, read_corners, read_packages
-from aspen_bounce.spice import Deck, Runner, SessionTask, SpiceError, check_threads, drive
+from aspen_bounce.spice import Runner, SessionTask, SpiceError, check_threads, drive
 from aspen_bounce.ssn_checks import CheckError
 from tolerance import close
 
