@@ -246,10 +246,10 @@ def _sessions(table, cell, side, corner, netlist_text, bases):
                 else f"{base.name}/{label}")
         return SessionTask(name, base, Search(request, output, corner, side))
 
-    return (yield from _relay(table, task))
+    return (yield from relay(table, task))
 
 
-def _relay(process, make):
+def relay(process, make):
     """Pass a generator's requests on, each made into a task by make, and the answers back."""
     try:
         requests = next(process)
@@ -271,7 +271,7 @@ def _side_flow(cells, side, corner, netlist_text, loads, found):
         return
     tables = {cell.name: _sessions(immunity_table(side, corner.vddio, loads[cell.name], prior),
                                    cell, side, corner, netlist_text, bases[cell.name]) for cell in others}
-    joined = yield from _relay(bisect.parallel(tables), lambda pair: pair[1])
+    joined = yield from relay(bisect.parallel(tables), lambda pair: pair[1])
     for name, table in joined.items():
         found[(name, side)] = table
 

@@ -548,7 +548,7 @@ def sessions(process, bench, corner, netlist_text):
     def task(request):
         return SessionTask(f"{base.name}/{_task_name(request)}", base, Search(request, bench.side, corner, base.name))
 
-    return (yield from immunity._relay(process, task))
+    return (yield from immunity.relay(process, task))
 
 
 def check_flow(low, high, corner, netlist_text, deck):

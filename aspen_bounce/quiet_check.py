@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass
 
 from . import measure, quiet
-from .ssn_checks import SUBCIRCUITS_LINE, CheckError, _Bounded, deck_parameters, spice_number
+from .ssn_checks import SUBCIRCUITS_LINE, CheckError, Bounded, deck_parameters, spice_number
 from .spice import DECKS, Deck, subcircuits
 
 CHECK_DECK = "quiet_check_pga1_2ns.sp"
@@ -21,7 +21,7 @@ TRANSIENT = re.compile(r"^\s*tran\s+(.*)$", re.IGNORECASE | re.MULTILINE)
 
 
 @dataclass
-class Difference(_Bounded):
+class Difference(Bounded):
     """A bench figure against the deck written apart, within an absolute bound in volts."""
     name: str
     study: float

@@ -39,7 +39,7 @@ class CheckError(ValueError):
     pass
 
 
-class _Bounded:
+class Bounded:
     """share is the error over the limit, and a figure passes at a share of 1 or less."""
 
     @property
@@ -56,7 +56,7 @@ class _Bounded:
 
 
 @dataclass
-class Comparison(_Bounded):
+class Comparison(Bounded):
     """A study figure against its second computation, the error relative to the second one."""
     name: str
     study: float
@@ -160,7 +160,7 @@ def compare_hand(study, values, where=CHECK_DECK):
 
 
 @dataclass
-class PushoutComparison(_Bounded):
+class PushoutComparison(Bounded):
     """A study pushout against its second computation, bounded by PUSHOUT_SHARE of the second one or
     PUSHOUT_FLOOR, whichever is larger. Unlike Comparison, error and limit are in seconds."""
     name: str

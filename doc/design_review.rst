@@ -235,6 +235,65 @@ run named in reports/ssn_typ.md).
      - ``tests/test_ssn.py::test_rails_just_past_two_percent_before_an_edge``; the sizing runs
        are in README (Switching noise), and every run of the full study passed the check.
 
+Review of the quiet-driver, skew and corner plan
+------------------------------------------------
+
+The quiet-driver feed-through, the skew sweep of chapter 3 and the corners were read against the
+requirements by one reviewer, who ran small explicit-copy decks of its own (the shared design
+review's rows 17 to 19). The corner plan showed no fault. The figures below are from ``make
+skew`` at 28b4747 and ``make quiet`` at b4c0397, named in reports/skew_typ.md and
+reports/quiet_typ.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 27 48
+
+   * - #
+     - Finding
+     - Fix
+     - Covered by
+   * - 17
+     - The skew sweep's whole-run peak has a flat floor, the first group's own peak, so its
+       argmin is a tie.
+     - The sweep's figure is the peak iovss bounce from the second group's launch onward, and
+       the whole-run peak is a second curve with its floor (the run with the second group idle)
+       stated. dT takes 16 values from 0 to 4 ns, then 0.1 ns steps within one coarse step of
+       the best skew.
+     - ``tests/test_skew.py`` (``test_two_local_minima_pick_the_lower``,
+       ``test_a_sweep_that_never_falls_has_no_minimum``, ``test_flat_floor_is_a_range``,
+       ``test_floor_tolerance_from_both_sides``, each in both orders where it picks), the bench
+       checks at dT = 0 against the N = 8 run and at 4 ns against the one-group run (both
+       0.00% in every set, and in the CI sample in PGA2). In PGA1 the figure's minimum is
+       166.8 mV at 2.4 ns, and the whole-run peak sits on its 466.1 mV floor from 1.33 to
+       4 ns. In DIP and the thesis's network it dips below the floor by 1.3% and 0.8% where
+       the second edge lands just before the first group's peak.
+   * - 18
+     - The measured ringing period is the die node's mode, so dT_s from it repeats the package
+       figure while the trough that sets the best skew comes later.
+     - T, the period and the peak-to-trough time are measured on one group of 4 with the other
+       idle, the period's mode is named against the impedance peak at die iovss and the set's
+       own T_d', and equation 3.5's single-mode assumption is stated.
+     - The skew part of the report, a comparison without a pass mark, and
+       ``tests/test_skew.py::test_mode_naming`` (just inside and past its 15% rule). The ring
+       is the die node's mode in PGA1, PGA2 and DIP (0.816 ns against an impedance peak at
+       0.840 ns in PGA1) and neither in the thesis's network. The peak-to-trough time lies
+       0.00 to 0.09 ns from the simulated best skew in all four sets, and dT_s from T and T_d'
+       1.33 to 2.12 ns from it.
+   * - 19
+     - The quiet driver's high side never flips, the immunity code raised on a curve that no
+       width flips, and a bench with c2p left at vss reads immune too.
+     - c2p is held at vdd for the high side, rest levels are checked before the pulse, a curve
+       immune at every width is a result reported with the lowest pad-node level beside the
+       level needed, and the deck written apart runs one high-side point.
+     - ``tests/test_quiet.py`` (``test_the_driver_pad_must_rest_within_ten_percent_of_its_rail``,
+       ``test_p2c_must_rest_at_the_level_the_pad_gives``,
+       ``test_a_curve_that_no_width_flips_is_a_result_with_its_immune_widths``,
+       ``test_value_check_refuses_a_deck_whose_pad_rests_low_on_the_high_side``) and the value
+       check at Out30mA, PGA1, 2 ns in ``make quiet`` and in CI: the lowest receiver pad level
+       at full swing is 1.2805 V in the bench and in the deck written apart. No output cell
+       flips on the high side at any width up to 20 ns. At 20 ns the receiver's pad node
+       reaches 0.516 V (Out30mA) against the 0.292 V that it needs.
+
 Second review
 -------------
 
@@ -268,9 +327,10 @@ computations.
    * - 2
      - Bounce, inductor current, pushout and quiet-driver amplitude have no one-point check,
        so a peak-to-peak or wrong-edge measure could ship wrong by a factor of 2.
-     - Met for bounce, return current, T and the ringing period; pushout and the quiet-driver
-       amplitude: the pushout has its own deck written apart (below), and the quiet-driver study
-       comes with its own (``plan:study:quiet_driver``).
+     - Met for bounce, return current, T, the ringing period, the pushout (its own deck written
+       apart, below) and the quiet-driver threshold, which has its own deck written apart
+       (aspen_bounce/decks/quiet_check_pga1_2ns.sp, Out30mA in PGA1 at 2 ns: 1.1254 V in the
+       bench against 1.1300 V, bound 10 mV, in ``make quiet`` and in CI).
      - At Out30mA in PGA2: aspen_bounce/decks/ssn_check_pga2_n4.sp, four explicit copies
        written apart from the template whose measures select the falling c2p edge (bounce, It
        and T within 5%, the bounce positive and after that edge), the return charge against

@@ -95,6 +95,10 @@ slews cover. CI runs the kit-median row of make qa on both corner libraries as w
 | reports/ssn_typ.md | the committed copy of the study's report |
 | build/report/quiet.md, quiet_*_typ.png | the quiet-driver feed-through: threshold curves per cell, side and package, immune widths and the value check |
 | build/quiet/quiet_typ.json | every threshold, search and level of the quiet-driver curves, and the value check |
+| reports/quiet_typ.md | the committed copy of the quiet-driver report |
+| build/report/skew.md, skew_SET_typ.png | the skew sweep of two groups: both curves against dT per package set, the best skew beside equation 3.5's predictions, the one-group figures and the bench checks |
+| build/skew/skew_typ.json | every run of the skew sweep, its picks, predictions and checks |
+| reports/skew_typ.md | the committed copy of the skew report |
 | build/cache/KEY.json | ngspice results, keyed on the deck, its models, .spiceinit, OSDI files and `ngspice -v` |
 | liberty/typ/*.lib | committed sample of the CI build, held equal to it by signoff's rebuilt check |
 | build/corners/CORNER/aspen_bounce_CORNER.lib | the CI corners, slow and fast, on the reduced grid without noise tables |
