@@ -319,8 +319,10 @@ def text(record, plot_paths):
               + " The receiver's own tables start at the narrowest width that a full swing on its pad flips it ("
               + ", ".join(f"{_nano(curve['widths'][0])} ns on the {side} side"
                           for side, curve in record["receiver_curves"].items())
-              + "), so below that no pulse through the path can flip it, and the level needed is outside the "
-              "table.", ""]
+              + "), and below that the level needed is outside the table. The pad node's waveform is not a "
+              "triangle of the pulse's width, because the driver's channel and the paths lower and widen it, so the "
+              "level needed is a guide rather than a bound: near a floor the pad node can flip the receiver while "
+              "it stays below the level that a triangle of the same width needs.", ""]
     lines += _immune_table(record)
 
     lines += ["", "## Value check", ""]
