@@ -241,7 +241,7 @@ Review of the quiet-driver, skew and corner plan
 The quiet-driver feed-through, the skew sweep of chapter 3 and the corners were read against the
 requirements by one reviewer, who ran small explicit-copy decks of its own (the shared design
 review's rows 17 to 19). The corner plan showed no fault. The figures below are from ``make
-skew`` at 28b4747 and ``make quiet`` at b4c0397, named in reports/skew_typ.md and
+skew`` at 28b4747 and ``make quiet`` at 696d3f6, named in reports/skew_typ.md and
 reports/quiet_typ.md.
 
 .. list-table::
