@@ -36,7 +36,7 @@ DATE := $(shell date +%F)
 VENV := .venv
 PY := $(VENV)/bin/python
 SETUP := $(VENV)/.installed
-SOURCES := $(filter-out aspen_bounce/qa/% aspen_bounce/bench.py aspen_bounce/pushout_tcl.py aspen_bounce/ssn% aspen_bounce/skew% aspen_bounce/quiet% aspen_bounce/decks/qa_% aspen_bounce/decks/ssn% aspen_bounce/decks/quiet%,$(wildcard aspen_bounce/*.py aspen_bounce/decks/*.j2))
+SOURCES := $(filter-out aspen_bounce/bench.py aspen_bounce/decks/qa_% aspen_bounce/decks/ssn% aspen_bounce/decks/quiet%,$(wildcard aspen_bounce/*.py aspen_bounce/decks/*.j2))
 export PDK := ihp-sg13g2
 
 ifndef PDK_ROOT
@@ -91,26 +91,26 @@ qa-corners: corners-sample
 	$(foreach corner,$(CI_CORNERS),$(PY) -m aspen_bounce.qa --kit-only --lib build/corners/$(corner)/aspen_bounce_$(corner).lib --corner $(corner) --out build/qa/$(corner) --report build/report &&) true
 
 ssn: $(SETUP)
-	$(PY) -m aspen_bounce.ssn_study --out build/ssn --report build/report $(if $(WORKERS),--workers $(WORKERS))
+	$(PY) -m aspen_bounce.studies.ssn --out build/ssn --report build/report $(if $(WORKERS),--workers $(WORKERS))
 	$(MAKE) pushout-tcl
 
 ssn-sample: $(SETUP)
-	$(PY) -m aspen_bounce.ssn_study --sample --out build/ssn/sample --report build/report/sample $(if $(WORKERS),--workers $(WORKERS))
+	$(PY) -m aspen_bounce.studies.ssn --sample --out build/ssn/sample --report build/report/sample $(if $(WORKERS),--workers $(WORKERS))
 
 skew: $(SETUP)
-	$(PY) -m aspen_bounce.skew --out build/skew --report build/report $(if $(WORKERS),--workers $(WORKERS))
+	$(PY) -m aspen_bounce.studies.skew --out build/skew --report build/report $(if $(WORKERS),--workers $(WORKERS))
 
 skew-sample: $(SETUP)
-	$(PY) -m aspen_bounce.skew --sample --out build/skew/sample --report build/report/sample $(if $(WORKERS),--workers $(WORKERS))
+	$(PY) -m aspen_bounce.studies.skew --sample --out build/skew/sample --report build/report/sample $(if $(WORKERS),--workers $(WORKERS))
 
 quiet: $(SETUP)
-	$(PY) -m aspen_bounce.quiet --out build/quiet --report build/report $(if $(WORKERS),--workers $(WORKERS))
+	$(PY) -m aspen_bounce.studies.quiet --out build/quiet --report build/report $(if $(WORKERS),--workers $(WORKERS))
 
 quiet-sample: $(SETUP)
-	$(PY) -m aspen_bounce.quiet --sample --out build/quiet/sample --report build/report/sample $(if $(WORKERS),--workers $(WORKERS))
+	$(PY) -m aspen_bounce.studies.quiet --sample --out build/quiet/sample --report build/report/sample $(if $(WORKERS),--workers $(WORKERS))
 
 pushout-tcl: $(SETUP)
-	$(PY) -m aspen_bounce.pushout_tcl --study build/ssn/ssn_typ.json --package $(PUSHOUT_PACKAGE) \
+	$(PY) -m aspen_bounce.studies.ssn.pushout_tcl --study build/ssn/ssn_typ.json --package $(PUSHOUT_PACKAGE) \
 	    --count $(PUSHOUT_COUNT) --out build/report/pushout_$(PUSHOUT_PACKAGE)_$(PUSHOUT_COUNT).tcl
 
 bench: $(SETUP)

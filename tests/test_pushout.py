@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from aspen_bounce import pushout, ssn
+from aspen_bounce.studies.ssn import bench as ssn, pushout
 from aspen_bounce.config import Corner, Package
 from tolerance import close
 
@@ -173,7 +173,7 @@ class QuietRunner:
 
 
 def quiet_study():
-    from aspen_bounce import ssn_study
+    from aspen_bounce.studies.ssn import study as ssn_study
     study = ssn.Study((OUT30,), ("PGA2",), (4,), 0, 4, 1, (4,))
     curves = {(OUT30, "PGA2"): {4: {"period": 0.36e-9}}}
     bases = {(OUT30, "PGA2"): pushout.Baseline(OUT30, "PGA2", 3.0e-9, 3.0e-9)}

@@ -4,11 +4,12 @@ from pathlib import Path
 
 import pytest
 
-from aspen_bounce import bisect, immunity, measure, quiet, quiet_check, quiet_report
+from aspen_bounce import bisect, immunity, measure
+from aspen_bounce.studies.quiet import bench as quiet_bench, check as quiet_check, report as quiet_report, study as quiet
 from aspen_bounce.cells import CELLS
 from aspen_bounce.config import Corner, Package, read_corners, read_packages
 from aspen_bounce.spice import Runner, SessionTask, SpiceError, check_threads, drive
-from aspen_bounce.ssn_checks import CheckError
+from aspen_bounce.studies.checks import CheckError
 from tolerance import close
 
 ROOT = Path(__file__).parents[1]
@@ -23,44 +24,44 @@ OUT30 = "sg13g2_IOPadOut30mA"
 
 
 def bench(side="low", cell=OUT30, package=PGA1, load=LOAD, board_load=10 * PF):
-    return quiet.Bench(cell, package, side, load, board_load)
+    return quiet_bench.Bench(cell, package, side, load, board_load)
 
 
 # Pulses
 
 @pytest.mark.parametrize("side, rail", [("low", "iovdd"), ("high", "iovss"), ("low", "vss"), ("high", "vdd")])
 def test_a_pulse_on_the_wrong_rail_fails(side, rail):
-    with pytest.raises(quiet.QuietError, match=f"goes on the driver's own source rail {quiet.RAILS[side]}, not on {rail}"):
-        quiet.pulse(side, rail, 1.0, TYP)
-    with pytest.raises(quiet.QuietError, match="own source rail"):
-        quiet.step_text(side, rail, TYP, 2 * NS, 1.0)
+    with pytest.raises(quiet_bench.QuietError, match=f"goes on the driver's own source rail {quiet_bench.RAILS[side]}, not on {rail}"):
+        quiet_bench.pulse(side, rail, 1.0, TYP)
+    with pytest.raises(quiet_bench.QuietError, match="own source rail"):
+        quiet_bench.step_text(side, rail, TYP, 2 * NS, 1.0)
 
 
 @pytest.mark.parametrize("side, height, message", [
     ("high", -0.5, "falls from vddio"), ("low", -0.5, "rises from 0 V"), ("low", math.nan, "rises from 0 V"),
     ("high", 3.31, "more than the full swing"), ("middle", 1.0, "neither low nor high")])
 def test_a_pulse_the_wrong_way_fails(side, height, message):
-    with pytest.raises(quiet.QuietError, match=message):
-        quiet.pulse(side, quiet.RAILS.get(side, "iovss"), height, TYP)
+    with pytest.raises(quiet_bench.QuietError, match=message):
+        quiet_bench.pulse(side, quiet_bench.RAILS.get(side, "iovss"), height, TYP)
 
 
 def test_pulses_rise_from_0_v_on_iovss_and_fall_from_vddio_on_iovdd():
-    assert quiet.pulse("low", "iovss", 1.25, TYP) == (0.0, 1.25)
-    assert quiet.pulse("high", "iovdd", 1.25, TYP) == close((3.3, 2.05))
-    text, names = quiet.step_text("high", "iovdd", TYP, 2 * NS, 3.3)
-    assert names == list(quiet.NAMES)
+    assert quiet_bench.pulse("low", "iovss", 1.25, TYP) == (0.0, 1.25)
+    assert quiet_bench.pulse("high", "iovdd", 1.25, TYP) == close((3.3, 2.05))
+    text, names = quiet_bench.step_text("high", "iovdd", TYP, 2 * NS, 3.3)
+    assert names == list(quiet_bench.NAMES)
     assert "alter @vnoise[pwl] = [ 0 3.3 1e-09 3.3 2e-09 0.0 3.0000000000000004e-09 3.3 ]" in text
     assert "tran 5e-12 1.5000000000000002e-08" in text and "meas tran node min v(pad_rx)" in text
-    text, _ = quiet.step_text("low", "iovss", TYP, 0.1 * NS, 0.5)
+    text, _ = quiet_bench.step_text("low", "iovss", TYP, 0.1 * NS, 0.5)
     assert f"tran {0.1 * NS / 50} " in text and "meas tran extreme max v(p2c)" in text
-    with pytest.raises(quiet.QuietError, match="not positive"):
-        quiet.step_text("low", "iovss", TYP, 0.0, 0.5)
+    with pytest.raises(quiet_bench.QuietError, match="not positive"):
+        quiet_bench.step_text("low", "iovss", TYP, 0.0, 0.5)
 
 
 @pytest.mark.parametrize("side, pulsed, ideal, c2p", [("low", "iovss", "Viovdd iovdd 0 3.3", "Vc2p c2p 0 0.0"),
                                                        ("high", "iovdd", "Viovss iovss 0 0", "Vc2p c2p 0 1.2")])
 def test_base_deck_pulses_the_driver_source_rail_and_holds_c2p(side, pulsed, ideal, c2p):
-    deck = quiet.base_deck(bench(side), TYP, NETLIST)
+    deck = quiet_bench.base_deck(bench(side), TYP, NETLIST)
     check_threads(deck)
     lines = deck.text.splitlines()
     assert [line for line in lines if line.startswith("Vnoise")][0].startswith(f"Vnoise {pulsed} 0 PWL(")
@@ -72,10 +73,10 @@ def test_base_deck_pulses_the_driver_source_rail_and_holds_c2p(side, pulsed, ide
 
 
 def test_a_three_state_driver_is_enabled_and_an_input_pad_refused():
-    deck = quiet.base_deck(bench(cell="sg13g2_IOPadInOut30mA"), TYP, NETLIST)
+    deck = quiet_bench.base_deck(bench(cell="sg13g2_IOPadInOut30mA"), TYP, NETLIST)
     assert "Xdriver c2p vdd iovdd iovss p2c_driver pad vdd vss sg13g2_IOPadInOut30mA" in deck.text
-    with pytest.raises(quiet.QuietError, match="not an output pad"):
-        quiet.base_deck(bench(cell="sg13g2_IOPadIn"), TYP, NETLIST)
+    with pytest.raises(quiet_bench.QuietError, match="not an output pad"):
+        quiet_bench.base_deck(bench(cell="sg13g2_IOPadIn"), TYP, NETLIST)
 
 
 # Rest levels and flips
@@ -89,7 +90,7 @@ def values(side, **changes):
 @pytest.mark.parametrize("side, extreme, flipped", [
     ("low", 0.61, True), ("low", 0.59, False), ("high", 0.59, True), ("high", 0.61, False)])
 def test_a_run_flips_past_half_vdd(side, extreme, flipped):
-    assert quiet.read_run(values(side, extreme=extreme), side, TYP, "run") == quiet.Run(flipped, values(side)["node"])
+    assert quiet_bench.read_run(values(side, extreme=extreme), side, TYP, "run") == quiet_bench.Run(flipped, values(side)["node"])
 
 
 @pytest.mark.parametrize("side, pad, passes", [
@@ -98,10 +99,10 @@ def test_a_run_flips_past_half_vdd(side, extreme, flipped):
 def test_the_driver_pad_must_rest_within_ten_percent_of_its_rail(side, pad, passes):
     found = values(side, pad_rest=pad)
     if passes:
-        quiet.read_run(found, side, TYP, "run")
+        quiet_bench.read_run(found, side, TYP, "run")
     else:
-        with pytest.raises(quiet.QuietError, match="quiet/typ/x 2 ns: the driver's pad rests at"):
-            quiet.read_run(found, side, TYP, "quiet/typ/x 2 ns")
+        with pytest.raises(quiet_bench.QuietError, match="quiet/typ/x 2 ns: the driver's pad rests at"):
+            quiet_bench.read_run(found, side, TYP, "quiet/typ/x 2 ns")
 
 
 @pytest.mark.parametrize("side, name, level, passes", [
@@ -111,20 +112,20 @@ def test_the_driver_pad_must_rest_within_ten_percent_of_its_rail(side, pad, pass
 def test_p2c_must_rest_at_the_level_the_pad_gives(side, name, level, passes):
     found = values(side, **{name: level})
     if passes:
-        quiet.read_run(found, side, TYP, "run")
+        quiet_bench.read_run(found, side, TYP, "run")
     else:
-        with pytest.raises(quiet.QuietError, match="run: p2c at"):
-            quiet.read_run(found, side, TYP, "run")
+        with pytest.raises(quiet_bench.QuietError, match="run: p2c at"):
+            quiet_bench.read_run(found, side, TYP, "run")
 
 
-@pytest.mark.parametrize("name", quiet.NAMES)
+@pytest.mark.parametrize("name", quiet_bench.NAMES)
 def test_a_missing_or_garbled_measure_fails(name):
     found = values("low")
     del found[name]
     with pytest.raises(measure.MeasureError, match=f"quiet/typ/x: no value {name}"):
-        quiet.read_run(found, "low", TYP, "quiet/typ/x")
+        quiet_bench.read_run(found, "low", TYP, "quiet/typ/x")
     with pytest.raises(measure.MeasureError, match="nan"):
-        quiet.read_run(values("low", **{name: math.nan}), "low", TYP, "quiet/typ/x")
+        quiet_bench.read_run(values("low", **{name: math.nan}), "low", TYP, "quiet/typ/x")
 
 
 def test_a_failed_run_ends_its_search_with_the_run_named():
@@ -212,9 +213,9 @@ def test_interpolation_in_width(width, expected):
 
 
 def test_interpolation_refuses_a_garbled_index():
-    with pytest.raises(quiet.QuietError):
+    with pytest.raises(quiet_bench.QuietError):
         quiet.along([1 * NS], [1.0], 1 * NS)
-    with pytest.raises(quiet.QuietError, match="rise"):
+    with pytest.raises(quiet_bench.QuietError, match="rise"):
         quiet.along([2 * NS, 1 * NS], [1.0, 2.0], 1.5 * NS)
 
 
@@ -246,12 +247,12 @@ def test_needed_level_of_the_committed_receiver():
 def test_a_garbled_receiver_liberty_fails(tmp_path, change, message):
     path = tmp_path / "receiver.lib"
     path.write_text((CASES / "receiver_cell.lib").read_text().replace(*change, 1))
-    with pytest.raises(quiet.QuietError, match=message):
+    with pytest.raises(quiet_bench.QuietError, match=message):
         quiet.receiver_curve(path, "low", LOAD, TYP)
 
 
 def test_a_missing_receiver_liberty_fails(tmp_path):
-    with pytest.raises(quiet.QuietError, match="can't read"):
+    with pytest.raises(quiet_bench.QuietError, match="can't read"):
         quiet.receiver_curve(tmp_path / "none.lib", "low", LOAD, TYP)
 
 
@@ -336,9 +337,9 @@ PACKAGES = read_packages(ROOT / "config/packages.toml")
 
 
 def test_committed_settings():
-    full, sample = quiet.read_settings(ROOT / "config/quiet.toml", PACKAGES, CELLS)
+    full, sample = quiet_bench.read_settings(ROOT / "config/quiet.toml", PACKAGES, CELLS)
     assert len(full.curves) == 10 and full.immune_widths == 8
-    assert {cell for cell, _, _ in full.curves} == quiet.output_capable(CELLS)
+    assert {cell for cell, _, _ in full.curves} == quiet_bench.output_capable(CELLS)
     assert sample.curves == ((OUT30, "PGA2", "low"),) and len(sample.widths) == 3
 
 
@@ -364,13 +365,13 @@ def test_garbled_settings_fail(tmp_path, old, new, message):
     assert old in text
     path = tmp_path / "quiet.toml"
     path.write_text(text.replace(old, new, 1))
-    with pytest.raises(quiet.QuietError, match=message):
-        quiet.read_settings(path, PACKAGES, CELLS)
+    with pytest.raises(quiet_bench.QuietError, match=message):
+        quiet_bench.read_settings(path, PACKAGES, CELLS)
 
 
 def test_missing_settings_fail(tmp_path):
-    with pytest.raises(quiet.QuietError, match="can't read"):
-        quiet.read_settings(tmp_path / "none.toml", PACKAGES, CELLS)
+    with pytest.raises(quiet_bench.QuietError, match="can't read"):
+        quiet_bench.read_settings(tmp_path / "none.toml", PACKAGES, CELLS)
 
 
 # The command on canned answers
@@ -423,7 +424,7 @@ def test_the_sample_command_writes_its_record_and_fails_on_the_check(tmp_path, m
     assert record["sample"] is True and record["failed"] == {}
     assert [point["width"] for point in record["curves"][0]["points"]] == [1 * NS, 4 * NS, 20 * NS]
     report = (tmp_path / "report/quiet.md").read_text()
-    assert report.startswith("<!-- Generated by `python -m aspen_bounce.quiet --sample")
+    assert report.startswith("<!-- Generated by `python -m aspen_bounce.studies.quiet --sample")
     assert (tmp_path / "report/quiet_sample_typ.png").is_file()
 
 
@@ -443,7 +444,7 @@ def test_the_command_refuses_a_garbled_config(tmp_path):
 
 def test_high_side_full_swing_in_ngspice(tmp_path):
     high = bench("high")
-    base = quiet.base_deck(high, TYP, NETLIST)
+    base = quiet_bench.base_deck(high, TYP, NETLIST)
     task = SessionTask(f"{base.name}/level", base, quiet.Search(quiet.Level(20 * NS), "high", TYP, base.name))
     runner = Runner(cache_dir=tmp_path / "cache", run_dir=tmp_path / "run", workers=1, log=lambda line: None)
 

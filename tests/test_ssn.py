@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from aspen_bounce import ssn
+from aspen_bounce.studies.ssn import bench as ssn
 from aspen_bounce.config import Corner, Package, read_packages
 from tolerance import close
 

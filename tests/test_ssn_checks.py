@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from aspen_bounce import ssn, ssn_checks
+from aspen_bounce.studies.ssn import bench as ssn, checks as ssn_checks
 from aspen_bounce.config import Corner, Package
 from tolerance import close
 

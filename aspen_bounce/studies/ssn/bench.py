@@ -11,9 +11,9 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .cells import cell as cell_definition
-from .config import Package
-from .spice import WAVES_FILE, Deck, render, subcircuits
+from ...cells import cell as cell_definition
+from ...config import Package
+from ...spice import WAVES_FILE, Deck, render, subcircuits
 
 NS, PS, PF, NF = 1e-9, 1e-12, 1e-12, 1e-9
 

@@ -1,4 +1,4 @@
-"""python -m aspen_bounce.pushout_tcl: the switching-noise pushout of one package and N as OpenSTA Tcl."""
+"""python -m aspen_bounce.studies.ssn.pushout_tcl: the switching-noise pushout of one package and N as OpenSTA Tcl."""
 
 import argparse
 import json
@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-GENERATOR = "aspen_bounce/pushout_tcl.py"
+GENERATOR = "aspen_bounce/studies/ssn/pushout_tcl.py"
 EDGES = ("rise", "fall")
 NS = 1e-9
 CELL_NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
@@ -169,7 +169,7 @@ def path_delays(output, status):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m aspen_bounce.pushout_tcl",
+    parser = argparse.ArgumentParser(prog="python -m aspen_bounce.studies.ssn.pushout_tcl",
                                      description="Write the pushout of one package and N as OpenSTA Tcl.")
     parser.add_argument("--study", type=Path, required=True)
     parser.add_argument("--package", required=True)

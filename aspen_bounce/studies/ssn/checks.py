@@ -7,15 +7,16 @@ import math
 import re
 from dataclasses import dataclass
 
-from . import measure, skew_equations
-from .spice import DECKS, Deck, subcircuits
+from ... import measure
+from ...spice import DECKS, Deck, subcircuits
+from ..checks import SUBCIRCUITS_LINE, Bounded, CheckError, deck_parameters, spice_number
+from ..skew import equations as skew_equations
 
 CHECK_DECK = "ssn_check_pga2_n4.sp"
 CHECK_CELL = "sg13g2_IOPadOut30mA"
 CHECK_PACKAGE = "PGA2"
 CHECK_COUNT = 4
 CHECK_NAMES = ("bounce", "bounce_after", "current", "rise_time")
-SUBCIRCUITS_LINE = "* subcircuits\n"
 
 PUSHOUT_DECKS = {"package": "pushout_check_pga2_n4.sp", "ideal": "pushout_check_ideal_n4.sp"}
 PUSHOUT_NAMES = ("switching_rise", "switching_fall", "quiet_rise", "quiet_fall")
@@ -30,29 +31,7 @@ GROUP_SHARE = 0.01
 # Small-signal run for the impedance peak at die iovss
 AC_SWEEP = {"points": 200, "start": "100meg", "stop": "20g"}
 
-PARAMETER = re.compile(r"^\.param\s+(.*)$", re.IGNORECASE | re.MULTILINE)
 TRANSIENT = re.compile(r"^\s*tran\s+(.*)$", re.IGNORECASE | re.MULTILINE)
-SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-class CheckError(ValueError):
-    pass
-
-
-class Bounded:
-    """share is the error over the limit, and a figure passes at a share of 1 or less."""
-
-    @property
-    def share(self):
-        return abs(self.error) / self.limit
-
-    @property
-    def passed(self):
-        return self.share <= 1
-
-    def record(self):
-        return {"name": self.name, "study": self.study, "other": self.other, "error": self.error,
-                "limit": self.limit, "share": self.share, "pass": self.passed, "unit": self.unit}
 
 
 @dataclass
@@ -67,22 +46,6 @@ class Comparison(Bounded):
     @property
     def error(self):
         return self.study / self.other - 1
-
-
-def spice_number(text):
-    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.strip().lower())
-    if not found:
-        raise CheckError(f"{text!r} is not a SPICE number")
-    return float(found[1]) * SCALES.get(found[2] or "", 1.0)
-
-
-def deck_parameters(text):
-    """The .param values of a deck that are plain numbers."""
-    found = {}
-    for line in PARAMETER.findall(text):
-        for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line):
-            found[name.lower()] = spice_number(value)
-    return found
 
 
 def _bench_wanted(settings, package, decoupling=True):

@@ -4,9 +4,10 @@ import math
 import re
 from dataclasses import dataclass
 
-from . import measure, quiet
-from .ssn_checks import SUBCIRCUITS_LINE, CheckError, Bounded, deck_parameters, spice_number
-from .spice import DECKS, Deck, subcircuits
+from ... import measure
+from ...spice import DECKS, Deck, subcircuits
+from ..checks import SUBCIRCUITS_LINE, CheckError, Bounded, deck_parameters, spice_number
+from . import bench as quiet
 
 CHECK_DECK = "quiet_check_pga1_2ns.sp"
 CHECK_CELL = "sg13g2_IOPadOut30mA"

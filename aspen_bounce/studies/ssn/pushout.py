@@ -8,10 +8,10 @@ short runs that start from the DC state, so only the edge under study happens in
 import math
 from dataclasses import dataclass
 
-from .cells import cell as cell_definition
-from .config import Package
-from .spice import WAVES_FILE, Deck, render, subcircuits
-from .ssn import (NS, QUIET_WAVES, SETTLE_SHARE, Bench, Settings, SsnError, _nodes, _number, board_delay, decoupling,
+from ...cells import cell as cell_definition
+from ...config import Package
+from ...spice import WAVES_FILE, Deck, render, subcircuits
+from .bench import (NS, QUIET_WAVES, SETTLE_SHARE, Bench, Settings, SsnError, _nodes, _number, board_delay, decoupling,
                   drivers, peak, supplies)
 
 EDGES = ("rise", "fall")

@@ -1,0 +1,1 @@
+"""The quiet-driver feed-through of the thesis's section 2.4."""

@@ -1,0 +1,1 @@
+"""Two groups of drivers launched dT apart, against the thesis's chapter 3."""

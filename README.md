@@ -228,12 +228,12 @@ receiver's switching point near 0.59 V.
 
 ## Switching noise
 
-`make ssn` runs the study of simultaneous switching noise at typ (`python -m aspen_bounce.ssn_study`,
+`make ssn` runs the study of simultaneous switching noise at typ (`python -m aspen_bounce.studies.ssn`,
 settings in config/ssn.toml) and writes build/report/ssn.md. `make ssn-sample` runs the CI sample,
 Out30mA in PGA2 at N = 1, 2 and 4 with every check, into build/report/sample. CI runs it after
 `make qa`, and any check that misses makes it exit non-zero.
 
-The bench (aspen_bounce/decks/ssn.sp.j2, aspen_bounce/ssn.py) places N output pads of one cell on
+The bench (aspen_bounce/decks/ssn.sp.j2, aspen_bounce/studies/ssn/bench.py) places N output pads of one cell on
 one die iovss and one die iovdd node. Each die rail, vdd and vss included, reaches the board
 through its own package connection of config/packages.toml, a series R and L with C from the die
 node to board ground, and each pad drives its own signal path of the same set into 10 pF. c2p
@@ -311,7 +311,7 @@ package's own L and C beside the measured periods, without a pass mark.
 
 The pushout of an output is its delay from c2p (50% between the die rails) to its board node (50%
 of vddio) in the package bench, less the delay of one driver of the same cell through the same
-signal path and load on ideal supplies (aspen_bounce/pushout.py). The library's c2p-to-pad delay,
+signal path and load on ideal supplies (aspen_bounce/studies/ssn/pushout.py). The library's c2p-to-pad delay,
 plus the signal path's delay, plus the pushout is then the delay at the board, and N = 1 has a
 pushout of its own. The switching output is one driver of the group, read from the study's runs.
 The quiet output is one more driver of the cell on the same die rails, with the study's core
@@ -363,7 +363,7 @@ rise goes from 1.840103 to 1.909103 ns and the fall from 1.575894 to 1.619894 ns
 
 ### Skewing
 
-`make skew` runs the skew study of the thesis's chapter 3 at typ (`python -m aspen_bounce.skew`,
+`make skew` runs the skew study of the thesis's chapter 3 at typ (`python -m aspen_bounce.studies.skew`,
 the [skew] table of config/ssn.toml) and writes build/report/skew.md with a plot a package set.
 `make skew-sample` runs PGA2 at four skews with both bench checks into build/report/sample, and CI
 runs it after the switching-noise sample.
@@ -382,7 +382,7 @@ within 2% at the end, and die vdd minus vss within 10% of vdd throughout.
 The sweep's figure is the peak iovss bounce from the second group's c2p 50% point to the end of
 the run. The peak over the whole run is kept beside it. Once the second group launches after the
 first group's peak, that curve is the first group's own peak, so it sits on a floor whose argmin is
-a tie. The best skew is picked as follows (aspen_bounce/skew.py, pick_best_skew):
+a tie. The best skew is picked as follows (aspen_bounce/studies/skew/study.py, pick_best_skew):
 
 | sweep | pick |
 |---|---|
@@ -402,7 +402,7 @@ peak before the second launches. A miss makes the command exit non-zero.
 
 ### Quiet-driver feed-through
 
-`make quiet` runs the feed-through of the thesis's section 2.4 at typ (`python -m aspen_bounce.quiet`,
+`make quiet` runs the feed-through of the thesis's section 2.4 at typ (`python -m aspen_bounce.studies.quiet`,
 settings in config/quiet.toml) and writes build/report/quiet.md. `make quiet-sample` runs the CI
 sample into build/report/sample: Out30mA on the low side in PGA2 at 1, 4 and 20 ns, bisections
 only, and the value check, in about 75 s on two workers.
