@@ -2,7 +2,8 @@ import json
 
 import pytest
 
-from aspen_bounce import benches, characterise, cli, liberty
+from aspen_bounce import benches, characterise, cli, immunity, liberty
+from aspen_bounce.bisect import Found
 from aspen_bounce.cells import RECEIVER_SLEWS, TABLES, Arc, Cell, Pin
 from aspen_bounce.cells import cell as cell_definition
 from aspen_bounce.config import Corner
@@ -265,3 +266,27 @@ def test_no_noise_leaves_the_receiver_whole_without_noise_tables(monkeypatch, tm
     text = liberty.merge(liberty.header_text(header, "aspen_bounce_typ", "2025-01-01", {}),
                          [liberty.cell_text(record, header)])
     assert "noise" not in text and "cell (sg13g2_IOPadIn)" in text
+
+
+def test_noise_comment_gives_the_floor_in_nanoseconds(monkeypatch, tmp_path):
+    floors = {"low": 0.123 * NS, "high": 4.56 * NS}
+    loads = [KIT_LOADS[0], KIT_LOADS[-1]]
+
+    def found_tables(cells, corner, netlist_text, immunity_loads, found):
+        for side, floor in floors.items():
+            found[("sg13g2_IOPadIn", side)] = immunity.Immunity(
+                side, floor, [floor, 20 * NS], loads, [[2.5, 2.6], [0.7, 0.7]],
+                {(floor, loads[0]): Found(2.5, 2.49, 2.51, 8, 8)}, 4e-3, "target", 8)
+        return {}
+
+    monkeypatch.setitem(HEIGHTS, "sg13g2_IOPadIn", 1 * PS)
+    fake_cells(monkeypatch, cell_definition,
+               lambda cell, pin, corner, netlist, label, loads: Deck(label, "", ["charge_rise", "charge_fall"]))
+    monkeypatch.setattr(characterise, "kit_grid", lambda kit_lib, name, arc: (list(KIT_SLEWS), list(KIT_LOADS)))
+    monkeypatch.setattr(characterise.immunity, "flows", found_tables)
+    characterise.characterise(["sg13g2_IOPadIn"], TYP, ChargeRunner(), "", tmp_path, log=lambda line: None,
+                              grid="reduced")
+    record = json.loads((tmp_path / "cells/sg13g2_IOPadIn.json").read_text())
+    assert [comment for comment in record["comment"] if comment.startswith("noise")] == [
+        f"noise_immunity_{side} starts at {width} ns, the narrowest width that a full-swing pulse on pad flips "
+        "at every load" for side, width in (("low", "0.123"), ("high", "4.56"))]

@@ -228,6 +228,21 @@ def test_sample_in_rounds_stops_at_the_limit_mid_round():
     assert sizes == [2]
 
 
+@pytest.mark.parametrize("limit, size", [(11, 3), (10, 2)])
+def test_a_round_never_takes_the_table_past_its_limit(limit, size):
+    # A target no fit reaches keeps every round full, so only the limit can cut one short
+    sampler = fitting.sample(WIDTHS, LOADS, limit=limit, target=1e-9, batch=3)
+    points = next(sampler)
+    sizes = []
+    try:
+        while True:
+            points = sampler.send([amplitude(*point) for point in points])
+            sizes.append(len(points))
+    except StopIteration as stop:
+        result = stop.value
+    assert sizes == [size] and len(result.points) == limit and result.reason == "limit"
+
+
 # switching noise against N (equations 1.1 and 1.3)
 
 K, VT, T, L, VIN = 0.05, 0.6, 0.5 * NS, 2e-9, 3.3

@@ -339,6 +339,13 @@ def test_disable_decks_follow_the_liberty_edges():
     assert "Rpull pad pull 3300" in rise
 
 
+def test_disable_deck_runs_its_tail_past_the_edge():
+    # c2p_en falls from 1 ns over 0.1 / 0.8 = 0.125 ns, and the run goes on 4 ns after that
+    text = disable_deck(CELLS[TRI], TYP, NETLIST, 0.1 * NS, 1 * PF, "rise", "test/rise").text
+    assert "PWL(0 1.2 1e-09 1.2 1.125e-09 0)" in text
+    assert "tran 2e-12 5.125e-09\n" in text
+
+
 # Hand calculations in ngspice
 
 def test_small_signal_deck_on_one_picofarad(runner):

@@ -218,6 +218,15 @@ def test_driver_deck_ties_the_enable_only_where_the_cell_has_one():
     assert "set num_threads=1" in out
 
 
+def test_driver_deck_runs_to_the_fall_edge_settle_time():
+    # Ramp 0.2 / 0.8 = 0.25 ns and settle 4 ns + 2.5 ns/pF * 2 pF = 9 ns: the fall starts at
+    # 0.1 + 0.25 + 9 = 9.35 ns, settles at 9.6 + 9 = 18.6 ns, and the run stops 0.1 ns later
+    text = driver_deck(CELLS["sg13g2_IOPadOut4mA"], TYP, NETLIST, 0.2 * NS, 2 * PF, "test/out").text
+    assert "PWL(0 0 1e-10 0 3.5e-10 1.2 9.35e-09 1.2 9.6e-09 0)" in text
+    assert "meas tran level_end find v(pad) at=1.86e-08\n" in text
+    assert "tran 2e-12 1.87e-08\n" in text
+
+
 @pytest.fixture
 def runner(tmp_path):
     return Runner(cache_dir=tmp_path / "cache", run_dir=tmp_path / "run", workers=2, log=lambda line: None)

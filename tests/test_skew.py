@@ -270,6 +270,16 @@ def test_deepest_trough_when_the_first_lobe_is_deeper():
     assert found["peak_to_trough"] == close(0.25 * NS, absolute=20e-12)
 
 
+@pytest.mark.parametrize("share", [0.8, 0.2])
+def test_return_current_is_the_sum_of_the_iovss_and_vss_currents(share):
+    # It peaks at 0.1 A 1.2 ns after the edge at 1.0625 ns. The last sample before the peak is 2.5 ps
+    # early on the 0.1 A/ns rise, so it reads 0.09975 A.
+    values = canned("idle")
+    values["i_iovss"] = [share * group_current(time, TIMING.edge()) for time in values["time"]]
+    values["i_vss"] = [(1 - share) * group_current(time, TIMING.edge()) for time in values["time"]]
+    assert skew.group_figures(values, TIMING, "canned")["current"] == close(0.09975, rel=1e-6)
+
+
 def test_sweep_figures_start_at_each_launch():
     found = skew.sweep_figures(canned("skewed", 3.4 * NS), bench(skew_time=3.4 * NS), "canned")
     # The second hump lands on the first group's deep trough, so its own ring one period on is the peak
@@ -390,6 +400,24 @@ def test_sweep_on_canned_waves(tmp_path):
     assert "In PGA2 the peak-to-trough time lies nearest to the simulated best skew (0.00 ns from it)" in text
     assert "dT_s from T and T_d' of the set's L and C lies 2.80 ns from it" in text and "flat floor" in text
     assert plots[0].is_file()
+
+
+def test_report_gives_the_lowest_whole_run_peak_against_the_floor():
+    chosen = skew_settings(fine=False)
+    sets = skew.run_sets(CannedRunner(canned_answer), chosen, chosen.full, SETTINGS, TYP, {"PGA2": PGA2}, STUB)
+
+    # A floor of 200 mV and a lowest whole-run peak of 190 mV at dT = 6 * 4 / 15 = 1.6 ns
+    found = sets["PGA2"]
+    found["floor"] = 0.2
+    for point in found["points"]:
+        point["whole"] = 0.21
+    found["points"][6]["whole"] = 0.19
+    rows = skew.chapter3_rows({"PGA2": PGA2}, ["PGA2"], sets)
+    record = skew.sweep_record(sets, chosen, chosen.full, SETTINGS, TYP, rows,
+                               {"command": "python -m aspen_bounce.studies.skew", "commit": "abc", "date": "today"})
+    section = skew.report_text(record, []).split("## Peak over the whole run")[1].split("##")[0]
+    [row] = [line for line in section.splitlines() if line.startswith("| PGA2 |")]
+    assert row.startswith("| PGA2 | 200.0 |") and row.endswith("| -5.0% at 1.6 ns |")
 
 
 def test_sweep_fails_on_a_run_that_fails_its_checks():

@@ -233,3 +233,8 @@ def test_a_delay_that_is_not_positive_fails(delay):
     package, ideal = pushout_values(pushouts)
     with pytest.raises(ssn_checks.CheckError, match="ideal_n4.sp: the quiet delay on the fall .* not positive"):
         ssn_checks.compare_pushout(study_of(pushouts), package, dict(ideal, quiet_fall=delay))
+
+
+def test_the_u_suffix_is_micro():
+    assert ssn_checks.spice_number("4.7u") == close(4.7e-6)
+    assert ssn_checks.spice_number("1U") == close(1e-6)

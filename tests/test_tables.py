@@ -40,6 +40,16 @@ def test_interpolation_rejects_a_garbled_table():
         measure.interpolate([1.0, 1.0, 4.0], INDEX_2, TABLE, 1.5, 15.0)
 
 
+@pytest.mark.parametrize("second", [2.0, 1.999])
+def test_an_index_whose_first_two_values_do_not_rise_is_refused(second):
+    # The later values rise, so only the first pair can be at fault
+    start = [2.0, second, 4.0]
+    with pytest.raises(measure.MeasureError, match="index_1 must rise"):
+        measure.interpolate(start, INDEX_2, TABLE, 3.0, 30.0)
+    with pytest.raises(measure.MeasureError, match="index_2 must rise"):
+        measure.interpolate(INDEX_1, [10 * value for value in start], TABLE, 3.0, 30.0)
+
+
 def test_bound_is_five_percent_or_two_picoseconds():
     assert measure.bound(40e-12) == close(2e-12)
     assert measure.bound(100e-12) == close(5e-12)
