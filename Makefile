@@ -17,8 +17,8 @@
 #                   (skew-sample: the CI sample, build/report/sample/skew.md)
 #   make quiet      the quiet-driver feed-through curves at typ, build/report/quiet.md
 #                   (quiet-sample: the CI sample, build/report/sample/quiet.md)
-#   make pushout-tcl  the study's pushout at one package and N as OpenSTA Tcl,
-#                   build/report/pushout_PGA2_4.tcl (PUSHOUT_PACKAGE, PUSHOUT_COUNT)
+#   make pushout-sdf  the study's pushout at one package and N as SDF for a netlist,
+#                   build/report/pushout_PGA2_4.sdf (PUSHOUT_PACKAGE, PUSHOUT_COUNT, PUSHOUT_VERILOG)
 
 PYTHON ?= python3
 CORNERS ?= typ
@@ -29,6 +29,7 @@ CI_CORNER_CELLS := config/ci_corners.txt
 BENCH_CELLS ?= $(SAMPLE_CELLS)
 PUSHOUT_PACKAGE ?= PGA2
 PUSHOUT_COUNT ?= 4
+PUSHOUT_VERILOG ?= sta/pushout_path.v
 QA_LIB ?= build/sample/typ/aspen_bounce_typ.lib
 WORKERS ?=
 DATE := $(shell date +%F)
@@ -43,7 +44,7 @@ ifndef PDK_ROOT
 $(error PDK_ROOT is not set; it must hold the ihp-sg13g2 kit)
 endif
 
-.PHONY: all test sample corners-sample netlist signoff signoff-full qa qa-corners bench ssn ssn-sample skew skew-sample quiet quiet-sample pushout-tcl check clean
+.PHONY: all test sample corners-sample netlist signoff signoff-full qa qa-corners bench ssn ssn-sample skew skew-sample quiet quiet-sample pushout-sdf check clean
 .DELETE_ON_ERROR:
 
 all: $(foreach corner,$(CORNERS),build/lib/$(corner)/aspen_bounce_$(corner).lib)
@@ -92,7 +93,7 @@ qa-corners: corners-sample
 
 ssn: $(SETUP)
 	$(PY) -m aspen_bounce.studies.ssn --out build/ssn --report build/report $(if $(WORKERS),--workers $(WORKERS))
-	$(MAKE) pushout-tcl
+	$(MAKE) pushout-sdf
 
 ssn-sample: $(SETUP)
 	$(PY) -m aspen_bounce.studies.ssn --sample --out build/ssn/sample --report build/report/sample $(if $(WORKERS),--workers $(WORKERS))
@@ -109,9 +110,10 @@ quiet: $(SETUP)
 quiet-sample: $(SETUP)
 	$(PY) -m aspen_bounce.studies.quiet --sample --out build/quiet/sample --report build/report/sample $(if $(WORKERS),--workers $(WORKERS))
 
-pushout-tcl: $(SETUP)
-	$(PY) -m aspen_bounce.studies.ssn.pushout_tcl --study build/ssn/ssn_typ.json --package $(PUSHOUT_PACKAGE) \
-	    --count $(PUSHOUT_COUNT) --out build/report/pushout_$(PUSHOUT_PACKAGE)_$(PUSHOUT_COUNT).tcl
+pushout-sdf: $(SETUP)
+	$(PY) -m aspen_bounce.studies.ssn.sdf --study build/ssn/ssn_typ.json --package $(PUSHOUT_PACKAGE) \
+	    --count $(PUSHOUT_COUNT) --verilog $(PUSHOUT_VERILOG) \
+	    --out build/report/pushout_$(PUSHOUT_PACKAGE)_$(PUSHOUT_COUNT).sdf
 
 bench: $(SETUP)
 	$(PY) -m aspen_bounce.bench --cells $(BENCH_CELLS) $(if $(WORKERS),--workers $(WORKERS))

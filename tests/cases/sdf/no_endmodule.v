@@ -1,0 +1,6 @@
+// The file stops inside the module
+module top (a, pad);
+  input a;
+  output pad;
+
+  sg13g2_IOPadOut30mA out (.c2p(a), .pad(pad));

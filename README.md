@@ -333,33 +333,62 @@ give the switching and the quiet output's delays with the package and on ideal s
 study's pushouts must agree within 10% or 5 ps, whichever is larger.
 
 The library is characterised on ideal supplies, so to time an output pad in its package with N
-outputs of its cell switching together, add the switching output's pushout of that package and N
-to the pad's c2p-to-pad arc. Write it as Tcl and source it in OpenSTA after reading SPEF or SDF and
-setting transitions and loads, and before reporting (`make ssn` writes build/report/pushout_PGA2_4.tcl
-itself):
+outputs of its cell switching together, the switching output's pushout of that package and N is
+added to the pad's c2p-to-pad arc. We write it as an SDF file for the design's own netlist, with an
+INCREMENT entry on c2p to pad for every instance of each cell of the study:
 
 ```
-python -m aspen_bounce.pushout_tcl --study build/ssn/ssn_typ.json --package PGA2 --count 4 \
-    --out build/report/pushout_PGA2_4.tcl
+python -m aspen_bounce.studies.ssn.sdf --study build/ssn/ssn_typ.json --package PGA2 --count 4 \
+    --verilog chip.v --out build/report/pushout_PGA2_4.sdf
 ```
+
+`make pushout-sdf PUSHOUT_VERILOG=chip.v` runs the same command (PUSHOUT_PACKAGE and PUSHOUT_COUNT
+default to PGA2 and 4), and `make ssn` runs it on the one-pad path sta/pushout_path.v. The netlist
+must be structural Verilog, as a synthesis or place-and-route tool writes it: one top module,
+modules below it to any depth, and cell instances connected by port name. Parameters, behavioural
+code, connections by position and anything else the writer can't read stop it with the file and line.
+The writer also stops when the netlist holds no instance of a studied cell, while a studied cell
+that the netlist doesn't use is only named in the file's header comments, next to the study run
+that made the values and the cells covered. Cells outside the study, such as the input pads, get no
+entry.
+
+The file gives each pushout in ns (TIMESCALE 1ns), rise before fall, names the design after the top
+module and divides instance paths with / (DIVIDER /). Every character of an instance name outside
+letters, digits and _ is escaped, so the escaped Verilog instance `\ring/c ` holding `\out[0] ` is
+written `ring\/c/out\[0\]`. OpenSTA 3.1.0 finds these names with a plain read_sdf after
+link_design:
 
 ```tcl
 read_spef chip.spef
 set_load 4 [get_ports pad*]
-source build/report/pushout_PGA2_4.tcl
+report_checks
+read_sdf build/report/pushout_PGA2_4.sdf
 report_checks
 ```
 
-`make pushout-tcl PUSHOUT_PACKAGE=PGA2 PUSHOUT_COUNT=4` runs the first command. OpenSTA 3.1.0 has
-no incremental form of set_annotated_delay, so the file reads the c2p to pad delay of every
-instance of each cell in the linked design and sets it with set_assigned_delay to that delay plus
-the pushout, for min and max and each edge. An assigned delay no longer follows later parasitics,
-transitions or loads, which is why the file must come last, and sourcing it a second time stops
-with an error rather than adding the pushout again. The file holds its values in ns and converts
-them to OpenSTA's current command units itself. sta/pushout_path.tcl times one TriOut16mA pad
-(sta/pushout_path.v) before and after such a file, and tests/test_pushout_tcl.py runs it with a
-pushout of 69 ps rise and 44 ps fall written in the test: at 0.2 ns on c2p and 4 pF on pad the
-rise goes from 1.840103 to 1.909103 ns and the fall from 1.575894 to 1.619894 ns.
+INCREMENT adds the pushout to the delay that the arc holds when the file is read. OpenSTA 3.1.0
+then keeps the sum as an annotated delay, so the file must be read after the parasitics,
+transitions and loads are set and after a report has computed the arc delays (the first
+report_checks above). Read straight after link_design, the arc has no delay yet and becomes the
+pushout alone. A load or transition changed after read_sdf no longer moves the arc, and reading
+the file a second time adds the pushout again.
+
+sta/pushout_path.tcl times one TriOut16mA pad (sta/pushout_path.v) at 0.2 ns on c2p, at 8 pF and
+then 4 pF, reads the file, and times it again at 4 pF and then 8 pF. tests/test_pushout_sdf.py runs
+it with a pushout of 69 ps rise and 44 ps fall written in the test and gave these delays from c2p
+to pad:
+
+| load on pad | edge | without the SDF (ns) | with the SDF (ns) |
+|---|---|---|---|
+| 4 pF, set before read_sdf | rise | 1.840103 | 1.909103 |
+| 4 pF, set before read_sdf | fall | 1.575894 | 1.619894 |
+| 8 pF, set after read_sdf | rise | 2.287531 | 1.909103 |
+| 8 pF, set after read_sdf | fall | 1.974217 | 1.619894 |
+
+At 4 pF the difference is exactly the pushout. At 8 pF the arc keeps the 4 pF delay plus the
+pushout. test_sta_adds_the_pushout_at_a_load_set_after_the_sdf asks for the pushout at the later
+load and misses with OpenSTA 3.1.0. The test lists that case as a miss, so CI passes while it
+misses and fails once it passes, and signoff/pending carries it as a row.
 
 ### Skewing
 
