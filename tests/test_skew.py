@@ -19,6 +19,7 @@ TYP = Corner("typ", "tt", 1.2, 3.3, 25.0, "sg13g2_io_typ_1p2V_3p3V_25C")
 OUT30 = "sg13g2_IOPadOut30mA"
 CELLS = [OUT30, "sg13g2_IOPadOut4mA", "sg13g2_IOPadTriOut16mA", "sg13g2_IOPadInOut30mA"]
 PGA2 = Package("PGA2", 2e-9, 2e-12, 2e-3)
+PGA2_QUASI = 0.3974e-9
 STUB = ".subckt sg13g2_IOPadOut30mA c2p iovdd iovss pad vdd vss mult=1\n.ends sg13g2_IOPadOut30mA\n"
 SETTINGS = ssn.Settings(board_load=10e-12, shared=1, decoupling_capacitance=30e-9, decoupling_resistance=0.3,
                         timing=ssn.Timing(rise=1 * NS, gap=80 * NS, slew=0.1 * NS, step=2e-12, sample=10e-12,
@@ -39,7 +40,7 @@ def test_thesis_network_against_the_hand_figures():
 def test_thesis_entry_of_the_package_sets():
     entry = read_packages(ROOT / "config" / "packages.toml")["thesis"]
     assert (entry.resistance, entry.inductance, entry.capacitance) == (close(1e-3), close(5e-9), close(1e-12))
-    assert ssn_checks.quasi_period(entry) == network(entry).quasi_period
+    assert ssn.quasi_period(entry) == network(entry).quasi_period
 
 
 def test_underdamped_limit_from_both_sides():
@@ -48,7 +49,7 @@ def test_underdamped_limit_from_both_sides():
     for resistance in (limit * (1 + 1e-6), limit):
         with pytest.raises(NotUnderdamped, match="not underdamped"):
             quasi_period(resistance, 5e-9, 1e-12)
-    assert ssn_checks.quasi_period(Package("past", 5e-9, 1e-12, limit * (1 + 1e-6))) is None
+    assert ssn.quasi_period(Package("past", 5e-9, 1e-12, limit * (1 + 1e-6))) is None
 
 
 @pytest.mark.parametrize("resistance, inductance, capacitance", [
@@ -156,18 +157,19 @@ def test_fine_skews_around_the_coarse_pick():
 PIN = {"group": "58fe8b0e7cf0bf048125112777026c76caeabf05d503096ef5395bf4e664190f",
        "copies": "2220887902b047da605dfb255bd33a354cf3000aa9def8734db89138d97d8d7d",
        "open": "2129fdc3abdbababe480edce2e27e52b8316660064dbce2236c0277f64032e0e",
-       "ac": "5fcf6a5e8d3b165d61793f4be7043321f404310e985faa97186e2efdf46a2e86",
+       "ac": "d402d8fb984c2f64868d0b6aef7216b59326d26363c1743bf6bb540f6c149219",
        "ideal": "2284edb4f9d552ca8d243965f69f6ab49050fb11e9885de2509638b987397b7b",
        "quiet": "d2d1262d145cdde700c296b1977dfa16dd625938c9a2fd0cdaf90cba261f4fbb"}
 
 
 def test_existing_benches_render_as_before_the_skew_block():
-    # Hashes of the texts that ssn.sp.j2 gave before the second group was added to it
+    # Hashes of the texts that ssn.sp.j2 gave before the second group was added to it, the AC deck's since
+    # it writes its impedance curve
     bench = ssn.Bench(OUT30, PGA2, 4, SETTINGS)
     texts = {"group": ssn.deck(bench, TYP, STUB, STUB).text,
              "copies": ssn.deck(replace(bench, group=False), TYP, STUB, STUB).text,
              "open": ssn.deck(bench, TYP, STUB, STUB, loaded=False).text,
-             "ac": ssn.deck(bench, TYP, STUB, STUB, ac=ssn_checks.AC_SWEEP).text,
+             "ac": ssn.deck(bench, TYP, STUB, STUB, ac=ssn.AC_SWEEP).text,
              "ideal": ssn.deck(replace(bench, count=1), TYP, STUB, STUB, ideal=True).text,
              "quiet": pushout.quiet_deck(pushout.QuietBench(OUT30, PGA2, 4, SETTINGS, "fall", "rise", 0.1 * NS),
                                          TYP, STUB).text}
@@ -194,9 +196,10 @@ def test_reference_decks():
     assert "sg13g2_IOPadOut30mA mult=8" in whole.text and "Xd2" not in whole.text and "board_late" not in whole.waves
     idle = skew.deck(bench("idle"), TYP, STUB)
     assert "Vshare_d2 share_d2 0 PWL(0 1 1.113e-08 1)" in idle.text and "held high" in idle.text.splitlines()[0]
-    small = skew.deck(bench("idle"), TYP, STUB, ac=ssn_checks.AC_SWEEP)
+    small = skew.deck(bench("idle"), TYP, STUB, ac=ssn.AC_SWEEP)
     assert "Iprobe 0 iovss_d DC 0 AC 1" in small.text and "Vshare share 0 0" in small.text
     assert small.expected == ["peak_frequency", "peak_impedance"] and small.name.endswith("second_idle/ac")
+    assert small.waves == ("impedance",) and "wrdata waves.dat vm(iovss_d)" in small.text
 
 
 @pytest.mark.parametrize("kind, count, skew_time", [("late", 8, 0.0), ("skewed", 7, 0.0), ("skewed", 8, -0.1 * NS),
@@ -253,19 +256,25 @@ def canned(kind="skewed", skew_time=0.0, timing=TIMING, depth=1.0):
     return values
 
 
+# The canned group rings at 0.5 ns; the AC run's peak lies at 0.52 ns
+MODES = ssn.Modes(((0.52 * NS, 100.0),), PGA2_QUASI)
+
+
 def test_group_figures_on_canned_waves():
-    found = skew.group_figures(canned("idle"), TIMING, "canned")
+    found = skew.group_figures(canned("idle"), TIMING, "canned", MODES)
     assert found["bounce"] == close(0.2, rel=1e-3) and found["bounce_time"] == close(1.1 * NS, absolute=10e-12)
     # The current's peak falls between samples of the 10 ps grid
     assert found["rise_time"] == close(1.0 * NS, absolute=3e-12)
     assert found["rise_to_peak"] == close(0.9 * NS, absolute=3e-12)
-    assert found["period"] == close(0.5 * NS, rel=0.01)
+    # The level is a mean over the 0.52 ns of the AC peak, of a ring that falls e-fold each 0.5 ns period, so it
+    # leans toward the earlier crest and moves the crossings by about 1%
+    assert found["period"] == close(0.5 * NS, rel=0.02)
     assert found["trough"] < -0.19 and found["peak_to_trough"] == close(3.4 * NS, absolute=20e-12)
 
 
 def test_deepest_trough_when_the_first_lobe_is_deeper():
     # The ring's first lobe (-121 mV half a period after the peak) against a later trough of -60 mV
-    found = skew.group_figures(canned("idle", depth=0.3), TIMING, "canned")
+    found = skew.group_figures(canned("idle", depth=0.3), TIMING, "canned", MODES)
     assert found["trough"] == close(-0.2 * math.exp(-0.5), rel=0.02)
     assert found["peak_to_trough"] == close(0.25 * NS, absolute=20e-12)
 
@@ -277,7 +286,7 @@ def test_return_current_is_the_sum_of_the_iovss_and_vss_currents(share):
     values = canned("idle")
     values["i_iovss"] = [share * group_current(time, TIMING.edge()) for time in values["time"]]
     values["i_vss"] = [(1 - share) * group_current(time, TIMING.edge()) for time in values["time"]]
-    assert skew.group_figures(values, TIMING, "canned")["current"] == close(0.09975, rel=1e-6)
+    assert skew.group_figures(values, TIMING, "canned", MODES)["current"] == close(0.09975, rel=1e-6)
 
 
 def test_sweep_figures_start_at_each_launch():
@@ -293,11 +302,11 @@ def test_group_figures_fail_on_a_missing_wave_or_a_flat_run():
     values = canned("idle")
     del values["i_vss"]
     with pytest.raises(skew.SkewError, match="canned"):
-        skew.group_figures(values, TIMING, "canned")
+        skew.group_figures(values, TIMING, "canned", MODES)
     values = canned("idle")
     values["i_iovss"] = values["i_vss"] = [0.0] * len(values["time"])
     with pytest.raises(skew.SkewError, match="not positive"):
-        skew.group_figures(values, TIMING, "canned")
+        skew.group_figures(values, TIMING, "canned", MODES)
 
 
 @pytest.mark.parametrize("period, quasi, mode", [
@@ -362,7 +371,9 @@ def test_run_checks_pass_a_good_run_and_fail_bad_ones():
 
 def canned_answer(deck):
     if deck.name.endswith("/ac"):
-        return {"peak_frequency": 1 / (0.52 * NS), "peak_impedance": 1.0}
+        frequencies = [1 / (0.6 * NS), 1 / (0.52 * NS), 1 / (0.45 * NS)]
+        return {"peak_frequency": 1 / (0.52 * NS), "peak_impedance": 1.0, "time": frequencies,
+                "impedance": [0.5, 1.0, 0.5]}
     if deck.name.endswith("second_idle"):
         return canned("idle")
     if deck.name.endswith("one_instance"):

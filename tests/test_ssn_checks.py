@@ -10,7 +10,8 @@ ROOT = Path(__file__).parents[1]
 TYP = Corner("typ", "tt", 1.2, 3.3, 25.0, "sg13g2_io_typ_1p2V_3p3V_25C")
 NETLIST = (ROOT / "netlist" / "sg13g2_io.sp").read_text()
 PGA2 = Package("PGA2", 2e-9, 2e-12, 2e-3)
-TIMING = ssn.Timing(rise=1e-9, gap=80e-9, slew=0.1e-9, step=2e-12, sample=10e-12)
+TIMING = ssn.Timing(rise=1e-9, gap=80e-9, slew=0.1e-9, step=5e-12, sample=10e-12, quiet_step=5e-12,
+                    check_step=2e-12)
 SETTINGS = ssn.Settings(board_load=10e-12, shared=1, decoupling_capacitance=30e-9, decoupling_resistance=0.3,
                         timing=TIMING)
 STUDY = {"bounce": 0.2347, "current": 0.1031, "rise_time": 1.448e-9}
@@ -124,9 +125,9 @@ def test_group_form_against_copies():
 def test_quasi_period_of_equation_3_3():
     # R = 1 mOhm, L = 5 nH, C = 1 pF: R^2 - 4L/C = -2.0e4 Ohm^2 and T_d' = 0.4443 ns
     thesis = Package("thesis", 5e-9, 1e-12, 1e-3)
-    assert ssn_checks.quasi_period(thesis) == close(0.4443e-9, rel=1e-3)
-    assert ssn_checks.quasi_period(Package("damped", 5e-9, 1e-12, 150.0)) is None
-    assert ssn_checks.quasi_period(Package("inside", 5e-9, 1e-12, 141.0)) > 0
+    assert ssn.quasi_period(thesis) == close(0.4443e-9, rel=1e-3)
+    assert ssn.quasi_period(Package("damped", 5e-9, 1e-12, 150.0)) is None
+    assert ssn.quasi_period(Package("inside", 5e-9, 1e-12, 141.0)) > 0
 
 
 # Pushout
@@ -160,7 +161,7 @@ def test_pushout_decks_state_the_study_bench():
 
 @pytest.mark.parametrize("change, name", [({"board_load": 20e-12}, "cboard"),
                                           ({"decoupling_capacitance": 10e-9}, "cdec"),
-                                          ({"timing": ssn.Timing(1e-9, 40e-9, 0.1e-9, 2e-12, 10e-12)}, "tgap"),
+                                          ({"timing": ssn.Timing(1e-9, 40e-9, 0.1e-9, 5e-12, 10e-12)}, "tgap"),
                                           ({"timing": ssn.Timing(1e-9, 80e-9, 0.1e-9, 1e-12, 10e-12)},
                                            "largest step")])
 def test_pushout_decks_refuse_another_bench(change, name):
@@ -174,7 +175,8 @@ def test_pushout_decks_refuse_another_bench(change, name):
 
 
 def test_a_garbled_tran_line_is_refused():
-    assert ssn_checks.transient_differences(".control\ntran 10p 161n 0 2p\n.endc\n", TIMING) == []
+    assert ssn_checks.transient_differences(".control\ntran 10p 161n 0 5p\n.endc\n", TIMING) == []
+    assert ssn_checks.transient_differences(".control\ntran 10p 161n 0 2p\n.endc\n", TIMING)
     assert ssn_checks.transient_differences(".control\ntran 10p 161n\n.endc\n", TIMING)
     assert ssn_checks.transient_differences(".control\n.endc\n", TIMING)
     assert ssn_checks.transient_differences("tran 10p 161n 0 2p\ntran 10p 161n 0 2p\n", TIMING)
@@ -238,3 +240,33 @@ def test_a_delay_that_is_not_positive_fails(delay):
 def test_the_u_suffix_is_micro():
     assert ssn_checks.spice_number("4.7u") == close(4.7e-6)
     assert ssn_checks.spice_number("1U") == close(1e-6)
+
+
+# The check point at the study's step bound against the fine one
+
+def step_figures(scale=1.0, shift=0.0):
+    return {"bounce": 0.2345 * scale, "current": 0.1031 * scale, "rise_time": 0.7249e-9 * scale,
+            "period": 0.3658e-9 * scale, "delay_rise": 2.5615e-9 + shift, "delay_fall": 2.1587e-9 + shift}
+
+
+@pytest.mark.parametrize("scale, shift, passed", [(1.0099, 0.0, True), (0.9901, 0.0, True), (1.0101, 0.0, False),
+                                                  (0.9899, 0.0, False), (1.0, 0.99e-12, True), (1.0, -0.99e-12, True),
+                                                  (1.0, 1.01e-12, False), (1.0, -1.01e-12, False)])
+def test_step_check_just_inside_and_past_its_bounds(scale, shift, passed):
+    for study, fine in ((step_figures(scale, shift), step_figures()), (step_figures(), step_figures(1 / scale, -shift))):
+        found = ssn_checks.compare_step(study, fine)
+        assert [check.name for check in found] == ["bounce", "peak return current", "rise time T", "ringing period",
+                                                   "board delay rise", "board delay fall"]
+        assert all(check.passed for check in found) == passed
+
+
+def test_step_check_and_ring_check_need_a_ring():
+    with pytest.raises(ssn_checks.CheckError, match="no free ring"):
+        ssn_checks.compare_step(step_figures() | {"period": None}, step_figures())
+    with pytest.raises(ssn_checks.CheckError, match="no free ring"):
+        ssn_checks.compare_ring(None, {"peak_frequency": 2.6e9})
+    ringing = {"bounce": 0.2, "current": 0.1, "period": 0.36e-9, "ring_reason": ""}
+    with pytest.raises(ssn_checks.CheckError, match="explicit copies run shows no free ring"):
+        ssn_checks.compare_group(ringing, ringing | {"period": None, "ring_reason": "a ring of 0.1 mV"})
+    with pytest.raises(KeyError):
+        ssn_checks.compare_step({"bounce": 0.2}, step_figures())

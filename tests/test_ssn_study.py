@@ -17,8 +17,22 @@ def figures(count):
     current = float(fit.current_model([count], K, VT, T, TYP.vddio, PGA2.inductance)[0])
     return {"bounce": bounce, "bounce_time": 1e-9, "droop": 0.8 * bounce, "droop_time": 1e-9, "current": current,
             "iovss_share": 0.9, "current_iovss": 0.9 * current, "current_vss": 0.1 * current, "rise_time": 1.4e-9,
-            "supply_current": 0.8 * current, "supply_rise_time": 1.5e-9, "period": 0.36e-9, "core_spread": 0.005, "end_offset": 0.01 * count,
-            "delay_rise": 2.5e-9, "delay_fall": 2.1e-9, "pushout": {"rise": count * 18e-12, "fall": count * 17e-12}}
+            "supply_current": 0.8 * current, "supply_rise_time": 1.5e-9, "core_spread": 0.005, "end_offset": 0.01 * count,
+            "delay_rise": 2.5e-9, "delay_fall": 2.1e-9, "pushout": {"rise": count * 18e-12, "fall": count * 17e-12},
+            **ring(count)}
+
+
+def ring(count):
+    """A die node ring at N = 1 and 2, none at 4 and a slower AC peak's ring at 8."""
+    peaks = [[0.375e-9, 300.0]] + ([[2.2e-9, 2.0]] if count == 8 else [])
+    found = {"ring_amplitude": 0.004 * count, "ac_period": 0.375e-9, "ac_peaks": peaks, "quasi_period": 0.397e-9,
+             "period": 0.36e-9, "mode": "die node", "mode_period": 0.375e-9, "ring_reason": ""}
+    if count == 4:
+        found |= {"period": None, "mode": "no free ring", "mode_period": None,
+                  "ring_reason": "a ring of 0.2 mV, under the least 1.5 mV"}
+    if count == 8:
+        found |= {"period": 2.3e-9, "mode": "slower AC peak", "mode_period": 2.2e-9}
+    return found
 
 
 def test_report_of_a_study_written_in_the_test(tmp_path):
@@ -29,7 +43,7 @@ def test_report_of_a_study_written_in_the_test(tmp_path):
     comparisons = [ssn_checks.Comparison("bounce", 0.2347, 0.2346, 0.05, "V"),
                    ssn_checks.Comparison("ringing period", 0.358e-9, 0.375e-9, 0.15, "s"),
                    ssn_checks.Comparison("return charge", 202e-12, 235e-12, 0.2, "C")]
-    record = ssn_study.study_record(curves, fitted, {CELL: 0.03}, comparisons, {"ring_count": 4, "group_count": 4, "largest": {"count": 8, "period": 2.3e-9, "ac_period": 0.4e-9}},
+    record = ssn_study.study_record(curves, fitted, {CELL: 0.03}, comparisons, {"ring_count": 4, "group_count": 4, "step": {"study": 5e-12, "check": 2e-12}},
                                     SETTINGS, {"PGA2": PGA2}, TYP,
                                     {"command": "python -m aspen_bounce.studies.ssn", "commit": "abc1234",
                                      "date": "2026-12-20 10:00 UTC"})
@@ -41,6 +55,8 @@ def test_report_of_a_study_written_in_the_test(tmp_path):
     record["review_case"] = [{"name": "review case 3 pushout rise", "study": 71.1e-12, "other": 69e-12,
                               "bound": 5e-12, "share": 0.42, "pass": True}]
     record["pushout_checks"] = [ssn_checks.PushoutComparison("quiet pushout rise", -11.10e-12, -11.09e-12).record()]
+    record["step_checks"] = [ssn_checks.Comparison("bounce", 0.2345, 0.2347, 0.01, "V").record(),
+                             ssn_checks.Shift("board delay rise", 2.5615e-9, 2.5616e-9, 1e-12).record()]
     plots = ssn_study._plots(record, tmp_path, TYP)
     assert [path.name for path in plots] == [f"ssn_{CELL}_typ.png", f"pushout_{CELL}_typ.png"]
     assert all(path.stat().st_size > 1000 for path in plots)
@@ -58,6 +74,11 @@ def test_report_of_a_study_written_in_the_test(tmp_path):
     assert f"| PGA2 | {CELL} | 2 | +36.0 | +34.0 | not run | not run | |  |" in text
     assert "| rise | +71.1 | +69.0 | 5 |" in text
     assert "| quiet pushout rise | -11.1 | -11.1 | -0.0 | 5.0 |" in text
-    assert "At the study's largest N = 8 the same cell and package ring at 2.300 ns" in text
+    assert f"| {CELL} | PGA2 | 1 | 0.360 | 4.0 | 0.375 | - | die node |" in text
+    assert f"| {CELL} | PGA2 | 4 | no free ring | 16.0 | 0.375 | - | a ring of 0.2 mV, under the least 1.5 mV |" in text
+    assert f"| {CELL} | PGA2 | 8 | 2.300 | 32.0 | 0.375 | 2.200 | slower AC peak (2.200 ns) |" in text
+    assert "| bounce | 234.5 mV | 234.7 mV | -0.09% | 1% |" in text
+    assert "| board delay rise | 2.5615 ns | 2.5616 ns | -0.10 ps | 1 ps |" in text
+    assert "The runs bound the solver's step at 5 ps. The same point run once more at 2 ps gives:" in text
     assert "| return charge | 202 pC | 235 pC | -14.04% | 20% |" in text
     assert f"| {CELL} | PGA2 | ground | 40.00 ± " in text

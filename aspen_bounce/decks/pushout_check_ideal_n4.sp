@@ -45,7 +45,7 @@ x_path5 pad5 far5 board_path
 
 .control
 set num_threads=1
-tran 10p 161n 0 2p
+tran 10p 161n 0 5p
 
 * c2p edges at 50% of the die core swing
 let group_share = (v(c2p_group) - v(core_gnd)) / (v(core) - v(core_gnd))

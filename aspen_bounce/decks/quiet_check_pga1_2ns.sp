@@ -2,7 +2,7 @@
 * The pulse here is a unit triangle scaled by a DC source in a B source on each io rail, and the
 * sweep of its height runs in this deck's own loop. The threshold on the low side must lie within
 * 10 mV of the bench's bisection, and the lowest level at the receiver's pad with iovdd pulsed to
-* 0 V within 10 mV of the bench's. aspen_bounce/quiet_check.py pastes the pad subcircuits at the
+* 0 V within 10 mV of the bench's. aspen_bounce/studies/quiet/check.py pastes the pad subcircuits at the
 * subcircuits line and compares the .param values with the bench's settings before it runs.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt

@@ -87,6 +87,9 @@ meas ac peak_frequency max_at vm(iovss_d)
 meas ac peak_impedance max vm(iovss_d)
 echo "peak_frequency = $&peak_frequency"
 echo "peak_impedance = $&peak_impedance"
+set wr_singlescale
+set numdgt=10
+wrdata {{ waves_file }} vm(iovss_d)
 {% else %}
 set wr_singlescale
 set numdgt=10

@@ -1,6 +1,6 @@
 * ssn value check: four explicit sg13g2_IOPadOut30mA in PGA2, typ, written apart from ssn.sp.j2
 * The SSN study at this point must agree with the falling-edge measures below within 5%.
-* aspen_bounce/ssn_checks.py pastes the pad subcircuits at the subcircuits line and compares the
+* aspen_bounce/studies/ssn/checks.py pastes the pad subcircuits at the subcircuits line and compares the
 * .param values with config/ssn.toml before it runs.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
@@ -64,7 +64,7 @@ cl4 far4 0 {cboard}
 
 .control
 set num_threads=1
-tran 10p 161n 0 2p
+tran 10p 161n 0 5p
 
 * the falling c2p edge crosses its 50% point at tlow + tgap + tramp/2 = 81.0625 ns
 let back = i(lgnd) + i(lcgnd)
@@ -72,12 +72,13 @@ meas tran bounce max v(die_gnd) from=81.0625n to=161n
 meas tran bounce_at max_at v(die_gnd) from=81.0625n to=161n
 meas tran current max back from=81.0625n to=161n
 meas tran current_at max_at back from=81.0625n to=161n
-* T is the 10% to 90% rise of the current over 0.8, as a straight ramp from zero to the peak takes
-let high_level = 0.9 * current
+* T is the 10% to 50% rise of the current over 0.4, as a straight ramp from zero to the peak takes at the
+* slope of its leading edge
+let high_level = 0.5 * current
 let low_level = 0.1 * current
 meas tran high_at when back=$&high_level rise=1 from=81.0625n
 meas tran low_at when back=$&low_level rise=last from=81.0625n to=$&high_at
-let rise_time = (high_at - low_at) / 0.8
+let rise_time = (high_at - low_at) / 0.4
 let bounce_after = bounce_at - 81.0625e-9
 echo "bounce = $&bounce"
 echo "bounce_after = $&bounce_after"

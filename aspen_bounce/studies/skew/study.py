@@ -190,7 +190,7 @@ def deck(bench, corner, group_text, ac=None):
                   waves_file=WAVES_FILE, waves=[expression for _, expression in waves], **context)
     name = f"skew/{corner.name}/{bench.label}"
     if ac:
-        return Deck(f"{name}/ac", text, ["peak_frequency", "peak_impedance"])
+        return Deck(f"{name}/ac", text, ["peak_frequency", "peak_impedance"], ("impedance",))
     return Deck(name, text, [], tuple(wave for wave, _ in waves))
 
 
@@ -253,9 +253,10 @@ def rise_to_peak(times, current, peak_value, peak_time, start):
     return peak_time - low[-1]
 
 
-def group_figures(values, timing, where):
+def group_figures(values, timing, where, modes):
     """What one group shows with the other idle: T of the return current It, its plain 10%-to-peak time,
-    the bounce's free ring, and the time from the bounce peak to the deepest trough after it."""
+    the bounce's free ring read against modes (ssn.Modes), and the time from the bounce peak to the deepest
+    trough after it."""
     times, bounce = values["time"], values["iovss"]
     start, stop = timing.edge(), timing.stop
     try:
@@ -269,11 +270,19 @@ def group_figures(values, timing, where):
         return {"bounce": height, "bounce_time": height_time - start, "current": current,
                 "rise_time": ssn.rise_time(times, returned, current, start, stop),
                 "rise_to_peak": rise_to_peak(times, returned, current, current_time, start),
-                "period": ssn.ring_period(times, bounce, ssn.free_start(times, returned, current, current_time, stop),
-                                          stop),
+                "period": ring_period(times, bounce, ssn.free_start(times, returned, current, current_time, stop),
+                                      modes, height),
                 "trough": bounce[deepest], "peak_to_trough": times[deepest] - height_time}
     except (SsnError, KeyError) as error:
         raise SkewError(f"{where}: {error}") from None
+
+
+def ring_period(times, bounce, start, modes, height):
+    """The group's ringing period, which chapter 3's prediction needs, so a run without a free ring fails."""
+    ring = ssn.ring_period(times, bounce, start, modes.slowest, ssn.RING_FLOOR * height)
+    if ring.period is None:
+        raise SkewError(f"the group shows no free ring: {ring.reason}")
+    return ring.period
 
 
 def name_mode(period, ac_period, quasi_period):
@@ -401,17 +410,18 @@ def run_sets(runner, skew_settings, sweep, settings, corner, packages, group_tex
         plan += [(package, bench(package, "skewed", skew), False) for skew in coarse]
         plan += [(package, bench(package, "idle"), False), (package, bench(package, "whole"), False),
                  (package, bench(package, "idle"), True)]
-    decks = [deck(each, corner, group_text, ac=ssn_checks.AC_SWEEP if small else None) for _, each, small in plan]
+    decks = [deck(each, corner, group_text, ac=ssn.AC_SWEEP if small else None) for _, each, small in plan]
     results = runner.run(decks, label="skew")
 
     found = {package: {"runs": {}} for package in sweep.packages}
     for (package, each, small), each_deck, values in zip(plan, decks, results):
         entry = found[package]
         if small:
-            frequency = values["peak_frequency"]
-            if not frequency > 0:
-                raise SkewError(f"{each_deck.name}: impedance peak at {frequency!r} Hz")
-            entry["ac_period"] = 1 / frequency
+            try:
+                entry["ac_peaks"] = ssn.impedance_peaks(values, each_deck.name)
+            except SsnError as error:
+                raise SkewError(str(error)) from None
+            entry["ac_period"] = 1 / values["peak_frequency"]
         elif each.kind == "skewed":
             entry["runs"][each.skew] = (values, _figures_of(each, values, corner, each_deck.name))
         else:
@@ -438,12 +448,12 @@ def set_record(entry, package, timing, corner, skew_settings):
     runs = dict(sorted(entry["runs"].items()))
     points = [figures for _, figures in runs.values()]
     where = f"skew/{corner.name}/{skew_settings.cell}/{package.name}"
-    group = group_figures(entry["idle"], timing, f"{where}/second_idle")
     chapter = network(package)
     try:
         quasi = chapter.quasi_period
     except NotUnderdamped:
         quasi = None
+    group = group_figures(entry["idle"], timing, f"{where}/second_idle", ssn.Modes(entry["ac_peaks"], quasi))
     mode, differences = name_mode(group["period"], entry["ac_period"], quasi)
     group |= {"ac_period": entry["ac_period"], "mode": mode, "mode_differences": differences}
     predictions = {"package": None if quasi is None else chapter.best_skew(group["rise_time"]),

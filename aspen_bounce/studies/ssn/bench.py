@@ -11,9 +11,12 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy
+
 from ...cells import cell as cell_definition
 from ...config import Package
 from ...spice import WAVES_FILE, Deck, render, subcircuits
+from ..skew import equations
 
 NS, PS, PF, NF = 1e-9, 1e-12, 1e-12, 1e-9
 
@@ -21,17 +24,28 @@ NS, PS, PF, NF = 1e-9, 1e-12, 1e-12, 1e-9
 SETTLE_SHARE = 0.02
 # Die vdd minus vss must stay within this share of vdd
 CORE_SHARE = 0.10
-# T is the 10% to 90% rise of It over 0.8, the time a straight ramp from zero to the peak takes. A weak
-# driver's current reaches a plateau with ripple on it, where the time of the peak itself is arbitrary.
-LOW_SHARE, HIGH_SHARE = 0.1, 0.9
+# T is the 10% to 50% rise of It over 0.4, the time a straight ramp from zero to the peak takes at the slope
+# of the current's leading edge. A weak driver's current climbs a slow plateau after its leading edge, where
+# a 90% point can lie anywhere along the plateau (Out4mA in PGA2 read 0.30 ns at N = 23 and 2.67 ns at
+# N = 27 from the 10% to 90% rise).
+LOW_SHARE, HIGH_SHARE = 0.1, 0.5
 # The free ring starts once It has fallen back to this share of its peak
 FREE_SHARE = 0.5
-# Full periods of the free ring that the period is averaged over, at most
+# The ring is read within this many periods of the slowest mode in view (the set's quasi-period or a peak
+# of the AC run at the same N), over at most RING_PERIODS of its own periods
+RING_WINDOW = 4
 RING_PERIODS = 3
-# The free ring's level is the median of the run's last stretch of this length
-REST_SPAN = 5e-9
+# A ring whose half peak-to-peak in the window is under this share of the bounce is no free ring. A rising
+# crossing of the level counts once the wave has been that far under it and comes as far over it, so that
+# ripple riding on a slower ring adds none.
+RING_FLOOR = 0.02
+# A measured period is named for the mode whose period it lies within this share of
+MODE_SHARE = 0.15
 
 SLEW_SPAN = 0.8
+
+# Small-signal run for the impedance peaks at die iovss
+AC_SWEEP = {"points": 200, "start": "100meg", "stop": "20g"}
 
 WAVES = (("iovss", "v(iovss_d)"), ("iovdd", "v(iovdd_d)"), ("vdd", "v(vdd_d)"), ("vss", "v(vss_d)"),
          ("i_iovss", "i(liovss)"), ("i_vss", "i(lvss)"), ("i_iovdd", "i(liovdd)"), ("i_vdd", "i(lvdd)"),
@@ -53,6 +67,7 @@ class Timing:
     step: float
     sample: float
     quiet_step: float = None
+    check_step: float = None
 
     @property
     def ramp(self):
@@ -139,7 +154,7 @@ def read_settings(path, packages, cells):
         decoupling_resistance=_positive(data, "decoupling_ohm", where),
         timing=Timing(*(_positive(timing, key, f"{where} [timing]", scale) for key, scale in (
             ("rise_ns", NS), ("gap_ns", NS), ("slew_ns", NS), ("step_ps", PS), ("sample_ps", PS),
-            ("quiet_step_ps", PS)))))
+            ("quiet_step_ps", PS), ("check_step_ps", PS)))))
     if settings.timing.sample < settings.timing.step:
         raise SsnError(f"{where}: sample_ps must not be finer than step_ps")
 
@@ -257,7 +272,8 @@ def deck(bench, corner, netlist_text, group_text, loaded=True, ac=None, ideal=Fa
                   sample=_number(timing.sample), stop=_number(timing.stop), step=_number(timing.step),
                   waves_file=WAVES_FILE, waves=[expression for _, expression in waves])
     if ac:
-        return Deck(f"ssn/{corner.name}/{bench.label}{suffix}", text, ["peak_frequency", "peak_impedance"])
+        return Deck(f"ssn/{corner.name}/{bench.label}{suffix}", text, ["peak_frequency", "peak_impedance"],
+                    ("impedance",))
     return Deck(f"ssn/{corner.name}/{bench.label}{suffix}", text, [], tuple(name for name, _ in waves))
 
 
@@ -314,7 +330,7 @@ def board_delay(times, board, edge_time, edge, vddio, where):
 
 
 def rise_time(times, current, peak_value, start, stop):
-    """T of equation 1.2: (t90 - t10) / 0.8, where t90 is the first rise of the current through 90% of its
+    """T of equation 1.2: (t50 - t10) / 0.4, where t50 is the first rise of the current through 50% of its
     peak and t10 its last rise through 10% before that, so a bump before the onset does not count."""
     high = rising_crossings(times, current, HIGH_SHARE * peak_value, start, stop)
     if not high:
@@ -332,19 +348,131 @@ def free_start(times, current, peak_value, peak_time, stop):
     return found[0] if found else peak_time
 
 
-def ring_period(times, wave, start, stop):
-    """Period of the free ring of a wave after start (the end of the return current's forced part), from
-    its rising crossings of its own rest level, the median of the window's last REST_SPAN. Maxima before
-    start (a bump before the current's onset, the forced hump while it rises) never enter."""
-    tail = [wave[index] for index in _window(times, max(start, stop - REST_SPAN), stop)]
-    if len(tail) < 3:
-        raise SsnError("the run is too short to give the ring's rest level")
-    rest = sorted(tail)[len(tail) // 2]
-    crossings = rising_crossings(times, wave, rest, start, stop)[:RING_PERIODS + 1]
+# Modes of the bench
+
+@dataclass(frozen=True)
+class Modes:
+    """What a ring is named against: the impedance peaks at die iovss of the AC run of the same bench, as
+    (period, ohms), and the set's quasi-period of equation 3.3 (None where the set is not underdamped)."""
+    peaks: tuple
+    quasi: float = None
+
+    def __post_init__(self):
+        if not self.peaks:
+            raise SsnError("the AC run shows no impedance peak")
+        for period, impedance in self.peaks:
+            if not (math.isfinite(period) and period > 0 and math.isfinite(impedance) and impedance > 0):
+                raise SsnError(f"an impedance peak of {impedance!r} Ohm at {period!r} s")
+        if self.quasi is not None and not (math.isfinite(self.quasi) and self.quasi > 0):
+            raise SsnError(f"a quasi-period of {self.quasi!r} s")
+
+    @property
+    def die_node(self):
+        """Period of the highest impedance peak; on a tie the shorter period."""
+        return max(self.peaks, key=lambda peak: (peak[1], -peak[0]))[0]
+
+    @property
+    def slowest(self):
+        return max([period for period, _ in self.peaks] + ([self.quasi] if self.quasi else []))
+
+
+def impedance_peaks(values, where):
+    """(period, ohms) of every local maximum of the AC run's impedance at die iovss, the sweep's ends
+    excluded, and the highest of them held against the run's own measure of its peak."""
+    frequencies, impedance = values.get("time"), values.get("impedance")
+    if not frequencies or not impedance or len(frequencies) != len(impedance) or len(frequencies) < 3:
+        raise SsnError(f"{where}: the AC run wrote no impedance curve")
+    peaks = tuple((1 / frequencies[index], impedance[index]) for index in range(1, len(impedance) - 1)
+                  if impedance[index - 1] < impedance[index] >= impedance[index + 1])
+    if not peaks:
+        raise SsnError(f"{where}: the impedance at die iovss has no peak inside the sweep")
+    highest = max(peaks, key=lambda peak: (peak[1], -peak[0]))
+    measured = values.get("peak_frequency")
+    # The measure is echoed to six digits
+    if not isinstance(measured, float) or not math.isclose(highest[0] * measured, 1, rel_tol=1e-5):
+        raise SsnError(f"{where}: the impedance curve peaks at {1 / highest[0]:.6g} Hz, where the run's measure "
+                       f"gives {measured!r} Hz")
+    return peaks
+
+
+def name_mode(period, modes):
+    """(mode, reference period) of a measured ring: the mode whose period lies closest to it within MODE_SHARE,
+    or ("not identified", None). The die node's mode is the AC run's highest impedance peak, a slower or
+    faster AC peak is another local maximum, and the package LC mode is the set's quasi-period."""
+    if not (isinstance(period, float) and math.isfinite(period) and period > 0):
+        raise SsnError(f"a ring period of {period!r} s can't be named")
+    die_node = modes.die_node
+    candidates = [("die node", die_node)]
+    candidates += [("slower AC peak" if other > die_node else "faster AC peak", other)
+                   for other, _ in modes.peaks if other != die_node]
+    if modes.quasi is not None:
+        candidates.append(("package LC", modes.quasi))
+    near = [(abs(period / reference - 1), index) for index, (_, reference) in enumerate(candidates)
+            if abs(period / reference - 1) <= MODE_SHARE]
+    return candidates[min(near)[1]] if near else ("not identified", None)
+
+
+@dataclass(frozen=True)
+class Ring:
+    """The free ring as read: its period (None where there is no free ring), its half peak-to-peak in the
+    window and why no period was read."""
+    period: float
+    amplitude: float
+    reason: str = ""
+
+
+def drift_level(times, wave, start, span):
+    """The wave's mean over span around each sample, as a numpy array: centred where it can be, and shifted
+    to lie after start and before the run's end near either, so that it always spans a whole period."""
+    times, wave = numpy.asarray(times, dtype=float), numpy.asarray(wave, dtype=float)
+    area = numpy.concatenate(([0.0], numpy.cumsum(numpy.diff(times) * (wave[1:] + wave[:-1]) / 2)))
+    low = numpy.clip(times - span / 2, start, max(start, times[-1] - span))
+    high = numpy.minimum(low + span, times[-1])
+    with numpy.errstate(invalid="ignore", divide="ignore"):
+        level = (numpy.interp(high, times, area) - numpy.interp(low, times, area)) / (high - low)
+    return numpy.where(high > low, level, wave)
+
+
+def ring_period(times, wave, start, slowest, least):
+    """The free ring of a wave after start (the end of the return current's forced part), read within
+    RING_WINDOW times slowest (the longest period of the bench's modes) against a level that follows slower
+    drift: the wave's mean over one period of slowest around each sample. The period is the mean spacing of
+    up to RING_PERIODS + 1 rising crossings of that level, each counted once the wave has been least (volts)
+    under the level and comes least over it. A ring whose half peak-to-peak is under least, or that completes
+    no period in the window, gives no period. Maxima before start (a bump before the current's onset, the forced hump while
+    it rises) never enter."""
+    if not (math.isfinite(slowest) and slowest > 0 and math.isfinite(least) and least > 0):
+        raise SsnError(f"a ring window of {slowest!r} s periods and a least amplitude of {least!r} V")
+    stop = min(start + RING_WINDOW * slowest, times[-1])
+    window = _window(times, start, stop)
+    if len(window) < 3:
+        raise SsnError(f"no samples of the free ring between {start:.4g} s and {stop:.4g} s")
+    first, last = window[0], window[-1] + 1
+    level = drift_level(times, wave, start, slowest)[first:last]
+    offset = numpy.asarray(wave[first:last], dtype=float) - level
+    amplitude = float(offset.max() - offset.min()) / 2
+    if amplitude < least:
+        return Ring(None, amplitude, f"a ring of {amplitude * 1e3:.3g} mV, under the least {least * 1e3:.3g} mV")
+
+    band = least
+    crossings, armed = [], False
+    moments = times[first:last]
+    for index in range(1, len(offset)):
+        if offset[index] <= -band:
+            armed = True
+        elif armed and offset[index] >= band:
+            armed = False
+            back = index
+            while back > 0 and offset[back - 1] >= 0:
+                back -= 1
+            before, after = offset[back - 1], offset[back]
+            crossings.append(float(moments[back - 1] + (moments[back] - moments[back - 1]) * -before / (after - before)))
+            if len(crossings) > RING_PERIODS:
+                break
     if len(crossings) < 2:
-        raise SsnError(f"the wave crosses its rest level {rest:.4g} upward {len(crossings)} time(s) after "
-                       f"{start:.4g} s, so it shows no full period of a free ring")
-    return (crossings[-1] - crossings[0]) / (len(crossings) - 1)
+        return Ring(None, amplitude, f"{len(crossings)} rising crossing(s) within {(stop - start) / NS:.3g} ns, so no full "
+                                     "period")
+    return Ring((crossings[-1] - crossings[0]) / (len(crossings) - 1), amplitude)
 
 
 def check_rails(values, corner, timing, where):
@@ -374,31 +502,50 @@ def check_rails(values, corner, timing, where):
     return spread, end
 
 
-def figures(values, corner, timing, where):
-    """What one run shows: the ground side on the falling output edge, the supply side on the rising."""
+def ring_figures(ring, modes):
+    """The ring's figures for the record: its period and mode, or no period with the reason."""
+    found = {"period": ring.period, "ring_amplitude": ring.amplitude, "ac_period": modes.die_node,
+             "ac_peaks": [list(peak) for peak in modes.peaks], "quasi_period": modes.quasi}
+    if ring.period is None:
+        return found | {"mode": "no free ring", "mode_period": None, "ring_reason": ring.reason}
+    mode, reference = name_mode(ring.period, modes)
+    return found | {"mode": mode, "mode_period": reference, "ring_reason": ""}
+
+
+def ground_side(times, iovss, returned, fall, stop, modes):
+    """The falling edge's bounce, return current It, its T and the free ring of die iovss after it, the ring
+    named against modes."""
+    bounce, bounce_time = peak(times, iovss, fall, stop)
+    current, current_time = peak(times, returned, fall, stop)
+    if bounce <= 0 or current <= 0:
+        raise SsnError("the bounce or the return current is not positive")
+    ring = ring_period(times, iovss, free_start(times, returned, current, current_time, stop), modes.slowest,
+                       RING_FLOOR * bounce)
+    return {"bounce": bounce, "bounce_time": bounce_time - fall, "current": current, "current_time": current_time,
+            "rise_time": rise_time(times, returned, current, fall, stop), **ring_figures(ring, modes)}
+
+
+def figures(values, corner, timing, where, modes):
+    """What one run shows: the ground side on the falling output edge, the supply side on the rising. The
+    free ring is read and named against modes, the bench's Modes."""
     spread, end = check_rails(values, corner, timing, where)
     times = values["time"]
     fall, rise = timing.edge("fall"), timing.edge("rise")
     try:
-        bounce, bounce_time = peak(times, values["iovss"], fall, timing.stop)
-        droop, droop_time = peak(times, [corner.vddio - value for value in values["iovdd"]], rise, timing.fall)
         returned = [ground + core for ground, core in zip(values["i_iovss"], values["i_vss"])]
-        current, current_time = peak(times, returned, fall, timing.stop)
+        ground = ground_side(times, values["iovss"], returned, fall, timing.stop, modes)
+        current_time = ground.pop("current_time")
+        droop, droop_time = peak(times, [corner.vddio - value for value in values["iovdd"]], rise, timing.fall)
         supplied = [-(pad + core) for pad, core in zip(values["i_iovdd"], values["i_vdd"])]
         supply, supply_time = peak(times, supplied, rise, timing.fall)
-        if bounce <= 0 or current <= 0 or droop <= 0 or supply <= 0:
-            raise SsnError("the bounce, droop or a peak current is not positive")
-        ground_share = _at(times, values["i_iovss"], current_time) / current
+        if droop <= 0 or supply <= 0:
+            raise SsnError("the droop or the supply current is not positive")
         return {
-            "bounce": bounce, "bounce_time": bounce_time - fall,
-            "droop": droop, "droop_time": droop_time - rise,
-            "current": current, "iovss_share": ground_share,
+            **ground, "droop": droop, "droop_time": droop_time - rise,
+            "iovss_share": _at(times, values["i_iovss"], current_time) / ground["current"],
             "current_iovss": peak(times, values["i_iovss"], fall, timing.stop)[0],
             "current_vss": peak(times, values["i_vss"], fall, timing.stop)[0],
-            "rise_time": rise_time(times, returned, current, fall, timing.stop),
             "supply_current": supply, "supply_rise_time": rise_time(times, supplied, supply, rise, timing.fall),
-            "period": ring_period(times, values["iovss"],
-                                  free_start(times, returned, current, current_time, timing.stop), timing.stop),
             "core_spread": spread, "end_offset": end,
             "delay_rise": board_delay(times, values["board"], rise, "rise", corner.vddio, where),
             "delay_fall": board_delay(times, values["board"], fall, "fall", corner.vddio, where),
@@ -407,11 +554,21 @@ def figures(values, corner, timing, where):
         raise SsnError(f"{where}: {error}") from None
 
 
+def quasi_period(package):
+    """Equation 3.3's quasi-period of a series R, L with C, or None when the network is not underdamped."""
+    try:
+        return equations.network(package).quasi_period
+    except equations.NotUnderdamped:
+        return None
+
+
 def run_figures(runner, benches, corner, netlist_text, group_text, label="ssn"):
-    """{bench: figures} for every bench, run side by side."""
+    """{bench: figures} for every bench, each with the AC run of the same bench that names its ring's mode."""
     decks = [deck(bench, corner, netlist_text, group_text) for bench in benches]
-    results = runner.run(decks, label=label)
+    small = [deck(bench, corner, netlist_text, group_text, ac=AC_SWEEP) for bench in benches]
+    results = runner.run(decks + small, label=label)
     found = {}
-    for bench, each, values in zip(benches, decks, results):
-        found[bench] = figures(values, corner, bench.settings.timing, each.name)
+    for bench, each, values, ac, ac_values in zip(benches, decks, results, small, results[len(decks):]):
+        modes = Modes(impedance_peaks(ac_values, ac.name), quasi_period(bench.package))
+        found[bench] = figures(values, corner, bench.settings.timing, each.name, modes)
     return found

@@ -10,7 +10,6 @@ from dataclasses import dataclass
 from ... import measure
 from ...spice import DECKS, Deck, subcircuits
 from ..checks import SUBCIRCUITS_LINE, Bounded, CheckError, deck_parameters, spice_number
-from ..skew import equations as skew_equations
 
 CHECK_DECK = "ssn_check_pga2_n4.sp"
 CHECK_CELL = "sg13g2_IOPadOut30mA"
@@ -24,12 +23,13 @@ PUSHOUT_SHARE = 0.10
 PUSHOUT_FLOOR = 5e-12
 
 HAND_SHARE = 0.05
+# The check point with the solver's step bounded at check_step_ps against the study's step_ps
+STEP_SHARE = 0.01
+STEP_DELAY = 1e-12
 CHARGE_SHARE = 0.20
 RING_SHARE = 0.15
 GROUP_SHARE = 0.01
 
-# Small-signal run for the impedance peak at die iovss
-AC_SWEEP = {"points": 200, "start": "100meg", "stop": "20g"}
 
 TRANSIENT = re.compile(r"^\s*tran\s+(.*)$", re.IGNORECASE | re.MULTILINE)
 
@@ -140,6 +140,32 @@ class PushoutComparison(Bounded):
         return max(PUSHOUT_SHARE * abs(self.other), PUSHOUT_FLOOR)
 
 
+@dataclass
+class Shift(Bounded):
+    """A delay against its second computation, within an absolute limit in seconds."""
+    name: str
+    study: float
+    other: float
+    limit: float
+    unit: str = "s"
+
+    @property
+    def error(self):
+        return self.study - self.other
+
+
+def compare_step(study, fine):
+    """The check point's figures at the study's step bound against the same bench at check_step_ps:
+    bounce, peak return current, T and the ringing period within STEP_SHARE, both delays within STEP_DELAY."""
+    for name in ("period",):
+        if study[name] is None or fine[name] is None:
+            raise CheckError("the check point shows no free ring at one of the two step bounds")
+    comparisons = [Comparison(name, study[key], fine[key], STEP_SHARE, unit)
+                   for name, key, unit in (("bounce", "bounce", "V"), ("peak return current", "current", "A"),
+                                           ("rise time T", "rise_time", "s"), ("ringing period", "period", "s"))]
+    return comparisons + [Shift(f"board delay {edge}", study[f"delay_{edge}"], fine[f"delay_{edge}"], STEP_DELAY)
+                          for edge in ("rise", "fall")]
+
 
 def compare_pushout(study, package_values, ideal_values):
     """The study's pushouts at the check point, switching and quiet, rise and fall, against the
@@ -188,6 +214,8 @@ def compare_charge(loaded, unloaded, bench, corner):
 
 
 def compare_ring(period, values, where="ac"):
+    if period is None:
+        raise CheckError(f"{where}: the study's run shows no free ring to hold against the impedance peak")
     frequency = measure.value(values, "peak_frequency", where)
     if frequency <= 0:
         raise CheckError(f"{where}: impedance peak at {frequency:.4g} Hz")
@@ -195,14 +223,9 @@ def compare_ring(period, values, where="ac"):
 
 
 def compare_group(group, copies):
+    for form, found in (("group form", group), ("explicit copies", copies)):
+        if found["period"] is None:
+            raise CheckError(f"the {form} run shows no free ring ({found['ring_reason']})")
     return [Comparison(f"group form {name}", group[key], copies[key], GROUP_SHARE, unit)
             for name, key, unit in (("bounce", "bounce", "V"), ("peak return current", "current", "A"),
                                     ("ringing period", "period", "s"))]
-
-
-def quasi_period(package):
-    """Equation 3.3's quasi-period of a series R, L with C, or None when the network is not underdamped."""
-    try:
-        return skew_equations.network(package).quasi_period
-    except skew_equations.NotUnderdamped:
-        return None

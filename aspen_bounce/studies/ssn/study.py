@@ -59,25 +59,27 @@ def value_checks(runner, study, settings, corner, packages, netlist_text, group_
     """Every comparison of the second computations, and the figures they were made from."""
     package = packages[ssn_checks.CHECK_PACKAGE]
     point = ssn.Bench(ssn_checks.CHECK_CELL, package, ssn_checks.CHECK_COUNT, settings)
-    largest = replace(point, count=max(study.counts))
     copies = replace(point, count=study.group_check, group=False)
     group = replace(point, count=study.group_check)
+    timing = settings.timing
+    fine = replace(point, settings=replace(settings, timing=replace(timing, step=timing.check_step)))
+    fine_deck = ssn.deck(fine, corner, netlist_text, group_text)
     decks = [ssn_checks.hand_deck(netlist_text, settings, package),
              ssn.deck(point, corner, netlist_text, group_text, loaded=False),
-             ssn.deck(point, corner, netlist_text, group_text, ac=ssn_checks.AC_SWEEP),
+             ssn.deck(point, corner, netlist_text, group_text, ac=ssn.AC_SWEEP),
              ssn.deck(copies, corner, netlist_text, group_text),
-             ssn.deck(largest, corner, netlist_text, group_text, ac=ssn_checks.AC_SWEEP)]
+             ssn.deck(group, corner, netlist_text, group_text, ac=ssn.AC_SWEEP),
+             replace(fine_deck, name=f"{fine_deck.name}/step_{timing.check_step / 1e-12:g}ps")]
     known = curves.get((point.cell, package.name), {})
-    wanted = {bench: None for bench in (point, largest, group) if bench.count not in known}
+    wanted = {bench: None for bench in (point, group) if bench.count not in known}
     results = runner.run(decks, label="ssn checks")
-    hand, unloaded, ac, explicit, ac_largest = results
+    hand, unloaded, ac, explicit, ac_group, fine_values = results
     extra = ssn.run_figures(runner, list(wanted), corner, netlist_text, group_text, label="ssn check points")
 
     def figures_of(bench):
         return extra[bench] if bench in extra else known[bench.count]
 
     loaded_values = runner.run([ssn.deck(point, corner, netlist_text, group_text)], label="ssn charge")[0]
-    timing = settings.timing
     # The open pads leave the die's common mode ringing on the package inductors with nothing to damp it,
     # so only the run's length is checked; the ring carries no net charge over the window
     if unloaded["time"][-1] < timing.stop * (1 - 1e-6):
@@ -85,17 +87,23 @@ def value_checks(runner, study, settings, corner, packages, netlist_text, group_
     comparisons = ssn_checks.compare_hand(figures_of(point), hand)
     comparisons.append(ssn_checks.compare_charge(loaded_values, unloaded, point, corner))
     comparisons.append(ssn_checks.compare_ring(figures_of(point)["period"], ac, decks[2].name))
+    point_modes = ssn.Modes(ssn.impedance_peaks(ac, decks[2].name), ssn.quasi_period(package))
+    steps = ssn_checks.compare_step(figures_of(point), ssn.figures(fine_values, corner, fine.settings.timing,
+                                                                   decks[5].name, point_modes))
+
+    # The copies are the group's circuit, so the group's AC run names their ring too
+    modes = ssn.Modes(ssn.impedance_peaks(ac_group, decks[4].name), ssn.quasi_period(package))
     comparisons += ssn_checks.compare_group(figures_of(group),
-                                            ssn.figures(explicit, corner, timing, decks[3].name))
-    beside = ssn_checks.compare_ring(figures_of(largest)["period"], ac_largest, decks[4].name)
-    return comparisons, {"ring_count": point.count, "group_count": study.group_check,
-                         "ac_impedance": ac["peak_impedance"], "hand": hand,
-                         "largest": {"count": largest.count, "period": beside.study, "ac_period": beside.other}}
+                                            ssn.figures(explicit, corner, timing, decks[3].name, modes))
+    return comparisons, steps, {"ring_count": point.count, "group_count": study.group_check,
+                                "ac_impedance": ac["peak_impedance"], "hand": hand,
+                                "step": {"study": timing.step, "check": timing.check_step}}
 
 
 # Pushout
 
-REVIEW_CASE = {"cell": "sg13g2_IOPadOut30mA", "package": "DIP", "rise": 69e-12, "fall": 44e-12}
+# The review's deck bounds the solver's step at 2 ps (.tran 2p 65n), so its bench here does too
+REVIEW_CASE = {"cell": "sg13g2_IOPadOut30mA", "package": "DIP", "rise": 69e-12, "fall": 44e-12, "step": 2e-12}
 REVIEW_BOUND = 5e-12
 
 
@@ -119,11 +127,17 @@ def switching_pushouts(curves, bases):
                                                  cell, package, bases[(cell, package)])
 
 
+def offset_period(figures):
+    """The span the quiet output's offsets spread over: the group's ringing period, or where the run shows
+    no free ring, the period of the AC run's die node peak."""
+    return figures["period"] if figures["period"] is not None else figures["ac_period"]
+
+
 def quiet_benches(study, settings, packages, curves):
     benches = []
     for (cell, package), runs in curves.items():
         for count in study.quiet_counts:
-            period = runs[count]["period"]
+            period = offset_period(runs[count])
             offsets = [index * period / study.offsets for index in range(study.offsets)]
             for quiet_edge in pushout.EDGES:
                 for direction in pushout.DIRECTIONS:
@@ -207,13 +221,14 @@ def pushout_checks(runner, settings, corner, packages, netlist_text, curves):
 
 def review_case(runner, settings, corner, packages, netlist_text, group_text):
     """The design review's case 3 bench (one Out30mA in DIP, no core decoupling) against its +69 ps and +44 ps."""
-    plain = replace(settings, decoupling_capacitance=None, decoupling_resistance=None)
+    plain = replace(settings, decoupling_capacitance=None, decoupling_resistance=None,
+                    timing=replace(settings.timing, step=REVIEW_CASE["step"]))
     bench = ssn.Bench(REVIEW_CASE["cell"], packages[REVIEW_CASE["package"]], 1, plain)
     decks = [ssn.deck(bench, corner, netlist_text, group_text),
              ssn.deck(bench, corner, netlist_text, group_text, ideal=True)]
     package_values, ideal_values = runner.run(decks, label="ssn review case 3")
-    measured = pushout.switching_delays(package_values, settings.timing, corner, decks[0].name)
-    ideal = pushout.switching_delays(ideal_values, settings.timing, corner, decks[1].name)
+    measured = pushout.switching_delays(package_values, plain.timing, corner, decks[0].name)
+    ideal = pushout.switching_delays(ideal_values, plain.timing, corner, decks[1].name)
     return [pushout.Difference(f"review case 3 pushout {edge}", measured[edge] - ideal[edge], REVIEW_CASE[edge],
                                REVIEW_BOUND) for edge in pushout.EDGES]
 
@@ -252,7 +267,7 @@ def study_record(curves, fitted, saturation, comparisons, checks, settings, pack
                         "sample_s": settings.timing.sample, "slew_s": settings.timing.slew,
                         "gap_s": settings.timing.gap},
               "packages": {name: {"l_h": package.inductance, "c_f": package.capacitance, "r_ohm": package.resistance,
-                                  "quasi_period_s": ssn_checks.quasi_period(package)}
+                                  "quasi_period_s": ssn.quasi_period(package)}
                            for name, package in packages.items()},
               "curves": [], "saturation_current": saturation,
               "checks": [comparison.record() for comparison in comparisons],
@@ -330,7 +345,7 @@ def _nano(value):
 def report_text(record, plots):
     bench = record["bench"]
     run = record["run"]
-    lines = [f"<!-- Generated by python -m aspen_bounce.studies.ssn (aspen_bounce/studies/ssn/study.py). -->",
+    lines = ["<!-- Generated by python -m aspen_bounce.studies.ssn (aspen_bounce/studies/ssn/study.py). -->",
              f"# Simultaneous switching noise at {record['corner']}", "",
              f"Run: `{run['command']}` at commit {run['commit']}, {run['date']}.", "",
              "N identical output pads switch together on one die iovss and one die iovdd node, each rail reaching "
@@ -357,23 +372,26 @@ def report_text(record, plots):
               "The bounce is the peak of die iovss against board ground after the falling output edge, the droop "
               "the peak drop of die iovdd after the rising one. It is the return current summed over the iovss "
               "and vss package inductors, since die vss, tied to iovss through each pad's substrate taps, is a "
-              "second return, and the iovss share is taken at its peak. T is the 10% to 90% rise of It over 0.8, "
-              "the time a straight ramp from zero to the peak takes. The ringing period is read from the bounce's "
-              "free ring once It has fallen back to half its peak. Every run held die vdd minus vss within 10% of vdd and had its rails back within 2% of "
-              "their swing before each edge.", "",
-              "| cell | package | N | bounce (mV) | droop (mV) | It (mA) | iovss share | T (ns) | period (ns) | "
-              "vdd - vss spread (mV) |", "|---|---|---|---|---|---|---|---|---|---|"]
+              "second return, and the iovss share is taken at its peak. T is the 10% to 50% rise of It over 0.4, "
+              "the time a straight ramp from zero to the peak takes at the slope of the current's leading edge. "
+              "A weak driver's current climbs a slow plateau after that edge, where a 90% point can fall anywhere "
+              "along the plateau. Every run held die vdd minus vss within 10% of vdd and had its rails back within "
+              "2% of their swing before each edge.", "",
+              "| cell | package | N | bounce (mV) | droop (mV) | It (mA) | iovss share | T (ns) | "
+              "vdd - vss spread (mV) |", "|---|---|---|---|---|---|---|---|---|"]
     for curve in record["curves"]:
         for count, found in curve["runs"].items():
             lines.append(f"| {curve['cell']} | {curve['package']} | {count} | {_milli(found['bounce'])} | "
                          f"{_milli(found['droop'])} | {_milli(found['current'])} | {found['iovss_share']:.0%} | "
-                         f"{_nano(found['rise_time'])} | {_nano(found['period'])} | {_milli(found['core_spread'])} |")
+                         f"{_nano(found['rise_time'])} | {_milli(found['core_spread'])} |")
 
     ends = [(found["end_offset"], curve["cell"], curve["package"], count)
             for curve in record["curves"] for count, found in curve["runs"].items()]
     share, cell, package, count = max(ends)
     lines += ["", f"No edge follows the end of a run, so the rails there are reported and not bounded: the "
               f"largest offset from rest was {share:.1%} of a rail's swing, at {cell} in {package} with N = {count}."]
+
+    lines += ring_lines(record)
 
     lines += ["", "## Equation 1.3", "",
               "Vn = a + b - sqrt((a + b)^2 - a^2) with a = Vin - Vt and b = T / (n k L), fitted together with "
@@ -413,19 +431,61 @@ def report_text(record, plots):
         scale, unit = {"V": (1e3, "mV"), "A": (1e3, "mA"), "s": (1e9, "ns"), "C": (1e12, "pC")}[check["unit"]]
         lines.append(f"| {check['name']} | {check['study'] * scale:.4g} {unit} | {check['other'] * scale:.4g} {unit} | "
                      f"{check['error']:+.2%} | {check['limit']:.0%} |")
+    step = record["check_runs"]["step"]
+    lines += ["", f"The runs bound the solver's step at {step['study'] * 1e12:g} ps. The same point run once more at "
+              f"{step['check'] * 1e12:g} ps gives:", "",
+              f"| figure | {step['study'] * 1e12:g} ps | {step['check'] * 1e12:g} ps | difference | bound |",
+              "|---|---|---|---|---|"]
+    for check in record["step_checks"]:
+        scale, unit = {"V": (1e3, "mV"), "A": (1e3, "mA"), "s": (1e9, "ns")}[check["unit"]]
+        if check["name"].startswith("board delay"):
+            difference, bound = f"{check['error'] * 1e12:+.2f} ps", f"{check['limit'] * 1e12:g} ps"
+        else:
+            difference, bound = f"{check['error']:+.2%}", f"{check['limit']:.0%}"
+        lines.append(f"| {check['name']} | {check['study'] * scale:.5g} {unit} | {check['other'] * scale:.5g} {unit} | "
+                     f"{difference} | {bound} |")
     quasi = record["packages"].get(ssn_checks.CHECK_PACKAGE, {}).get("quasi_period_s")
     ring = next((check for check in record["checks"] if check["name"] == "ringing period"), None)
     if quasi is not None and ring is not None:
         lines += ["", f"Equation 3.3's quasi-period with {ssn_checks.CHECK_PACKAGE}'s own L and C is {_nano(quasi)} ns, "
                   f"beside the {_nano(ring['study'])} ns ring and the {_nano(ring['other'])} ns of the impedance peak, "
                   "as a comparison without a pass mark."]
-    largest = record["check_runs"]["largest"]
-    lines += ["", f"At the study's largest N = {largest['count']} the same cell and package ring at "
-              f"{_nano(largest['period'])} ns after It has fallen back, where the small-signal run's impedance peak "
-              f"at die iovss lies at a period of {_nano(largest['ac_period'])} ns. This is a comparison without a "
-              "pass mark: with many drivers the ring after the edge is no longer the die node's own mode."]
     lines += ["", "Plots: " + ", ".join(path.name for path in plots) + "."]
     return "\n".join(lines) + "\n"
+
+
+def ring_lines(record):
+    floor, window = ssn.RING_FLOOR, ssn.RING_WINDOW
+    lines = ["", "## Ringing", "",
+             "The ring is read on die iovss once It has fallen back to half its peak, within "
+             f"{window} periods of the slowest mode in view (the set's quasi-period or a peak of the AC run below), "
+             "against a level that follows slower drift (the wave's mean over one such period). The period is the "
+             f"mean spacing of up to {ssn.RING_PERIODS + 1} rising crossings of that level, each counted once the "
+             f"wave has been {floor:.0%} of the bounce below the level and comes as far above it. Where the ring's "
+             f"half peak-to-peak in the window is under {floor:.0%} of the bounce, or it completes no period "
+             "there, the run has no free ring and no period is given.", "",
+             "Every run has a small-signal run of the same bench at the same N beside it, the outputs held low and "
+             "1 A into die iovss. Its highest impedance peak is the die node's mode, and other local peaks are "
+             "named slower or faster AC peaks. A period is named for the mode that it lies within "
+             f"{ssn.MODE_SHARE:.0%} of (the package LC mode is equation 3.3's quasi-period), the closest where "
+             "several do, and is not identified where none does. With many 16 mA and 30 mA drivers the slower "
+             "AC peak grows near the square root of N, as N board loads ringing through the return inductance "
+             "would.", "",
+             "| cell | package | N | period (ns) | ring (mV) | die node peak (ns) | other AC peaks (ns) | mode |",
+             "|---|---|---|---|---|---|---|---|"]
+    for curve in record["curves"]:
+        for count, found in curve["runs"].items():
+            others = [f"{_nano(period)}" for period, _ in found["ac_peaks"] if period != found["ac_period"]]
+            if found["period"] is None:
+                period, mode = "no free ring", found["ring_reason"]
+            else:
+                period = _nano(found["period"])
+                mode = found["mode"] if found["mode"] in ("die node", "not identified") else \
+                    f"{found['mode']} ({_nano(found['mode_period'])} ns)"
+            lines.append(f"| {curve['cell']} | {curve['package']} | {count} | {period} | "
+                         f"{_milli(found['ring_amplitude'])} | {_nano(found['ac_period'])} | {', '.join(others) or '-'} | "
+                         f"{mode} |")
+    return lines
 
 
 def _pico(value):
@@ -439,7 +499,8 @@ def pushout_lines(record):
              "So the library's c2p-to-pad delay, plus the signal path's delay, plus the pushout is the delay at "
              "the board, and N = 1 has a pushout of its own. The switching output is one driver of the group. The "
              "quiet output is one more driver on the same die rails, launched at offsets spread over one ringing "
-             "period of the group's bounce, in the same direction as the group's edge and in the opposite one; "
+             "period of the group's bounce (one period of its die node peak where the group shows no free ring), "
+             "in the same direction as the group's edge and in the opposite one; "
              "each column gives its largest pushout in size over both of its edges and every offset, with the "
              "edge and the offset from the group's c2p edge where it lies. The glitches are the largest "
              "excursions of the quiet output's board node from its rail while it is held low or high and the "
@@ -511,7 +572,7 @@ def main(argv=None):
             curves = study_runs(runner, study, settings, corner, packages, netlist_text, group_text)
             fitted = fit_curves(curves, corner, packages)
             saturation = saturation_currents(runner, study.cells, corner, netlist_text)
-            comparisons, checks = value_checks(runner, study, settings, corner, packages, netlist_text,
+            comparisons, steps, checks = value_checks(runner, study, settings, corner, packages, netlist_text,
                                                group_text, curves)
             bases = baselines(runner, study.cells, study.packages, settings, corner, packages, netlist_text,
                               group_text)
@@ -534,6 +595,7 @@ def main(argv=None):
                            for (cell, package), base in bases.items()}
     record["review_case"] = [difference.record() for difference in review]
     record["pushout_checks"] = [comparison.record() for comparison in pushout_comparisons]
+    record["step_checks"] = [comparison.record() for comparison in steps]
     args.out.mkdir(parents=True, exist_ok=True)
     args.report.mkdir(parents=True, exist_ok=True)
     (args.out / f"ssn_{corner.name}.json").write_text(json.dumps(record, indent=1) + "\n")
@@ -547,6 +609,11 @@ def main(argv=None):
         result = "pass" if comparison.passed else "FAIL on values"
         print(f"ssn check {comparison.name}: {result}, {comparison.study * 1e12:+.1f} ps against "
               f"{comparison.other * 1e12:+.1f} ps (bound {comparison.limit * 1e12:.1f} ps)")
+    for comparison in steps:
+        result = "pass" if comparison.passed else "FAIL on values"
+        shown = (f"{comparison.error * 1e12:+.2f} ps (bound {comparison.limit * 1e12:g} ps)"
+                 if isinstance(comparison, ssn_checks.Shift) else f"{comparison.error:+.2%} (bound {comparison.limit:.0%})")
+        print(f"ssn step check {comparison.name}: {result}, {shown}")
     for difference in review:
         result = "pass" if difference.passed else "FAIL on values"
         print(f"ssn check {difference.name}: {result}, {difference.study * 1e12:+.1f} ps against "
@@ -557,5 +624,5 @@ def main(argv=None):
         print(f"ssn fit {cell} {package}: k {ground.k * 1e3:.2f} mA/V^2, Vt {ground.vt:.3f} V, "
               f"T {ground.t * 1e9:.3f} ns, worst residual {residual:+.1%} on {kind} at N = {count}")
     print(f"ssn: wrote {args.report / 'ssn.md'}")
-    return 0 if all(check.passed for check in [*comparisons, *review, *pushout_comparisons]) else 1
+    return 0 if all(check.passed for check in [*comparisons, *steps, *review, *pushout_comparisons]) else 1
 
