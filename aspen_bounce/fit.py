@@ -16,6 +16,8 @@ START = 4
 LIMIT = 16
 TARGET = 5e-3
 RESTARTS = 2
+# Relative difference under which two deviations are a tie
+TIE = 1e-9
 
 
 class FitError(ValueError):
@@ -120,13 +122,17 @@ def fit(points, amplitudes, seed=SEED):
 
 
 def largest_deviation(model, candidates, taken):
-    """The candidate not yet taken with the largest deviation, and that deviation; ties go to the first."""
+    """The candidate not yet taken with the largest deviation, and that deviation; ties go to the first.
+
+    Deviations within TIE of the largest are ties. A fit that is symmetric in log width, or flat along the
+    load, gives several candidates the same deviation but for the last bits, and which of them comes out
+    largest depends on the CPU's vector code: an AVX2 and an AVX-512 machine took different points."""
     taken = {(float(width), float(load)) for width, load in taken}
     free = [point for point in candidates if (float(point[0]), float(point[1])) not in taken]
     if not free:
         raise FitError("every candidate is taken")
     _, deviation = model.predict(free)
-    best = int(np.argmax(deviation))
+    best = int(np.flatnonzero(deviation >= np.max(deviation) * (1 - TIE))[0])
     return free[best], float(deviation[best])
 
 

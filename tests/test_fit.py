@@ -399,18 +399,39 @@ def test_one_load_curve_is_sampled_fitted_and_indexed():
         assert abs((low[0] + high[0]) / 2 - amplitude(middle, CURVE_LOAD)) < 0.03, middle
 
 
-# The two-load sampler as it stood before a single load was allowed, on the same curve
+# The two-load sampler on the same curve, recorded when ties between deviations became ties within fitting.TIE;
+# an AVX2 machine (NPY_DISABLE_CPU_FEATURES=X86_V4 OPENBLAS_CORETYPE=Haswell) and an AVX-512 one take these
+# points alike, and their fits differ by 3.5e-6 in the deviation left
 TWO_LOAD_POINTS = [(1e-10, 2.4e-14), (5.84804e-10, 2.4e-14), (3.41995e-09, 2.4e-14), (2e-08, 2.4e-14),
                    (1e-10, 2.4e-13), (5.84804e-10, 2.4e-13), (3.41995e-09, 2.4e-13), (2e-08, 2.4e-13),
-                   (9.86793e-09, 2.4e-13), (2.02677e-10, 2.4e-14), (1.68739e-09, 2.4e-14), (2.8854e-10, 2.4e-13),
-                   (1.40484e-08, 2.4e-14), (1.42365e-10, 2.4e-13), (6.93145e-09, 2.4e-14)]
+                   (2.02677e-10, 2.4e-14), (9.86793e-09, 2.4e-13), (1.18526e-09, 2.4e-13), (6.93145e-09, 2.4e-14),
+                   (1.42365e-10, 2.4e-13), (1.40484e-08, 2.4e-14), (4.10779e-10, 2.4e-14), (2.8854e-10, 2.4e-13)]
 
 
 def test_two_load_sampling_is_unchanged():
     result = run(fitting.sample(WIDTHS, LOADS, batch=2))
     assert [(float(f"{width:.6g}"), float(f"{load:.6g}")) for width, load in result.points] == TWO_LOAD_POINTS
-    assert result.max_std == close(0.004132825269919064, rel=1e-6) and result.reason == "target"
+    assert result.max_std == close(0.00382054, rel=1e-5) and result.reason == "target"
     mean, deviation = result.model.predict([(0.5e-9, 0.1e-12), (7e-9, 0.2e-12)])
-    assert list(mean) == close([0.849563471224062, 0.6136264866361731], rel=1e-6)
-    assert list(deviation) == close([0.0019377262908144334, 0.0022016614487921447], rel=1e-4)
+    assert list(mean) == close([0.84717010, 0.61377959], rel=1e-6)
+    assert list(deviation) == close([0.0013324834, 0.0021445397], rel=1e-5)
     assert len(fitting.index_widths(result.model, FLOOR, 20 * NS, LOADS)) == 20
+
+
+class GivenDeviation:
+    """A fit whose deviation is given, for the tie rule."""
+
+    def __init__(self, deviation):
+        self.deviation = deviation
+
+    def predict(self, points):
+        return None, np.array([self.deviation[point] for point in points])
+
+
+@pytest.mark.parametrize("second, first_wins", [(1.0 + 0.5e-9, True), (1.0 - 0.5e-9, True), (1.0 + 2e-9, False)])
+def test_deviations_within_the_tie_go_to_the_first_candidate(second, first_wins):
+    candidates = [(1e-9, 1e-13), (2e-9, 1e-13)]
+    for order in (candidates, candidates[::-1]):
+        deviation = {order[0]: 1.0, order[1]: second}
+        point, _ = fitting.largest_deviation(GivenDeviation(deviation), order, [])
+        assert point == (order[0] if first_wins else order[1])

@@ -27,7 +27,12 @@ Both create a virtual environment in .venv and install the package with pip on f
 need `PDK_ROOT` set to the folder that holds ihp-sg13g2. Every Python package that
 pyproject.toml names (numpy, scipy, scikit-learn, threadpoolctl, jinja2, liberty-parser, matplotlib,
 pytest)
-is served by PyPI here, so none was replaced.
+is served by PyPI here, so none was replaced. We pin numpy, scipy, scikit-learn and threadpoolctl
+to exact versions because they decide which points the noise sampler picks, and with them the
+committed noise tables. The CPU decided too, until the sampler took deviations within 1e-9 of each
+other as ties: a fit symmetric in log width gave an AVX2 and an AVX-512 machine different points.
+tests/test_fit.py runs the same on both (with `NPY_DISABLE_CPU_FEATURES=X86_V4
+OPENBLAS_CORETYPE=Haswell` for the AVX2 code paths).
 
 Other targets: `make sample` builds the CI sample (IOPadIn, TriOut16mA and InOut30mA) into
 build/sample/typ, `make qa` checks it against direct ngspice runs of decks written apart from
