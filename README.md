@@ -245,8 +245,11 @@ node to board ground, and each pad drives its own signal path of the same set in
 comes from a source stacked on die vss that swings to die vdd, as a core driver on the same die
 would drive it, and times are taken at its 50% point between the die rails. One transient holds
 both edges: c2p rises at 1 ns and falls 80 ns later, and the run ends 80 ns after that. The step
-is at most 2 ps, so the shortest free ring (0.36 ns in PGA2) gets 180 steps a period, and the
-waves are written on a 10 ps grid. The gap is set by DIP at N = 32, where the iovdd connection
+is at most 5 ps, so the shortest free ring (0.36 ns in PGA2) gets 70 steps a period, and the
+waves are written on a 10 ps grid. Against a 2 ps bound, 5 ps moved Out30mA's figures in PGA2 at
+N = 4 by 0.07% at most and its board delays by 0.1 ps at half the CPU, and every run of the study
+holds that point to it again (below). A 10 ps bound stopped the bench on ideal supplies with
+"Timestep too small" at the falling edge. The gap is set by DIP at N = 32, where the iovdd connection
 rings with the 320 pF of board load near 9 ns and was still 2.6% of vddio off rest 40 ns after
 the rising edge.
 
@@ -278,15 +281,26 @@ rails) off rest before an edge or at the end. Its figures are read from the wave
 | bounce | peak of die iovss against board ground after the falling c2p edge |
 | droop | peak of vddio minus die iovdd after the rising edge |
 | It | peak of the current in the iovss and vss package inductors together, with the iovss share at that peak |
-| T | the 10% to 90% rise of It over 0.8, the time a straight ramp from zero to the peak takes; the 90% point is It's first rise through it and the 10% point its last rise before that |
-| ringing period | from the bounce's rising crossings of its rest level (the median of the run's last 5 ns) once It has fallen back to half its peak, over up to three periods |
+| T | the 10% to 50% rise of It over 0.4, the time a straight ramp from zero to the peak takes at the slope of its leading edge; the 50% point is It's first rise through it and the 10% point its last rise before that |
+| ringing period | the mean spacing of up to four rising crossings of die iovss through a level that follows slower drift, within four periods of the slowest mode in view once It has fallen back to half its peak; none where the ring is under 2% of the bounce or completes no period |
+| mode | the mode whose period the ringing period lies within 15% of: the die node (the highest impedance peak at die iovss of a small-signal run of the same bench, outputs held low), another peak of that run (slower or faster), or the package LC mode (equation 3.3's quasi-period); otherwise not identified |
 
-The 4 mA driver's return current reaches a plateau with ripple on it, where the time of the
-highest crest is arbitrary, so T is taken from the rise itself. The period is read once the
-forced part is over because the bounce can show a small bump before the current starts and a
-forced hump while it rises, and the first two maxima of the whole wave gave 0.72 ns against a
-0.35 ns ring in PGA2 at N = 4 in the design review's probes. Where It stays above half its peak
-(the plateau), the ring is read from the peak on.
+The weak drivers' return current climbs a slow plateau after its leading edge, with ripple on it.
+A 90% point then lies anywhere along the plateau (Out4mA in PGA2 read 0.30 ns at N = 23 and
+2.67 ns at N = 27 from the 10% to 90% rise), so T is taken on the leading edge, where a 1% change
+of the crest moves it by about 1% (tests/test_ssn.py, a plateau shaped like those runs).
+
+The ring is read once the forced part is over, because the bounce can show a small bump before the
+current starts and a forced hump while it rises. The window is four periods of the slowest mode in
+view, the longest of the set's quasi-period and the small-signal run's peaks, because with many 16
+and 30 mA drivers the free ring is a slow mode (near 7 ns in DIP at N = 32, where the quasi-period
+is 1.2 ns). The level is the wave's mean over one period of that mode around each sample, so that
+a ring riding on slow drift still crosses it. Reading against the run's end level instead gave
+22.5 ns for Out4mA in PGA2 at N = 2, whose ring dies within a few nanoseconds while its midline
+creeps back to rest. A crossing counts once the wave has been 2% of the bounce under the level and
+comes as far over it, so that ripple on a slow ring adds none, and a ring under that amplitude, or
+one that swings once and has died by its next crest, gives no period. The report says so in place
+of a number and names the mode of every period it gives.
 
 Equation 1.3 of the thesis is fitted per cell and package together with equation 1.1 on the
 measured It (aspen_bounce/fit.py, scipy's least_squares on relative errors, Vin = vddio, L the
@@ -305,8 +319,9 @@ PGA2:
 |---|---|---|
 | bounce, It and T at N = 4 | aspen_bounce/decks/ssn_check_pga2_n4.sp, four explicit copies written apart from the template, whose measures select the falling c2p edge; its bounce must be positive and peak after that edge | 5% |
 | return charge at N = 4 | the integral of It over the falling edge against N vddio (board load plus path capacitance) plus the charge of the same edge with the pads left open | 20% |
-| ringing period at the largest N | the impedance peak at die iovss of a small-signal run with the outputs held low | 15% |
+| ringing period at N = 4 | the impedance peak at die iovss of a small-signal run with the outputs held low | 15% |
 | group form | N explicit copies | 1% |
+| the step bound at N = 4 | the same bench with the step bounded at 2 ps: bounce, It, T and period, and both board delays | 1%, 1 ps |
 
 The deck written apart states its bench in .param lines, and the study refuses to compare when
 they differ from config/ssn.toml. The report puts the quasi-period of equation 3.3 with each
@@ -321,7 +336,8 @@ plus the signal path's delay, plus the pushout is then the delay at the board, a
 pushout of its own. The switching output is one driver of the group, read from the study's runs.
 The quiet output is one more driver of the cell on the same die rails, with the study's core
 decoupling in place. It is launched at offsets spread over one ringing period of the group's
-bounce by count (8 in `make ssn`, 4 in CI), with its edge in the same direction as the group's
+bounce by count (8 in `make ssn`, 4 in CI), or over one period of the die node's impedance peak
+where the group has no free ring, with its edge in the same direction as the group's
 and in the opposite one, in short runs that start from the DC state and end when the cell's pad
 has settled (its characterisation settle time after the quiet edge, with the step bounded at 5 ps).
 A run whose quiet output is not back within 2% of its rail by then, which happens with large
@@ -332,7 +348,9 @@ the quiet output's board node while it is held low and held high, which is what 
 oscillator readout sees on a pad that does not toggle.
 
 The study also sets its bench as the design review's case 3 deck (one Out30mA in DIP, no core
-decoupling) and must give that deck's +69 ps rising and +44 ps falling within 5 ps. At Out30mA in
+decoupling, the step bounded at that deck's 2 ps) and must give that deck's +69 ps rising and
++44 ps falling within 5 ps. Run at the study's 5 ps, the falling edge read +49.0 ps in a make ssn-sample, 0.02 ps past the
+bound, against +48.7 ps at 2 ps. At Out30mA in
 PGA2 with N = 4, decks written apart from the template (aspen_bounce/decks/pushout_check_*.sp)
 give the switching and the quiet output's delays with the package and on ideal supplies, and the
 study's pushouts must agree within 10% or 5 ps, whichever is larger.
