@@ -64,10 +64,11 @@ netlist: $(SETUP)
 	$(PY) -m aspen_bounce.netlist --out build/netlist/sg13g2_io.sp --group-out build/netlist/sg13g2_io_group.sp
 
 # One library per corner and cell list, with the characteriser's own options after them; ngspice
-# results come from build/cache when nothing changed
+# results come from build/cache when nothing changed. Each build keeps its workers' run folders under
+# its own output, so that two builds can run at once.
 define library
 $(1)/aspen_bounce_$(2).lib: $(SETUP) $(SOURCES) $(3) config/corners.toml netlist/sg13g2_io.sp
-	$(PY) -m aspen_bounce.cli characterise --corner $(2) --cells $(3) --out $(1) --date $(DATE) $(4)$(if $(WORKERS),--workers $(WORKERS))
+	$(PY) -m aspen_bounce.cli characterise --corner $(2) --cells $(3) --out $(1) --runs $(1)/run --date $(DATE) $(4)$(if $(WORKERS),--workers $(WORKERS))
 	$(PY) -m aspen_bounce.liberty merge --header $(1)/header.lib --out $$@ $$$$(cat $(1)/cells.list)
 endef
 $(foreach corner,$(sort $(CORNERS) typ slow fast),$(eval $(call library,build/lib/$(corner),$(corner),$(CELLS))))
@@ -85,11 +86,11 @@ signoff-full: netlist $(foreach corner,typ slow fast,build/lib/$(corner)/aspen_b
 	signoff run signoff/aspen_bounce_full.toml
 
 qa: $(QA_LIB) config/qa.toml
-	$(PY) -m aspen_bounce.qa --lib $< --corner typ --out build/qa/typ --report build/report $(if $(WORKERS),--workers $(WORKERS))
+	$(PY) -m aspen_bounce.qa --lib $< --corner typ --out build/qa/typ --runs build/run/qa/typ --report build/report $(if $(WORKERS),--workers $(WORKERS))
 
 # The kit-median row alone on the CI corners, whose libraries the typ fixed points of the other rows don't serve
 qa-corners: corners-sample
-	$(foreach corner,$(CI_CORNERS),$(PY) -m aspen_bounce.qa --kit-only --lib build/corners/$(corner)/aspen_bounce_$(corner).lib --corner $(corner) --out build/qa/$(corner) --report build/report &&) true
+	$(foreach corner,$(CI_CORNERS),$(PY) -m aspen_bounce.qa --kit-only --lib build/corners/$(corner)/aspen_bounce_$(corner).lib --corner $(corner) --out build/qa/$(corner) --runs build/run/qa/$(corner) --report build/report &&) true
 
 ssn: $(SETUP)
 	$(PY) -m aspen_bounce.studies.ssn --out build/ssn --report build/report $(if $(WORKERS),--workers $(WORKERS))
