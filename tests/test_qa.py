@@ -343,7 +343,7 @@ def test_disable_deck_runs_its_tail_past_the_edge():
     # c2p_en falls from 1 ns over 0.1 / 0.8 = 0.125 ns, and the run goes on 4 ns after that
     text = disable_deck(CELLS[TRI], TYP, NETLIST, 0.1 * NS, 1 * PF, "rise", "test/rise").text
     assert "PWL(0 1.2 1e-09 1.2 1.125e-09 0)" in text
-    assert "tran 2e-12 5.125e-09\n" in text
+    assert "tran 5e-12 5.125e-09\n" in text
 
 
 # Hand calculations in ngspice
@@ -549,9 +549,11 @@ def test_enable_deck_on_a_behavioural_tri_state_driver(runner):
     found = {}
     for edge, deck, values in zip(("rise", "fall"), decks, runner.run(decks)):
         found |= enable_point(values, TYP, edge, deck.name)
-    assert found["cell_rise"] == close(1 * NS * math.log(2), rel=2e-3)
+    # The ideal switch closes on a time point of the solver, so each delay may be one step off; at 5 ps
+    # both read 1.46 ps short, while the transitions, timed on the RC alone, are exact
+    assert found["cell_rise"] == close(1 * NS * math.log(2), absolute=pins.STEP)
     assert found["rise_transition"] == close(1 * NS * math.log(9), rel=2e-3)
-    assert found["cell_fall"] == close(2 * NS * math.log(2), rel=2e-3)
+    assert found["cell_fall"] == close(2 * NS * math.log(2), absolute=pins.STEP)
     assert found["fall_transition"] == close(2 * NS * math.log(9), rel=2e-3)
 
 

@@ -171,7 +171,7 @@ def test_path_point_reads_both_edges():
     ({"path_fall": None}, "no value path_fall"),
     ({"level_high": 1.17}, "p2c at 1.17 V"),
     ({"board_end": 0.07}, "board at 0.07 V"),
-    ({"last_rise": 2.0 * NS + 3 * PS}, "crosses vdd/2 again 3 ps after its first rise"),
+    ({"last_rise": 2.0 * NS + 6 * PS}, "crosses vdd/2 again 6 ps after its first rise"),
 ])
 def test_missing_value_unsettled_output_or_ringing_fails(changes, message):
     decks, results = deck_values(**changes)

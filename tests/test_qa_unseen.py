@@ -224,7 +224,7 @@ def test_driver_deck_runs_to_the_fall_edge_settle_time():
     text = driver_deck(CELLS["sg13g2_IOPadOut4mA"], TYP, NETLIST, 0.2 * NS, 2 * PF, "test/out").text
     assert "PWL(0 0 1e-10 0 3.5e-10 1.2 9.35e-09 1.2 9.6e-09 0)" in text
     assert "meas tran level_end find v(pad) at=1.86e-08\n" in text
-    assert "tran 2e-12 1.87e-08\n" in text
+    assert "tran 5e-12 1.87e-08\n" in text
 
 
 @pytest.fixture

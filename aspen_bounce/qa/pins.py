@@ -13,7 +13,9 @@ from .rows import _rounded, _selected, _ties
 AC_FREQUENCY = 10e6
 
 SLEW_SPAN = 0.8
-STEP = 2e-12
+# The direct runs' step. Against 2 ps, 5 ps moved every delay and transition of the CI sample's QA by
+# 0.27 ps at most (the 2 ps floor of the bound is the tightest) at less than half the CPU.
+STEP = 5e-12
 
 RECEIVER_START = 0.1e-9
 RECEIVER_SETTLE = 5e-9
