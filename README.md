@@ -59,7 +59,12 @@ that finished are in the cache, so the next build takes them from there.
 last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is listed in signoff/pending. CI (.ci/run) runs the tests, builds the CI sample, runs signoff
 whole and prints signoff/pending. `make qa` covers what signoff does not simulate for these
-pads, and CI runs it before signoff.
+pads, and CI runs it before signoff. CI runs in two lanes that share the machine's cores, each
+part after the one it needs: the CI sample, `make qa` and its signoff run in one, and the tests,
+the studies' samples and the corners with their QA and signoff run in the other. Every part
+leaves a core idle at times (the tests, OpenSTA and Yosys, the fits and plots), and the other
+lane takes it. Each line of a lane's output starts with the lane's name, and a lane stops at its
+first failure.
 
 CI also builds the slow and fast corners (mos_ss, 1.08 V, 3.0 V, 125 C and mos_ff, 1.32 V,
 3.6 V, -40 C), for IOPadIn and TriOut16mA only (config/ci_corners.txt). `make corners-sample`
