@@ -80,5 +80,6 @@ def test_report_of_a_study_written_in_the_test(tmp_path):
     assert "| bounce | 234.5 mV | 234.7 mV | -0.09% | 1% |" in text
     assert "| board delay rise | 2.5615 ns | 2.5616 ns | -0.10 ps | 1 ps |" in text
     assert "The runs bound the solver's step at 5 ps. The same point run once more at 2 ps gives:" in text
+    assert "Of the 4 runs, 0 give a period that lies within 15% of no mode and 1 show no free ring." in text
     assert "| return charge | 202 pC | 235 pC | -14.04% | 20% |" in text
     assert f"| {CELL} | PGA2 | ground | 40.00 ± " in text

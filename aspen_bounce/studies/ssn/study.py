@@ -485,6 +485,12 @@ def ring_lines(record):
             lines.append(f"| {curve['cell']} | {curve['package']} | {count} | {period} | "
                          f"{_milli(found['ring_amplitude'])} | {_nano(found['ac_period'])} | {', '.join(others) or '-'} | "
                          f"{mode} |")
+    runs = [found for curve in record["curves"] for found in curve["runs"].values()]
+    unnamed = sum(found["mode"] == "not identified" for found in runs)
+    lines += ["", f"Of the {len(runs)} runs, {unnamed} give a period that lies within {ssn.MODE_SHARE:.0%} of no mode "
+              f"and {sum(found['period'] is None for found in runs)} show no free ring. A period that is not identified "
+              "comes where the die node and a slower mode ring with similar size, and the crossings then fall between "
+              "their periods, so it describes no single mode."]
     return lines
 
 

@@ -305,7 +305,9 @@ a ring riding on slow drift still crosses it. Reading against the run's end leve
 creeps back to rest. A crossing counts once the wave has been 2% of the bounce under the level and
 comes as far over it, so that ripple on a slow ring adds none, and a ring under that amplitude, or
 one that swings once and has died by its next crest, gives no period. The report says so in place
-of a number and names the mode of every period it gives.
+of a number and names the mode of every period it gives. Where the die node and a slower mode ring
+with similar size (the 16 and 30 mA drivers at N = 16 to 27 in the study at typ), the crossings fall
+between the two periods and the report marks the period as not identified.
 
 Equation 1.3 of the thesis is fitted per cell and package together with equation 1.1 on the
 measured It (aspen_bounce/fit.py, scipy's least_squares on relative errors, Vin = vddio, L the
