@@ -41,9 +41,10 @@ Findings
      - sub! is global inside one pad and local between pads. vdd and vss get their own
        package connection in every package bench.
      - ``tests/test_netlist.py`` (two pad instances share only their ports; the kit's pad cells
-       have no sub port). In the switching-noise study (make ssn, reports/ssn_typ.md) eight
-       Out30mA in PGA1 ring at 0.824 ns after the edge, beside the 0.993 ns quasi-period of
-       equation 3.3 for PGA1's own L and C, as a comparison without a pass mark.
+       have no sub port). In the switching-noise study (make ssn at 07dcd6b, reports/ssn_typ.md)
+       eight Out30mA in PGA1 ring at 0.806 ns after the edge, the die node's mode (its impedance
+       peak at 0.840 ns), beside the 0.993 ns quasi-period of equation 3.3 for PGA1's own L and
+       C, as a comparison without a pass mark.
    * - 3
      - The receiver_nmos_long fault re-characterises everything or can't be caught
      - With the cache keyed on the whole netlist, every deck misses after the patch, and a
@@ -225,8 +226,12 @@ run named in reports/ssn_typ.md).
      - The first two maxima of the whole bounce are not the ringing period.
      - The period is read from the free ring once the return current has fallen back.
      - ``tests/test_ssn.py::test_ring_period_skips_the_bump_and_the_forced_hump`` (a wave with a
-       bump before the onset and a forced hump); in CI the period at N = 4 in PGA2 (0.358 ns)
-       lies 4.7% from the small-signal impedance peak (bound 15%).
+       bump before the onset and a forced hump), and the tests of the ring read within four
+       periods of the slowest mode against a level that follows slower drift (the four runs
+       whose periods jumped at c9958dc, drawn from their figures). In CI and in make ssn at
+       07dcd6b the period at N = 4 in PGA2 (0.376 ns) lies 0.09% from the small-signal
+       impedance peak (bound 15%), and every run of the study stands beside an AC run of its
+       own bench that names its mode.
    * - 21
      - The core decoupling rings with the vdd and vss package inductors.
      - Decoupling sized at N = 32 with a damping resistance (30 nF, 0.3 Ohm), and a run fails
@@ -274,11 +279,11 @@ reports/quiet_typ.md.
        idle, the period's mode is named against the impedance peak at die iovss and the set's
        own T_d', and equation 3.5's single-mode assumption is stated.
      - The skew part of the report, a comparison without a pass mark, and
-       ``tests/test_skew.py::test_mode_naming`` (just inside and past its 15% rule). The ring
-       is the die node's mode in PGA1, PGA2 and DIP (0.816 ns against an impedance peak at
-       0.840 ns in PGA1) and neither in the thesis's network. The peak-to-trough time lies
-       0.00 to 0.09 ns from the simulated best skew in all four sets, and dT_s from T and T_d'
-       1.33 to 2.12 ns from it.
+       ``tests/test_skew.py::test_mode_naming`` (just inside and past its 15% rule). In make skew
+       at 07dcd6b (reports/skew_typ.md) the ring is the die node's mode in PGA1, PGA2 and DIP
+       (0.867 ns against an impedance peak at 0.840 ns in PGA1) and neither in the thesis's
+       network. The peak-to-trough time lies 0.00 to 0.09 ns from the simulated best skew in
+       all four sets, and dT_s from T and T_d' 1.71 to 2.16 ns from it.
    * - 19
      - The quiet driver's high side never flips, the immunity code raised on a curve that no
        width flips, and a bench with c2p left at vss reads immune too.
