@@ -41,7 +41,7 @@ Findings
      - sub! is global inside one pad and local between pads. vdd and vss get their own
        package connection in every package bench.
      - ``tests/test_netlist.py`` (two pad instances share only their ports; the kit's pad cells
-       have no sub port). In the switching-noise study (make ssn at 07dcd6b, reports/ssn_typ.md)
+       have no sub port). In the switching-noise study (make ssn at 38fdf4c, reports/ssn_typ.md)
        eight Out30mA in PGA1 ring at 0.806 ns after the edge, the die node's mode (its impedance
        peak at 0.840 ns), beside the 0.993 ns quasi-period of equation 3.3 for PGA1's own L and
        C, as a comparison without a pass mark.
@@ -229,7 +229,7 @@ run named in reports/ssn_typ.md).
        bump before the onset and a forced hump), and the tests of the ring read within four
        periods of the slowest mode against a level that follows slower drift (the four runs
        whose periods jumped at c9958dc, drawn from their figures). In CI and in make ssn at
-       07dcd6b the period at N = 4 in PGA2 (0.376 ns) lies 0.09% from the small-signal
+       38fdf4c the period at N = 4 in PGA2 (0.376 ns) lies 0.09% from the small-signal
        impedance peak (bound 15%), and every run of the study stands beside an AC run of its
        own bench that names its mode.
    * - 21
@@ -280,7 +280,7 @@ reports/quiet_typ.md.
        own T_d', and equation 3.5's single-mode assumption is stated.
      - The skew part of the report, a comparison without a pass mark, and
        ``tests/test_skew.py::test_mode_naming`` (just inside and past its 15% rule). In make skew
-       at 07dcd6b (reports/skew_typ.md) the ring is the die node's mode in PGA1, PGA2 and DIP
+       at 38fdf4c (reports/skew_typ.md) the ring is the die node's mode in PGA1, PGA2 and DIP
        (0.867 ns against an impedance peak at 0.840 ns in PGA1) and neither in the thesis's
        network. The peak-to-trough time lies 0.00 to 0.09 ns from the simulated best skew in
        all four sets, and dT_s from T and T_d' 1.71 to 2.16 ns from it.
