@@ -2,13 +2,16 @@
 #   make            the default cell list at typ, build/lib/typ/aspen_bounce_typ.lib
 #   make test       the unit tests
 #   make sample     the CI sample, build/sample/typ/aspen_bounce_typ.lib
-#   make corners-sample  the CI corners, build/corners/{slow,fast}/aspen_bounce_CORNER.lib
-#   make qa-corners the kit-median row of make qa on the CI corners, build/qa/{slow,fast}
-#                   (config/ci_corners.txt, reduced grid, no noise tables)
+#   make corners-sample  the CI corners, build/corners/CORNER/aspen_bounce_CORNER.lib for slow, fast,
+#                   fast_1p65 and sf (config/ci_corners.txt, reduced grid, no noise tables)
+#   make qa-corners the kit-median and three-state logic rows of make qa on the CI corners,
+#                   build/qa/CORNER and build/report/sample
+#   make qa-full    the kit-median, three-state logic, unseen widths and noise playback rows on the
+#                   whole library of each corner in CORNERS, build/qa/lib/CORNER and build/report
 #   make netlist    the kit CDL converted again, build/netlist/sg13g2_io.sp and its group form
 #                   build/netlist/sg13g2_io_group.sp
 #   make signoff    signoff run on the CI sample
-#   make signoff-full  signoff run on every built corner and the whole cell list (before a release)
+#   make signoff-full  signoff run on all eight corners and the whole cell list (before a release)
 #   make qa         own QA of the CI sample against the kit and direct ngspice runs, build/qa/typ
 #                   and build/report (QA_LIB=build/lib/typ/aspen_bounce_typ.lib for the whole cell list)
 #   make bench      a cold build of the CI sample, timed (BENCH_CELLS=config/cells.txt for all five)
@@ -24,7 +27,8 @@ PYTHON ?= python3
 CORNERS ?= typ
 CELLS ?= config/cells.txt
 SAMPLE_CELLS := config/ci_sample.txt
-CI_CORNERS := slow fast
+CI_CORNERS := slow fast fast_1p65 sf
+ALL_CORNERS := typ slow fast typ_1p5 slow_1p35 fast_1p65 sf fs
 CI_CORNER_CELLS := config/ci_corners.txt
 BENCH_CELLS ?= $(SAMPLE_CELLS)
 PUSHOUT_PACKAGE ?= PGA2
@@ -44,7 +48,7 @@ ifndef PDK_ROOT
 $(error PDK_ROOT is not set; it must hold the ihp-sg13g2 kit)
 endif
 
-.PHONY: all test sample corners-sample netlist signoff signoff-full qa qa-corners bench ssn ssn-sample skew skew-sample quiet quiet-sample pushout-sdf check clean
+.PHONY: all test sample corners-sample netlist signoff signoff-full qa qa-corners qa-full bench ssn ssn-sample skew skew-sample quiet quiet-sample pushout-sdf check clean
 .DELETE_ON_ERROR:
 
 all: $(foreach corner,$(CORNERS),build/lib/$(corner)/aspen_bounce_$(corner).lib)
@@ -71,7 +75,7 @@ $(1)/aspen_bounce_$(2).lib: $(SETUP) $(SOURCES) $(3) config/corners.toml netlist
 	$(PY) -m aspen_bounce.cli characterise --corner $(2) --cells $(3) --out $(1) --runs $(1)/run --date $(DATE) $(4)$(if $(WORKERS),--workers $(WORKERS))
 	$(PY) -m aspen_bounce.liberty merge --header $(1)/header.lib --out $$@ $$$$(cat $(1)/cells.list)
 endef
-$(foreach corner,$(sort $(CORNERS) typ slow fast),$(eval $(call library,build/lib/$(corner),$(corner),$(CELLS))))
+$(foreach corner,$(sort $(CORNERS) $(ALL_CORNERS)),$(eval $(call library,build/lib/$(corner),$(corner),$(CELLS))))
 $(eval $(call library,build/sample/typ,typ,$(SAMPLE_CELLS)))
 $(foreach corner,$(CI_CORNERS),$(eval $(call library,build/corners/$(corner),$(corner),$(CI_CORNER_CELLS),--grid reduced --no-noise )))
 
@@ -82,15 +86,19 @@ corners-sample: $(foreach corner,$(CI_CORNERS),build/corners/$(corner)/aspen_bou
 signoff: sample netlist
 	signoff run signoff/aspen_bounce.toml
 
-signoff-full: netlist $(foreach corner,typ slow fast,build/lib/$(corner)/aspen_bounce_$(corner).lib)
+signoff-full: netlist $(foreach corner,$(ALL_CORNERS),build/lib/$(corner)/aspen_bounce_$(corner).lib)
 	signoff run signoff/aspen_bounce_full.toml
 
 qa: $(QA_LIB) config/qa.toml
 	$(PY) -m aspen_bounce.qa --lib $< --corner typ --out build/qa/typ --runs build/run/qa/typ --report build/report $(if $(WORKERS),--workers $(WORKERS))
 
-# The kit-median row alone on the CI corners, whose libraries the typ fixed points of the other rows don't serve
+# The rows whose points follow each corner's own tables, or that need none; a corner without a kit table
+# prints its kit row as none
 qa-corners: corners-sample
-	$(foreach corner,$(CI_CORNERS),$(PY) -m aspen_bounce.qa --kit-only --lib build/corners/$(corner)/aspen_bounce_$(corner).lib --corner $(corner) --out build/qa/$(corner) --runs build/run/qa/$(corner) --report build/report &&) true
+	$(foreach corner,$(CI_CORNERS),$(PY) -m aspen_bounce.qa --rows kit,logic --lib build/corners/$(corner)/aspen_bounce_$(corner).lib --corner $(corner) --out build/qa/$(corner) --runs build/run/qa/$(corner) --report build/report/sample $(if $(WORKERS),--workers $(WORKERS)) &&) true
+
+qa-full: $(foreach corner,$(CORNERS),build/lib/$(corner)/aspen_bounce_$(corner).lib) config/qa.toml
+	$(foreach corner,$(CORNERS),$(PY) -m aspen_bounce.qa --rows kit,logic,unseen,playback --lib build/lib/$(corner)/aspen_bounce_$(corner).lib --corner $(corner) --out build/qa/lib/$(corner) --runs build/run/qa/lib/$(corner) --report build/report $(if $(WORKERS),--workers $(WORKERS)) &&) true
 
 ssn: $(SETUP)
 	$(PY) -m aspen_bounce.studies.ssn --out build/ssn --report build/report $(if $(WORKERS),--workers $(WORKERS))

@@ -1,10 +1,12 @@
 """Pins and arcs of the pad cells, and the kit's table grids for them."""
 
+import copy
+import math
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
-from .config import ConfigError
+from .config import ConfigError, header_path
 
 SUPPLIES = {"core": ("vdd", "vss"), "pad": ("iovdd", "iovss")}
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -139,6 +141,42 @@ def kit_header(path):
     from .liberty import read_header
 
     return read_header(Path(path))
+
+
+def conditions_name(corner):
+    """The kit's way of naming a corner's operating conditions, under our library's name."""
+    def volts(value):
+        return f"{value:g}".replace(".", "p") + "V"
+
+    temperature = f"m{-corner.temp:g}" if corner.temp < 0 else f"{corner.temp:g}"
+    return f"aspen_bounce_{corner.name}_{volts(corner.vdd)}_{volts(corner.vddio)}_{temperature}C"
+
+
+def corner_header(corner, path=None):
+    """The kit header that the corner's library is written with, refused unless its voltages and temperature
+    are the corner's. A corner without a kit table of its own takes another file's header under operating
+    conditions of its own name, with a note for the library's comment."""
+    path = Path(path) if path else header_path(corner)
+    header = copy.deepcopy(kit_header(str(path)))
+    conditions = header["operating_conditions"][header["default_operating_conditions"]]
+    supplies = dict(header["voltage_map"])
+    found = {"voltage": conditions.get("voltage"), "temperature": conditions.get("temperature"),
+             "nom_voltage": header["nom_voltage"], "nom_temperature": header["nom_temperature"],
+             "voltage_map vdd": supplies.get("vdd"), "voltage_map iovdd": supplies.get("iovdd")}
+    wanted = {"voltage": corner.vdd, "temperature": corner.temp, "nom_voltage": corner.vdd,
+              "nom_temperature": corner.temp, "voltage_map vdd": corner.vdd, "voltage_map iovdd": corner.vddio}
+    wrong = [f"{key} {found[key]} against {wanted[key]:g}" for key in wanted
+             if found[key] is None or not math.isclose(found[key], wanted[key], rel_tol=1e-9, abs_tol=1e-9)]
+    if wrong:
+        raise ConfigError(f"{path.name} is not a header for corner {corner.name}: {', '.join(wrong)}")
+    if corner.kit_liberty is None:
+        name = conditions_name(corner)
+        header["operating_conditions"] = {name: conditions}
+        header["default_operating_conditions"] = name
+        header["note"] = (f"mos_{corner.process} of cornerMOSlv and cornerMOShv; the kit ships no sg13g2_io "
+                          f"Liberty at this corner, so units, thresholds, levels and templates are those of "
+                          f"{path.stem}")
+    return header
 
 
 def kit_grid(kit_lib, cell_name, arc):

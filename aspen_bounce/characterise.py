@@ -8,7 +8,7 @@ from pathlib import Path
 from . import benches, immunity, measure
 from .spice import SpiceError
 from .cells import TABLES, cell as cell_definition, kit_grid
-from .config import KIT, kit_root
+from .config import KIT, header_path, kit_root
 
 # Grid refinement: a midpoint whose linear interpolation misses ngspice by more than half the
 # arc bound splits its interval. Rounds are limited by count; the last round only checks.
@@ -142,7 +142,7 @@ def characterise(names, corner, runner, netlist_text, out_dir, log=print, grid="
     """
     if grid not in GRIDS:
         raise ValueError(f"grid {grid!r} is not one of {', '.join(GRIDS)}")
-    kit_lib = kit_root(KIT) / "libs.ref/sg13g2_io/lib" / f"{corner.kit_liberty}.lib"
+    kit_lib = header_path(corner)
     cells = [cell_definition(name) for name in names]
     jobs, immunity_loads = [], {}
     for cell in cells:

@@ -43,9 +43,8 @@ def main(argv=None):
         return 0
 
     from . import liberty
-    from .cells import kit_header
+    from .cells import corner_header
     from .characterise import characterise as run
-    from .config import LIBERTY
     from .spice import Runner, stop_on_sigterm
 
     if not args.netlist.is_file():
@@ -59,8 +58,7 @@ def main(argv=None):
     except KeyboardInterrupt:
         print("aspen-bounce: stopped; finished runs are cached", file=sys.stderr)
         return 130
-    kit_lib = config.kit_root(args.kit) / LIBERTY / f"{corner.kit_liberty}.lib"
-    header = kit_header(str(kit_lib))
+    header = corner_header(corner)
     templates = json.loads((args.out / "templates.json").read_text())
     (args.out / "header.lib").write_text(liberty.header_text(header, f"aspen_bounce_{corner.name}", args.date,
                                                              templates))

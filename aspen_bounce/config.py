@@ -24,8 +24,14 @@ class Corner:
     vdd: float
     vddio: float
     temp: float
-    kit_liberty: str
+    kit_liberty: str | None
     disable_window: float = None
+    header_from: str = None
+
+    @property
+    def header_liberty(self):
+        """The kit Liberty whose header and index grids this corner's library takes."""
+        return self.kit_liberty or self.header_from
 
     def model_lines(self):
         """The kit's model sections, as signoff loads them for this kit."""
@@ -93,10 +99,13 @@ def read_corners(path, wanted=None):
         try:
             window = entry.get("disable_window_ns")
             corners[name] = Corner(name, entry["process"], float(entry["vdd"]), float(entry["vddio"]),
-                                   float(entry["temp"]), entry["kit_liberty"],
-                                   None if window is None else float(window) * 1e-9)
+                                   float(entry["temp"]), entry.get("kit_liberty"),
+                                   None if window is None else float(window) * 1e-9, entry.get("header_from"))
         except KeyError as missing:
             raise ConfigError(f"corner {name} in {path} has no {missing.args[0]}") from None
+        if (corners[name].kit_liberty is None) == (corners[name].header_from is None):
+            raise ConfigError(f"corner {name} in {path} must name either kit_liberty, the kit's table at the "
+                              "corner, or header_from, the kit file whose header it takes where the kit has none")
         if corners[name].process not in ("tt", "ss", "ff", "sf", "fs"):
             raise ConfigError(f"corner {name}: process {corners[name].process!r} is not a kit MOS section")
     if wanted is None:
@@ -105,6 +114,10 @@ def read_corners(path, wanted=None):
     if unknown:
         raise ConfigError(f"corners not in {path}: {', '.join(unknown)}")
     return {name: corners[name] for name in wanted}
+
+
+def header_path(corner, kit=KIT):
+    return kit_root(kit) / LIBERTY / f"{corner.header_liberty}.lib"
 
 
 def read_packages(path):

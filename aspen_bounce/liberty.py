@@ -258,6 +258,10 @@ def header_text(header: dict, name: str, date: str, templates: dict | None = Non
         raise ValueError(f"date {date!r} can't be written")
     comment = (f"aspen-bounce characterisation of sg13g2_io pads, corner {corner}, "
                "ngspice on netlist/sg13g2_io.sp")
+    if header.get("note"):
+        comment += f"; {header['note']}"
+    if '"' in comment or "\\" in comment:
+        raise ValueError(f"comment {comment!r} can't be written")
 
     lines = [GENERATED, f"library ({name}) {{"]
     lines.append(f'  comment : "{comment}";')

@@ -63,9 +63,9 @@ Findings
      - signoff/aspen_bounce.toml holds typ and the CI sample only. The slow and fast corners
        get their own configuration, and the full library goes through make signoff-full.
      - The CI run of signoff/aspen_bounce.toml, and after it of signoff/aspen_bounce_corners.toml
-       on slow and fast (IOPadIn and TriOut16mA on a reduced grid, make corners-sample).
-       ``make signoff-full`` runs signoff/aspen_bounce_full.toml on typ, slow and fast and the
-       whole cell list; the 1.5 V and skewed corners are not built yet (``plan:corner:*``).
+       on slow, fast, fast_1p65 and sf (IOPadIn and TriOut16mA on a reduced grid, make
+       corners-sample). ``make signoff-full`` runs signoff/aspen_bounce_full.toml on all eight
+       corners and the whole cell list.
    * - 5
      - The immunity budget counted only the four starting widths
      - 24 curves fitted apart would take about 3,168 runs.

@@ -1,5 +1,6 @@
 import csv
 import json
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -198,14 +199,33 @@ def test_histograms_fail_on_missing_or_garbled_input(tmp_path):
         draw(tmp_path, tmp_path / "report", "typ")
 
 
-def test_kit_only_runs_the_kit_row_alone(tmp_path):
-    outcomes = run_checks(WRITTEN, TYP, {}, "", None, out_dir=tmp_path, kit_library=KIT, kit_only=True)
+def test_rows_chosen_by_key_run_alone(tmp_path):
+    outcomes = run_checks(WRITTEN, TYP, {}, "", None, out_dir=tmp_path, kit_library=KIT, rows=["kit"])
     assert [outcome.name for outcome in outcomes] == [KIT_MEDIAN] and outcomes[0].passed
-    missing = run_checks(tmp_path / "none.lib", TYP, {}, "", None, out_dir=tmp_path, kit_only=True)
-    assert [outcome.name for outcome in missing] == [KIT_MEDIAN] and "can't read" in missing[0].problem
+    missing = run_checks(tmp_path / "none.lib", TYP, {}, "", None, out_dir=tmp_path, rows=["kit", "logic"])
+    assert [outcome.name for outcome in missing] == [KIT_MEDIAN, "three-state logic"]
+    assert all("can't read" in outcome.problem for outcome in missing)
+    assert "not run: pad capacitance" in summary(outcomes, WRITTEN, TYP)
+
+
+@pytest.mark.parametrize("rows", [["kit", "nokit"], []])
+def test_an_unknown_or_empty_row_choice_is_refused(rows):
+    with pytest.raises(ValueError, match="not among kit, capacitance"):
+        run_checks(WRITTEN, TYP, {}, "", None, rows=rows)
+
+
+def test_a_corner_without_a_kit_table_has_no_kit_row(tmp_path):
+    skewed = replace(TYP, name="sf", process="sf", kit_liberty=None, header_from=TYP.kit_liberty)
+    [outcome] = run_checks(WRITTEN, skewed, {}, "", None, out_dir=tmp_path, rows=["kit"])
+    assert outcome.passed and not outcome.entries and not (tmp_path / "kit_errors.csv").exists()
+    assert line(outcome) == "qa kit median: none, the kit ships no sg13g2_io Liberty at corner sf"
+    assert "| kit median | none | the kit ships no sg13g2_io Liberty at corner sf |" in summary([outcome], WRITTEN, skewed)
+    with pytest.raises(QAError, match="no kit median"):
+        check_kit_median(Library(WRITTEN), skewed, tmp_path)
 
 
 def test_histograms_of_the_kit_row_alone(tmp_path):
     check_kit(Library(WRITTEN), TYP, tmp_path, kit_library=KIT)
     paths = draw(tmp_path, tmp_path / "report", "slow", unseen=False)
     assert [path.name for path in paths] == ["qa_kit_errors_slow.png"]
+    assert draw(tmp_path, tmp_path / "report", "sf", kit=False, unseen=False) == []

@@ -1,4 +1,6 @@
 import json
+import re
+import shutil
 from pathlib import Path
 
 import pytest
@@ -19,6 +21,8 @@ from tolerance import close
 
 ROOT = Path(__file__).parents[1]
 NOISE = Path(__file__).parent / "cases" / "qa" / "noise.lib"
+CORNER = Path(__file__).parent / "cases" / "qa" / "noise_corner.lib"
+CONFIG = ROOT / "config" / "qa.toml"
 NETLIST = (ROOT / "netlist" / "sg13g2_io.sp").read_text()
 NS, PF = 1e-9, 1e-12
 TYP = Corner("typ", "tt", 1.2, 3.3, 25.0, "sg13g2_io_typ_1p2V_3p3V_25C")
@@ -27,11 +31,15 @@ IN = "sg13g2_IOPadIn"
 INOUT = "sg13g2_IOPadInOut30mA"
 PAD_PORTS = ("c2p", "c2p_en", "iovdd", "iovss", "p2c", "pad", "vdd", "vss")
 
-# The last interval of both axes is 1 to 20 ns and 0.12 to 0.24 pF low, 10 to 20 ns high
-UNSEEN = {"cells": [IN, INOUT], "points": {"low": [(0.5 * NS, 0.05 * PF), (12 * NS, 0.21 * PF)],
-                                           "high": [(6 * NS, 0.05 * PF), (15 * NS, 0.2 * PF)]}}
-PLAYBACK = {"cells": [IN, INOUT], "points": {"low": [(0.5 * NS, 0.05 * PF), (12 * NS, 0.21 * PF)],
-                                             "high": [(6 * NS, 0.05 * PF), (20 * NS, 0.24 * PF)]}}
+# Widths at a place of the test library's tables, which run from 0.1 ns low and 4 ns high to 20 ns
+WIDTH = {"low": lambda place: 0.1 * 200 ** place * NS, "high": lambda place: 4 * 5 ** place * NS}
+
+# The last interval of both axes is 1 to 20 ns (places above 0.435) and 0.12 to 0.24 pF low, and
+# 10 to 20 ns (above 0.569) high
+UNSEEN = {"cells": [IN, INOUT], "points": {"low": [(0.3, 0.05 * PF), (0.9, 0.21 * PF)],
+                                           "high": [(0.2, 0.05 * PF), (0.85, 0.2 * PF)]}}
+PLAYBACK = {"cells": [IN, INOUT], "points": {"low": [(0.3, 0.05 * PF), (0.9, 0.21 * PF)],
+                                             "high": [(0.2, 0.05 * PF), (1.0, 0.24 * PF)]}}
 SAMPLED = [(1 * NS, 0.024 * PF), (0.1 * NS, 0.24 * PF), (20 * NS, 0.12 * PF)]
 
 
@@ -67,8 +75,8 @@ class PulseRunner:
         return results
 
 
-def written(scale=1.0):
-    library = Library(NOISE)
+def written(scale=1.0, path=NOISE):
+    library = Library(path)
     return lambda cell, side, width, load: scale * library.noise_table(cell, side).at(width, load)
 
 
@@ -123,6 +131,88 @@ def test_missing_noise_sections_fail_their_rows(tmp_path):
         read_points(path)
 
 
+# Placing the points
+
+# Tables of another corner, 0.2 to 20 ns low (above typ's first unseen width of 0.16 ns) and 5 to
+# 20 ns high. A place gives the width floor * (20 ns / floor) ** place.
+PLACED = {"cells": [IN], "points": {"low": [(0.136, 0.024 * PF), (0.25, 0.07 * PF), (0.9, 0.2 * PF)],
+                                    "high": [(0.25, 0.05 * PF), (0.75, 0.2 * PF)]}}
+PLACED_WIDTHS = [0.2 * 100 ** 0.136, 0.2 * 10 ** 0.5, 0.2 * 10 ** 1.8, 5 * 2 ** 0.5, 5 * 2 ** 1.5]
+
+
+def test_points_follow_the_floor_of_another_corner(tmp_path):
+    runner = PulseRunner(written(path=CORNER))
+    entries = check_unseen(Library(CORNER), PLACED, TYP, NETLIST, runner, write_checks(tmp_path, cells=[IN]))
+    assert [entry.slew / NS for entry in entries] == close(PLACED_WIDTHS, rel=1e-12)
+    assert all(entry.passed for entry in entries)
+
+    # First low point on the smallest load, between 0.2 and 2 ns. The last interval of both axes is
+    # 2 to 20 ns low and 10 to 20 ns high, and 0.2 pF lies at v = 2/3 between 0.12 and 0.24 pF.
+    first = (PLACED_WIDTHS[0] - 0.2) / 1.8
+    low = (PLACED_WIDTHS[2] - 2) / 18
+    high = (PLACED_WIDTHS[4] - 10) / 10
+    assert entries[0].library == close((1 - first) * 2.4 + first * 1.2, rel=1e-12)
+    assert entries[2].library == close((1 - low) * (1.25 + 2 * 1.3) / 3 + low * (0.83 + 2 * 0.87) / 3, rel=1e-12)
+    assert entries[4].library == close((1 - high) * (3.13 + 2 * 3.16) / 3 + high * (3.0 + 2 * 3.03) / 3, rel=1e-12)
+
+    runner = PulseRunner(written(path=CORNER))
+    entries = check_playback(Library(CORNER), PLACED, TYP, NETLIST, runner)
+    assert [entry.width / NS for entry in entries] == close(PLACED_WIDTHS, rel=1e-12)
+    assert all(entry.passed for entry in entries) and len(runner.decks) == 10
+
+
+def test_the_configured_points_run_on_another_corner(tmp_path):
+    points = read_points(CONFIG)
+    library = Library(CORNER)
+    unseen = check_unseen(library, points["unseen"] | {"cells": [IN]}, TYP, NETLIST, PulseRunner(written(path=CORNER)),
+                          write_checks(tmp_path, cells=[IN]))
+    played = check_playback(library, points["playback"] | {"cells": [IN]}, TYP, NETLIST,
+                            PulseRunner(written(path=CORNER)))
+    assert len(unseen) == 10 and len(played) == 8
+    assert all(entry.passed for entry in unseen + played)
+
+
+@pytest.mark.parametrize("place, width", [(-0.05, 0.2 * 10 ** -0.1), (1.001, 20 * 10 ** 0.002)])
+def test_a_place_off_the_width_axis_is_off_the_table(tmp_path, place, width):
+    low = PLACED["points"]["low"]
+    setting = {"cells": [IN], "points": {"low": low[:1] + [(place, 0.1 * PF)] + low[1:],
+                                         "high": PLACED["points"]["high"]}}
+    message = rf"noise_immunity_low: place {place:.4g} \({width:.4g} ns\), 0.1 pF lies outside the table \(0.2 to 20 ns"
+    with pytest.raises(QAError, match=message):
+        check_unseen(Library(CORNER), setting, TYP, NETLIST, NoRunner(), write_checks(tmp_path, cells=[IN]))
+
+    runner = PulseRunner(written(path=CORNER))
+    outcome = Outcome("noise playback", check_playback(Library(CORNER), setting, TYP, NETLIST, runner))
+    assert [entry.passed for entry in outcome.entries] == [True, False, True, True, True, True]
+    assert len(runner.decks) == 10 and outcome.entries[1].width == close(width * NS, rel=1e-12)
+    assert line(outcome) == (f"qa noise playback: FAIL, 6 entries, 1 off the table, worst off the table at {IN} "
+                             f"noise_immunity_low at {width:.4g} ns, 0.1 pF (table 0.2 to 20 ns, 0.024 to 0.24 pF; "
+                             "not played)")
+
+
+def edited_config(tmp_path, section, entry):
+    """config/qa.toml with the first low point of section replaced by entry."""
+    head, name, rest = CONFIG.read_text().partition(f"\n[{section}]\n")
+    path = tmp_path / "qa.toml"
+    path.write_text(head + name + re.sub(r"low = \[\s*\[[^\]]*\]", f"low = [\n    {entry}", rest, count=1))
+    shutil.copy(ROOT / "config" / "packages.toml", tmp_path)
+    return path
+
+
+@pytest.mark.parametrize("section", NOISE_SECTIONS)
+@pytest.mark.parametrize("entry", ["[0.136]", "[0.136, 0.024, 0.1]", "[0.136, -0.024]", "[0.136, 0]",
+                                   '["0.136", 0.024]', "[nan, 0.024]", "[0.136, inf]", "[true, 0.024]", "0.136"])
+def test_a_garbled_noise_point_is_refused_at_reading(tmp_path, section, entry):
+    with pytest.raises(QAError, match=rf"\[{section}\] low point .+ is not \[place, load_pf\]"):
+        read_points(edited_config(tmp_path, section, entry))
+
+
+@pytest.mark.parametrize("section", NOISE_SECTIONS)
+def test_a_place_off_the_axis_is_read_for_the_table_to_refuse(tmp_path, section):
+    points = read_points(edited_config(tmp_path, section, "[-0.05, 0.024]"))
+    assert points[section]["points"]["low"][0] == (-0.05, close(0.024 * PF, rel=1e-12))
+
+
 # Unseen widths
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -158,8 +248,8 @@ def test_unseen_row_against_bisection(tmp_path):
     # rounding leaves the bracket a hair over 5 mV
     library = Library(NOISE)
     starts = sorted(float(deck.name.rsplit("_", 1)[1][:-1]) for deck in runner.decks[:8])
-    assert starts == close(sorted(library.noise_table(cell, side).at(width, load) for cell in (IN, INOUT)
-                                  for side in SIDES for width, load in UNSEEN["points"][side]), rel=1e-5)
+    assert starts == close(sorted(library.noise_table(cell, side).at(WIDTH[side](place), load) for cell in (IN, INOUT)
+                                  for side in SIDES for place, load in UNSEEN["points"][side]), rel=1e-5)
     assert len(runner.decks) <= 8 * 4
 
     entries = check_unseen(Library(NOISE), UNSEEN, TYP, NETLIST, PulseRunner(written(0.94)), tmp_path)
@@ -168,17 +258,16 @@ def test_unseen_row_against_bisection(tmp_path):
 
 @pytest.mark.parametrize("shift, seen", [(1 + 5e-7, True), (1 - 5e-7, True), (1 + 2e-6, False)])
 def test_a_point_the_fit_saw_fails_the_unseen_row(tmp_path, shift, seen):
-    sampled = SAMPLED + [(12 * NS * shift, 0.21 * PF * shift)]
+    sampled = SAMPLED + [(WIDTH["low"](0.9) * shift, 0.21 * PF * shift)]
     checks = write_checks(tmp_path, sampled)
     if seen:
-        with pytest.raises(QAError, match="12 ns, 0.21 pF is a point the fit saw"):
+        with pytest.raises(QAError, match=f"{WIDTH['low'](0.9) / NS:.4g} ns, 0.21 pF is a point the fit saw"):
             check_unseen(Library(NOISE), UNSEEN, TYP, NETLIST, NoRunner(), checks)
     else:
         check_unseen(Library(NOISE), UNSEEN, TYP, NETLIST, PulseRunner(written()), checks)
 
 
-@pytest.mark.parametrize("point", [(25 * NS, 0.1 * PF), (0.08 * NS, 0.1 * PF),
-                                   (12 * NS, 0.3 * PF), (1 * NS, 0.02 * PF)])
+@pytest.mark.parametrize("point", [(1.05, 0.1 * PF), (-0.05, 0.1 * PF), (0.9, 0.3 * PF), (0.5, 0.02 * PF)])
 def test_a_point_outside_the_table_fails_the_unseen_row(tmp_path, point):
     setting = {"cells": [IN], "points": {"low": UNSEEN["points"]["low"] + [point], "high": UNSEEN["points"]["high"]}}
     with pytest.raises(QAError, match="lies outside the table"):
@@ -192,7 +281,7 @@ def test_unseen_row_needs_the_checks_and_the_last_interval(tmp_path):
     (tmp_path / f"{IN}.json").write_text(json.dumps({"cell": IN, "arcs": {}}))
     with pytest.raises(QAError, match="no immunity low sampled points"):
         check_unseen(library, UNSEEN, TYP, NETLIST, NoRunner(), tmp_path)
-    setting = {"cells": [IN], "points": {"low": [(0.5 * NS, 0.05 * PF), (12 * NS, 0.1 * PF)],
+    setting = {"cells": [IN], "points": {"low": [(0.3, 0.05 * PF), (0.9, 0.1 * PF)],
                                          "high": UNSEEN["points"]["high"]}}
     with pytest.raises(QAError, match="no listed point lies in the last interval of both axes"):
         check_unseen(library, setting, TYP, NETLIST, NoRunner(), write_checks(tmp_path))
@@ -236,23 +325,24 @@ def test_sides_written_the_wrong_way_round_fail_playback(tmp_path):
     path.write_text(text)
     library = Library(path)
 
-    # Widths that lie on both tables, so every height is played back
-    setting = {"cells": [IN, INOUT], "points": {"low": [(6 * NS, 0.05 * PF), (15 * NS, 0.2 * PF)],
-                                                "high": [(6 * NS, 0.05 * PF), (20 * NS, 0.24 * PF)]}}
+    # The swapped high table starts at 0.1 ns and the receiver's own at 4 ns, so the high places stay
+    # above 0.7, where both tables hold the width
+    setting = {"cells": [IN, INOUT], "points": {"low": [(0.3, 0.05 * PF), (0.9, 0.2 * PF)],
+                                                "high": [(0.75, 0.05 * PF), (1.0, 0.24 * PF)]}}
     entries = check_playback(library, setting, TYP, NETLIST, PulseRunner(written()))
     assert [entry.wrong for entry in entries] == ([["under"]] * 2 + [["over"]] * 2) * 2
 
-    # The low table now starts at the high side's 4 ns: 0.5 ns lies off it, and the other points still
-    # miss on their heights
+    # A point off its table and heights that miss in the same row
     runner = PulseRunner(written())
-    outcome = Outcome("noise playback", check_playback(library, PLAYBACK, TYP, NETLIST, runner))
+    setting["points"]["low"][0] = (-0.05, 0.05 * PF)
+    outcome = Outcome("noise playback", check_playback(library, setting, TYP, NETLIST, runner))
     assert len(outcome.entries) == 8 and len(runner.decks) == 12
     assert line(outcome).startswith("qa noise playback: FAIL on values, 8 entries, 2 flipped 5% under, 4 held 5% over, "
-                                    f"2 off the table, worst flipped 5% under at {IN} noise_immunity_low at 12 ns")
+                                    f"2 off the table, worst flipped 5% under at {IN} noise_immunity_low at "
+                                    f"{4 * 5 ** 0.9:.4g} ns")
 
 
-@pytest.mark.parametrize("point", [(25 * NS, 0.1 * PF), (0.08 * NS, 0.1 * PF),
-                                   (12 * NS, 0.3 * PF), (1 * NS, 0.02 * PF)])
+@pytest.mark.parametrize("point", [(1.05, 0.1 * PF), (-0.05, 0.1 * PF), (0.9, 0.3 * PF), (0.5, 0.02 * PF)])
 def test_a_point_off_its_table_is_an_entry_of_its_own(tmp_path, point):
     low = PLAYBACK["points"]["low"]
     setting = {"cells": [IN, INOUT], "points": {"low": low[:1] + [point] + low[1:],
@@ -261,22 +351,23 @@ def test_a_point_off_its_table_is_an_entry_of_its_own(tmp_path, point):
     entries = check_playback(Library(NOISE), setting, TYP, NETLIST, runner)
     assert len(entries) == 10 and len(runner.decks) == 16
     assert [entry.passed for entry in entries] == [True, False, True, True, True] * 2
-    assert entries[1].record() | {"width_s": None, "load_f": None} == {
-        "cell": IN, "table": "noise_immunity_low", "width_s": None, "load_f": None, "library": None,
-        "off_table": True, "table_width_s": [0.1 * NS, 20 * NS], "table_load_f": [0.024 * PF, 0.24 * PF],
-        "pass": False}
+    width = WIDTH["low"](point[0])
+    assert entries[1].record() == {
+        "cell": IN, "table": "noise_immunity_low", "width_s": close(width, rel=1e-12), "load_f": point[1],
+        "library": None, "off_table": True, "table_width_s": [0.1 * NS, 20 * NS],
+        "table_load_f": [0.024 * PF, 0.24 * PF], "pass": False}
 
     outcome = Outcome("noise playback", entries)
     assert not outcome.passed and outcome.worst is entries[1]
     assert line(outcome) == (f"qa noise playback: FAIL, 10 entries, 2 off the table, worst off the table at {IN} "
-                             f"noise_immunity_low at {point[0] / NS:.4g} ns, {point[1] / PF:.4g} pF "
+                             f"noise_immunity_low at {width / NS:.4g} ns, {point[1] / PF:.4g} pF "
                              "(table 0.1 to 20 ns, 0.024 to 0.24 pF; not played)")
 
     # The row fails on the entry; it is no stop of the row
     outcomes = run_checks(NOISE, TYP, {"playback": setting}, NETLIST, PulseRunner(written()), tmp_path, out_dir=tmp_path)
     outcome = outcomes[CHECKS.index("noise playback")]
     assert outcome.problem is None and not outcome.passed and len(outcome.entries) == 10
-    assert (f"| noise playback | FAIL | {IN} noise_immunity_low at {point[0] / NS:.4g} ns, {point[1] / PF:.4g} pF | "
+    assert (f"| noise playback | FAIL | {IN} noise_immunity_low at {width / NS:.4g} ns, {point[1] / PF:.4g} pF | "
             "table 0.1 to 20 ns, 0.024 to 0.24 pF | not played | off the table |") in summary(outcomes, NOISE, TYP)
 
 
@@ -286,7 +377,7 @@ def test_a_height_that_flips_under_and_one_that_holds_over_have_their_own_words(
     outcome = Outcome("noise playback", check_playback(Library(NOISE), PLAYBACK, TYP, NETLIST, runner))
     assert [entry.wrong for entry in outcome.entries] == [["under"]] * 4 + [["over"]] * 4
     assert line(outcome).startswith("qa noise playback: FAIL on values, 8 entries, 4 flipped 5% under, 4 held 5% over, "
-                                    f"worst flipped 5% under at {IN} noise_immunity_low at 0.5 ns, 0.05 pF (")
+                                    f"worst flipped 5% under at {IN} noise_immunity_low at {WIDTH['low'](0.3) / NS:.4g} ns, 0.05 pF (")
     assert "off the table" not in line(outcome)
 
 

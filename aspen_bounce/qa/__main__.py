@@ -6,7 +6,8 @@ from pathlib import Path
 
 from ..config import read_corners
 from ..spice import Runner, stop_on_sigterm
-from . import run_checks
+from . import ROWS, run_checks, selected_rows
+from .entries import KIT_MEDIAN
 from .points import read_points
 from .library import QAError
 from .plots import draw
@@ -29,11 +30,12 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=None)
     parser.add_argument("--report", type=Path, default=Path("build/report"),
                         help="where the histograms and a copy of summary.md go, as qa_*_CORNER")
-    parser.add_argument("--kit-only", action="store_true",
-                        help="the kit-median row alone, for a corner whose library the fixed points do not serve")
+    parser.add_argument("--rows", type=lambda text: text.split(","), default=None,
+                        help=f"a comma-separated choice of rows ({','.join(ROWS)}); default every row")
     args = parser.parse_args(argv)
 
     try:
+        rows = selected_rows(args.rows)
         corner = read_corners(args.corners, [args.corner])[args.corner]
         points = read_points(args.points)
         netlist_text = args.netlist.read_text()
@@ -47,7 +49,7 @@ def main(argv=None):
     try:
         with runner:
             outcomes = run_checks(args.lib, corner, points, netlist_text, runner, args.checks, args.out,
-                                  kit_only=args.kit_only)
+                                  rows=rows)
     except KeyboardInterrupt:
         print("qa: stopped; finished runs are cached", file=sys.stderr)
         return 130
@@ -58,7 +60,8 @@ def main(argv=None):
     # Histograms need both rows' entries; a row that could not run has already failed above
     drawn = True
     try:
-        for path in draw(args.out, args.report, corner.name, unseen=not args.kit_only):
+        kit_errors = any(outcome.name == KIT_MEDIAN and outcome.skipped is None for outcome in outcomes)
+        for path in draw(args.out, args.report, corner.name, kit=kit_errors, unseen="unseen_points" in rows):
             print(f"qa: drew {path}")
         args.report.mkdir(parents=True, exist_ok=True)
         (args.report / f"qa_{corner.name}.md").write_text((args.out / "summary.md").read_text())

@@ -12,6 +12,11 @@ PLAYBACK_SHARE = 0.05
 
 LEVEL = "pad level"
 
+# The rows, in the order they run and print
+KIT_MEDIAN = "kit median"
+CHECKS = (KIT_MEDIAN, "pad capacitance", "bidirectional input", "disable arcs", "enable arcs", "three-state logic",
+          "unseen points", "unseen widths", "noise playback", "timed path", "readers")
+
 
 @dataclass
 class Entry:
@@ -48,6 +53,7 @@ class Outcome:
     entries: list = field(default_factory=list)
     problem: str = None
     kit: object = None
+    skipped: str = None
 
     @property
     def worst(self):
@@ -55,6 +61,9 @@ class Outcome:
 
     @property
     def passed(self):
+        """A row that the corner has none of (skipped, with its reason) passes; one that can't run fails."""
+        if self.skipped is not None:
+            return self.problem is None and not self.entries
         return self.problem is None and bool(self.entries) and all(entry.passed for entry in self.entries)
 
 

@@ -66,6 +66,8 @@ class MedianEntry:
 
 
 def kit_path(corner):
+    if corner.kit_liberty is None:
+        raise QAError(f"the kit ships no sg13g2_io Liberty at corner {corner.name}, so there is no kit median")
     return kit_root() / LIBERTY / f"{corner.kit_liberty}.lib"
 
 

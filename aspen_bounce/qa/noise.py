@@ -1,5 +1,7 @@
 """The noise rows: unseen widths and noise playback of the receiving pads."""
 
+import math
+
 from .. import bisect, measure
 from ..cells import cell as cell_definition
 from ..spice import Deck, render, subcircuits
@@ -89,16 +91,27 @@ def noise_cells(library, configured):
     return _selected(library, configured, lambda name: library.has_pin(name, "p2c"))
 
 
-def _on_table(table, width, load):
-    return (table.slews[0] <= _snap(width, table.slews) <= table.slews[-1]
-            and table.loads[0] <= _snap(load, table.loads) <= table.loads[-1])
+class OffTable(QAError):
+    def __init__(self, message, width, load):
+        super().__init__(message)
+        self.width = width
+        self.load = load
 
 
-def _inside(table, width, load, where):
-    if not _on_table(table, width, load):
-        raise QAError(f"{where}: {width / NS:.4g} ns, {load / PF:.4g} pF lies outside the table "
-                      f"({table.slews[0] / NS:.4g} to {table.slews[-1] / NS:.4g} ns, "
-                      f"{table.loads[0] / PF:.4g} to {table.loads[-1] / PF:.4g} pF)")
+def placed(table, point, where):
+    """(width, load) of a (place, load) point, the place running on a log scale from the table's first
+    width at 0 to its last at 1."""
+    place, load = point
+    first, last = table.slews[0], table.slews[-1]
+    try:
+        width = _snap(first * (last / first) ** place, table.slews)
+    except OverflowError:
+        width = math.inf
+    if not 0 <= place <= 1 or not table.loads[0] <= _snap(load, table.loads) <= table.loads[-1]:
+        raise OffTable(f"{where}: place {place:.4g} ({width / NS:.4g} ns), {load / PF:.4g} pF lies outside the "
+                       f"table ({first / NS:.4g} to {last / NS:.4g} ns, {table.loads[0] / PF:.4g} to "
+                       f"{table.loads[-1] / PF:.4g} pF)", width, load)
+    return width, load
 
 
 def check_unseen(library, setting, corner, netlist_text, runner, checks_dir):
@@ -109,9 +122,8 @@ def check_unseen(library, setting, corner, netlist_text, runner, checks_dir):
             table = library.noise_table(name, side)
             sampled = sampled_points(checks_dir, name, side)
             where = f"{name} noise_immunity_{side}"
-            points = setting["points"][side]
+            points = [placed(table, point, where) for point in setting["points"][side]]
             for width, load in points:
-                _inside(table, width, load, where)
                 if seen((width, load), sampled):
                     raise QAError(f"{where}: {width / NS:.4g} ns, {load / PF:.4g} pF is a point the fit saw")
             if not any(width > table.slews[-2] and load > table.loads[-2] for width, load in points):
@@ -137,11 +149,14 @@ def check_playback(library, setting, corner, netlist_text, runner):
         cell_definition(name)
         for side in SIDES:
             table = library.noise_table(name, side)
-            for width, load in setting["points"][side]:
-                key = (name, side, width, load)
-                tables[key] = table
-                if _on_table(table, width, load):
-                    heights[key] = table.at(width, load)
+            for point in setting["points"][side]:
+                try:
+                    width, load = placed(table, point, f"{name} noise_immunity_{side}")
+                except OffTable as off:
+                    width, load = off.width, off.load
+                else:
+                    heights[(name, side, width, load)] = table.at(width, load)
+                tables[(name, side, width, load)] = table
     runs = {key: played(height) for key, height in heights.items()}
     found = run_noise(runs, corner, netlist_text, runner, f"{corner.name} qa noise playback")
     entries = []

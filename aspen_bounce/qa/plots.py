@@ -92,15 +92,18 @@ def draw_unseen(errors, corner, path):
     plt.close(figure)
 
 
-def draw(qa_dir, report_dir, corner, unseen=True):
-    """The histograms of a QA run, the unseen points' too unless unseen is False; returns their paths."""
+def draw(qa_dir, report_dir, corner, kit=True, unseen=True):
+    """The histograms of a QA run, of the kit errors and the unseen points where those rows ran; returns
+    their paths."""
     qa_dir, report_dir = Path(qa_dir), Path(report_dir)
-    kit = read_kit_errors(qa_dir / "kit_errors.csv")
-    errors = unseen_errors(qa_dir / "entries.json") if unseen else None
+    errors = read_kit_errors(qa_dir / "kit_errors.csv") if kit else None
+    points = unseen_errors(qa_dir / "entries.json") if unseen else None
     report_dir.mkdir(parents=True, exist_ok=True)
-    paths = [report_dir / f"qa_kit_errors_{corner}.png"]
-    draw_kit(kit, corner, paths[0])
+    paths = []
+    if kit:
+        paths.append(report_dir / f"qa_kit_errors_{corner}.png")
+        draw_kit(errors, corner, paths[-1])
     if unseen:
         paths.append(report_dir / f"qa_unseen_points_{corner}.png")
-        draw_unseen(errors, corner, paths[1])
+        draw_unseen(points, corner, paths[-1])
     return paths

@@ -16,14 +16,17 @@ GRIDS = ("pad", "core")
 SAMPLED_TOLERANCE = 1e-6
 
 
-def _pairs(listed, where, form):
+def _pairs(listed, where, form, placed=False):
     points = []
     for point in listed:
-        if (not isinstance(point, list) or len(point) != 2
-                or not all(isinstance(number, (int, float)) and not isinstance(number, bool)
-                           and math.isfinite(number) and number > 0 for number in point)):
+        numbers = (isinstance(point, list) and len(point) == 2
+                   and all(isinstance(number, (int, float)) and not isinstance(number, bool)
+                           and math.isfinite(number) for number in point))
+
+        # A place off its table passes here, because the noise rows refuse it against the table they read
+        if not numbers or point[1] <= 0 or (point[0] <= 0 and not placed):
             raise QAError(f"{where} point {point!r} is not [{form}]")
-        points.append((point[0] * NS, point[1] * PF))
+        points.append((point[0] if placed else point[0] * NS, point[1] * PF))
     return points
 
 
@@ -49,7 +52,7 @@ def _grid_points(entry, where):
 def read_points(path):
     """Cells and (slew, load) points in seconds and farads for each check.
 
-    The noise sections hold (width, load) points for each side instead of one list, and
+    The noise sections hold (place, load) points for each side instead of one list, and
     unseen_points one list per table grid.
     """
     try:
@@ -76,7 +79,8 @@ def read_points(path):
         if section in NOISE_SECTIONS:
             points = {}
             for side in SIDES:
-                points[side] = _pairs(entry.get(side, []), f"{path}: [{section}] {side}", "width_ns, load_pf")
+                points[side] = _pairs(entry.get(side, []), f"{path}: [{section}] {side}", "place, load_pf",
+                                      placed=True)
                 if not points[side]:
                     raise QAError(f"{path}: [{section}] lists no {side} points")
             found[section] = {"cells": cells, "points": points}

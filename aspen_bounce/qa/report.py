@@ -5,7 +5,7 @@ import subprocess
 from datetime import datetime, timezone
 from pathlib import Path
 
-from .entries import (CAPACITANCE_PERCENT, LEVEL, LOGIC_PERCENT, PATH_PERCENT, PLAYBACK_SHARE, OffTableEntry,
+from .entries import (CAPACITANCE_PERCENT, CHECKS, KIT_MEDIAN, LEVEL, LOGIC_PERCENT, PATH_PERCENT, PLAYBACK_SHARE, OffTableEntry,
                       PathEntry, PlaybackEntry, ReaderEntry, RoundTripEntry)
 from .kit import MedianEntry
 from .library import NS, PF
@@ -16,6 +16,7 @@ WRONG = {"under": "flipped 5% under", "over": "held 5% over"}
 OFF_TABLE = "off the table"
 READ_PROBLEM = "read with a problem"
 KINDS = (MISSED, WRONG["under"], WRONG["over"], OFF_TABLE, READ_PROBLEM)
+UNSEEN = "unseen points"
 
 
 def _noise(entry):
@@ -118,6 +119,8 @@ def _columns(entry):
 def line(outcome):
     if outcome.problem:
         return f"qa {outcome.name}: FAIL, can't run: {outcome.problem}"
+    if outcome.skipped is not None:
+        return f"qa {outcome.name}: none, {outcome.skipped}"
     if isinstance(outcome.worst, MedianEntry):
         return kit_line(outcome)
     worst = outcome.worst
@@ -174,6 +177,9 @@ def summary(outcomes, library_path, corner, run=None):
             lines.append(f"| {outcome.name} | can't run | | | | |")
             problems.append(f"The {outcome.name} check could not run: {outcome.problem}")
             continue
+        if outcome.skipped is not None:
+            lines.append(f"| {outcome.name} | none | {outcome.skipped} | | | |")
+            continue
         worst = outcome.worst
         if isinstance(worst, MedianEntry):
             lines.append(f"| {outcome.name} | {'pass' if outcome.passed else 'FAIL'} | pooled median of "
@@ -192,9 +198,14 @@ def summary(outcomes, library_path, corner, run=None):
                      f"{written} | {measured} | {_figure(worst)} |")
     if problems:
         lines += [""] + problems
-    lines += ["", f"The same run draws histograms of the kit errors and of the unseen-point errors, "
-              f"qa_kit_errors_{corner.name}.png and qa_unseen_points_{corner.name}.png beside the copy of this "
-              "summary in the report folder."]
+    drawn = [f"qa_{name}_{corner.name}.png" for name, row in (("kit_errors", KIT_MEDIAN), ("unseen_points", UNSEEN))
+             if any(outcome.name == row and outcome.skipped is None for outcome in outcomes)]
+    if drawn:
+        lines += ["", f"The same run draws {' and '.join(drawn)} beside the copy of this summary in the report "
+                  "folder."]
+    left = [name for name in CHECKS if name not in {outcome.name for outcome in outcomes}]
+    if left:
+        lines += ["", f"This run was asked for some rows only, so these were not run: {', '.join(left)}."]
     for outcome in outcomes:
         if outcome.kit:
             lines += ["", *kit_tables(outcome.kit)]

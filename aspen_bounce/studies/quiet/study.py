@@ -13,7 +13,7 @@ from liberty.types import EscapedString
 
 from ... import benches, bisect, fit, immunity, measure
 from ...cells import CELLS, cell as cell_definition, kit_grid, kit_header
-from ...config import KIT, LIBERTY, kit_root, read_corners, read_packages
+from ...config import header_path, read_corners, read_packages
 from ...liberty import library_value
 from ...qa.report import run_record
 from ...spice import Runner, SessionTask, SpiceError, stop_on_sigterm
@@ -232,7 +232,7 @@ def _named(groups, name):
 
 
 def kit_liberty(corner):
-    return kit_root(KIT) / LIBERTY / f"{corner.kit_liberty}.lib"
+    return header_path(corner)
 
 
 def receiver_curve(path, side, load, corner):

@@ -9,9 +9,9 @@ own ngspice runs. The design is described in the project's architecture document
 doc/design_review.rst tracks each finding of its design review.
 
 This release covers sg13g2_IOPadIn, sg13g2_IOPadOut4mA, sg13g2_IOPadOut30mA,
-sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA at the typical corner (mos_tt, vdd 1.2 V,
-vddio 3.3 V, 25 C) and at the kit's slow and fast corners (mos_ss, 1.08 V, 3.0 V, 125 C and
-mos_ff, 1.32 V, 3.6 V, -40 C), with every arc kind these cells have: c2p to pad, pad to p2c, and
+sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA at eight corners: the typical corner (mos_tt,
+vdd 1.2 V, vddio 3.3 V, 25 C), the kit's slow and fast corners, its 1.5 V core set and the skewed
+mos_sf and mos_fs (see Corners), with every arc kind these cells have: c2p to pad, pad to p2c, and
 the three-state enable and disable arcs, and noise_immunity_low and _high tables on the receiving
 pads. A switching-noise study reports the ground bounce and the delay pushout of N outputs per
 package. What is not built yet, or is left out of a library, is listed in signoff/pending.
@@ -38,7 +38,7 @@ Other targets: `make sample` builds the CI sample (IOPadIn, TriOut16mA and InOut
 build/sample/typ, `make qa` checks it against direct ngspice runs of decks written apart from
 the characteriser's (see below), `make netlist`
 converts the kit CDL again into build/netlist/sg13g2_io.sp and its group form (see below),
-`make CORNERS="typ slow fast"` builds the kit's extreme corners as well (see Corners), and
+`make CORNERS="typ slow fast typ_1p5 slow_1p35 fast_1p65 sf fs"` builds every corner (see Corners), and
 `WORKERS=N` sets the number of ngspice processes (default: the cores this process may use). `make bench` builds the CI sample at typ from an empty cache
 into build/bench and prints its wall and CPU time, the busy share of the workers and what the
 noise tables cost (`BENCH_CELLS=config/cells.txt` for all five cells). It is a benchmark, and
@@ -66,16 +66,16 @@ leaves a core idle at times (the tests, OpenSTA and Yosys, the fits and plots), 
 lane takes it. Each line of a lane's output starts with the lane's name, and a lane stops at its
 first failure.
 
-CI also builds the slow and fast corners (mos_ss, 1.08 V, 3.0 V, 125 C and mos_ff, 1.32 V,
-3.6 V, -40 C), for IOPadIn and TriOut16mA only (config/ci_corners.txt). `make corners-sample`
-writes them into build/corners/slow and build/corners/fast with two options of the
+CI also builds the slow, fast, fast_1p65 and sf corners for IOPadIn and TriOut16mA only
+(config/ci_corners.txt). `make corners-sample` writes them into build/corners/CORNER with two
+options of the
 characteriser that a release build never uses. `--grid reduced` starts each arc from the first,
 middle and last point of each of the kit's indices (3x3 instead of 7x6), and the receiver's added
 slews and the refinement rounds then work as on the full grid, so an interval whose midpoint
 misses is still split. `--no-noise` leaves out the noise_immunity searches and tables. These
 libraries are judged by a second configuration, `signoff run signoff/aspen_bounce_corners.toml`,
-which holds the committed samples in liberty/slow and liberty/fast equal to the build. The full
-corner libraries come from `make CORNERS="slow fast"`.
+which holds the committed samples in liberty/CORNER equal to the build. The full corner
+libraries come from `make CORNERS="..."`.
 
 On the reduced grid the refinement also checks the centre of every grid cell against the mean of
 its four corners and splits both axes where it misses, because signoff's arcs check takes a cell's
@@ -84,7 +84,8 @@ pad-to-p2c cell_rise missed there (43.02 ps in the table against 45.87 ps from n
 and 54 fF, with 2.29 ps allowed); with it the slow table grows to 12 slews by 16 loads and signoff's
 arcs check passes on both corners. The full grids check no centres, since the kit's indices
 interpolate within 1.1% between points apart from the receiver's sign change, which its added
-slews cover. CI runs the kit-median row of make qa on both corner libraries as well (see Corners).
+slews cover. CI runs the kit-median and three-state logic rows of make qa on the corner libraries
+as well (see Corners).
 
 ## Outputs
 
@@ -111,8 +112,9 @@ slews cover. CI runs the kit-median row of make qa on both corner libraries as w
 | reports/skew_typ.md | the committed copy of the skew report |
 | build/cache/KEY.json | ngspice results, keyed on the deck, its models, .spiceinit, OSDI files and `ngspice -v` |
 | liberty/typ/*.lib | committed sample of the CI build, held equal to it by signoff's rebuilt check |
-| build/corners/CORNER/aspen_bounce_CORNER.lib | the CI corners, slow and fast, on the reduced grid without noise tables |
-| liberty/slow/*.lib, liberty/fast/*.lib | committed samples of the CI corners, held equal to them in the same way |
+| build/corners/CORNER/aspen_bounce_CORNER.lib | the CI corners, slow, fast, fast_1p65 and sf, on the reduced grid without noise tables |
+| liberty/CORNER/*.lib | committed samples of the CI corners, held equal to them in the same way |
+| build/qa/lib/CORNER/summary.md, reports/qa_CORNER.md | the kit median, three-state logic and noise rows of each corner's whole library (make qa-full), and its committed copy |
 
 ## Method in brief
 
@@ -535,7 +537,10 @@ and date of the run. `QA_LIB=build/lib/typ/aspen_bounce_typ.lib` runs the same r
 whole cell list, which is how reports/qa_typ.md is made.
 
 The enable row covers InOut30mA only, because signoff's arcs check simulates the TriOut16mA
-enable arcs. signoff simulates no noise table, so the two noise rows cover them. The unseen widths row
+enable arcs. signoff simulates no noise table, so the two noise rows cover them. Their points in
+config/qa.toml give the width as a place on the table's width axis in log scale, 0 at the floor and
+1 at 20 ns, because the floor moves with the corner. A place of 0.5 on a table from 0.2 to 20 ns,
+for example, is 2 ns. The unseen widths row
 fails when a listed point is one the fit sampled (build/sample/typ/checks/CELL.json lists them)
 or lies outside the table. Its direct search starts at the written height and steps out by 10 mV,
 doubling until it holds a crossing, so its result is the receiver's to 5 mV whatever the table
@@ -577,20 +582,42 @@ QA folder.
 ## Corners
 
 Every corner is built by the same code from its own lines of config/corners.toml (the kit's MOS
-and diode sections, .temp, vdd and vddio) and its own kit header. slow is mos_ss at 1.08 V,
-3.0 V and 125 C, fast mos_ff at 1.32 V, 3.6 V and -40 C. Nothing is defaulted at 125 C or -40 C.
-A run that fails (no convergence, a measure that finds no crossing) ends its own table: the
-characteriser goes on with the others, leaves that table out of the corner's library and lists
-it in misses.json with the error, and the table stands in signoff/pending by cell, arc and corner
-until it passes.
+and diode sections, .temp, vdd and vddio) and a kit header. Resistors, capacitors and bipolars
+stay typical, and the diodes follow the MOS corner (typical at the skewed ones).
 
-`make qa` runs the whole QA on the CI sample at typ. The fixed points of its other rows are
-chosen at typ (the noise tables' floors move with the corner), so a slow or fast library gets the
-kit-median row alone: `python -m aspen_bounce.qa --kit-only --corner slow --lib
-build/lib/slow/aspen_bounce_slow.lib --out build/qa/slow`. It is pooled per corner and bounded at
-25%, as at typ, and `make qa-corners` runs it on the CI corners in CI.
+| corner | MOS | vdd | vddio | temp | header and index grids from |
+|---|---|---|---|---|---|
+| typ | mos_tt | 1.2 V | 3.3 V | 25 C | sg13g2_io_typ_1p2V_3p3V_25C |
+| slow | mos_ss | 1.08 V | 3.0 V | 125 C | sg13g2_io_slow_1p08V_3p0V_125C |
+| fast | mos_ff | 1.32 V | 3.6 V | -40 C | sg13g2_io_fast_1p32V_3p6V_m40C |
+| typ_1p5 | mos_tt | 1.5 V | 3.3 V | 25 C | sg13g2_io_typ_1p5V_3p3V_25C |
+| slow_1p35 | mos_ss | 1.35 V | 3.0 V | 125 C | sg13g2_io_slow_1p35V_3p0V_125C |
+| fast_1p65 | mos_ff | 1.65 V | 3.6 V | -40 C | sg13g2_io_fast_1p65V_3p6V_m40C |
+| sf | mos_sf | 1.2 V | 3.3 V | 25 C | sg13g2_io_typ_1p2V_3p3V_25C, no kit table of its own |
+| fs | mos_fs | 1.2 V | 3.3 V | 25 C | sg13g2_io_typ_1p2V_3p3V_25C, no kit table of its own |
 
-`make signoff-full` runs signoff on typ, slow and fast and the whole cell list
+The header is refused unless its operating conditions, nominal point and voltage_map give the
+corner's vdd, vddio and temperature. The kit ships no sg13g2_io Liberty at sf and fs, so their
+libraries take typ's header (units, thresholds, levels and templates) under operating conditions
+of their own name (aspen_bounce_sf_1p2V_3p3V_25C), and the library's comment says so. They have
+no kit median, and their signoff corners set `unlike_kit` with that reason. The slow corners wait
+8 ns rather than 3 ns for the disable arc's driver current, which falls more slowly at 125 C.
+
+Nothing is defaulted at 125 C or -40 C. A run that fails (no convergence, a measure that finds no
+crossing) ends its own table: the characteriser goes on with the others, leaves that table out of
+the corner's library and lists it in misses.json with the error, and the table stands in
+signoff/pending by cell, arc and corner until it passes.
+
+`make qa` runs every row on the CI sample at typ. The other corners run the rows that need no
+fixed points of typ's grids: `make qa-full CORNERS="..."` runs the kit median, the three-state
+logic, the unseen widths and the noise playback on the whole library of each corner in
+build/lib/CORNER, and `make qa-corners` runs the kit median and the three-state logic on the CI
+corners (slow, fast, fast_1p65 and sf on the reduced grid). The noise points follow each corner's
+own tables, because they are given as places on the width axis. The kit median is pooled per
+corner and bounded at 25%. At sf and fs the row prints "none" with its reason. Any row can be
+chosen alone with `python -m aspen_bounce.qa --rows kit,logic,...`.
+
+`make signoff-full` runs signoff on all eight corners and the whole cell list
 (signoff/aspen_bounce_full.toml, libraries in build/lib/CORNER). Only SIGNOFF PASS there clears
 a release.
 
