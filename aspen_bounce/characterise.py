@@ -137,7 +137,7 @@ def reduced(index):
 def characterise(names, corner, runner, netlist_text, out_dir, log=print, grid="full", noise_tables=True):
     """Write out_dir/cells/CELL.json for each cell and out_dir/misses.json; returns the misses.
 
-    grid="reduced" starts every arc from three points of each kit index, and noise_tables=False
+    grid="reduced" starts every arc but the pad-to-p2c one from three points of each kit index, and noise_tables=False
     leaves out the noise_immunity flows and tables. Added slews and refinement work as on the full grid.
     """
     if grid not in GRIDS:
@@ -150,13 +150,19 @@ def characterise(names, corner, runner, netlist_text, out_dir, log=print, grid="
             if arc.kind == "three_state_disable" and corner.disable_window is not None:
                 arc = replace(arc, settle=corner.disable_window)
             slews, loads = kit_grid(kit_lib, cell.name, arc)
-            if grid == "reduced":
+
+            # The receiver's delay changes sign along the slew index, so from three points per axis its
+            # cell centres miss and the refinement grew it past the kit's own grid (12x16 at slow and
+            # 15x17 at sf against 11x6 to 13x6), so the pad-to-p2c arc keeps the kit grid
+            shrink = grid == "reduced" and arc is not benches.receiving_arc(cell)
+            if shrink:
                 slews, loads = reduced(slews), reduced(loads)
             slews = sorted(set(slews) | set(arc.added_slews))
+
             # A reduced grid's cells are large, so their centres are checked as well; the kit's full grids
             # interpolate within 1.1% between points apart from the receiver's sign change
             jobs.append(ArcJob(cell, arc, slews, list(loads), f"arc/{corner.name}/{cell.name}/{arc.name}",
-                               centres=grid == "reduced"))
+                               centres=shrink))
             if arc is benches.receiving_arc(cell):
                 immunity_loads[cell.name] = list(loads)
 

@@ -212,16 +212,16 @@ KIT_SLEWS = [0.01 * NS, 0.05 * NS, 0.1 * NS, 0.2 * NS, 0.48 * NS, 1.2 * NS, 3.0 
 KIT_LOADS = [0.001 * PF, 0.005 * PF, 0.01 * PF, 0.024 * PF, 0.1 * PF, 0.24 * PF]
 
 
-def receiver_run(monkeypatch, tmp_path, **options):
-    monkeypatch.setitem(HEIGHTS, "sg13g2_IOPadIn", 1 * PS)
+def receiver_run(monkeypatch, tmp_path, name="sg13g2_IOPadIn", **options):
+    monkeypatch.setitem(HEIGHTS, name, 1 * PS)
     fake_cells(monkeypatch, cell_definition,
                lambda cell, pin, corner, netlist, label, loads: Deck(label, "", ["charge_rise", "charge_fall"]))
     monkeypatch.setattr(characterise, "kit_grid", lambda kit_lib, name, arc: (list(KIT_SLEWS), list(KIT_LOADS)))
     monkeypatch.setattr(characterise.immunity, "flows", no_immunity_flows)
-    characterise.characterise(["sg13g2_IOPadIn"], TYP, ChargeRunner(), "", tmp_path, log=lambda line: None,
+    characterise.characterise([name], TYP, ChargeRunner(), "", tmp_path, log=lambda line: None,
                               noise_tables=False, **options)
-    report = json.loads((tmp_path / "checks/sg13g2_IOPadIn.json").read_text())
-    record = json.loads((tmp_path / "cells/sg13g2_IOPadIn.json").read_text())
+    report = json.loads((tmp_path / f"checks/{name}.json").read_text())
+    record = json.loads((tmp_path / f"cells/{name}.json").read_text())
     return report["arcs"]["pad-p2c"], record
 
 
@@ -234,10 +234,22 @@ def test_reduced_grid_keeps_first_middle_and_last():
     assert characterise.reduced(KIT_LOADS) == [KIT_LOADS[0], KIT_LOADS[3], KIT_LOADS[5]]
 
 
-def test_reduced_grid_keeps_the_added_slews(monkeypatch, tmp_path):
-    arc, _ = receiver_run(monkeypatch, tmp_path, grid="reduced")
-    assert arc["slews"] == sorted([KIT_SLEWS[0], KIT_SLEWS[3], KIT_SLEWS[6], *RECEIVER_SLEWS])
-    assert arc["loads"] == [KIT_LOADS[0], KIT_LOADS[3], KIT_LOADS[5]]
+def test_reduced_grid_shrinks_the_driver_arcs_and_keeps_the_receiver_on_the_kit_grid(monkeypatch, tmp_path):
+    seen = {}
+    flow = characterise.arc_flow
+
+    def recorded(job, *arguments):
+        seen[job.arc.name] = job.centres
+        return flow(job, *arguments)
+
+    monkeypatch.setattr(characterise, "arc_flow", recorded)
+    receiver, _ = receiver_run(monkeypatch, tmp_path, name="sg13g2_IOPadInOut30mA", grid="reduced")
+    assert receiver["slews"] == sorted([*KIT_SLEWS, *RECEIVER_SLEWS]) and receiver["loads"] == KIT_LOADS
+    arcs = json.loads((tmp_path / "checks/sg13g2_IOPadInOut30mA.json").read_text())["arcs"]
+    for name in ("c2p-pad", "c2p_en-pad-enable", "c2p_en-pad-disable"):
+        assert arcs[name]["slews"] == [KIT_SLEWS[0], KIT_SLEWS[3], KIT_SLEWS[6]]
+        assert arcs[name]["loads"] == [KIT_LOADS[0], KIT_LOADS[3], KIT_LOADS[5]]
+    assert seen == {"c2p-pad": True, "c2p_en-pad-enable": True, "c2p_en-pad-disable": True, "pad-p2c": False}
 
 
 def test_full_grid_is_the_kit_grid_and_the_added_slews(monkeypatch, tmp_path):

@@ -79,12 +79,14 @@ libraries come from `make CORNERS="..."`.
 
 On the reduced grid the refinement also checks the centre of every grid cell against the mean of
 its four corners and splits both axes where it misses, because signoff's arcs check takes a cell's
-centre too and the reduced grid's cells are large. Before that check existed, the slow IOPadIn
-pad-to-p2c cell_rise missed there (43.02 ps in the table against 45.87 ps from ngspice at 1063 ps
-and 54 fF, with 2.29 ps allowed); with it the slow table grows to 12 slews by 16 loads and signoff's
-arcs check passes on both corners. The full grids check no centres, since the kit's indices
-interpolate within 1.1% between points apart from the receiver's sign change, which its added
-slews cover. CI runs the kit-median and three-state logic rows of make qa on the corner libraries
+centre too and the reduced grid's cells are large. The pad-to-p2c arc keeps the kit's full grid,
+because the receiver's delay changes sign along the slew index. From three points a side its cell
+centres missed, and the refinement grew the table past the kit's own grid (12 slews by 16 loads at
+slow and 15 by 17 at sf), so that `make corners-sample` at a8353fa ran 2,606 arc points on the
+four CI corners. With the kit grid it runs 1,036, and the receiver's table ends at 10 to 12 slews by
+6 loads. The full grids check no
+centres, since the kit's indices interpolate within 1.1% between points apart from the receiver's
+sign change, which its added slews cover. CI runs the kit-median and three-state logic rows of make qa on the corner libraries
 as well (see Corners).
 
 ## Outputs
