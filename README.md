@@ -102,7 +102,7 @@ as well (see Corners).
 | build/qa/typ/summary.md, entries.json | the own QA of the CI sample: worst entry per check, and every compared entry |
 | build/qa/typ/kit_errors.csv | every written delay and slew entry against the kit's table at the same point |
 | build/report/qa_typ.md, qa_*_typ.png | a copy of the QA summary with the run that made it, and histograms of the kit and unseen-point errors |
-| reports/qa_typ.md | the committed copy of that summary for the release library |
+| reports/qa_typ.md | the committed copy of that summary for the whole typ library (`QA_LIB=build/lib/typ/aspen_bounce_typ.lib`) |
 | build/report/ssn.md, ssn_CELL_typ.png | the switching-noise study: figures per cell, package and N, the equation 1.3 fits and the second computations, with a plot per driver cell |
 | build/ssn/ssn_typ.json | every figure of the study, its fits and its checks |
 | reports/ssn_typ.md | the committed copy of the study's report |
