@@ -63,8 +63,9 @@ pads, and CI runs it before signoff. CI runs in two lanes that share the machine
 part after the one it needs: the CI sample, `make qa` and its signoff run in one, and the tests,
 the studies' samples and the corners with their QA and signoff run in the other. Every part
 leaves a core idle at times (the tests, OpenSTA and Yosys, the fits and plots), and the other
-lane takes it. Each line of a lane's output starts with the lane's name, and a lane stops at its
-first failure.
+lane takes it. The second lane runs at niceness 10, because the first is one chain whose parts
+wait on each other and it ran 360 s alone at the end of an earlier run. Each line of a lane's
+output starts with the lane's name, and a lane stops at its first failure.
 
 CI also builds the slow, fast, fast_1p65 and sf corners for IOPadIn and TriOut16mA only
 (config/ci_corners.txt). `make corners-sample` writes them into build/corners/CORNER with two
