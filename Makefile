@@ -37,6 +37,7 @@ PUSHOUT_VERILOG ?= sta/pushout_path.v
 QA_LIB ?= build/sample/typ/aspen_bounce_typ.lib
 WORKERS ?=
 DATE := $(shell date +%F)
+comma := ,
 
 VENV := .venv
 PY := $(VENV)/bin/python
@@ -94,11 +95,14 @@ qa: $(QA_LIB) config/qa.toml
 
 # The rows whose points follow each corner's own tables, or that need none; a corner without a kit table
 # prints its kit row as none
+# QA rows of one corner: rows, library folder, QA folder under build/qa and build/run/qa, report folder
+qa_rows = $(PY) -m aspen_bounce.qa --rows $(1) --lib $(2)/aspen_bounce_$(corner).lib --corner $(corner) --out build/qa/$(3) --runs build/run/qa/$(3) --report $(4) $(if $(WORKERS),--workers $(WORKERS))
+
 qa-corners: corners-sample
-	$(foreach corner,$(CI_CORNERS),$(PY) -m aspen_bounce.qa --rows kit,logic --lib build/corners/$(corner)/aspen_bounce_$(corner).lib --corner $(corner) --out build/qa/$(corner) --runs build/run/qa/$(corner) --report build/report/sample $(if $(WORKERS),--workers $(WORKERS)) &&) true
+	$(foreach corner,$(CI_CORNERS),$(call qa_rows,kit$(comma)logic,build/corners/$(corner),$(corner),build/report/sample) &&) true
 
 qa-full: $(foreach corner,$(CORNERS),build/lib/$(corner)/aspen_bounce_$(corner).lib) config/qa.toml
-	$(foreach corner,$(CORNERS),$(PY) -m aspen_bounce.qa --rows kit,logic,unseen,playback --lib build/lib/$(corner)/aspen_bounce_$(corner).lib --corner $(corner) --out build/qa/lib/$(corner) --runs build/run/qa/lib/$(corner) --report build/report $(if $(WORKERS),--workers $(WORKERS)) &&) true
+	$(foreach corner,$(CORNERS),$(call qa_rows,kit$(comma)logic$(comma)unseen$(comma)playback,build/lib/$(corner),lib/$(corner),build/report) &&) true
 
 ssn: $(SETUP)
 	$(PY) -m aspen_bounce.studies.ssn --out build/ssn --report build/report $(if $(WORKERS),--workers $(WORKERS))

@@ -10,7 +10,8 @@ from aspen_bounce.qa import KIT_MEDIAN, check_kit, run_checks
 from aspen_bounce.qa.kit import KitError, KitMedian, MedianEntry, check_kit_median, kit_errors
 from aspen_bounce.qa.library import Library, QAError
 from aspen_bounce.qa.plots import draw
-from aspen_bounce.qa.report import line, summary
+from aspen_bounce.qa.entries import Outcome
+from aspen_bounce.qa.report import histograms, line, summary
 from tolerance import close
 
 CASES = Path(__file__).parent / "cases" / "qa"
@@ -229,3 +230,20 @@ def test_histograms_of_the_kit_row_alone(tmp_path):
     paths = draw(tmp_path, tmp_path / "report", "slow", unseen=False)
     assert [path.name for path in paths] == ["qa_kit_errors_slow.png"]
     assert draw(tmp_path, tmp_path / "report", "sf", kit=False, unseen=False) == []
+
+
+def test_histograms_follow_the_rows_that_ran():
+    kit_row, skipped = Outcome(KIT_MEDIAN, []), Outcome(KIT_MEDIAN, skipped="no kit table")
+    unseen = Outcome("unseen points", problem="no [unseen_points] settings")
+    assert histograms([kit_row, unseen]) == ["kit_errors", "unseen_points"]
+    assert histograms([unseen, kit_row]) == ["kit_errors", "unseen_points"]
+    assert histograms([skipped, Outcome("three-state logic", [])]) == []
+
+
+def test_the_command_passes_a_corner_without_a_kit_table(tmp_path):
+    from aspen_bounce.qa.__main__ import main
+    arguments = ["--rows", "kit", "--lib", str(WRITTEN), "--corner", "sf", "--out", str(tmp_path / "qa"),
+                 "--cache", str(tmp_path / "cache"), "--runs", str(tmp_path / "run"), "--report", str(tmp_path / "report")]
+    assert main(arguments) == 0
+    assert [path.name for path in (tmp_path / "report").iterdir()] == ["qa_sf.md"]
+    assert main([*arguments[:3], str(tmp_path / "none.lib"), *arguments[4:]]) == 1

@@ -7,11 +7,10 @@ from pathlib import Path
 from ..config import read_corners
 from ..spice import Runner, stop_on_sigterm
 from . import ROWS, run_checks, selected_rows
-from .entries import KIT_MEDIAN
 from .points import read_points
 from .library import QAError
 from .plots import draw
-from .report import line, run_record, write_report
+from .report import histograms, line, run_record, write_report
 
 
 def main(argv=None):
@@ -60,8 +59,8 @@ def main(argv=None):
     # Histograms need both rows' entries; a row that could not run has already failed above
     drawn = True
     try:
-        kit_errors = any(outcome.name == KIT_MEDIAN and outcome.skipped is None for outcome in outcomes)
-        for path in draw(args.out, args.report, corner.name, kit=kit_errors, unseen="unseen_points" in rows):
+        wanted = histograms(outcomes)
+        for path in draw(args.out, args.report, corner.name, kit="kit_errors" in wanted, unseen="unseen_points" in wanted):
             print(f"qa: drew {path}")
         args.report.mkdir(parents=True, exist_ok=True)
         (args.report / f"qa_{corner.name}.md").write_text((args.out / "summary.md").read_text())

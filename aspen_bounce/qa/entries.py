@@ -14,8 +14,9 @@ LEVEL = "pad level"
 
 # The rows, in the order they run and print
 KIT_MEDIAN = "kit median"
+UNSEEN_POINTS = "unseen points"
 CHECKS = (KIT_MEDIAN, "pad capacitance", "bidirectional input", "disable arcs", "enable arcs", "three-state logic",
-          "unseen points", "unseen widths", "noise playback", "timed path", "readers")
+          UNSEEN_POINTS, "unseen widths", "noise playback", "timed path", "readers")
 
 
 @dataclass

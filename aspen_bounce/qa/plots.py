@@ -9,9 +9,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from .entries import UNSEEN_POINTS as UNSEEN  # noqa: E402
 from .library import QAError  # noqa: E402
 
-UNSEEN = "unseen points"
 PATH = "timed path"
 RECEIVER_RISE = ("p2c", "pad", "cell_rise")
 KIT_RANGE = 100.0

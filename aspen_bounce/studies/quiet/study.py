@@ -231,10 +231,6 @@ def _named(groups, name):
     return [group for group in groups if group.args and _text(group.args[0]).strip('"') == name]
 
 
-def kit_liberty(corner):
-    return header_path(corner)
-
-
 def receiver_curve(path, side, load, corner):
     """noise_immunity_SIDE of the receiver's pad-to-p2c arc at exactly load, in seconds and volts, from a
     Liberty file of ours: a whole library, or one cell group as liberty/ holds them, whose units are then
@@ -255,7 +251,7 @@ def receiver_curve(path, side, load, corner):
                  "capacitive_load_unit": (_numbers(load_unit[0], where)[0], _text(load_unit[1]))}
         cells = _named(group.get_groups("cell"), RECEIVER)
     elif group.group_name == "cell":
-        units = kit_header(str(kit_liberty(corner)))
+        units = kit_header(str(header_path(corner)))
         cells = _named([group], RECEIVER)
     else:
         raise QuietError(f"{where}: the top group is {group.group_name}, not a library or a cell")
@@ -323,7 +319,7 @@ def needed_level(receiver, width, corner):
 def smallest_load(corner):
     """The smallest load of the kit's index for the receiver's pad-to-p2c arc."""
     receiver = cell_definition(RECEIVER)
-    _, loads = kit_grid(kit_liberty(corner), RECEIVER, benches.receiving_arc(receiver))
+    _, loads = kit_grid(header_path(corner), RECEIVER, benches.receiving_arc(receiver))
     return min(loads)
 
 
