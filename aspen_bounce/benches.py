@@ -3,6 +3,7 @@
 from dataclasses import dataclass
 
 from . import measure
+from .cells import driver_sum
 from .spice import Deck, render, subcircuits
 
 START = 0.1e-9
@@ -91,8 +92,10 @@ TEMPLATES = {"combinational": "arc.sp.j2", "three_state_enable": "enable.sp.j2",
 NAMES = {"three_state_enable": ("in", "start", "lo", "mid", "hi", "end"),
          "three_state_disable": ("held", "start", "in", "upper", "lower", "end")}
 
-# The disable bench's pull passes 1 mA with the pad at its rail
-PULL_CURRENT = 1e-3
+def pull_current(cell):
+    if not cell.pull_current or cell.pull_current <= 0:
+        raise ValueError(f"{cell.name} has no disable pull current")
+    return cell.pull_current
 
 
 def point_names(arc, point):
@@ -109,9 +112,8 @@ def edges(cell, arc, corner):
             entry["hold"] = rail(corner, edge["hold"])
         if "pull" in edge:
             entry["pull"] = rail(corner, edge["pull"])
-            if edge["driver"] not in cell.drivers:
-                raise ValueError(f"{cell.name} names no {edge['driver']} pad driver")
-            entry["driver"] = cell.driver_current.format(cell.drivers[edge["driver"]])
+            entry["saves"] = cell.driver_vectors(edge["driver"])
+            entry["driver"] = driver_sum(entry["saves"])
         found.append(entry)
     return found
 
@@ -130,7 +132,9 @@ def arc_decks(cell, arc, corner, netlist_text, points, label):
     if arc.kind != "combinational":
         context.update(data=arc.data, edges=edges(cell, arc, corner), release=START,
                        in_from=0.0 if rising else in_swing, in_to=in_swing if rising else 0.0,
-                       in_edge="rise" if rising else "fall", pull_resistance=corner.vddio / PULL_CURRENT)
+                       in_edge="rise" if rising else "fall")
+    if arc.kind == "three_state_disable":
+        context["pull_resistance"] = corner.vddio / pull_current(cell)
     decks = []
     for first in range(0, len(points), POINTS_PER_DECK):
         group = [Point(position, point.slew, point.load, arc.settle)
@@ -154,7 +158,7 @@ def arc_results(cell, arc, corner, decks, points, results):
             elif arc.kind == "three_state_enable":
                 tables = measure.enable_point(values, position, out_swing, where=deck.name)
             else:
-                tables = measure.disable_point(values, position, out_swing, PULL_CURRENT, where=deck.name)
+                tables = measure.disable_point(values, position, out_swing, pull_current(cell), where=deck.name)
             found[(point.slew, point.load)] = tables
     return found
 

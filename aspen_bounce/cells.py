@@ -2,7 +2,7 @@
 
 import copy
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from functools import lru_cache
 from pathlib import Path
 
@@ -55,6 +55,14 @@ class Cell:
     arcs: tuple
     drivers: dict = field(default_factory=dict)
     driver_current: str = "@n.xdut.{}[ids]"
+    pull_current: float = None
+
+    def driver_vectors(self, side, current=None):
+        """The ngspice vectors of every device of the pad driver on one side (nmos or pmos). A 4 mA clamp
+        holds two devices in parallel, each with half of the driver's current, so both are named."""
+        if not self.drivers.get(side):
+            raise ValueError(f"{self.name} names no {side} pad driver")
+        return [(current or self.driver_current).format(path) for path in self.drivers[side]]
 
     def pin(self, name):
         return next(pin for pin in self.pins if pin.name == name)
@@ -73,6 +81,19 @@ RECEIVING = (("c2p_en", "vss"), ("c2p", "vss"))
 # The disable arc ends when the driver's current has fallen, long before the pull moves the pad
 DISABLE_SETTLE = 3e-9
 
+# The disable bench's pull passes this current with the pad at its rail: 1 mA against the 16 and 30 mA
+# drivers, and against the 4 mA ones the same sixteenth of the rated drive as on the 16 mA driver. At
+# 1 mA the 4 mA driver held the pad 0.339 V off its 3.0 V rail at slow, past the bench's 10% of the
+# swing, with 0.887 mA in its channel; at typ 0.209 V.
+PULL_CURRENT = 1e-3
+WEAK_PULL_CURRENT = 0.65e-3
+
+
+def driver_sum(vectors):
+    """The driver's current as the sum of its devices' magnitudes: a device whose drain is the rail and
+    whose source is the pad reads the same current negative."""
+    return " + ".join(f"abs({vector})" for vector in vectors)
+
 
 def three_state_arcs(settle, step):
     return (
@@ -83,43 +104,63 @@ def three_state_arcs(settle, step):
     )
 
 
+OUTPUT_PORTS = ("c2p", "iovdd", "iovss", "pad", "vdd", "vss")
+TRI_PORTS = ("c2p", "c2p_en", "iovdd", "iovss", "pad", "vdd", "vss")
+INOUT_PORTS = ("c2p", "c2p_en", "iovdd", "iovss", "p2c", "pad", "vdd", "vss")
+PAD_TO_P2C = Arc("pad", "p2c", "positive_unate", settle=4e-9, step=5e-12, added_slews=RECEIVER_SLEWS)
+
+
+def output_cell(name, settle):
+    return Cell(name, ports=OUTPUT_PORTS, pins=(Pin("c2p", "input", "core"), Pin("pad", "output", "pad")),
+                arcs=(Arc("c2p", "pad", "positive_unate", settle=settle, step=20e-12),))
+
+
+def tri_cell(name, settle, nmos, pmos, pull=PULL_CURRENT):
+    """nmos and pmos: the paths of the driver's devices below the cell, one per device in parallel."""
+    return Cell(name, ports=TRI_PORTS,
+                pins=(Pin("c2p", "input", "core"), Pin("c2p_en", "input", "core"),
+                      Pin("pad", "output", "pad", three_state="c2p_en'")),
+                arcs=three_state_arcs(settle=settle, step=20e-12), drivers={"nmos": nmos, "pmos": pmos},
+                pull_current=pull)
+
+
+def inout_cell(name, settle, nmos, pmos, pull=PULL_CURRENT):
+    return Cell(name, ports=INOUT_PORTS,
+                pins=(Pin("c2p", "input", "core"), Pin("c2p_en", "input", "core"),
+                      Pin("pad", "inout", "pad", three_state="c2p_en'"), Pin("p2c", "output", "core")),
+                arcs=three_state_arcs(settle=settle, step=20e-12) + (replace(PAD_TO_P2C, ties=RECEIVING),),
+                drivers={"nmos": nmos, "pmos": pmos}, pull_current=pull)
+
+
+# The drivers are the output clamps of each pad in netlist/sg13g2_io.sp: Clamp_N15N15D, _N8N8D and _N2N2D
+# for the 30, 16 and 4 mA NMOS, the P clamps likewise. The 4 mA clamps hold two devices each, XMN0 and
+# XMN1 (XMP0 and XMP1), drain and source swapped, in parallel between the pad and the rail.
 CELLS = {
     "sg13g2_IOPadIn": Cell(
         "sg13g2_IOPadIn",
         ports=("iovdd", "iovss", "p2c", "pad", "vdd", "vss"),
         pins=(Pin("pad", "input", "pad"), Pin("p2c", "output", "core")),
-        arcs=(Arc("pad", "p2c", "positive_unate", settle=4e-9, step=5e-12, added_slews=RECEIVER_SLEWS),),
+        arcs=(PAD_TO_P2C,),
     ),
-    "sg13g2_IOPadOut4mA": Cell(
-        "sg13g2_IOPadOut4mA",
-        ports=("c2p", "iovdd", "iovss", "pad", "vdd", "vss"),
-        pins=(Pin("c2p", "input", "core"), Pin("pad", "output", "pad")),
-        arcs=(Arc("c2p", "pad", "positive_unate", settle=30e-9, step=20e-12),),
-    ),
-    "sg13g2_IOPadOut30mA": Cell(
-        "sg13g2_IOPadOut30mA",
-        ports=("c2p", "iovdd", "iovss", "pad", "vdd", "vss"),
-        pins=(Pin("c2p", "input", "core"), Pin("pad", "output", "pad")),
-        arcs=(Arc("c2p", "pad", "positive_unate", settle=15e-9, step=20e-12),),
-    ),
-    "sg13g2_IOPadTriOut16mA": Cell(
-        "sg13g2_IOPadTriOut16mA",
-        ports=("c2p", "c2p_en", "iovdd", "iovss", "pad", "vdd", "vss"),
-        pins=(Pin("c2p", "input", "core"), Pin("c2p_en", "input", "core"),
-              Pin("pad", "output", "pad", three_state="c2p_en'")),
-        arcs=three_state_arcs(settle=15e-9, step=20e-12),
-        drivers={"nmos": "xi9.xmn0.nsg13_hv_nmos", "pmos": "xi8.xmp0.nsg13_hv_pmos"},
-    ),
-    "sg13g2_IOPadInOut30mA": Cell(
-        "sg13g2_IOPadInOut30mA",
-        ports=("c2p", "c2p_en", "iovdd", "iovss", "p2c", "pad", "vdd", "vss"),
-        pins=(Pin("c2p", "input", "core"), Pin("c2p_en", "input", "core"),
-              Pin("pad", "inout", "pad", three_state="c2p_en'"), Pin("p2c", "output", "core")),
-        arcs=three_state_arcs(settle=15e-9, step=20e-12) + (
-            Arc("pad", "p2c", "positive_unate", settle=4e-9, step=5e-12, added_slews=RECEIVER_SLEWS,
-                ties=RECEIVING),),
-        drivers={"nmos": "xi6.xmn0.nsg13_hv_nmos", "pmos": "xi7.xmp1.nsg13_hv_pmos"},
-    ),
+    "sg13g2_IOPadOut4mA": output_cell("sg13g2_IOPadOut4mA", settle=30e-9),
+    "sg13g2_IOPadOut16mA": output_cell("sg13g2_IOPadOut16mA", settle=15e-9),
+    "sg13g2_IOPadOut30mA": output_cell("sg13g2_IOPadOut30mA", settle=15e-9),
+    "sg13g2_IOPadTriOut4mA": tri_cell(
+        "sg13g2_IOPadTriOut4mA", settle=30e-9,
+        nmos=("xi8.xmn0.nsg13_hv_nmos", "xi8.xmn1.nsg13_hv_nmos"),
+        pmos=("xi9.xmp0.nsg13_hv_pmos", "xi9.xmp1.nsg13_hv_pmos"), pull=WEAK_PULL_CURRENT),
+    "sg13g2_IOPadTriOut16mA": tri_cell(
+        "sg13g2_IOPadTriOut16mA", settle=15e-9, nmos=("xi9.xmn0.nsg13_hv_nmos",), pmos=("xi8.xmp0.nsg13_hv_pmos",)),
+    "sg13g2_IOPadTriOut30mA": tri_cell(
+        "sg13g2_IOPadTriOut30mA", settle=15e-9, nmos=("xi8.xmn0.nsg13_hv_nmos",), pmos=("xi9.xmp1.nsg13_hv_pmos",)),
+    "sg13g2_IOPadInOut4mA": inout_cell(
+        "sg13g2_IOPadInOut4mA", settle=30e-9,
+        nmos=("xi7.xmn0.nsg13_hv_nmos", "xi7.xmn1.nsg13_hv_nmos"),
+        pmos=("xi6.xmp0.nsg13_hv_pmos", "xi6.xmp1.nsg13_hv_pmos"), pull=WEAK_PULL_CURRENT),
+    "sg13g2_IOPadInOut16mA": inout_cell(
+        "sg13g2_IOPadInOut16mA", settle=15e-9, nmos=("xi6.xmn0.nsg13_hv_nmos",), pmos=("xi7.xmp0.nsg13_hv_pmos",)),
+    "sg13g2_IOPadInOut30mA": inout_cell(
+        "sg13g2_IOPadInOut30mA", settle=15e-9, nmos=("xi6.xmn0.nsg13_hv_nmos",), pmos=("xi7.xmp1.nsg13_hv_pmos",)),
 }
 
 

@@ -260,7 +260,8 @@ def characterise(names, corner, runner, netlist_text, out_dir, log=print, grid="
                                      "seems to hold layout parasitics")
         if any(pin.three_state for pin in cell.pins):
             record["comment"].append("pad capacitance is measured with c2p_en low (driver off); the disable "
-                                     "arcs run to the driver's current at 10% of its held 1 mA")
+                                     f"arcs run to the driver's current at 10% of its held "
+                                     f"{cell.pull_current * 1e3:g} mA")
         (out / f"{cell.name}.json").write_text(json.dumps(record, indent=1) + "\n")
         checks = Path(out_dir) / "checks"
         checks.mkdir(parents=True, exist_ok=True)

@@ -134,10 +134,14 @@ Findings
      - TriOut16mA at 0.02 ns: the 1 kOhm pull adds 0.13 to 1.08 ns across the load index.
      - medium
      - Delay to the driver's pad current falling to 10% of its held value.
-     - ``tests/test_cells.py::test_disable_delay_is_flat_across_the_load_index`` (both cells,
-       0.02 ns, 1 and 10 pF, within 2%), ``tests/test_benches.py`` (the disable bench on a
-       driver current that decays with a known time constant) and the disable arcs row of
-       ``make qa``.
+     - ``tests/test_cells.py::test_disable_delay_is_flat_across_the_load_index`` (every
+       three-state cell at typ, and TriOut4mA, TriOut16mA and InOut30mA at fast, 0.02 ns, 1 and
+       10 pF, within 2%), ``tests/test_benches.py`` (the disable bench on a driver current that
+       decays with a known time constant) and the disable arcs row of ``make qa``. At fast the
+       16 and 30 mA drivers miss (TriOut16mA 1 to Z 3.7%, InOut30mA 2.7% and 3.4%): their 1 mA
+       pull leaves the pad only 0.7% to 1.3% of vddio off its rail, and the gate's edge coupled
+       onto a 1 pF pad cuts the channel current early. The test lists both as misses, and
+       ``plan:disable:load_at_fast`` in signoff/pending carries them.
    * - 11
      - The cache key missed model cards, OSDI files and .spiceinit
      - A kit update of a model file left every key unchanged.
@@ -160,7 +164,8 @@ planted as [[fault]] entries and caught by signoff's arcs and logic checks, and 
 by the noise playback row of make qa. Where both tables are defined, the high table lies 2.29 V
 above the low one at 20 ns and further at narrower widths (3.01 V against 0.72 V at 20 ns, make
 sample at typ). The enable and disable senses match the kit's
-(``tests/test_cells.py`` holds them in a table for both three-state cells). Between grid points the kit's other tables interpolate within 1.1%; our own
+(``tests/test_cells.py`` holds every cell's pins, arcs and senses against a fixture copied
+from the kit's typ Liberty by tests/fixtures/kit_pins.py). Between grid points the kit's other tables interpolate within 1.1%; our own
 midpoint checks give the figure for our tables in build/lib/typ/checks. The review found that an
 RC-only SPEF moves the timed path by 17 ps against the full package RLC. The timed path row of
 make qa keeps the RLC in its ngspice run, gives OpenSTA the RC-only SPEF, and reports the deck

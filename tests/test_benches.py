@@ -183,8 +183,8 @@ def test_enable_bench_on_an_ideal_driver(runner):
 def test_disable_bench_on_a_driver_current_that_decays(runner):
     # The driver's current follows its gate: tau ln 10 to 10% and tau ln 9 from 90% to 10%,
     # tau = 1 ns for the NMOS side (0 to Z, the rise tables) and 0.5 ns for the PMOS side
-    cell = three_state_cell("fake_driver_current", 4e-9, drivers={"nmos": "bn", "pmos": "bp"},
-                            driver_current="@b.xdut.{}[i]")
+    cell = three_state_cell("fake_driver_current", 4e-9, drivers={"nmos": ("bn",), "pmos": ("bp",)},
+                            driver_current="@b.xdut.{}[i]", pull_current=1e-3)
     arc = cell.arcs[1]
     point = benches.Point(0, 0.02e-9, 1e-12, arc.settle)
     decks = benches.arc_decks(cell, arc, TYP, FAKE_DRIVER_CURRENT, [point], "test/disable")
@@ -258,6 +258,38 @@ def test_disable_point_rejects_bad_points(changes, message):
 def test_disable_point_just_inside_the_limits():
     measure.disable_point(edge_printed("disable", p0_rise_held=0.51e-3, p0_fall_held=1.49e-3, p0_rise_start=0.32,
                                        p0_fall_start=2.98, p0_rise_end=0.05e-3, p0_fall_end=0.148e-3), 0, 3.3, 1e-3)
+
+
+# The 4 mA drivers' pull: their held current is refused once it is off by just over half of it, in either
+# direction, and taken just inside; with it the pad sits 8.7% of vddio off its rail at slow (probe at 0.65 mA)
+@pytest.mark.parametrize("share, taken", [(0.499, False), (0.501, True), (1.499, True), (1.501, False)])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_disable_point_for_a_4ma_driver(share, taken, edge):
+    from aspen_bounce.cells import CELLS, WEAK_PULL_CURRENT
+
+    for name in ("sg13g2_IOPadTriOut4mA", "sg13g2_IOPadInOut4mA"):
+        pull = benches.pull_current(CELLS[name])
+        assert pull == WEAK_PULL_CURRENT == 0.65e-3
+        values = edge_printed("disable", p0_rise_held=0.98 * pull, p0_fall_held=0.97 * pull,
+                              p0_rise_end=0.01 * pull, p0_fall_end=0.01 * pull)
+        values[f"p0_{edge}_held"] = share * pull
+        if taken:
+            measure.disable_point(values, 0, 3.3, pull)
+        else:
+            with pytest.raises(measure.MeasureError, match="holds"):
+                measure.disable_point(values, 0, 3.3, pull)
+
+
+def test_pull_current_must_be_set_and_positive():
+    from aspen_bounce.cells import CELLS
+
+    with pytest.raises(ValueError, match="no disable pull current"):
+        benches.pull_current(three_state_cell("no_pull", 4e-9))
+    with pytest.raises(ValueError, match="no disable pull current"):
+        benches.pull_current(three_state_cell("negative_pull", 4e-9, pull_current=-1e-3))
+    assert {name: benches.pull_current(cell) for name, cell in CELLS.items() if cell.drivers} == {
+        "sg13g2_IOPadTriOut4mA": 0.65e-3, "sg13g2_IOPadInOut4mA": 0.65e-3, "sg13g2_IOPadTriOut16mA": 1e-3,
+        "sg13g2_IOPadTriOut30mA": 1e-3, "sg13g2_IOPadInOut16mA": 1e-3, "sg13g2_IOPadInOut30mA": 1e-3}
 
 
 @pytest.mark.parametrize("kind", ["enable", "disable"])

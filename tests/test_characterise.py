@@ -143,7 +143,8 @@ def three_state(name):
                       Pin("pad", "inout", "pad", three_state="c2p_en'")),
                 arcs=(Arc("c2p", "pad", "positive_unate", settle=1e-9, step=1e-12),
                       Arc("c2p_en", "pad", "positive_unate", settle=1e-9, step=1e-12, kind="three_state_enable"),
-                      Arc("c2p_en", "pad", "negative_unate", settle=1e-9, step=1e-12, kind="three_state_disable")))
+                      Arc("c2p_en", "pad", "negative_unate", settle=1e-9, step=1e-12, kind="three_state_disable")),
+                pull_current=1e-3)
 
 
 def test_three_state_pad_record(monkeypatch, tmp_path):

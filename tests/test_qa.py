@@ -12,8 +12,8 @@ from aspen_bounce.qa.__main__ import main
 from aspen_bounce.qa.entries import Entry, Outcome, arc_entries
 from aspen_bounce.qa.library import Library, QAError, Table
 from aspen_bounce.qa.pins import (
-    DISABLE_EDGES, ENABLE_EDGES, PULLS, VECTORS, _point_label, _run_name, capacitance_cells,
-    capacitance_deck, capacitance_entry, check_bidirectional, check_disable, check_logic, disable_cells,
+    DISABLE_EDGES, ENABLE_EDGES, PULLS, VECTORS, _point_label, _run_name, bidirectional_cells, capacitance_cells,
+    capacitance_deck, capacitance_entry, check_bidirectional, check_disable, check_logic, disable_cells, enable_cells,
     disable_deck, disable_point, enable_deck, enable_point, evaluate, logic_deck, logic_entries,
     receiver_deck, receiver_point, small_signal_capacitance)
 from aspen_bounce.qa.points import read_points
@@ -119,10 +119,20 @@ def test_point_on_the_table_edge_after_unit_scaling():
         table.at(3.6 * NS, 0.1 * PF)
 
 
+def test_enable_row_takes_inout_pads_only(tmp_path):
+    library = edited(tmp_path, "direction : inout;", "direction : output;")
+    assert enable_cells(library, []) == []
+    assert disable_cells(library, []) == [TRI, INOUT]
+
+
 def test_cells_found_by_three_state_or_inout():
     library = Library(PADS)
     assert capacitance_cells(library, []) == [TRI, INOUT]
     assert disable_cells(library, [INOUT]) == [INOUT, TRI]
+    # IOPadIn drives p2c from an input pad, and the enable row leaves the output pads to signoff
+    assert enable_cells(library, []) == [INOUT]
+    assert bidirectional_cells(library, []) == [INOUT]
+    assert bidirectional_cells(library, [INOUT]) == [INOUT]
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -332,9 +342,9 @@ def test_disable_decks_follow_the_liberty_edges():
     cell = CELLS[TRI]
     rise = disable_deck(cell, TYP, NETLIST, 0.1 * NS, 1 * PF, "rise", "test/rise").text
     fall = disable_deck(cell, TYP, NETLIST, 0.1 * NS, 1 * PF, "fall", "test/fall").text
-    assert f"@n.xdut.{cell.drivers['nmos']}[ids]" in rise and "Vc2p c2p 0 0\n" in rise
+    assert f"@n.xdut.{cell.drivers['nmos'][0]}[ids]" in rise and "Vc2p c2p 0 0\n" in rise
     assert "Vpull pull 0 3.3\n" in rise
-    assert f"@n.xdut.{cell.drivers['pmos']}[ids]" in fall and "Vc2p c2p 0 1.2\n" in fall
+    assert f"@n.xdut.{cell.drivers['pmos'][0]}[ids]" in fall and "Vc2p c2p 0 1.2\n" in fall
     assert "Vpull pull 0 0\n" in fall
     assert "Rpull pad pull 3300" in rise
 
@@ -378,7 +388,8 @@ def test_disable_deck_on_behavioural_drivers(runner):
     # The low-side current follows c2p_en and the high-side one its square, both 1 mA when
     # enabled, so the pull holds the pad at its rail. With R the enable's ramp: rise delay
     # 0.4 R and transition 0.8 R; fall delay (0.5 - sqrt(0.1)) R, transition (sqrt(0.9) - sqrt(0.1)) R.
-    cell = Cell("behavioural", ports=PAD_PORTS, pins=(), arcs=(), drivers={"nmos": "blow", "pmos": "bhigh"})
+    cell = Cell("behavioural", ports=PAD_PORTS, pins=(), arcs=(), drivers={"nmos": ("blow",), "pmos": ("bhigh",)},
+                pull_current=1e-3)
     netlist = (".subckt behavioural c2p c2p_en iovdd iovss p2c pad vdd vss\n"
                "Blow pad iovss I = 1m * v(c2p_en) / 1.2 * (1 - v(c2p) / 1.2)\n"
                "Bhigh iovdd pad I = 1m * (v(c2p_en) / 1.2) * (v(c2p_en) / 1.2) * v(c2p) / 1.2\n"
@@ -432,6 +443,15 @@ def test_enable_needs_a_held_start_and_a_settled_pad():
         enable_point(values | {"transition": -0.5 * NS}, TYP, "rise", "test")
     with pytest.raises(measure.MeasureError, match="no value delay"):
         enable_point({"pad_start": 0.03, "pad_end": 3.28, "transition": 0.5 * NS}, TYP, "rise", "test")
+
+
+def test_enable_deck_waits_longer_at_heavy_loads():
+    cell = CELLS[INOUT]
+    light = enable_deck(cell, TYP, NETLIST, 0.1 * NS, 1 * PF, "rise", "test/light").text
+    heavy = enable_deck(cell, TYP, NETLIST, 0.1 * NS, 9.1 * PF, "rise", "test/heavy").text
+    # 10 ns at 1 pF, and 4 ns plus 2.5 ns a pF at 9.1 pF, after the ramp's end at 0.225 ns
+    assert "find v(pad) at=1.0225e-08" in light
+    assert "find v(pad) at=2.6975e-08" in heavy
 
 
 def test_enable_decks_follow_the_liberty_edges():

@@ -338,7 +338,7 @@ PACKAGES = read_packages(ROOT / "config/packages.toml")
 
 def test_committed_settings():
     full, sample = quiet_bench.read_settings(ROOT / "config/quiet.toml", PACKAGES, CELLS)
-    assert len(full.curves) == 10 and full.immune_widths == 8
+    assert len(full.curves) == 20 and full.immune_widths == 8
     assert {cell for cell, _, _ in full.curves} == quiet_bench.output_capable(CELLS)
     assert sample.curves == ((OUT30, "PGA2", "low"),) and len(sample.widths) == 3
 

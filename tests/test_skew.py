@@ -17,7 +17,8 @@ ROOT = Path(__file__).parents[1]
 NS = 1e-9
 TYP = Corner("typ", "tt", 1.2, 3.3, 25.0, "sg13g2_io_typ_1p2V_3p3V_25C")
 OUT30 = "sg13g2_IOPadOut30mA"
-CELLS = [OUT30, "sg13g2_IOPadOut4mA", "sg13g2_IOPadTriOut16mA", "sg13g2_IOPadInOut30mA"]
+CELLS = [OUT30, "sg13g2_IOPadOut4mA", "sg13g2_IOPadOut16mA", "sg13g2_IOPadTriOut4mA", "sg13g2_IOPadTriOut16mA",
+         "sg13g2_IOPadTriOut30mA", "sg13g2_IOPadInOut30mA"]
 PGA2 = Package("PGA2", 2e-9, 2e-12, 2e-3)
 PGA2_QUASI = 0.3974e-9
 STUB = ".subckt sg13g2_IOPadOut30mA c2p iovdd iovss pad vdd vss mult=1\n.ends sg13g2_IOPadOut30mA\n"

@@ -384,8 +384,10 @@ def test_deck_drives_c2p_from_the_die_rails():
 
 def test_settings_of_the_repository_and_bad_ones(tmp_path):
     packages = read_packages(ROOT / "config" / "packages.toml")
-    cells = ["sg13g2_IOPadOut4mA", "sg13g2_IOPadOut30mA", "sg13g2_IOPadTriOut16mA", "sg13g2_IOPadInOut30mA"]
+    cells = ["sg13g2_IOPadOut4mA", "sg13g2_IOPadOut16mA", "sg13g2_IOPadOut30mA", "sg13g2_IOPadTriOut4mA",
+             "sg13g2_IOPadTriOut16mA", "sg13g2_IOPadTriOut30mA", "sg13g2_IOPadInOut30mA"]
     settings, full, sample = ssn.read_settings(ROOT / "config" / "ssn.toml", packages, cells)
+    assert full.cells == tuple(cells)
     assert full.counts == (1, 2, 4, 8, 16, 32) and sample.counts == (1, 2, 4)
     assert settings.board_load == close(10e-12)
     text = (ROOT / "config" / "ssn.toml").read_text()

@@ -34,11 +34,11 @@ alter vdata dc = {{ edge.data }}
 alter vpull dc = {{ edge.pull }}
 alter @vin[pulse] = [ {{ in_from }} {{ in_to }} {{ point.start }} {{ point.ramp }} {{ point.ramp }} 1 2 ]
 alter cload = {{ point.load }}
-save v({{ related }}) v({{ pin }}) {{ edge.driver }}
+save v({{ related }}) v({{ pin }}) {{ edge.saves|join(' ') }}
 tran {{ step }} {{ point.edge_stop }}
 
 * The driver's channel current, so that the pull's RC and the pad's own capacitance stay out
-let driver = abs({{ edge.driver }})
+let driver = {{ edge.driver }}
 meas tran p{{ point.index }}_{{ edge.name }}_held find driver at={{ point.start }}
 meas tran p{{ point.index }}_{{ edge.name }}_start find v({{ pin }}) at={{ point.start }}
 let upper = 0.9 * p{{ point.index }}_{{ edge.name }}_held

@@ -13,7 +13,7 @@ Vvss vss 0 0
 Viovdd iovdd 0 {{ corner.vddio }}
 Viovss iovss 0 0
 
-* pad driven against a 1 mA pull, then released
+* pad driven against the pull, then released
 Vc2p c2p 0 {{ data }}
 Vc2p_en c2p_en 0 PWL(0 {{ corner.vdd }} {{ start }} {{ corner.vdd }} {{ end }} 0)
 Vpull pull 0 {{ pull }}
@@ -23,9 +23,9 @@ Cload pad 0 {{ load }}
 
 .control
 set num_threads=1
-save v(pad) v(c2p_en) {{ current }}
+save v(pad) v(c2p_en) {{ saves|join(' ') }}
 tran {{ step }} {{ stop }}
-let driver = abs({{ current }})
+let driver = {{ current }}
 meas tran held find driver at={{ held_at }}
 meas tran pad_held find v(pad) at={{ held_at }}
 let ninety = 0.9 * held

@@ -9,15 +9,11 @@ from ..spice import Deck, render, subcircuits
 from .entries import Entry, arc_entries
 from .library import NS, PF, QAError, _name, _text
 from .pins import (DISABLE_EDGES, ENABLE_EDGES, SLEW_SPAN, STEP, TAIL, _point_label, disable_deck, disable_point,
+                   driver_settle,
                    enable_deck, enable_point, receiver_deck, receiver_point)
 from .rows import _rounded
 
 DRIVER_START = 0.1e-9
-
-# The pad must be back on its rail before the next edge. We size the wait for Out4mA, the weakest
-# driver: at typ and 9.1 pF its pad came within 2% of the rail 13.6 ns after the c2p ramp ended.
-DRIVER_SETTLE = 4e-9
-DRIVER_SETTLE_PER_FARAD = 2.5e3
 
 DRIVER_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
                 "level_start", "level_high", "level_end")
@@ -34,7 +30,7 @@ DELAYS = ("cell_rise", "cell_fall")
 
 def driver_deck(cell, corner, netlist_text, slew, load, label):
     ramp = slew / SLEW_SPAN
-    settle = DRIVER_SETTLE + DRIVER_SETTLE_PER_FARAD * load
+    settle = driver_settle(load)
     fall_start = DRIVER_START + ramp + settle
     end = fall_start + ramp + settle
     times = {name: _rounded(time) for name, time in (

@@ -1,8 +1,8 @@
 """The pad rows: driver-off pad capacitance, bidirectional input, disable and enable arcs, and
 three-state logic. Each has its decks, what it reads from their runs, and its check."""
 
-from .. import measure
-from ..cells import TABLES, cell as cell_definition
+from .. import benches, measure
+from ..cells import TABLES, cell as cell_definition, driver_sum
 from ..spice import Deck, render, subcircuits
 from .entries import CAPACITANCE_PERCENT, LEVEL, LOGIC_PERCENT, Entry, arc_entries
 from .library import NS, PF, QAError
@@ -24,11 +24,9 @@ TAIL = 0.1e-9
 DISABLE_START = 1e-9
 DISABLE_HELD_LEAD = 10e-12
 DISABLE_TAIL = 4e-9
-PULL_CURRENT = 1e-3
 HELD_NEAR_RAIL = 0.1
 
 ENABLE_START = 0.1e-9
-ENABLE_SETTLE = 10e-9
 RELEASE = 1e-12
 
 # Our own pull, for operating points: weak beside a driven pad's 30 to 70 Ohm, strong beside a released
@@ -108,9 +106,9 @@ DISABLE_NAMES = ("held", "pad_held", "delay", "transition")
 
 def disable_deck(cell, corner, netlist_text, slew, load, edge, label, device="n", parameter="ids"):
     setting = DISABLE_EDGES[edge]
-    path = cell.drivers.get(setting["driver"])
-    if not path:
+    if not cell.drivers.get(setting["driver"]):
         raise QAError(f"{cell.name} names no {setting['driver']} driver device")
+    vectors = cell.driver_vectors(setting["driver"], f"@{device}.xdut.{{}}[{parameter}]")
     low = setting["data"] == "low"
     ramp = slew / SLEW_SPAN
     times = {name: _rounded(time) for name, time in (
@@ -119,7 +117,7 @@ def disable_deck(cell, corner, netlist_text, slew, load, edge, label, device="n"
     text = render("qa_disable.sp.j2", cell=cell.name, corner=corner, edge=edge, slew=slew, load=_rounded(load),
                   subcircuits=subcircuits(netlist_text, [cell.name]), ports=cell.ports,
                   data=0 if low else corner.vdd, pull=corner.vddio if low else 0,
-                  resistance=_rounded(corner.vddio / PULL_CURRENT), current=f"@{device}.xdut.{path}[{parameter}]",
+                  resistance=_rounded(corner.vddio / benches.pull_current(cell)), saves=vectors, current=driver_sum(vectors),
                   step=STEP, names=DISABLE_NAMES, **times)
     return Deck(label, text, list(DISABLE_NAMES))
 
@@ -143,13 +141,27 @@ def disable_point(values, corner, edge, where):
 ENABLE_NAMES = ("pad_start", "pad_end", "delay", "transition")
 
 
+# The pad must be on its rail at the end of a driven edge. We size the wait for the 4 mA drivers: at
+# typ and 9.1 pF Out4mA's pad came within 2% of the rail 13.6 ns after the c2p ramp ended, and
+# TriOut4mA's enabled pad stood at 3.102 V 10 ns after the c2p_en ramp, so an enabled pad waits at
+# least ENABLE_SETTLE and longer at heavy loads.
+DRIVER_SETTLE = 4e-9
+DRIVER_SETTLE_PER_FARAD = 2.5e3
+ENABLE_SETTLE = 10e-9
+
+
+def driver_settle(load):
+    return DRIVER_SETTLE + DRIVER_SETTLE_PER_FARAD * load
+
+
 def enable_deck(cell, corner, netlist_text, slew, load, edge, label):
     rising = ENABLE_EDGES[edge]["data"] == "high"
     ramp = slew / SLEW_SPAN
     end = ENABLE_START + ramp
+    settle = max(ENABLE_SETTLE, driver_settle(load))
     times = {name: _rounded(time) for name, time in (
         ("start", ENABLE_START), ("end", end), ("opened", ENABLE_START + RELEASE),
-        ("settled", end + ENABLE_SETTLE), ("stop", end + ENABLE_SETTLE + TAIL))}
+        ("settled", end + settle), ("stop", end + settle + TAIL))}
     thresholds = (0.1 * corner.vddio, 0.9 * corner.vddio)
     first, second = thresholds if rising else thresholds[::-1]
     text = render("qa_enable.sp.j2", cell=cell.name, corner=corner, edge=edge, slew=slew, load=_rounded(load),
@@ -236,9 +248,18 @@ def check_capacitance(library, setting, corner, netlist_text, runner):
             for name, value, deck, values in zip(cells, written, decks, results)]
 
 
+def bidirectional_cells(library, configured):
+    """Configured cells first, then every other cell whose pad is inout and drives p2c."""
+    def receives(name):
+        return library.has_pin(name, "p2c") and library.three_state_or_inout(name, "pad") and \
+            _has_timing(library, name, "p2c", "pad", "combinational")
+
+    return _selected(library, configured, receives)
+
+
 def check_bidirectional(library, setting, corner, netlist_text, runner):
     entries = []
-    for name in setting["cells"]:
+    for name in bidirectional_cells(library, setting["cells"]):
         cell = cell_definition(name)
         tables = {table: library.table(name, "p2c", "pad", "combinational", table) for table in TABLES}
         for slew, load in setting["points"]:
@@ -254,15 +275,23 @@ def check_bidirectional(library, setting, corner, netlist_text, runner):
     return entries
 
 
-def disable_cells(library, configured):
-    def has_disable(name):
-        try:
-            library.timing(name, "pad", "c2p_en", "three_state_disable")
-        except QAError:
-            return False
-        return True
+def _has_timing(library, name, pin, related, kind):
+    try:
+        library.timing(name, pin, related, kind)
+    except QAError:
+        return False
+    return True
 
-    return _selected(library, configured, has_disable)
+
+def disable_cells(library, configured):
+    return _selected(library, configured, lambda name: _has_timing(library, name, "pad", "c2p_en",
+                                                                   "three_state_disable"))
+
+
+def enable_cells(library, configured):
+    """The inout pads: signoff's arcs check drives the enable arcs of the output-only three-state pads."""
+    return _selected(library, configured, lambda name: library.text(name, "pad", "direction") == "inout"
+                     and _has_timing(library, name, "pad", "c2p_en", "three_state_enable"))
 
 
 def _check_three_state(library, kind, cells, points, corner, netlist_text, runner):
@@ -294,8 +323,8 @@ def check_disable(library, setting, corner, netlist_text, runner):
 
 
 def check_enable(library, setting, corner, netlist_text, runner):
-    return _check_three_state(library, "three_state_enable", setting["cells"], setting["points"],
-                              corner, netlist_text, runner)
+    return _check_three_state(library, "three_state_enable", enable_cells(library, setting["cells"]),
+                              setting["points"], corner, netlist_text, runner)
 
 
 def logic_cells(library, configured):

@@ -8,13 +8,29 @@ the kit's shipped sg13g2_io Liberty of the same corner. Every number in the tabl
 own ngspice runs. The design is described in the project's architecture document, and
 doc/design_review.rst tracks each finding of its design review.
 
-This release covers sg13g2_IOPadIn, sg13g2_IOPadOut4mA, sg13g2_IOPadOut30mA,
-sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA at eight corners: the typical corner (mos_tt,
+This release covers the kit's ten signal pads at eight corners: the typical corner (mos_tt,
 vdd 1.2 V, vddio 3.3 V, 25 C), the kit's slow and fast corners, its 1.5 V core set and the skewed
-mos_sf and mos_fs (see Corners), with every arc kind these cells have: c2p to pad, pad to p2c, and
-the three-state enable and disable arcs, and noise_immunity_low and _high tables on the receiving
-pads. A switching-noise study reports the ground bounce and the delay pushout of N outputs per
-package. What is not built yet, or is left out of a library, is listed in signoff/pending.
+mos_sf and mos_fs (see Corners). Each cell has every arc kind of its kind, pin capacitance,
+pg_pin groups and, on the receiving pads, noise_immunity_low and _high tables. A switching-noise
+study reports the ground bounce and the delay pushout of N outputs per package. What is not built
+yet, or is left out of a library, is listed in signoff/pending.
+
+| cell | drive | arcs | pad capacitance | noise tables | disable pull |
+|---|---|---|---|---|---|
+| sg13g2_IOPadIn | | pad to p2c | input pad | on p2c | |
+| sg13g2_IOPadOut4mA | 4 mA | c2p to pad | | | |
+| sg13g2_IOPadOut16mA | 16 mA | c2p to pad | | | |
+| sg13g2_IOPadOut30mA | 30 mA | c2p to pad | | | |
+| sg13g2_IOPadTriOut4mA | 4 mA | c2p to pad, enable, disable | driver off | | 0.65 mA |
+| sg13g2_IOPadTriOut16mA | 16 mA | c2p to pad, enable, disable | driver off | | 1 mA |
+| sg13g2_IOPadTriOut30mA | 30 mA | c2p to pad, enable, disable | driver off | | 1 mA |
+| sg13g2_IOPadInOut4mA | 4 mA | c2p to pad, enable, disable, pad to p2c | driver off | on p2c | 0.65 mA |
+| sg13g2_IOPadInOut16mA | 16 mA | c2p to pad, enable, disable, pad to p2c | driver off | on p2c | 1 mA |
+| sg13g2_IOPadInOut30mA | 30 mA | c2p to pad, enable, disable, pad to p2c | driver off | on p2c | 1 mA |
+
+Every pin carries related_power_pin and related_ground_pin (iovdd and iovss on the pad, vdd and
+vss on the core pins), and the three-state pads `three_state : "c2p_en'"`, as in the kit's own
+Liberty.
 
 ## Setting up
 
@@ -41,7 +57,7 @@ converts the kit CDL again into build/netlist/sg13g2_io.sp and its group form (s
 `make CORNERS="typ slow fast typ_1p5 slow_1p35 fast_1p65 sf fs"` builds every corner (see Corners), and
 `WORKERS=N` sets the number of ngspice processes (default: the cores this process may use). `make bench` builds the CI sample at typ from an empty cache
 into build/bench and prints its wall and CPU time, the busy share of the workers and what the
-noise tables cost (`BENCH_CELLS=config/cells.txt` for all five cells). It is a benchmark, and
+noise tables cost (`BENCH_CELLS=config/cells.txt` for all ten cells). It is a benchmark, and
 no test depends on its figures.
 
 A SIGTERM or Ctrl-C stops a build or `make qa` with its workers and their ngspice runs. Runs
@@ -152,15 +168,27 @@ transient per edge.
 | arc | bench |
 |---|---|
 | three_state_enable (positive_unate) | c2p held at the level of the edge; the pad held at the other rail through a 1 Ohm switch that opens as the c2p_en ramp starts; 50% of c2p_en to 50% of the pad, 10-90% transition |
-| three_state_disable (negative_unate) | the pad held near its rail by a pull to the other rail of vddio / 1 mA (3.3 kOhm at typ); c2p_en falls; delay from c2p_en at 50% to the driver transistor's channel current at 10% of its held value, transition from 90% to 10% of that current |
-| pad to p2c of InOut30mA | as IOPadIn, with c2p_en and c2p held low |
+| three_state_disable (negative_unate) | the pad held near its rail by a pull to the other rail of vddio over the cell's pull current (3.3 kOhm at typ for 1 mA); c2p_en falls; delay from c2p_en at 50% to the driver's channel current at 10% of its held value, transition from 90% to 10% of that current |
+| pad to p2c of the InOut pads | as IOPadIn, with c2p_en and c2p held low |
 
 The disable delay ends on the driver's own current (PSP103's ids of the pad's output NMOS or
-PMOS), so neither the pull's RC nor the pad's own capacitance enters. A point fails when the
-held current differs from 1 mA by more than half, when the pad does not start near its rail, or
-when the current has not fallen below 10% by the end of the window. The window is 3 ns after the
-c2p_en edge, and 8 ns at slow (config/corners.toml, disable_window_ns), where InOut30mA's current
-was still at 0.72 mA of its 0.98 mA after 3 ns.
+PMOS), so neither the pull's RC nor the pad's own capacitance enters. The 4 mA clamps hold two
+devices in parallel on each side, and the bench sums both. A point fails when the held current
+differs from the pull current by more than half, when the pad does not start within 10% of vddio
+of its rail, or when the current has not fallen below 10% by the end of the window. The window
+is 3 ns after the c2p_en edge, and 8 ns at slow and slow_1p35 (config/corners.toml,
+disable_window_ns), where InOut30mA's current was still at 0.72 mA of its 0.98 mA after 3 ns.
+
+The pull is 1 mA on the 16 and 30 mA drivers and 0.65 mA on the 4 mA ones. At 1 mA a 4 mA driver
+held the pad 0.339 V off its 3.0 V rail at slow, past the 10% limit. A much smaller pull leaves
+too little drain-source voltage: the gate's edge couples onto a light pad and cuts the channel
+current early, so at fast the 1 to Z delay at 0.25 mA was 24% shorter at 1 pF than at 10 pF.
+At 0.65 mA the pad sits 8.7% of vddio off its rail at slow, and TriOut4mA's disable delays move
+by at most 1.25% over 1 to 10 pF at any of the eight corners (probe runs at slews of 0.02, 0.33
+and 2.5 ns and loads of 1, 2, 4 and 10 pF). With their 1 mA pull the 16 and 30 mA drivers sit
+only 0.7% to 1.3% of vddio off the rail at fast and fast_1p65, and there their disable delays
+move by up to 3.9% and 4.4% over the same loads (TriOut16mA, 1 to Z). That is a listed miss of
+the test that holds the move to 2%, and a row of signoff/pending.
 
 For the switching-noise study the converter also writes a group form of the netlist
 (netlist/sg13g2_io_group.sp). Every subcircuit in it takes a parameter mult (default 1), passes it
@@ -172,7 +200,7 @@ by dpantenna_group with m on its diode areas.
 
 ## Noise immunity
 
-The receiving pads (IOPadIn, and InOut30mA with c2p_en and c2p low) carry noise_immunity_low
+The receiving pads (IOPadIn, and the InOut pads with c2p_en and c2p low) carry noise_immunity_low
 and noise_immunity_high tables in their pad-to-p2c timing group. Each table runs over
 input_noise_width (the base of a triangular pulse on the pad) and total_output_net_capacitance
 (the p2c load), with a noise_lut_template of our own for each table shape. A value is the pulse
@@ -518,13 +546,13 @@ the command exit non-zero, and CI stops there.
 | row | compares | bound |
 |---|---|---|
 | kit median | every delay and slew entry of the library that lies inside the kit's index range, against the kit's sg13g2_io table of the same cell, arc and corner interpolated at the entry's slew and load, pooled over the corner | median of the absolute relative errors 25% |
-| pad capacitance | the written pad capacitance of TriOut16mA and InOut30mA (driver off) with a small-signal AC run at vddio/2 and 10 MHz | 5% |
-| bidirectional input | the InOut30mA pad-to-p2c tables, interpolated as OpenSTA does, with direct runs with c2p_en low | 5% or 2 ps |
-| disable arcs | the three_state_disable tables of both cells with direct runs | 5% or 2 ps |
-| enable arcs | the InOut30mA three_state_enable tables with direct runs | 5% or 2 ps |
+| pad capacitance | the written pad capacitance of every three-state and bidirectional pad (driver off) with a small-signal AC run at vddio/2 and 10 MHz | 5% |
+| bidirectional input | the pad-to-p2c tables of every InOut pad, interpolated as OpenSTA does, with direct runs with c2p_en low | 5% or 2 ps |
+| disable arcs | the three_state_disable tables of every three-state and bidirectional pad with direct runs | 5% or 2 ps |
+| enable arcs | the three_state_enable tables of every InOut pad with direct runs | 5% or 2 ps |
 | three-state logic | the pad's written function and three_state with operating points of every (c2p, c2p_en) vector, the pad pulled to each rail through 35 kOhm | 10% of vddio |
 | unseen points | every delay and slew table of the library (c2p to pad, pad to p2c, three-state enable and disable), interpolated, at six off-grid (slew, load) points per grid with direct runs | 5% or 2 ps |
-| unseen widths | each noise table of IOPadIn and InOut30mA, interpolated bilinearly, at five (width, load) points a side that the fit never saw, one in the last interval of both axes, against a direct bisection | 5% or 20 mV |
+| unseen widths | each noise table of IOPadIn and the InOut pads, interpolated bilinearly, at five (width, load) points a side that the fit never saw, one in the last interval of both axes, against a direct bisection | 5% or 20 mV |
 | noise playback | each noise table at four points a side: a pulse 5% under the written height must leave p2c, one 5% over must flip it | every point |
 | timed path | OpenSTA's delay from c2p of TriOut16mA through its pad, a PGA1 board net and IOPadIn to p2c, with a SPEF of the net, against one ngspice run of the whole path | 10% each edge |
 | readers | OpenSTA reading the timed path's SPEF and SDF, and Yosys mapping a small counter (yosys/) with the written pads and sg13g2_stdcell | no warning, one pad a port bit |
@@ -539,8 +567,10 @@ unseen-point errors into build/report and copies the summary there with the comm
 and date of the run. `QA_LIB=build/lib/typ/aspen_bounce_typ.lib` runs the same rows on the
 whole cell list, which is how reports/qa_typ.md is made.
 
-The enable row covers InOut30mA only, because signoff's arcs check simulates the TriOut16mA
-enable arcs. signoff simulates no noise table, so the two noise rows cover them. Their points in
+Each row takes the cells that config/qa.toml names and then every other cell of the library
+that has what the row checks, so it covers the CI sample's three cells there and the whole cell
+list on build/lib/CORNER. The enable row takes the InOut pads only, because signoff's arcs check
+simulates the enable arcs of the TriOut pads but drives no inout pad. signoff simulates no noise table, so the two noise rows cover them. Their points in
 config/qa.toml give the width as a place on the table's width axis in log scale, 0 at the floor and
 1 at 20 ns, because the floor moves with the corner. A place of 0.5 on a table from 0.2 to 20 ns,
 for example, is 2 ns. The unseen widths row
