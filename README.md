@@ -664,8 +664,10 @@ a release.
 - The kit's sg13g2_io Liberty gives the IOPadIn pad 0.221 pF. Our netlist, the plain CDL
   without layout parasitics, gives 0.111 pF (typ run of make sample), and that is what we
   write, because signoff measures the same netlist.
-- The kit gives the driver-off pads of TriOut16mA and InOut30mA 0.241 pF and 0.354 pF. Our
-  netlist gives 0.139 pF and 0.197 pF (typ run of make sample), for the same reason as IOPadIn.
+- The kit gives the driver-off pads 0.163, 0.241 and 0.332 pF (TriOut4mA, 16mA and 30mA) and
+  0.189, 0.265 and 0.354 pF (InOut4mA, 16mA and 30mA). Our netlist gives 0.108, 0.139 and
+  0.179 pF, and 0.126, 0.157 and 0.197 pF (make CORNERS=typ at 0dd123a), for the same reason as
+  IOPadIn.
 - The receiver's pad-to-p2c cell_rise is negative at large slews (p2c rises before the pad
   reaches 1.65 V). We write it as measured, where the kit floors these entries near 83 ps.
 - The kit's .spiceinit finds models and OSDI files through `$PDK_ROOT/$PDK`. The runner sets
@@ -674,11 +676,15 @@ a release.
   that a bench with several pads does not short their grounds through a zero-ohm substrate.
 - signoff's reference check reports N/A for these pads (its kit list holds only
   sg13g2_stdcell). The kit-median row of make qa stands in for it.
-- signoff drives no inout pad, so it simulates neither the InOut30mA enable arcs nor its
-  pad-to-p2c arc, and it notes that the library has no c2p to p2c arc on that cell. That path
+- signoff drives no inout pad, so it simulates neither the InOut pads' enable arcs nor their
+  pad-to-p2c arcs, and it notes that the library has no c2p to p2c arc on those cells. That path
   runs through the pad pin (c2p to pad, then pad to p2c), as in the kit's library. The enable
-  and pad-to-p2c tables of InOut30mA are checked by make qa.
+  and pad-to-p2c tables of the InOut pads are checked by make qa.
 - signoff's logic check pulls a released pad with a conductance that scales as 1/step_ns, so
-  the released pads of TriOut16mA and InOut30mA end short of 10% of a rail whatever step_ns.
-  Both items stand in signoff/pending with a 'tool:' reason, and make qa's three-state logic
-  row checks the released and driven states instead.
+  the released pad of every three-state and bidirectional cell ends short of 10% of a rail
+  whatever step_ns. These items stand in signoff/pending with a 'tool:' reason, and make qa's
+  three-state logic row checks the released and driven states instead.
+- signoff's logic deck starts with the pad released and its pull sources at 0 A, so only
+  junction leakage sets the pad's DC level. For InOut4mA at typ_1p5 and slow_1p35 ngspice's
+  operating point fails there in both of signoff's attempts, while the same deck with 1 GOhm
+  from the pad to ground runs. Both stand in signoff/pending with a 'tool:' reason.
