@@ -469,12 +469,30 @@ def test_narrow_words_name_the_widest_floor_in_either_order():
     for curves in ([weak, strong], [strong, weak]):
         words = quiet_report.narrow_words(curves, "low")
         assert "flips Out4mA only from 4 ns up" in words and "Out30mA 2.734 V" in words
-        assert words.endswith("So Out4mA does need the largest pulse at narrow widths.")
+        assert words.endswith("So the 4 mA drivers (Out4mA) do need the largest pulses at narrow widths.")
     late = drawn(OUT30, 5 * NS, [5 * NS, 20 * NS], [3.2, 0.72])
-    assert quiet_report.narrow_words([weak, late], "low").endswith("Out4mA does not need the largest pulse at narrow widths.")
+    assert quiet_report.narrow_words([weak, late], "low").endswith("(Out4mA) do not need the largest pulses at narrow widths.")
     words = quiet_report.narrow_words([drawn("sg13g2_IOPadOut4mA", None), late], "low")
-    assert "No width flips Out4mA." in words and words.endswith("Out4mA does need the largest pulse at narrow widths.")
+    assert "No width flips Out4mA." in words and words.endswith("(Out4mA) do need the largest pulses at narrow widths.")
     assert quiet_report.narrow_words([drawn(OUT30, None)], "high") == "On the high side no curve flips at any width up to 20 ns."
+
+
+def test_narrow_words_take_every_4ma_driver_in_either_order():
+    # Two 4 mA floors at 4.0 and 3.9 ns beside a 16 mA floor at 0.8 ns; a 16 mA floor at 3.95 ns
+    # lies between the two 4 mA floors, so the 4 mA drivers no longer all need the most. Out4mA at 4 ns:
+    # 3.2 V less 2.3 V times 0.1 / 16.1 along the width, 3.186 V
+    out4 = drawn("sg13g2_IOPadOut4mA", 3.9 * NS, [3.9 * NS, 20 * NS], [3.2, 0.9])
+    tri4 = drawn("sg13g2_IOPadTriOut4mA", 4.0 * NS, [4.0 * NS, 20 * NS], [3.3, 0.9])
+    out16 = drawn("sg13g2_IOPadOut16mA", 0.8 * NS, [0.8 * NS, 20 * NS], [3.1, 0.75])
+    between = drawn("sg13g2_IOPadOut16mA", 3.95 * NS, [3.95 * NS, 20 * NS], [3.1, 0.75])
+    for curves in ([out4, tri4, out16], [out16, tri4, out4]):
+        words = quiet_report.narrow_words(curves, "low")
+        assert "flips TriOut4mA only from 4 ns up" in words
+        assert "drivers (Out4mA and TriOut4mA) do need" in words or "drivers (TriOut4mA and Out4mA) do need" in words
+    for curves in ([out4, tri4, between], [between, tri4, out4]):
+        assert " do not need the largest pulses" in quiet_report.narrow_words(curves, "low")
+    assert quiet_report.narrow_words([out4, tri4], "low").endswith("the widest floor of the curves that flip, and "
+                                                                    "at that width the others need Out4mA 3.186 V.")
 
 
 WIDE = [1 * NS, 2 * NS, 5 * NS, 10 * NS, 20 * NS]

@@ -140,9 +140,14 @@ def plots(record, report_dir):
 
 # Words
 
+def _weak(entry):
+    return _short(entry["cell"]).endswith("4mA")
+
+
 def narrow_words(curves, side):
     """Which cell needs the largest pulse at narrow widths: one that no width flips, else the one whose
-    floor lies widest, with the others' thresholds at that floor."""
+    floor lies widest, with the others' thresholds at that floor; and whether the 4 mA drivers' floors
+    lie above every other's."""
     flipping = sorted((entry for entry in curves if entry["floor"] is not None), key=lambda entry: -entry["floor"])
     immune = [_short(entry["cell"]) for entry in curves if entry["floor"] is None]
     if not flipping:
@@ -154,11 +159,19 @@ def narrow_words(curves, side):
     words = (f"On the {side} side a full swing flips {_short(widest['cell'])} only from {_nano(width)} ns up, "
              f"the widest floor of the curves that flip")
     words += f", and at that width the others need {', '.join(others)}." if others else "."
-    largest = immune or [_short(widest["cell"])]
     if immune:
         words += f" No width flips {', '.join(immune)}."
-    answer = "does" if "Out4mA" in largest else "does not"
-    return words + f" So Out4mA {answer} need the largest pulse at narrow widths."
+    weak = [entry for entry in curves if _weak(entry)]
+    if not weak or len(weak) == len(curves):
+        return words
+
+    def reach(entry):
+        return math.inf if entry["floor"] is None else entry["floor"]
+
+    answer = "do" if min(map(reach, weak)) > max(reach(entry) for entry in curves if not _weak(entry)) else "do not"
+    names = [_short(entry["cell"]) for entry in weak]
+    listed = names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+    return words + f" So the 4 mA drivers ({listed}) {answer} need the largest pulses at narrow widths."
 
 
 def gaps(entry, receiver, widths):
