@@ -251,8 +251,9 @@ Review of the quiet-driver, skew and corner plan
 The quiet-driver feed-through, the skew sweep of chapter 3 and the corners were read against the
 requirements by one reviewer, who ran small explicit-copy decks of its own (the shared design
 review's rows 17 to 19). The corner plan showed no fault. The figures below are from ``make
-skew`` at 28b4747 and ``make quiet`` at 696d3f6, named in reports/skew_typ.md and
-reports/quiet_typ.md.
+skew`` at 28b4747, named in reports/skew_typ.md, and ``make quiet`` at 696d3f6. The run at
+1ece89c that reports/quiet_typ.md now names gave the same figures for those four cells, beside
+the curves of the five that joined later.
 
 .. list-table::
    :header-rows: 1

@@ -272,7 +272,9 @@ receiver's switching point near 0.59 V.
 ## Switching noise
 
 `make ssn` runs the study of simultaneous switching noise at typ (`python -m aspen_bounce.studies.ssn`,
-settings in config/ssn.toml) and writes build/report/ssn.md. `make ssn-sample` runs the CI sample,
+settings in config/ssn.toml) and writes build/report/ssn.md. It covers the plain outputs at 4, 16
+and 30 mA, the three-state outputs at 4, 16 and 30 mA and InOut30mA, in PGA1, PGA2 and DIP.
+`make ssn-sample` runs the CI sample,
 Out30mA in PGA2 at N = 1, 2 and 4 with every check, into build/report/sample. CI runs it after
 `make qa`, and any check that misses makes it exit non-zero.
 
