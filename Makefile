@@ -6,7 +6,7 @@
 #                   fast_1p65 and sf (config/ci_corners.txt, reduced grid, no noise tables)
 #   make qa-corners the kit-median and three-state logic rows of make qa on the CI corners,
 #                   build/qa/CORNER and build/report/sample
-#   make qa-full    the kit-median, three-state logic, unseen widths and noise playback rows on the
+#   make qa-full    every row of make qa but the unseen points, timed path and readers, on the
 #                   whole library of each corner in CORNERS, build/qa/lib/CORNER and build/report
 #   make netlist    the kit CDL converted again, build/netlist/sg13g2_io.sp and its group form
 #                   build/netlist/sg13g2_io_group.sp
@@ -14,7 +14,7 @@
 #   make signoff-full  signoff run on all eight corners and the whole cell list (before a release)
 #   make qa         own QA of the CI sample against the kit and direct ngspice runs, build/qa/typ
 #                   and build/report (QA_LIB=build/lib/typ/aspen_bounce_typ.lib for the whole cell list)
-#   make bench      a cold build of the CI sample, timed (BENCH_CELLS=config/cells.txt for all five)
+#   make bench      a cold build of the CI sample, timed (BENCH_CELLS=config/cells.txt for all ten)
 #   make ssn        the switching-noise study at typ, build/report/ssn.md (ssn-sample: the CI sample)
 #   make skew       two groups of drivers launched dT apart at typ, build/report/skew.md
 #                   (skew-sample: the CI sample, build/report/sample/skew.md)
@@ -93,8 +93,8 @@ signoff-full: netlist $(foreach corner,$(ALL_CORNERS),build/lib/$(corner)/aspen_
 qa: $(QA_LIB) config/qa.toml
 	$(PY) -m aspen_bounce.qa --lib $< --corner typ --out build/qa/typ --runs build/run/qa/typ --report build/report $(if $(WORKERS),--workers $(WORKERS))
 
-# The rows whose points follow each corner's own tables, or that need none; a corner without a kit table
-# prints its kit row as none
+# The rows whose points follow each corner's own tables, need none, or lie on the kit's index grids,
+# which are the same at every corner; a corner without a kit table prints its kit row as none
 # QA rows of one corner: rows, library folder, QA folder under build/qa and build/run/qa, report folder
 qa_rows = $(PY) -m aspen_bounce.qa --rows $(1) --lib $(2)/aspen_bounce_$(corner).lib --corner $(corner) --out build/qa/$(3) --runs build/run/qa/$(3) --report $(4) $(if $(WORKERS),--workers $(WORKERS))
 
@@ -102,7 +102,7 @@ qa-corners: corners-sample
 	$(foreach corner,$(CI_CORNERS),$(call qa_rows,kit$(comma)logic,build/corners/$(corner),$(corner),build/report/sample) &&) true
 
 qa-full: $(foreach corner,$(CORNERS),build/lib/$(corner)/aspen_bounce_$(corner).lib) config/qa.toml
-	$(foreach corner,$(CORNERS),$(call qa_rows,kit$(comma)logic$(comma)unseen$(comma)playback,build/lib/$(corner),lib/$(corner),build/report) &&) true
+	$(foreach corner,$(CORNERS),$(call qa_rows,kit$(comma)capacitance$(comma)bidirectional$(comma)disable$(comma)enable$(comma)logic$(comma)unseen$(comma)playback,build/lib/$(corner),lib/$(corner),build/report) &&) true
 
 ssn: $(SETUP)
 	$(PY) -m aspen_bounce.studies.ssn --out build/ssn --report build/report $(if $(WORKERS),--workers $(WORKERS))

@@ -6,7 +6,7 @@ import pytest
 
 from aspen_bounce import measure
 from aspen_bounce.cells import CELLS, TABLES, Cell, Pin
-from aspen_bounce.config import Corner
+from aspen_bounce.config import Corner, read_corners
 from aspen_bounce.qa import CHECKS, arcs, noise, paths, pins, run_checks
 from aspen_bounce.qa.__main__ import main
 from aspen_bounce.qa.entries import Entry, Outcome, arc_entries
@@ -336,6 +336,16 @@ def test_small_signal_capacitance_must_be_printed_and_positive():
         small_signal_capacitance({}, "test")
     with pytest.raises(measure.MeasureError, match="not positive"):
         small_signal_capacitance({"pad_capacitance": -1e-13}, "test")
+
+
+def test_disable_decks_run_past_the_corners_window():
+    # 1 ns start, 0.125 ns ramp, then the window (3 ns, 8 ns at slow) and 1 ns more
+    corners = read_corners(ROOT / "config/corners.toml", ["typ", "slow"])
+    cell = CELLS[TRI]
+    stops = {name: disable_deck(cell, corner, NETLIST, 0.1 * NS, 1 * PF, "rise", f"test/{name}").text
+             for name, corner in corners.items()}
+    assert "tran 5e-12 5.125e-09\n" in stops["typ"]
+    assert "tran 5e-12 1.0125e-08\n" in stops["slow"]
 
 
 def test_disable_decks_follow_the_liberty_edges():

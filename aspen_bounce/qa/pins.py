@@ -2,7 +2,7 @@
 three-state logic. Each has its decks, what it reads from their runs, and its check."""
 
 from .. import benches, measure
-from ..cells import TABLES, cell as cell_definition, driver_sum
+from ..cells import DISABLE_SETTLE, TABLES, cell as cell_definition, driver_sum
 from ..spice import Deck, render, subcircuits
 from .entries import CAPACITANCE_PERCENT, LEVEL, LOGIC_PERCENT, Entry, arc_entries
 from .library import NS, PF, QAError
@@ -21,9 +21,11 @@ RECEIVER_START = 0.1e-9
 RECEIVER_SETTLE = 5e-9
 TAIL = 0.1e-9
 
+# The run goes on 1 ns past the corner's disable window, as the characteriser waits it (3 ns, and 8 ns
+# at the 125 C corners)
 DISABLE_START = 1e-9
 DISABLE_HELD_LEAD = 10e-12
-DISABLE_TAIL = 4e-9
+DISABLE_MARGIN = 1e-9
 HELD_NEAR_RAIL = 0.1
 
 ENABLE_START = 0.1e-9
@@ -111,9 +113,10 @@ def disable_deck(cell, corner, netlist_text, slew, load, edge, label, device="n"
     vectors = cell.driver_vectors(setting["driver"], f"@{device}.xdut.{{}}[{parameter}]")
     low = setting["data"] == "low"
     ramp = slew / SLEW_SPAN
+    tail = (corner.disable_window or DISABLE_SETTLE) + DISABLE_MARGIN
     times = {name: _rounded(time) for name, time in (
         ("start", DISABLE_START), ("end", DISABLE_START + ramp), ("held_at", DISABLE_START - DISABLE_HELD_LEAD),
-        ("stop", DISABLE_START + ramp + DISABLE_TAIL))}
+        ("stop", DISABLE_START + ramp + tail))}
     text = render("qa_disable.sp.j2", cell=cell.name, corner=corner, edge=edge, slew=slew, load=_rounded(load),
                   subcircuits=subcircuits(netlist_text, [cell.name]), ports=cell.ports,
                   data=0 if low else corner.vdd, pull=corner.vddio if low else 0,

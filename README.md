@@ -133,7 +133,7 @@ as well (see Corners).
 | liberty/typ/*.lib | committed sample of the CI build, held equal to it by signoff's rebuilt check |
 | build/corners/CORNER/aspen_bounce_CORNER.lib | the CI corners, slow, fast, fast_1p65 and sf, on the reduced grid without noise tables |
 | liberty/CORNER/*.lib | committed samples of the CI corners, held equal to them in the same way |
-| build/qa/lib/CORNER/summary.md, reports/qa_CORNER.md | the kit median, three-state logic and noise rows of each corner's whole library (make qa-full), and its committed copy |
+| build/qa/lib/CORNER/summary.md, reports/qa_CORNER.md | the QA rows of make qa-full on each corner's whole library, and its committed copy |
 
 ## Method in brief
 
@@ -643,11 +643,14 @@ crossing) ends its own table: the characteriser goes on with the others, leaves 
 the corner's library and lists it in misses.json with the error, and the table stands in
 signoff/pending by cell, arc and corner until it passes.
 
-`make qa` runs every row on the CI sample at typ. The other corners run the rows that need no
-fixed points of typ's grids: `make qa-full CORNERS="..."` runs the kit median, the three-state
-logic, the unseen widths and the noise playback on the whole library of each corner in
-build/lib/CORNER, and `make qa-corners` runs the kit median and the three-state logic on the CI
-corners (slow, fast, fast_1p65 and sf on the reduced grid). The noise points follow each corner's
+`make qa` runs every row on the CI sample at typ. `make qa-full CORNERS="..."` runs every row
+but the unseen points, the timed path and the readers on the whole library of each corner in
+build/lib/CORNER: the kit median, pad capacitance, bidirectional input, disable and enable arcs,
+three-state logic, unseen widths and noise playback. Their fixed points lie on the kit's index
+grids, which are the same at every corner, while the unseen points must miss the grid lines that
+each corner's refinement adds. The disable decks run 1 ns past the corner's disable window.
+`make qa-corners` runs the kit median and the three-state logic on the CI corners (slow, fast,
+fast_1p65 and sf on the reduced grid). The noise points follow each corner's
 own tables, because they are given as places on the width axis. The kit median is pooled per
 corner and bounded at 25%. At sf and fs the row prints "none" with its reason. Any row can be
 chosen alone with `python -m aspen_bounce.qa --rows kit,logic,...`.
