@@ -234,7 +234,7 @@ def exact(deck):
     """What each deck would print if ngspice agreed with the test library exactly."""
     library = Library(PADS)
     if "/capacitance/" in deck.name:
-        return {"pad_capacitance": 0.15 * PF if TRI in deck.name else 0.2 * PF}
+        return {name: 0.15 * PF if TRI in deck.name else 0.2 * PF for name in deck.expected}
     if "/logic/" in deck.name:
         return {_run_name(vector, pull): logic_levels(vector, pull) for vector in VECTORS for pull in PULLS}
     slew, load = (float(part[:-2]) for part in deck.name.rsplit("/", 1)[1].split("_"))
@@ -270,7 +270,7 @@ def test_checks_on_exact_values_pass(tmp_path):
     assert [outcome.passed for outcome in outcomes] == [True] * 5
     assert [len(outcome.entries) for outcome in outcomes] == [2, 8, 16, 8, 16]
     assert len(runner.decks) == 2 + 2 + 8 + 4 + 2
-    assert all(entry.share == 0 for outcome in outcomes for entry in outcome.entries)
+    assert all(abs(entry.share) < 1e-9 for outcome in outcomes for entry in outcome.entries)
 
 
 # ngspice printing a value 1 / (1 + x) of the library's puts the library x above ngspice
@@ -332,10 +332,25 @@ def test_disable_needs_a_held_pad_and_current():
 
 
 def test_small_signal_capacitance_must_be_printed_and_positive():
-    with pytest.raises(measure.MeasureError, match="no value pad_capacitance"):
-        small_signal_capacitance({}, "test")
-    with pytest.raises(measure.MeasureError, match="not positive"):
-        small_signal_capacitance({"pad_capacitance": -1e-13}, "test")
+    values = {f"pad_capacitance_{index}": 1e-13 for index in range(17)}
+    assert small_signal_capacitance(values, "test") == close(1e-13, rel=1e-12)
+    with pytest.raises(measure.MeasureError, match="no value pad_capacitance_5"):
+        small_signal_capacitance({name: value for name, value in values.items() if name != "pad_capacitance_5"},
+                                 "test")
+    with pytest.raises(measure.MeasureError, match="level 16 of 17 is not positive"):
+        small_signal_capacitance(values | {"pad_capacitance_16": -1e-13}, "test")
+
+
+def test_simpson_mean_of_a_ramp_and_a_square_in_both_orders():
+    # A ramp from 1 to 3 has mean 2, and 1 + x^2 over x from 0 to 1 has mean 4/3, exactly by Simpson
+    ramp = [1 + 2 * index / 4 for index in range(5)]
+    square = [1 + (index / 8) ** 2 for index in range(9)]
+    for samples, mean in ((ramp, 2.0), (square, 4 / 3)):
+        assert pins.simpson_mean(samples) == close(mean, rel=1e-12)
+        assert pins.simpson_mean(samples[::-1]) == close(mean, rel=1e-12)
+    for count in (1, 2, 4):
+        with pytest.raises(ValueError, match="odd count"):
+            pins.simpson_mean([1.0] * count)
 
 
 def test_disable_decks_run_past_the_corners_window():
@@ -374,6 +389,18 @@ def test_small_signal_deck_on_one_picofarad(runner):
     deck = capacitance_deck(cell, TYP, netlist, {}, "test/ac")
     [values] = runner.run([deck])
     assert small_signal_capacitance(values, deck.name) == close(1 * PF, rel=1e-5)
+
+
+def test_small_signal_deck_on_a_capacitor_that_grows_with_the_level(runner):
+    # C(v) = 1 pF (1 + (v / 3.3 V)^2): 1.25 pF at mid-rail, and its mean over the swing 4/3 pF,
+    # which is the charge over the swing
+    cell = Cell("square_law", ports=("pad", "vss"), pins=(Pin("pad", "input", "pad"),), arcs=())
+    netlist = (".subckt square_law pad vss\nC1 pad vss C='1p*(1+(v(pad)/3.3)*(v(pad)/3.3))'\n"
+               ".ends square_law\n")
+    deck = capacitance_deck(cell, TYP, netlist, {}, "test/ac_square")
+    [values] = runner.run([deck])
+    assert values["pad_capacitance_8"] == close(1.25 * PF, rel=1e-5)
+    assert small_signal_capacitance(values, deck.name) == close(4 / 3 * PF, rel=1e-5)
 
 
 def test_receiver_deck_on_a_clamped_follower(runner):

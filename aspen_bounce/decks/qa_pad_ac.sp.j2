@@ -1,4 +1,4 @@
-* qa pad capacitance {{ cell }}, small signal at {{ frequency }} Hz, corner {{ corner.name }}
+* qa pad capacitance {{ cell }}, small signal at {{ frequency }} Hz and {{ biases|length }} pad levels, corner {{ corner.name }}
 {% for line in corner.model_lines() %}
 {{ line }}
 {% endfor %}
@@ -13,11 +13,11 @@ Vvss vss 0 0
 Viovdd iovdd 0 {{ corner.vddio }}
 Viovss iovss 0 0
 
-* driver off, pad at mid-rail
+* driver off, pad biased at each level in turn
 {% for name in off %}
 V{{ name }} {{ name }} 0 0
 {% endfor %}
-Vpad pad 0 DC {{ corner.vddio / 2 }} AC 1
+Vpad pad 0 DC 0 AC 1
 Xdut {{ ports|join(' ') }} {{ cell }}
 {% for name, load in loads.items() %}
 Cload_{{ name }} {{ name }} 0 {{ load }}
@@ -25,11 +25,13 @@ Cload_{{ name }} {{ name }} 0 {{ load }}
 
 .control
 set num_threads=1
+{% for bias in biases %}
+alter vpad dc = {{ bias }}
 ac lin 1 {{ frequency }} {{ frequency }}
-let pad_capacitance = -imag(i(vpad)) / (2 * pi * {{ frequency }})
-let pad_conductance = -real(i(vpad))
-echo "pad_capacitance = $&pad_capacitance"
-echo "pad_conductance = $&pad_conductance"
+let capacitance = -imag(i(vpad)) / (2 * pi * {{ frequency }})
+echo "pad_capacitance_{{ loop.index0 }} = $&capacitance"
+destroy all
+{% endfor %}
 quit
 .endc
 .end

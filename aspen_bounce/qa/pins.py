@@ -59,18 +59,37 @@ def capacitance_entry(cell, written, small_signal):
 
 # Decks and what they print
 
+# The written capacitance is the charge over the swing, and the pad's junctions make it depend on the
+# level: InOut4mA at slow gave 0.1441 pF at 0 V, 0.1246 pF at mid-rail and 0.1498 pF at vddio. So the
+# small-signal capacitance is taken at evenly spaced pad levels and its mean over the swing found by
+# Simpson's rule, which needs an odd count of levels.
+BIAS_LEVELS = 17
+
+
 def capacitance_deck(cell, corner, netlist_text, loads, label):
+    biases = [_rounded(corner.vddio * index / (BIAS_LEVELS - 1)) for index in range(BIAS_LEVELS)]
     text = render("qa_pad_ac.sp.j2", cell=cell.name, corner=corner, frequency=AC_FREQUENCY,
                   subcircuits=subcircuits(netlist_text, [cell.name]), off=_ties(cell),
-                  ports=cell.ports, loads=loads)
-    return Deck(label, text, ["pad_capacitance"])
+                  ports=cell.ports, loads=loads, biases=biases)
+    return Deck(label, text, [f"pad_capacitance_{index}" for index in range(BIAS_LEVELS)])
+
+
+def simpson_mean(samples):
+    """Mean over the whole span of samples at evenly spaced points, by Simpson's rule."""
+    if len(samples) < 3 or len(samples) % 2 == 0:
+        raise ValueError(f"Simpson's rule needs an odd count of three or more samples, not {len(samples)}")
+    weights = [1] + [4 if index % 2 else 2 for index in range(1, len(samples) - 1)] + [1]
+    return sum(weight * sample for weight, sample in zip(weights, samples)) / (3 * (len(samples) - 1))
 
 
 def small_signal_capacitance(values, where):
-    capacitance = measure.value(values, "pad_capacitance", where)
-    if capacitance <= 0:
-        raise measure.MeasureError(f"{where}: small-signal pad capacitance {capacitance:.4g} F is not positive")
-    return capacitance
+    """The small-signal pad capacitance averaged over the swing (farads)."""
+    found = [measure.value(values, f"pad_capacitance_{index}", where) for index in range(BIAS_LEVELS)]
+    for index, capacitance in enumerate(found):
+        if capacitance <= 0:
+            raise measure.MeasureError(f"{where}: small-signal pad capacitance {capacitance:.4g} F at level "
+                                       f"{index} of {BIAS_LEVELS} is not positive")
+    return simpson_mean(found)
 
 
 RECEIVER_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition",

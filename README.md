@@ -548,7 +548,7 @@ the command exit non-zero, and CI stops there.
 | row | compares | bound |
 |---|---|---|
 | kit median | every delay and slew entry of the library that lies inside the kit's index range, against the kit's sg13g2_io table of the same cell, arc and corner interpolated at the entry's slew and load, pooled over the corner | median of the absolute relative errors 25% |
-| pad capacitance | the written pad capacitance of every three-state and bidirectional pad (driver off) with a small-signal AC run at vddio/2 and 10 MHz | 5% |
+| pad capacitance | the written pad capacitance of every three-state and bidirectional pad (driver off), the charge over the swing, with the mean over the swing of the small-signal capacitance from AC runs at 10 MHz at 17 pad levels from 0 V to vddio (Simpson's rule) | 5% |
 | bidirectional input | the pad-to-p2c tables of every InOut pad, interpolated as OpenSTA does, with direct runs with c2p_en low | 5% or 2 ps |
 | disable arcs | the three_state_disable tables of every three-state and bidirectional pad with direct runs | 5% or 2 ps |
 | enable arcs | the three_state_enable tables of every InOut pad with direct runs | 5% or 2 ps |
