@@ -82,9 +82,11 @@ RECEIVING = (("c2p_en", "vss"), ("c2p", "vss"))
 DISABLE_SETTLE = 3e-9
 
 # The disable bench's pull passes this current with the pad at its rail: 1 mA against the 16 and 30 mA
-# drivers, and against the 4 mA ones the same sixteenth of the rated drive as on the 16 mA driver. At
-# 1 mA the 4 mA driver held the pad 0.339 V off its 3.0 V rail at slow, past the bench's 10% of the
-# swing, with 0.887 mA in its channel; at typ 0.209 V.
+# drivers and 0.65 mA against the 4 mA ones. At 1 mA the 4 mA driver held the pad 0.339 V off its 3.0 V
+# rail at slow, past the bench's 10% of the swing. At 0.25 mA the pad sat so near its rail that the
+# gate's edge, coupled onto a 1 pF pad, cut the channel current early (1 to Z 24% shorter than at
+# 10 pF at fast). At 0.65 mA the pad sits at most 8.7% of vddio off its rail (slow), and the delay moves
+# at most 1.25% over 1 to 10 pF at any corner.
 PULL_CURRENT = 1e-3
 WEAK_PULL_CURRENT = 0.65e-3
 
