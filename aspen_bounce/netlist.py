@@ -306,7 +306,112 @@ def convert(cdl_text, tops, diodes_text, source="", digest="", group=False):
                    + (" mult=1" if group else ""))
         out += [convert_card(words, cells, reach, group) for words in body]
         out.append(f".ends {name}")
+    if group:
+        for name in DAMPED_CELLS:
+            if name in cells:
+                out += ["", f"* {name}{DAMPED_SUFFIX}: each output device's source reaches its rail through rd "
+                        f"(at least {DAMPING_FLOOR} Ohm),", "* and the output blocks and the gate drive are scale "
+                        "times the pad's. Bodies stay on their rails."]
+                out += damped(cells, reach, name)[1:]
     return "\n".join(out) + "\n"
+
+
+# Damped variants (thesis section 3.3): the output devices' sources reach their rails through rd
+DAMPED_CELLS = ("sg13g2_IOPadOut30mA",)
+DAMPED_SUFFIX = "_damped"
+GATE_DRIVES = ("sg13g2_GateLevelUpInv", "sg13g2_GateDecode")
+RAILS = {"nmos": "iovss", "pmos": "iovdd"}
+SOURCE_PORT = "source"
+# ngspice takes a 0 Ohm resistor as 1e-12 Ohm, which made an Out30mA run at N = 2 thirty times slower
+# and moved its droop by 60%, so rd stops at 1 mOhm; against the plain pad in PGA2 at N = 1, 2 and 32
+# no figure then moved by more than 0.002%
+DAMPING_FLOOR = "1e-3"
+
+
+def _instance_parts(words):
+    """(nodes, callee, parameters) of an X card of the CDL."""
+    name = callee(words)
+    if "/" in words:
+        return words[1:words.index("/")], name, words[words.index("/") + 2:]
+    return words[1:words.index(name)], name, words[words.index(name) + 1:]
+
+
+def output_legs(cells, name):
+    """{instance: (block, rail)} of a pad's output devices: the blocks holding a MOS whose gate is the
+    block's gate port and whose channel joins the pad port to the rail of its kind."""
+    legs = {}
+    for words in cells[name][1]:
+        if words[0][0].upper() != "X":
+            continue
+        _, block, _ = _instance_parts(words)
+        if block not in cells:
+            continue
+        ports, body = cells[block]
+        rails = set()
+        for card in body:
+            if card[0][0].upper() != "M" or card[2] != "gate":
+                continue
+            kind = next((kind for kind in RAILS if card[5].endswith(kind)), None)
+            if kind and RAILS[kind] in ports and "pad" in card[1:4:2] and RAILS[kind] in card[1:4:2]:
+                rails.add(RAILS[kind])
+        if len(rails) > 1:
+            raise NetlistError(f"{block} joins the pad to both rails under one gate")
+        if rails:
+            legs[words[0]] = (block, rails.pop())
+    return legs
+
+
+def damped_block(cells, block, rail):
+    """The output block with each output device's rail terminal moved to a new last port."""
+    ports, body = cells[block]
+    moved = []
+    for card in body:
+        card = list(card)
+        if card[0][0].upper() == "M" and card[2] == "gate" and "pad" in card[1:4:2]:
+            for position in (1, 3):
+                if card[position] == rail:
+                    card[position] = SOURCE_PORT
+        moved.append(card)
+    if SOURCE_PORT in ports or all(card == list(words) for card, words in zip(moved, body)):
+        raise NetlistError(f"{block}: no output device to move onto a {SOURCE_PORT} port")
+    return ports + [SOURCE_PORT], moved
+
+
+def damped(cells, reach, name):
+    """Lines of NAME_damped and its damped output blocks, in the group form, with parameters rd (each
+    leg's resistor, divided by mult) and scale (multiplying the output blocks and the gate drive)."""
+    legs = output_legs(cells, name)
+    if sorted(rail for _, rail in legs.values()) != ["iovdd", "iovss"]:
+        raise NetlistError(f"{name} has no output device on each rail to damp")
+    drives = [words[0] for words in cells[name][1]
+              if words[0][0].upper() == "X" and _instance_parts(words)[1] in GATE_DRIVES]
+    if len(drives) != 1:
+        raise NetlistError(f"{name} has {len(drives)} gate-drive stages, not one")
+
+    extra = dict(cells)
+    lines = []
+    for block, rail in sorted(set(legs.values())):
+        ports, body = damped_block(cells, block, rail)
+        extra[block + DAMPED_SUFFIX] = (ports, body)
+        subports = ports[:-1] + ([SUBSTRATE] if block in reach else []) + [SOURCE_PORT]
+        lines += ["", f".subckt {block}{DAMPED_SUFFIX} {' '.join(subports)} mult=1"]
+        lines += [convert_card(words, cells, reach, group=True) for words in body]
+        lines.append(f".ends {block}{DAMPED_SUFFIX}")
+
+    lines += ["", f".subckt {name}{DAMPED_SUFFIX} {' '.join(cells[name][0])} mult=1 rd=0 scale=1"]
+    for words in cells[name][1]:
+        card = convert_card(words, cells, reach, group=True)
+        if words[0] in legs:
+            block, rail = legs[words[0]]
+            source = f"{SOURCE_PORT}_{rail}"
+            card = card.replace(f" {block} mult={{mult}}", f" {source} {block}{DAMPED_SUFFIX} mult={{mult*scale}}")
+            ends = (rail, source) if rail == "iovdd" else (source, rail)
+            card += f"\nRdamp_{rail} {ends[0]} {ends[1]} {{max(rd,{DAMPING_FLOOR})/mult}}"
+        elif words[0] in drives:
+            card = card.replace(" mult={mult}", " mult={mult*scale}")
+        lines += card.split("\n")
+    lines.append(f".ends {name}{DAMPED_SUFFIX}")
+    return lines
 
 
 def lef_macros(lef_text):
