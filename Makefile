@@ -20,6 +20,8 @@
 #                   (skew-sample: the CI sample, build/report/sample/skew.md)
 #   make quiet      the quiet-driver feed-through curves at typ, build/report/quiet.md
 #                   (quiet-sample: the CI sample, build/report/sample/quiet.md)
+#   make damping    the damping-resistor trade study at typ, build/report/damping.md
+#                   (damping-sample: the CI sample, build/report/sample/damping.md)
 #   make pushout-sdf  the study's pushout at one package and N as SDF for a netlist,
 #                   build/report/pushout_PGA2_4.sdf (PUSHOUT_PACKAGE, PUSHOUT_COUNT, PUSHOUT_VERILOG)
 
@@ -42,14 +44,14 @@ comma := ,
 VENV := .venv
 PY := $(VENV)/bin/python
 SETUP := $(VENV)/.installed
-SOURCES := $(filter-out aspen_bounce/bench.py aspen_bounce/decks/qa_% aspen_bounce/decks/ssn% aspen_bounce/decks/quiet%,$(wildcard aspen_bounce/*.py aspen_bounce/decks/*.j2))
+SOURCES := $(filter-out aspen_bounce/bench.py aspen_bounce/decks/qa_% aspen_bounce/decks/ssn% aspen_bounce/decks/quiet% aspen_bounce/decks/damping%,$(wildcard aspen_bounce/*.py aspen_bounce/decks/*.j2))
 export PDK := ihp-sg13g2
 
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set; it must hold the ihp-sg13g2 kit)
 endif
 
-.PHONY: all test sample corners-sample netlist signoff signoff-full qa qa-corners qa-full bench ssn ssn-sample skew skew-sample quiet quiet-sample pushout-sdf check clean
+.PHONY: all test sample corners-sample netlist signoff signoff-full qa qa-corners qa-full bench ssn ssn-sample skew skew-sample quiet quiet-sample damping damping-sample pushout-sdf check clean
 .DELETE_ON_ERROR:
 
 all: $(foreach corner,$(CORNERS),build/lib/$(corner)/aspen_bounce_$(corner).lib)
@@ -122,6 +124,12 @@ quiet: $(SETUP)
 
 quiet-sample: $(SETUP)
 	$(PY) -m aspen_bounce.studies.quiet --sample --out build/quiet/sample --report build/report/sample $(if $(WORKERS),--workers $(WORKERS))
+
+damping: $(SETUP)
+	$(PY) -m aspen_bounce.studies.damping --out build/damping --report build/report $(if $(WORKERS),--workers $(WORKERS))
+
+damping-sample: $(SETUP)
+	$(PY) -m aspen_bounce.studies.damping --sample --out build/damping/sample --report build/report/sample $(if $(WORKERS),--workers $(WORKERS))
 
 pushout-sdf: $(SETUP)
 	$(PY) -m aspen_bounce.studies.ssn.sdf --study build/ssn/ssn_typ.json --package $(PUSHOUT_PACKAGE) \

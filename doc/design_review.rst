@@ -305,6 +305,42 @@ the curves of the five that joined later.
        flips on the high side at any width up to 20 ns. At 20 ns the receiver's pad node
        reaches 0.516 V (Out30mA) against the 0.292 V that it needs.
 
+Review of the damping plan
+--------------------------
+
+The damping-resistor trade study (the thesis's section 3.3) was read with decks of the reviewer's
+own, Out30mA in PGA2 with the output devices scaled and the gate drive left as the pad has it
+(the shared design review's row 22). The figures below are from ``make damping`` at COMMIT,
+named in reports/damping_typ.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 27 48
+
+   * - #
+     - Finding
+     - Fix
+     - Covered by
+   * - 22
+     - Scaling the output devices alone makes the pad slower, because the fixed GateLevelUpInv
+       must charge s times the gate, so no width restores the delay (2.10 ns at s = 1 and
+       6.00 ns at s = 8 with rd = 0).
+     - The converter's sg13g2_IOPadOut30mA_damped scales the two output clamps and the
+       GateLevelUpInv that drives them together (mult * scale). The study checks on a coarse
+       grid where the N = 1 fall delay falls with s before it bisects, and where no grid pair
+       brackets the plain pad's delay the report gives the fastest grid size and its delay
+       and calls no figure of that rd one at restored delay.
+     - ``tests/test_netlist_damped.py::test_scale_multiplies_output_blocks_and_gate_drive``
+       (every device under both clamps and the gate drive has twice its m at scale = 2, and no
+       other device changes) and ``tests/test_damping_search.py`` (a bracket that holds, one
+       that never holds, the step count just met and one short). In ``make damping`` the fall
+       delay falls with s from 0.25 to 4 at every rd in every package (PGA2 at rd = 0: 4.009,
+       2.723, 2.103, 1.790 and 1.668 ns), and rd = 5, 10 and 20 Ohm are restored at s = 1.091,
+       1.189 and 1.542 in each package. At 50 and 100 Ohm no s restores it, and from s = 4 to 8
+       the delay rises again at 20 Ohm and up (and at rd = 0 in PGA2), as the report says. CI
+       runs the coarse grid, the bisection and the checks at PGA2 with rd = 0 and 20 Ohm
+       (``make damping-sample``).
+
 Second review
 -------------
 

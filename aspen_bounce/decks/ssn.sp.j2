@@ -45,7 +45,7 @@ Bc2p c2p 0 V = v(vss_d) + v(share) * (v(vdd_d) - v(vss_d))
 
 * drivers, each with its signal path and board load
 {% for driver in drivers %}
-X{{ driver.name }} {{ driver.nodes|join(' ') }} {{ cell }}{% if driver.mult is not none %} mult={{ driver.mult }}{% endif %}
+X{{ driver.name }} {{ driver.nodes|join(' ') }} {{ cell }}{% if driver.mult is not none %} mult={{ driver.mult }}{{ driver.parameters }}{% endif %}
 
 {% if loaded %}
 Rpath_{{ driver.name }} pad_{{ driver.name }} path_{{ driver.name }} {{ driver.resistance }}

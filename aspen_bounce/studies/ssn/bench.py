@@ -59,6 +59,10 @@ class SsnError(ValueError):
     pass
 
 
+class NotSettled(SsnError):
+    """A rail or the board node was off its rest before an edge or at the end."""
+
+
 @dataclass(frozen=True)
 class Timing:
     rise: float
@@ -206,6 +210,16 @@ class Bench:
         form = "group" if self.group else "copies"
         return f"{self.cell}/{self.package.name}/n{self.count}/{form}"
 
+    @property
+    def instance(self):
+        """The subcircuit that the drivers instantiate."""
+        return self.cell
+
+    @property
+    def parameters(self):
+        """Instance parameters after mult, with a leading space, or nothing."""
+        return ""
+
 
 def _nodes(cell, name):
     """Die nodes of a driver's ports; c2p_en is held high so the driver drives."""
@@ -229,7 +243,7 @@ def drivers(bench):
         scale, names, mult = bench.count, ["d1"], bench.count
     else:
         scale, names, mult = 1, [f"d{index}" for index in range(1, bench.count + 1)], None
-    return [{"name": name, "nodes": _nodes(cell, name), "mult": mult,
+    return [{"name": name, "nodes": _nodes(cell, name), "mult": mult, "parameters": bench.parameters,
              "resistance": _number(package.resistance / scale), "inductance": _number(package.inductance / scale),
              "capacitance": _number(package.capacitance * scale), "load": _number(load * scale)}
             for name in names]
@@ -262,9 +276,9 @@ def deck(bench, corner, netlist_text, group_text, loaded=True, ac=None, ideal=Fa
     suffix = ("" if loaded else "/open") + ("/ac" if ac else "") + ("/ideal" if ideal else "")
     suffix += "" if ideal or decoupling(bench.settings) else "/no_decoupling"
     waves = IDEAL_WAVES if ideal else WAVES
-    text = render("ssn.sp.j2", cell=bench.cell, count=bench.count, package=bench.package, corner=corner,
+    text = render("ssn.sp.j2", cell=bench.instance, count=bench.count, package=bench.package, corner=corner,
                   loaded=loaded, ac=ac, ideal=ideal, quiet=None, share_points=None,
-                  subcircuits=subcircuits(group_text if bench.group else netlist_text, [bench.cell]),
+                  subcircuits=subcircuits(group_text if bench.group else netlist_text, [bench.instance]),
                   supplies=supplies(bench), drivers=drivers(bench),
                   decoupling=decoupling(bench.settings),
                   rise_start=_number(timing.rise), rise_end=_number(timing.rise + timing.ramp),
@@ -488,11 +502,11 @@ def check_rails(values, corner, timing, where):
         for name, rest, swing in rails:
             found = _at(times, values[name], moment)
             if moment < timing.stop and abs(found - rest) > SETTLE_SHARE * swing:
-                raise SsnError(f"{where}: die {name} at {found:.4g} V at {moment / NS:.4g} ns, more than "
+                raise NotSettled(f"{where}: die {name} at {found:.4g} V at {moment / NS:.4g} ns, more than "
                                f"{SETTLE_SHARE:.0%} of {swing:g} V off its rest {rest:g} V")
         found = _at(times, values["board"], moment)
         if abs(found - board) > SETTLE_SHARE * corner.vddio:
-            raise SsnError(f"{where}: the board node at {found:.4g} V at {moment / NS:.4g} ns, not settled "
+            raise NotSettled(f"{where}: the board node at {found:.4g} V at {moment / NS:.4g} ns, not settled "
                            f"within {SETTLE_SHARE:.0%} of {board:g} V")
     spread = max(abs(high - low - corner.vdd) for high, low in zip(values["vdd"], values["vss"]))
     if spread > CORE_SHARE * corner.vdd:
@@ -562,13 +576,20 @@ def quasi_period(package):
         return None
 
 
-def run_figures(runner, benches, corner, netlist_text, group_text, label="ssn"):
-    """{bench: figures} for every bench, each with the AC run of the same bench that names its ring's mode."""
+def figures_flow(benches, corner, netlist_text, group_text):
+    """A flow for Runner.drive that runs the benches with the AC run of each, which names its ring's mode,
+    and returns {bench: figures}."""
     decks = [deck(bench, corner, netlist_text, group_text) for bench in benches]
     small = [deck(bench, corner, netlist_text, group_text, ac=AC_SWEEP) for bench in benches]
-    results = runner.run(decks + small, label=label)
+    results = yield decks + small
     found = {}
     for bench, each, values, ac, ac_values in zip(benches, decks, results, small, results[len(decks):]):
         modes = Modes(impedance_peaks(ac_values, ac.name), quasi_period(bench.package))
         found[bench] = figures(values, corner, bench.settings.timing, each.name, modes)
     return found
+
+
+def run_figures(runner, benches, corner, netlist_text, group_text, label="ssn"):
+    """{bench: figures} for every bench."""
+    flow = figures_flow(benches, corner, netlist_text, group_text)
+    return runner.drive({"run": flow}, label, total=2 * len(benches))["run"]

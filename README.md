@@ -129,6 +129,9 @@ as well (see Corners).
 | build/report/skew.md, skew_SET_typ.png | the skew sweep of two groups: both curves against dT per package set, the best skew beside equation 3.5's predictions, the one-group figures and the bench checks |
 | build/skew/skew_typ.json | every run of the skew sweep, its picks, predictions and checks |
 | reports/skew_typ.md | the committed copy of the skew report |
+| build/report/damping.md, damping_*_typ.png | the damping-resistor trade study: per package, rd, the chosen s, delays, bounce and droop at N = 2 and their reductions, the resistor's area, the coarse grid, the noise against N, the undamped trade-off and the value checks, with three plots |
+| build/damping/damping_typ.json | every figure of the damping study, its searches and its checks |
+| reports/damping_typ.md, reports/damping_*_typ.png | the committed copy of the damping report and its plots |
 | build/cache/KEY.json | ngspice results, keyed on the deck, its models, .spiceinit, OSDI files and `ngspice -v` |
 | liberty/typ/*.lib | committed sample of the CI build, held equal to it by signoff's rebuilt check |
 | build/corners/CORNER/aspen_bounce_CORNER.lib | the CI corners, slow, fast, fast_1p65 and sf, on the reduced grid without noise tables |
@@ -536,6 +539,66 @@ first flip must lie within 10 mV of the bench's bisection, and the lowest receiv
 one high-side point at full swing within 10 mV of the bench's. The deck states its bench in
 .param lines and its tran lines, and the command refuses to compare when they differ from the
 bench's, and exits non-zero when a comparison misses.
+
+### Damping resistors
+
+`make damping` runs the damping-resistor trade study of the thesis's section 3.3 at typ (`python -m
+aspen_bounce.studies.damping`, settings in config/damping.toml) and writes build/report/damping.md
+with three plots. `make damping-sample` runs the CI sample into build/report/sample: PGA2 at rd = 0
+and 20 Ohm on a coarse grid of s = 0.5, 1, 2 and 4, N = 1 and 2, and every value check.
+
+The driver is sg13g2_IOPadOut30mA_damped, which `make netlist` appends to the group netlist
+(netlist/sg13g2_io_group.sp) and never to the plain one that the Liberty comes from. The
+converter copies the pad's two output clamps with the output device's rail terminal moved to a
+new port, so that the NMOS source reaches iovss and the PMOS source reaches iovdd each through its
+own resistor of rd / mult. The bodies stay on their rails, the clamps' taps stay on iovss. The
+two clamps and the GateLevelUpInv that drives their gates take mult = mult * scale, so s scales
+the whole driver as the thesis does. Scaling the output devices alone made the pad slower (review
+row 22). ngspice takes a 0 Ohm resistor as 1e-12 Ohm, which made a run at N = 2 thirty times
+slower and moved its droop by 60%, so rd has a floor of 1 mOhm in the netlist and the bench
+refuses an rd between 0 and 1 mOhm. At rd = 0 and s = 1 the variant gives the plain pad's figures
+within 0.002% in every package at N = 1 and 2.
+
+The bench is the switching-noise bench with its settle checks, the N damped pads one group
+instance. For each package and rd the study runs N = 1 on the coarse grid s = 0.25, 0.5, 1, 2, 4
+and 8, and reports where the fall delay at the board does not fall as s grows. It then bisects
+on log s, starting from the first pair of grid sizes whose delays straddle the plain pad's N = 1
+fall delay, and stops at the first size within 1% of it (a grid size within 1% needs no
+bisection). The bisection fails after 12 runs. Where no pair straddles the target, the delay is
+not restored, the study takes the fastest grid size, and the report names every figure of that
+rd as one at an unrestored delay. At the chosen s it runs N = 2 for the table and N = 1 to 32
+for the noise curves. At rd = 0 it also runs N = 8 at every grid size, for the undamped
+trade-off. A further point whose rails have not settled before an edge is run once more with
+twice the 80 ns between edges.
+
+Each resistor's area is its body's, rd / rsh squares of the width in config/damping.toml (20 um),
+with rsh = 7 Ohm a square from the kit's rsil (res_typ of cornerRES.lib). The width is held over
+the kit's Rsil.a least width (0.5 um), each length over Rsil.f (0.5 um), and the report gives the
+resistance of the contact heads (4.5 Ohm um each, rzspec of the kit's rsil) that the area leaves
+out.
+
+The value checks, each in `make damping` and in CI:
+
+| check | bound |
+|---|---|
+| rd = 0, s = 1 against the plain pad, in each package at N = 1 and 2: bounce, droop, It, supply current, T and both delays | 0.1% |
+| aspen_bounce/decks/damping_check_pga2_rd20_n2.sp, two explicit pads written apart from the template and from the converter's variant, at PGA2, rd = 20 Ohm, N = 2 and the study's chosen s: bounce and both delays | 5% |
+| aspen_bounce/decks/damping_source.sp.j2 at DC, two pads as one instance with rd = 20 Ohm, 10 mA a pad forced into the pad held low and out of the pad held high: the drop from each source node to its rail against I rd | 2% |
+
+The scaling itself is held in tests/test_netlist_damped.py, which flattens the variant: at
+scale = 2 every device under the two clamps and the gate drive has twice its m (a tap half its
+r) and no other device changes, and at mult = 3 every device has three times the plain pad's m.
+
+In `make damping` at COMMIT (PGA2, plain pad 2.103 ns fall at N = 1), rd = 5, 10 and 20 Ohm
+are restored at s = 1.091, 1.189 and 1.542, and the bounce at N = 2 then rises from 152.7 mV to
+157.6, 161.9 and 177.2 mV. The peak return current stays within 2% (53.9 mA at rd = 0, 55.0 mA
+at 20 Ohm) while T falls from 0.604 to 0.528 ns, so the larger driver's return current rises
+faster and the bounce grows with it. PGA1 and DIP behave the same way (330.2 to 356.4 mV and 395.7
+to 419.7 mV from rd = 0 to 20 Ohm). No s restores the delay at 50 or 100 Ohm, where the fastest
+grid size is s = 4 (2.269 and 2.853 ns in PGA2), and from s = 4 to 8 the fall delay rises again
+at 20 Ohm and up in every package and at rd = 0 in PGA2. The bounce is lower there only because
+the edge is slower. The thesis's 40% at 50 Ohm and 75% at 100 Ohm, for drivers of 25 pF in 2 ns,
+are set beside our figures in the report without a pass mark.
 
 ## Own QA
 
