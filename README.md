@@ -588,6 +588,10 @@ The value checks, each in `make damping` and in CI:
 The scaling itself is held in tests/test_netlist_damped.py, which flattens the variant: at
 scale = 2 every device under the two clamps and the gate drive has twice its m (a tap half its
 r) and no other device changes, and at mult = 3 every device has three times the plain pad's m.
+tests/test_damping_faults.py applies two planted faults of tests/faults to a copy of the
+converter, a resistor written as rd where the group form needs rd / mult and a PMOS clamp whose
+source is joined to iovdd itself, and holds the source check to failing on the legs each one
+breaks.
 
 In `make damping` at COMMIT (PGA2, plain pad 2.103 ns fall at N = 1), rd = 5, 10 and 20 Ohm
 are restored at s = 1.091, 1.189 and 1.542, and the bounce at N = 2 then rises from 152.7 mV to
