@@ -593,15 +593,16 @@ converter, a resistor written as rd where the group form needs rd / mult and a P
 source is joined to iovdd itself, and holds the source check to failing on the legs each one
 breaks.
 
-In `make damping` at COMMIT (PGA2, plain pad 2.103 ns fall at N = 1), rd = 5, 10 and 20 Ohm
-are restored at s = 1.091, 1.189 and 1.542, and the bounce at N = 2 then rises from 152.7 mV to
-157.6, 161.9 and 177.2 mV. The peak return current stays within 2% (53.9 mA at rd = 0, 55.0 mA
-at 20 Ohm) while T falls from 0.604 to 0.528 ns, so the larger driver's return current rises
-faster and the bounce grows with it. PGA1 and DIP behave the same way (330.2 to 356.4 mV and 395.7
-to 419.7 mV from rd = 0 to 20 Ohm). No s restores the delay at 50 or 100 Ohm, where the fastest
-grid size is s = 4 (2.269 and 2.853 ns in PGA2), and from s = 4 to 8 the fall delay rises again
-at 20 Ohm and up in every package and at rd = 0 in PGA2. The bounce is lower there only because
-the edge is slower. The thesis's 40% at 50 Ohm and 75% at 100 Ohm, for drivers of 25 pF in 2 ns,
+In `make damping` at 4ea9ab4 (reports/damping_typ.md) the plain pad's N = 1 fall delay in PGA2 is
+2.103 ns, rd = 5, 10 and 20 Ohm are restored at s = 1.091, 1.189 and 1.542, and the bounce at
+N = 2 then rises from 152.7 mV to 157.6, 161.9 and 177.2 mV. The peak return current stays within
+2% (53.9 mA at rd = 0, 55.0 mA at 20 Ohm) while T falls from 0.604 to 0.528 ns, so the larger
+driver's return current rises faster and the bounce grows with it. PGA1 and DIP behave the same
+way (330.2 to 356.4 mV and 395.7 to 419.7 mV from rd = 0 to 20 Ohm). No s restores the delay at
+50 or 100 Ohm, where the fastest grid size is s = 4 (2.269 and 2.853 ns in PGA2), and from s = 4
+to 8 the fall delay rises again at 20 Ohm and up in every package and at rd = 0 in PGA2. At
+100 Ohm the bounce at N = 2 is lower (115.6 mV in PGA2), with the fall delay 0.75 ns longer than
+the plain pad's. The thesis's 40% at 50 Ohm and 75% at 100 Ohm, for drivers of 25 pF in 2 ns,
 are set beside our figures in the report without a pass mark.
 
 ## Own QA
