@@ -378,8 +378,9 @@ def report_text(record, plots):
                   f"ns rise at N = 1, and {_milli(plain[str(table)]['bounce'])} mV bounce and "
                   f"{_milli(plain[str(table)]['droop'])} mV droop at N = {table}.", "",
                   f"| rd (Ohm) | s | delay restored | fall at N = 1 (ns) | rise at N = 1 (ns) | bounce at N = {table} "
-                  f"(mV) | bounce reduction | droop at N = {table} (mV) | droop reduction | It (mA) | T (ns) | "
-                  "resistor area (um^2) |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+                  f"(mV) | bounce reduction | droop at N = {table} (mV) | droop reduction | It at N = {table} (mA) | "
+                  f"T at N = {table} (ns) | area of each resistor (um^2) |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|---|"]
         found = reductions(record)
         for curve in (curve for curve in record["curves"] if curve["package"] == name):
             first, at_table = curve["counts"]["1"], curve["counts"][str(table)]
