@@ -310,7 +310,7 @@ Review of the damping plan
 
 The damping-resistor trade study (the thesis's section 3.3) was read with decks of the reviewer's
 own, Out30mA in PGA2 with the output devices scaled and the gate drive left as the pad has it
-(the shared design review's row 22). The figures below are from ``make damping`` at 4ea9ab4,
+(the shared design review's row 22). The figures below are from ``make damping`` at 2c0c303,
 named in reports/damping_typ.md.
 
 .. list-table::

@@ -593,7 +593,7 @@ converter, a resistor written as rd where the group form needs rd / mult and a P
 source is joined to iovdd itself, and holds the source check to failing on the legs each one
 breaks.
 
-In `make damping` at 4ea9ab4 (reports/damping_typ.md) the plain pad's N = 1 fall delay in PGA2 is
+In `make damping` at 2c0c303 (reports/damping_typ.md) the plain pad's N = 1 fall delay in PGA2 is
 2.103 ns, rd = 5, 10 and 20 Ohm are restored at s = 1.091, 1.189 and 1.542, and the bounce at
 N = 2 then rises from 152.7 mV to 157.6, 161.9 and 177.2 mV. The peak return current stays within
 2% (53.9 mA at rd = 0, 55.0 mA at 20 Ohm) while T falls from 0.604 to 0.528 ns, so the larger
