@@ -377,6 +377,13 @@ def damped_block(cells, block, rail):
     return ports + [SOURCE_PORT], moved
 
 
+def _swap(card, old, new):
+    """The card with its one occurrence of old replaced, so that an instance the edit misses is an error."""
+    if card.count(old) != 1:
+        raise NetlistError(f"can't find {old.strip()!r} once in {card!r}")
+    return card.replace(old, new)
+
+
 def damped(cells, reach, name):
     """Lines of NAME_damped and its damped output blocks, in the group form, with parameters rd (each
     leg's resistor, divided by mult) and scale (multiplying the output blocks and the gate drive)."""
@@ -388,11 +395,9 @@ def damped(cells, reach, name):
     if len(drives) != 1:
         raise NetlistError(f"{name} has {len(drives)} gate-drive stages, not one")
 
-    extra = dict(cells)
     lines = []
     for block, rail in sorted(set(legs.values())):
         ports, body = damped_block(cells, block, rail)
-        extra[block + DAMPED_SUFFIX] = (ports, body)
         subports = ports[:-1] + ([SUBSTRATE] if block in reach else []) + [SOURCE_PORT]
         lines += ["", f".subckt {block}{DAMPED_SUFFIX} {' '.join(subports)} mult=1"]
         lines += [convert_card(words, cells, reach, group=True) for words in body]
@@ -404,11 +409,11 @@ def damped(cells, reach, name):
         if words[0] in legs:
             block, rail = legs[words[0]]
             source = f"{SOURCE_PORT}_{rail}"
-            card = card.replace(f" {block} mult={{mult}}", f" {source} {block}{DAMPED_SUFFIX} mult={{mult*scale}}")
+            card = _swap(card, f" {block} mult={{mult}}", f" {source} {block}{DAMPED_SUFFIX} mult={{mult*scale}}")
             ends = (rail, source) if rail == "iovdd" else (source, rail)
             card += f"\nRdamp_{rail} {ends[0]} {ends[1]} {{max(rd,{DAMPING_FLOOR})/mult}}"
         elif words[0] in drives:
-            card = card.replace(" mult={mult}", " mult={mult*scale}")
+            card = _swap(card, " mult={mult}", " mult={mult*scale}")
         lines += card.split("\n")
     lines.append(f".ends {name}{DAMPED_SUFFIX}")
     return lines

@@ -420,3 +420,12 @@ def test_bench_instance_and_parameters(bench_inputs):
     # Every parameter the bench sets is one the variant takes
     defaults = read_subcircuits((ROOT / "netlist/sg13g2_io_group.sp").read_text())[VARIANT][1]
     assert {word.split("=")[0] for word in bench.parameters.split()} <= set(defaults)
+
+
+def test_an_edit_that_misses_its_card_is_refused():
+    assert netlist._swap("XI6 c2p iovdd net2 net1 vdd vss sub blk mult={mult}", " mult={mult}",
+                         " mult={mult*scale}").endswith("blk mult={mult*scale}")
+    with pytest.raises(NetlistError, match="can't find"):
+        netlist._swap("XI6 c2p iovdd net2 net1 vdd vss sub blk m={mult}", " mult={mult}", " mult={mult*scale}")
+    with pytest.raises(NetlistError, match="can't find"):
+        netlist._swap("X1 a mult={mult} b mult={mult}", " mult={mult}", " mult={mult*scale}")

@@ -8,7 +8,7 @@ import re
 from ...netlist import DAMPED_SUFFIX
 from ...spice import DECKS, Deck, render, subcircuits
 from ..checks import SUBCIRCUITS_LINE, CheckError, deck_parameters
-from ..ssn.checks import Comparison, _bench_wanted, _differences, transient_differences
+from ..ssn.checks import Comparison, bench_wanted, stated_differences, transient_differences
 
 CHECK_DECK = "damping_check_pga2_rd20_n2.sp"
 CHECK_CELL = "sg13g2_IOPadOut30mA"
@@ -64,8 +64,8 @@ def hand_deck(group_text, settings, package, scale):
     """The deck written apart at size scale, after its stated bench is held against the study's settings."""
     size = _positive(scale, "the driver's size")
     text = (DECKS / CHECK_DECK).read_text()
-    wanted = _bench_wanted(settings, package) | {"rd": CHECK_RD, "count": CHECK_COUNT}
-    differ = _differences(deck_parameters(text), wanted) + transient_differences(text, settings.timing)
+    wanted = bench_wanted(settings, package) | {"rd": CHECK_RD, "count": CHECK_COUNT}
+    differ = stated_differences(deck_parameters(text), wanted) + transient_differences(text, settings.timing)
     if differ:
         raise CheckError(f"{CHECK_DECK} states another bench than config/ssn.toml at rd = {CHECK_RD:g} Ohm and "
                          f"N = {CHECK_COUNT}: {'; '.join(differ)}")

@@ -503,11 +503,11 @@ def check_rails(values, corner, timing, where):
             found = _at(times, values[name], moment)
             if moment < timing.stop and abs(found - rest) > SETTLE_SHARE * swing:
                 raise NotSettled(f"{where}: die {name} at {found:.4g} V at {moment / NS:.4g} ns, more than "
-                               f"{SETTLE_SHARE:.0%} of {swing:g} V off its rest {rest:g} V")
+                                 f"{SETTLE_SHARE:.0%} of {swing:g} V off its rest {rest:g} V")
         found = _at(times, values["board"], moment)
         if abs(found - board) > SETTLE_SHARE * corner.vddio:
             raise NotSettled(f"{where}: the board node at {found:.4g} V at {moment / NS:.4g} ns, not settled "
-                           f"within {SETTLE_SHARE:.0%} of {board:g} V")
+                             f"within {SETTLE_SHARE:.0%} of {board:g} V")
     spread = max(abs(high - low - corner.vdd) for high, low in zip(values["vdd"], values["vss"]))
     if spread > CORE_SHARE * corner.vdd:
         raise SsnError(f"{where}: die vdd minus vss moves by {spread * 1e3:.4g} mV, more than "

@@ -48,7 +48,7 @@ class Comparison(Bounded):
         return self.study / self.other - 1
 
 
-def _bench_wanted(settings, package, decoupling=True):
+def bench_wanted(settings, package, decoupling=True):
     timing = settings.timing
     wanted = {"lpkg": package.inductance, "cpkg": package.capacitance, "rpkg": package.resistance,
               "cboard": settings.board_load}
@@ -57,7 +57,7 @@ def _bench_wanted(settings, package, decoupling=True):
     return wanted | {"tlow": timing.rise, "tgap": timing.gap, "tramp": timing.ramp}
 
 
-def _differences(stated, wanted):
+def stated_differences(stated, wanted):
     return [f"{name} {stated.get(name)!r} against {value:.6g}" for name, value in wanted.items()
             if name not in stated or not math.isclose(stated[name], value, rel_tol=1e-6)]
 
@@ -71,7 +71,7 @@ def _paste(name, text, netlist_text):
 def hand_deck(netlist_text, settings, package):
     """The deck written apart, after its stated bench is held against the study's settings."""
     text = (DECKS / CHECK_DECK).read_text()
-    differ = _differences(deck_parameters(text), _bench_wanted(settings, package))
+    differ = stated_differences(deck_parameters(text), bench_wanted(settings, package))
     if differ:
         raise CheckError(f"{CHECK_DECK} states another bench than config/ssn.toml: {'; '.join(differ)}")
     if settings.shared != 1:
@@ -89,7 +89,7 @@ def transient_differences(text, timing):
     if len(words) != 4:
         return [f"tran {lines[0]!r} does not state step, end, start and largest step"]
     stated = {"end": spice_number(words[1]), "largest step": spice_number(words[3])}
-    return _differences(stated, {"end": timing.stop, "largest step": timing.step})
+    return stated_differences(stated, {"end": timing.stop, "largest step": timing.step})
 
 
 def pushout_decks(netlist_text, settings, package):
@@ -100,7 +100,8 @@ def pushout_decks(netlist_text, settings, package):
     decks = []
     for form, name in PUSHOUT_DECKS.items():
         text = (DECKS / name).read_text()
-        differ = _differences(deck_parameters(text), _bench_wanted(settings, package, decoupling=form == "package"))
+        wanted = bench_wanted(settings, package, decoupling=form == "package")
+        differ = stated_differences(deck_parameters(text), wanted)
         differ += transient_differences(text, settings.timing)
         if differ:
             raise CheckError(f"{name} states another bench than config/ssn.toml: {'; '.join(differ)}")
