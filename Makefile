@@ -4,7 +4,7 @@
 #   make sample     the CI sample, build/sample/typ/aspen_bounce_typ.lib
 #   make corners-sample  the CI corners, build/corners/CORNER/aspen_bounce_CORNER.lib for slow, fast,
 #                   fast_1p65 and sf (config/ci_corners.txt, reduced grid, no noise tables)
-#   make qa-corners the kit-median and three-state logic rows of make qa on the CI corners,
+#   make qa-corners the kit-median, three-state logic and core gate rows of make qa on the CI corners,
 #                   build/qa/CORNER and build/report/sample
 #   make qa-full    every row of make qa but the unseen points, timed path and readers, on the
 #                   whole library of each corner in CORNERS, build/qa/lib/CORNER and build/report
@@ -101,10 +101,10 @@ qa: $(QA_LIB) config/qa.toml
 qa_rows = $(PY) -m aspen_bounce.qa --rows $(1) --lib $(2)/aspen_bounce_$(corner).lib --corner $(corner) --out build/qa/$(3) --runs build/run/qa/$(3) --report $(4) $(if $(WORKERS),--workers $(WORKERS))
 
 qa-corners: corners-sample
-	$(foreach corner,$(CI_CORNERS),$(call qa_rows,kit$(comma)logic,build/corners/$(corner),$(corner),build/report/sample) &&) true
+	$(foreach corner,$(CI_CORNERS),$(call qa_rows,kit$(comma)logic$(comma)core_gate,build/corners/$(corner),$(corner),build/report/sample) &&) true
 
 qa-full: $(foreach corner,$(CORNERS),build/lib/$(corner)/aspen_bounce_$(corner).lib) config/qa.toml
-	$(foreach corner,$(CORNERS),$(call qa_rows,kit$(comma)capacitance$(comma)bidirectional$(comma)disable$(comma)enable$(comma)logic$(comma)unseen$(comma)playback,build/lib/$(corner),lib/$(corner),build/report) &&) true
+	$(foreach corner,$(CORNERS),$(call qa_rows,kit$(comma)capacitance$(comma)bidirectional$(comma)disable$(comma)enable$(comma)logic$(comma)core_gate$(comma)unseen$(comma)playback,build/lib/$(corner),lib/$(corner),build/report) &&) true
 
 ssn: $(SETUP)
 	$(PY) -m aspen_bounce.studies.ssn --out build/ssn --report build/report $(if $(WORKERS),--workers $(WORKERS))

@@ -137,14 +137,32 @@ def capacitance(values, swing, where=""):
 def interpolate(index_1, index_2, table, x, y):
     """Bilinear interpolation inside a table, as OpenSTA reads it; rows follow index_1."""
     for axis, index, point in (("index_1", index_1, x), ("index_2", index_2, y)):
-        if len(index) < 2 or any(b <= a for a, b in zip(index, index[1:])):
-            raise MeasureError(f"{axis} must rise and hold two values or more")
+        _check_index(axis, index)
         if not index[0] <= point <= index[-1]:
             raise MeasureError(f"{point} lies outside {axis} [{index[0]}, {index[-1]}]")
+    return _bilinear(index_1, index_2, table, x, y)
+
+
+def lookup(index_1, index_2, table, x, y):
+    """A table's value as OpenSTA reads it anywhere: bilinear inside, and outside linear along the
+    first or last interval of each axis that the point lies beyond."""
+    for axis, index, point in (("index_1", index_1, x), ("index_2", index_2, y)):
+        _check_index(axis, index)
+        if not math.isfinite(point):
+            raise MeasureError(f"{point} is no point on {axis}")
+    return _bilinear(index_1, index_2, table, x, y)
+
+
+def _check_index(axis, index):
+    if len(index) < 2 or any(b <= a for a, b in zip(index, index[1:])):
+        raise MeasureError(f"{axis} must rise and hold two values or more")
+
+
+def _bilinear(index_1, index_2, table, x, y):
     if len(table) != len(index_1) or any(len(row) != len(index_2) for row in table):
         raise MeasureError("table shape does not match its indices")
-    i = min(bisect_right(index_1, x), len(index_1) - 1) - 1
-    j = min(bisect_right(index_2, y), len(index_2) - 1) - 1
+    i = min(max(bisect_right(index_1, x), 1), len(index_1) - 1) - 1
+    j = min(max(bisect_right(index_2, y), 1), len(index_2) - 1) - 1
     u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
     v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
     return ((1 - u) * (1 - v) * table[i][j] + u * (1 - v) * table[i + 1][j]

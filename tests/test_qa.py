@@ -7,7 +7,7 @@ import pytest
 from aspen_bounce import measure
 from aspen_bounce.cells import CELLS, TABLES, Cell, Pin
 from aspen_bounce.config import Corner, read_corners
-from aspen_bounce.qa import CHECKS, arcs, noise, paths, pins, run_checks
+from aspen_bounce.qa import CHECKS, arcs, gate, noise, paths, pins, run_checks
 from aspen_bounce.qa.__main__ import main
 from aspen_bounce.qa.entries import Entry, Outcome, arc_entries
 from aspen_bounce.qa.library import Library, QAError, Table
@@ -645,7 +645,7 @@ def test_a_check_that_compared_nothing_fails(monkeypatch, tmp_path):
     assert not Outcome("pad capacitance").passed
     # run_checks looks each check up in its row's module
     for module, check in ((pins, "check_capacitance"), (pins, "check_bidirectional"), (pins, "check_disable"),
-                          (pins, "check_enable"), (pins, "check_logic"), (noise, "check_unseen"),
+                          (pins, "check_enable"), (pins, "check_logic"), (gate, "check_core_gate"), (noise, "check_unseen"),
                           (noise, "check_playback"), (arcs, "check_unseen_points"), (paths, "check_timed_path"),
                           (paths, "check_readers")):
         monkeypatch.setattr(module, check, lambda *arguments: [])

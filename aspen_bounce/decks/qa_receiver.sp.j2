@@ -1,4 +1,4 @@
-* qa receiver {{ cell }} pad to p2c, slew {{ '%.4g'|format(slew) }} s, load {{ '%.4g'|format(load) }} F, corner {{ corner.name }}
+* qa receiver {{ cell }} pad to p2c, slew {{ '%.4g'|format(slew) }} s, {% if gate %}p2c into {{ gate.name }}{% else %}load {{ '%.4g'|format(load) }} F{% endif %}, corner {{ corner.name }}
 {% for line in corner.model_lines() %}
 {{ line }}
 {% endfor %}
@@ -19,7 +19,12 @@ V{{ name }} {{ name }} 0 0
 {% endfor %}
 Vpad pad 0 PWL(0 0 {{ rise_start }} 0 {{ rise_end }} {{ corner.vddio }} {{ fall_start }} {{ corner.vddio }} {{ fall_end }} 0)
 Xdut {{ ports|join(' ') }} {{ cell }}
+{% if gate %}
+* p2c into one core gate at transistor level, its output open
+Xgate {{ gate.nodes|join(' ') }} {{ gate.name }}
+{% else %}
 Cload p2c 0 {{ load }}
+{% endif %}
 
 .control
 set num_threads=1

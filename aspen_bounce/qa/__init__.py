@@ -1,10 +1,11 @@
 """Own QA of a written library: the kit median, driver-off pad capacitance, bidirectional input, three-state
-arcs and logic, every delay and slew table at off-grid points, and the noise immunity of the receiving pads."""
+arcs and logic, every delay and slew table at off-grid points, the receiving pads into one core gate, and their
+noise immunity."""
 
 from pathlib import Path
 
 from ..spice import SpiceError
-from . import arcs, kit, noise, paths, pins
+from . import arcs, gate, kit, noise, paths, pins
 from .entries import CHECKS, KIT_MEDIAN, Entry, NoiseEntry, Outcome, PlaybackEntry
 from .library import Library, QAError, Table
 from .points import SECTIONS, read_points
@@ -51,7 +52,8 @@ def run_checks(library_path, corner, points, netlist_text, runner, checks_dir=No
         return [Outcome(names[row], problem=str(error)) for row in rows]
     outcomes = [check_kit(library, corner, out_dir, kit_library)] if "kit" in rows else []
     checks = (pins.check_capacitance, pins.check_bidirectional, pins.check_disable, pins.check_enable,
-              pins.check_logic, arcs.check_unseen_points, lambda *arguments: noise.check_unseen(*arguments, checks_dir),
+              pins.check_logic, arcs.check_unseen_points, gate.check_core_gate,
+              lambda *arguments: noise.check_unseen(*arguments, checks_dir),
               noise.check_playback, lambda *arguments: paths.check_timed_path(*arguments, out_dir),
               lambda *arguments: paths.check_readers(*arguments, out_dir))
     for name, check, section in zip(CHECKS[1:], checks, SECTIONS):

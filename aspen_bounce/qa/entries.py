@@ -16,7 +16,7 @@ LEVEL = "pad level"
 KIT_MEDIAN = "kit median"
 UNSEEN_POINTS = "unseen points"
 CHECKS = (KIT_MEDIAN, "pad capacitance", "bidirectional input", "disable arcs", "enable arcs", "three-state logic",
-          UNSEEN_POINTS, "unseen widths", "noise playback", "timed path", "readers")
+          UNSEEN_POINTS, "one core gate", "unseen widths", "noise playback", "timed path", "readers")
 
 
 @dataclass

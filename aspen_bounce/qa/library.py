@@ -66,6 +66,10 @@ class Table:
         return measure.interpolate(self.slews, self.loads, self.values,
                                    _snap(slew, self.slews), _snap(load, self.loads))
 
+    def lookup(self, slew, load):
+        """The value that OpenSTA reads at any point, inside the index or beyond it."""
+        return measure.lookup(self.slews, self.loads, self.values, slew, load)
+
 
 def _snap(point, index):
     # Unit scaling can leave a point on a table's edge one rounding step outside it

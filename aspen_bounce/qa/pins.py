@@ -96,16 +96,18 @@ RECEIVER_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition"
                   "level_start", "level_high", "level_end")
 
 
-def receiver_deck(cell, corner, netlist_text, slew, load, label):
+def receiver_deck(cell, corner, netlist_text, slew, load, label, gate=None):
+    """The pad ramps up and down with p2c into load, or with a gate (the core gate row's) into that gate."""
     ramp = slew / SLEW_SPAN
     fall_start = RECEIVER_START + ramp + RECEIVER_SETTLE
     end = fall_start + ramp + RECEIVER_SETTLE
     times = {name: _rounded(time) for name, time in (
         ("rise_start", RECEIVER_START), ("rise_end", RECEIVER_START + ramp), ("fall_start", fall_start),
         ("fall_end", fall_start + ramp), ("end", end), ("stop", end + TAIL))}
-    text = render("qa_receiver.sp.j2", cell=cell.name, corner=corner, slew=slew, load=_rounded(load),
-                  subcircuits=subcircuits(netlist_text, [cell.name]), off=_ties(cell), ports=cell.ports,
-                  step=STEP, names=RECEIVER_NAMES, **times)
+    blocks = subcircuits(netlist_text, [cell.name]) + (f"\n{gate.subcircuit}" if gate else "")
+    text = render("qa_receiver.sp.j2", cell=cell.name, corner=corner, slew=slew,
+                  load=None if gate else _rounded(load), gate=gate, subcircuits=blocks, off=_ties(cell),
+                  ports=cell.ports, step=STEP, names=RECEIVER_NAMES, **times)
     return Deck(label, text, list(RECEIVER_NAMES))
 
 

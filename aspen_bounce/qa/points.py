@@ -6,10 +6,11 @@ import tomllib
 from pathlib import Path
 
 from .library import NS, PF, QAError, _number
+from .gate import read_core_gate
 from .paths import read_readers, read_timed_path
 
-SECTIONS = ("capacitance", "bidirectional", "disable", "enable", "logic", "unseen_points", "unseen", "playback",
-            "timed_path", "readers")
+SECTIONS = ("capacitance", "bidirectional", "disable", "enable", "logic", "unseen_points", "core_gate", "unseen",
+            "playback", "timed_path", "readers")
 NOISE_SECTIONS = ("unseen", "playback")
 SIDES = ("low", "high")
 GRIDS = ("pad", "core")
@@ -72,6 +73,9 @@ def read_points(path):
             continue
         if section == "readers":
             found[section] = read_readers(entry, f"{path}: [{section}]")
+            continue
+        if section == "core_gate":
+            found[section] = read_core_gate(entry, f"{path}: [{section}]")
             continue
         cells = entry.get("cells")
         if not isinstance(cells, list) or not cells or not all(isinstance(name, str) for name in cells):

@@ -103,7 +103,7 @@ slow and 15 by 17 at sf), so that `make corners-sample` at a8353fa ran 2,606 arc
 four CI corners. With the kit grid it runs 1,036, and the receiver's table ends at 10 to 12 slews by
 6 loads. The full grids check no
 centres, since the kit's indices interpolate within 1.1% between points apart from the receiver's
-sign change, which its added slews cover. CI runs the kit-median and three-state logic rows of make qa on the corner libraries
+sign change, which its added slews cover. CI runs the kit-median, three-state logic and core gate rows of make qa on the corner libraries
 as well (see Corners).
 
 ## Outputs
@@ -622,6 +622,7 @@ the command exit non-zero, and CI stops there.
 | enable arcs | the three_state_enable tables of every InOut pad with direct runs | 5% or 2 ps |
 | three-state logic | the pad's written function and three_state with operating points of every (c2p, c2p_en) vector, the pad pulled to each rail through 35 kOhm | 10% of vddio |
 | unseen points | every delay and slew table of the library (c2p to pad, pad to p2c, three-state enable and disable), interpolated, at six off-grid (slew, load) points per grid with direct runs | 5% or 2 ps |
+| one core gate | the pad-to-p2c tables of IOPadIn and every InOut pad at six pad slews, read as OpenSTA reads them at the input capacitance of one sg13g2_buf_1, against direct runs with p2c into that gate at transistor level | 5% or 2 ps |
 | unseen widths | each noise table of IOPadIn and the InOut pads, interpolated bilinearly, at five (width, load) points a side that the fit never saw, one in the last interval of both axes, against a direct bisection | 5% or 20 mV |
 | noise playback | each noise table at four points a side: a pulse 5% under the written height must leave p2c, one 5% over must flip it | every point |
 | timed path | OpenSTA's delay from c2p of TriOut16mA through its pad, a PGA1 board net and IOPadIn to p2c, with a SPEF of the net, against one ngspice run of the whole path | 10% each edge |
@@ -663,6 +664,19 @@ cell_rise does so between 0.48 and 1.8 ns at typ, and there the 2 ps floor is th
 a deck of its own (qa_driver.sp.j2), with c2p_en held high where the cell has one, and it waits
 for the pad to settle 4 ns plus 2.5 ns per pF after each edge. Each entry in entries.json names
 its pin, related pin and timing type.
+
+The core gate row times the load that p2c usually drives, one core gate. Its direct run
+(qa_receiver.sp.j2) loads p2c with the kit's sg13g2_buf_1 at transistor level, from the kit's
+sg13g2_stdcell SPICE, with the gate's output left open. The written table is read as OpenSTA reads
+it, bilinear inside the index and linear along the edge interval beyond it, at the gate pin's
+rise_capacitance for the rise tables and fall_capacitance for the fall tables, taken from the kit's
+sg13g2_stdcell Liberty of the corner ([core_gate] in config/qa.toml). The row refuses a Liberty
+whose nominal voltage or temperature is not the corner's, and a gate with an input other than the
+one on p2c. At typ the gate's A pin is 0.00229 pF rising and 0.00223 pF falling. The skewed corners
+take typ's Liberty, whose voltage and temperature they share. Its entries say where the gate's
+load lies below the table's load index. tests/test_qa_gate.py holds the row's deck against one
+written apart (tests/cases/qa/core_gate_check_typ.sp) and its reading of a table against OpenSTA's
+report_dcalc inside and beyond the index.
 
 The timed path's board net is the PGA1 package from the die node (5 pF to ground, then 2 mOhm and
 5 nH) and 2 pF of board at the receiver's pad. The receiver's own package is left out, because it
@@ -714,11 +728,12 @@ signoff/pending by cell, arc and corner until it passes.
 `make qa` runs every row on the CI sample at typ. `make qa-full CORNERS="..."` runs every row
 but the unseen points, the timed path and the readers on the whole library of each corner in
 build/lib/CORNER: the kit median, pad capacitance, bidirectional input, disable and enable arcs,
-three-state logic, unseen widths and noise playback. Their fixed points lie on the kit's index
-grids, which are the same at every corner, while the unseen points must miss the grid lines that
-each corner's refinement adds. The disable decks run 1 ns past the corner's disable window.
-`make qa-corners` runs the kit median and the three-state logic on the CI corners (slow, fast,
-fast_1p65 and sf on the reduced grid). The noise points follow each corner's
+three-state logic, one core gate, unseen widths and noise playback. Their fixed points lie on the
+kit's index grids, which are the same at every corner, or, for the core gate row, anywhere inside
+the pad slew index, while the unseen points must miss the grid lines that each corner's refinement
+adds. The disable decks run 1 ns past the corner's disable window. `make qa-corners` runs the kit
+median, the three-state logic and the core gate row on the CI corners (slow, fast, fast_1p65 and sf
+on the reduced grid). The noise points follow each corner's
 own tables, because they are given as places on the width axis. The kit median is pooled per
 corner and bounded at 25%. At sf and fs the row prints "none" with its reason. Any row can be
 chosen alone with `python -m aspen_bounce.qa --rows kit,logic,...`.
