@@ -36,6 +36,7 @@ class Arc:
     settle: float
     step: float
     added_slews: tuple = ()
+    added_loads: tuple = ()
     kind: str = "combinational"
     ties: tuple = ()
     data: str = None
@@ -73,6 +74,12 @@ class Cell:
 # linear interpolation within 2 ps there (typ sweep at 0.024 pF: 0 ps near 0.59 ns).
 RECEIVER_SLEWS = (0.36e-9, 0.9e-9)
 
+# p2c usually drives one or a few core gates (sg13g2_buf_1's A pin is 0.0021 to 0.0026 pF at the kit's
+# corners), a tenth of the kit's least load of 0.024 pF, and the receiver's delay is not linear in load
+# down there, so OpenSTA's extrapolation from the first two kit loads overstated the rise delay into one
+# gate by 4 to 9 ps. The added loads put one gate and a few inside the index.
+RECEIVER_LOADS = (0.001e-12, 0.006e-12)
+
 # Three-state pads: c2p_en high drives the pad. Each arc names the level every other input
 # is held at; the data pin of an enable or disable arc is set per edge by the bench.
 ENABLED = (("c2p_en", "vdd"),)
@@ -109,7 +116,8 @@ def three_state_arcs(settle, step):
 OUTPUT_PORTS = ("c2p", "iovdd", "iovss", "pad", "vdd", "vss")
 TRI_PORTS = ("c2p", "c2p_en", "iovdd", "iovss", "pad", "vdd", "vss")
 INOUT_PORTS = ("c2p", "c2p_en", "iovdd", "iovss", "p2c", "pad", "vdd", "vss")
-PAD_TO_P2C = Arc("pad", "p2c", "positive_unate", settle=4e-9, step=5e-12, added_slews=RECEIVER_SLEWS)
+PAD_TO_P2C = Arc("pad", "p2c", "positive_unate", settle=4e-9, step=5e-12, added_slews=RECEIVER_SLEWS,
+                 added_loads=RECEIVER_LOADS)
 
 
 def output_cell(name, settle):

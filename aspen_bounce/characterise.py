@@ -157,14 +157,18 @@ def characterise(names, corner, runner, netlist_text, out_dir, log=print, grid="
             shrink = grid == "reduced" and arc is not benches.receiving_arc(cell)
             if shrink:
                 slews, loads = reduced(slews), reduced(loads)
+            kit_loads = list(loads)
             slews = sorted(set(slews) | set(arc.added_slews))
+            loads = sorted(set(loads) | set(arc.added_loads))
 
             # A reduced grid's cells are large, so their centres are checked as well; the kit's full grids
             # interpolate within 1.1% between points apart from the receiver's sign change
-            jobs.append(ArcJob(cell, arc, slews, list(loads), f"arc/{corner.name}/{cell.name}/{arc.name}",
+            jobs.append(ArcJob(cell, arc, slews, loads, f"arc/{corner.name}/{cell.name}/{arc.name}",
                                centres=shrink))
+
+            # The noise tables keep the kit's loads, which their fit samples
             if arc is benches.receiving_arc(cell):
-                immunity_loads[cell.name] = list(loads)
+                immunity_loads[cell.name] = kit_loads
 
     capacitance_decks = []
     for cell in cells:

@@ -4,7 +4,7 @@ import pytest
 
 from aspen_bounce import benches, characterise, cli, immunity, liberty
 from aspen_bounce.bisect import Found
-from aspen_bounce.cells import RECEIVER_SLEWS, TABLES, Arc, Cell, Pin
+from aspen_bounce.cells import RECEIVER_LOADS, RECEIVER_SLEWS, TABLES, Arc, Cell, Pin
 from aspen_bounce.cells import cell as cell_definition
 from aspen_bounce.config import Corner
 from aspen_bounce.spice import Deck, SpiceError, drive
@@ -210,7 +210,7 @@ def test_max_capacitance_is_the_largest_load_of_every_arc_of_the_pin(monkeypatch
 # Reduced grid and runs without noise tables
 
 KIT_SLEWS = [0.01 * NS, 0.05 * NS, 0.1 * NS, 0.2 * NS, 0.48 * NS, 1.2 * NS, 3.0 * NS]
-KIT_LOADS = [0.001 * PF, 0.005 * PF, 0.01 * PF, 0.024 * PF, 0.1 * PF, 0.24 * PF]
+KIT_LOADS = [0.024 * PF, 0.048 * PF, 0.096 * PF, 0.144 * PF, 0.192 * PF, 0.24 * PF]
 
 
 def receiver_run(monkeypatch, tmp_path, name="sg13g2_IOPadIn", **options):
@@ -245,7 +245,8 @@ def test_reduced_grid_shrinks_the_driver_arcs_and_keeps_the_receiver_on_the_kit_
 
     monkeypatch.setattr(characterise, "arc_flow", recorded)
     receiver, _ = receiver_run(monkeypatch, tmp_path, name="sg13g2_IOPadInOut30mA", grid="reduced")
-    assert receiver["slews"] == sorted([*KIT_SLEWS, *RECEIVER_SLEWS]) and receiver["loads"] == KIT_LOADS
+    assert receiver["slews"] == sorted([*KIT_SLEWS, *RECEIVER_SLEWS])
+    assert receiver["loads"] == sorted([*KIT_LOADS, *RECEIVER_LOADS])
     arcs = json.loads((tmp_path / "checks/sg13g2_IOPadInOut30mA.json").read_text())["arcs"]
     for name in ("c2p-pad", "c2p_en-pad-enable", "c2p_en-pad-disable"):
         assert arcs[name]["slews"] == [KIT_SLEWS[0], KIT_SLEWS[3], KIT_SLEWS[6]]
@@ -253,10 +254,29 @@ def test_reduced_grid_shrinks_the_driver_arcs_and_keeps_the_receiver_on_the_kit_
     assert seen == {"c2p-pad": True, "c2p_en-pad-enable": True, "c2p_en-pad-disable": True, "pad-p2c": False}
 
 
-def test_full_grid_is_the_kit_grid_and_the_added_slews(monkeypatch, tmp_path):
+def test_full_grid_is_the_kit_grid_and_the_added_slews_and_loads(monkeypatch, tmp_path):
     arc, _ = receiver_run(monkeypatch, tmp_path)
     assert arc["slews"] == sorted([*KIT_SLEWS, *RECEIVER_SLEWS])
-    assert arc["loads"] == KIT_LOADS
+    assert arc["loads"] == sorted([*KIT_LOADS, *RECEIVER_LOADS])
+
+
+def test_the_added_loads_lie_below_the_kit_loads_and_the_noise_tables_keep_the_kit_loads(monkeypatch, tmp_path):
+    assert max(RECEIVER_LOADS) < KIT_LOADS[0]
+    given = {}
+
+    def recorded(cells, corner, netlist_text, immunity_loads, found):
+        given.update(immunity_loads)
+        return {}
+
+    monkeypatch.setitem(HEIGHTS, "sg13g2_IOPadIn", 1 * PS)
+    fake_cells(monkeypatch, cell_definition,
+               lambda cell, pin, corner, netlist, label, loads: Deck(label, "", ["charge_rise", "charge_fall"]))
+    monkeypatch.setattr(characterise, "kit_grid", lambda kit_lib, name, arc: (list(KIT_SLEWS), list(KIT_LOADS)))
+    monkeypatch.setattr(characterise.immunity, "flows", recorded)
+    characterise.characterise(["sg13g2_IOPadIn"], TYP, ChargeRunner(), "", tmp_path, log=lambda line: None)
+    assert given == {"sg13g2_IOPadIn": KIT_LOADS}
+    arcs = json.loads((tmp_path / "checks/sg13g2_IOPadIn.json").read_text())["arcs"]
+    assert arcs["pad-p2c"]["loads"][:3] == [*RECEIVER_LOADS, KIT_LOADS[0]]
 
 
 def test_unknown_grid_is_refused(monkeypatch, tmp_path):

@@ -154,7 +154,11 @@ prints none, so a deck that sets it and needs it fails.
 
 Grids start from the kit's table indices. The pad-to-p2c arc gains slews at 0.36 ns and 0.9 ns,
 because the receiver switches well below the pad's 50% point and its rise delay changes sign
-between 0.48 and 1.2 ns. After the grid is simulated, the midpoint of every interval is
+between 0.48 and 1.2 ns. It also gains loads at 0.001 and 0.006 pF below the kit's least load of
+0.024 pF, because p2c usually drives one or a few core gates (sg13g2_buf_1's A pin is 0.0021 to
+0.0026 pF at the kit's corners) and the receiver's rise delay is not linear in load there. Read
+from the kit's loads alone, OpenSTA's extrapolation overstated the rise delay into one gate by 4
+to 9 ps. The noise tables keep the kit's loads. After the grid is simulated, the midpoint of every interval is
 simulated along both axes. Where linear interpolation misses ngspice there by more than half of
 the arc bound (5% or 2 ps, whichever is larger), the interval is split. This repeats for up to
 three rounds, and a last round only checks. An arc whose worst midpoint still misses the full
@@ -621,7 +625,7 @@ the command exit non-zero, and CI stops there.
 | disable arcs | the three_state_disable tables of every three-state and bidirectional pad with direct runs | 5% or 2 ps |
 | enable arcs | the three_state_enable tables of every InOut pad with direct runs | 5% or 2 ps |
 | three-state logic | the pad's written function and three_state with operating points of every (c2p, c2p_en) vector, the pad pulled to each rail through 35 kOhm | 10% of vddio |
-| unseen points | every delay and slew table of the library (c2p to pad, pad to p2c, three-state enable and disable), interpolated, at six off-grid (slew, load) points per grid with direct runs | 5% or 2 ps |
+| unseen points | every delay and slew table of the library (c2p to pad, pad to p2c, three-state enable and disable), interpolated, at off-grid (slew, load) points with direct runs, seven on the pad-to-p2c grid and six on the others | 5% or 2 ps |
 | one core gate | the pad-to-p2c tables of IOPadIn and every InOut pad at six pad slews, read as OpenSTA reads them at the input capacitance of one sg13g2_buf_1, against direct runs with p2c into that gate at transistor level | 5% or 2 ps |
 | unseen widths | each noise table of IOPadIn and the InOut pads, interpolated bilinearly, at five (width, load) points a side that the fit never saw, one in the last interval of both axes, against a direct bisection | 5% or 20 mV |
 | noise playback | each noise table at four points a side: a pulse 5% under the written height must leave p2c, one 5% over must flip it | every point |
