@@ -340,6 +340,12 @@ named in reports/damping_typ.md.
        the delay rises again at 20 Ohm and up (and at rd = 0 in PGA2), as the report says. CI
        runs the coarse grid, the bisection and the checks at PGA2 with rd = 0 and 20 Ohm
        (``make damping-sample``).
+   * - 23
+     - p2c into one core gate was extrapolated below the 0.024 pF load index
+     - IOPadIn at typ, 0.36 ns: 26.2 ps read, 20.7 ps simulated
+     - medium
+     - Loads at 0.001 and 0.006 pF added
+     - make qa's one core gate row; ``tests/faults/receiver_kit_loads.patch``
 
 Second review
 -------------

@@ -100,8 +100,8 @@ centre too and the reduced grid's cells are large. The pad-to-p2c arc keeps the 
 because the receiver's delay changes sign along the slew index. From three points a side its cell
 centres missed, and the refinement grew the table past the kit's own grid (12 slews by 16 loads at
 slow and 15 by 17 at sf), so that `make corners-sample` at a8353fa ran 2,606 arc points on the
-four CI corners. With the kit grid it runs 1,036, and the receiver's table ends at 10 to 12 slews by
-6 loads. The full grids check no
+four CI corners. With the kit grid and the receiver's added loads it runs 1,336 (make corners-sample
+at dbe39d6), and the receiver's table ends at 10 to 13 slews by 8 or 9 loads. The full grids check no
 centres, since the kit's indices interpolate within 1.1% between points apart from the receiver's
 sign change, which its added slews cover. CI runs the kit-median, three-state logic and core gate rows of make qa on the corner libraries
 as well (see Corners).
