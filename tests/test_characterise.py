@@ -213,14 +213,16 @@ KIT_SLEWS = [0.01 * NS, 0.05 * NS, 0.1 * NS, 0.2 * NS, 0.48 * NS, 1.2 * NS, 3.0 
 KIT_LOADS = [0.024 * PF, 0.048 * PF, 0.096 * PF, 0.144 * PF, 0.192 * PF, 0.24 * PF]
 
 
-def receiver_run(monkeypatch, tmp_path, name="sg13g2_IOPadIn", **options):
+def receiver_run(monkeypatch, tmp_path, name="sg13g2_IOPadIn", flows=None, **options):
+    """One receiving cell on the test grid; without flows it has no noise tables, and with them the noise
+    flows are those flows."""
     monkeypatch.setitem(HEIGHTS, name, 1 * PS)
     fake_cells(monkeypatch, cell_definition,
                lambda cell, pin, corner, netlist, label, loads: Deck(label, "", ["charge_rise", "charge_fall"]))
     monkeypatch.setattr(characterise, "kit_grid", lambda kit_lib, name, arc: (list(KIT_SLEWS), list(KIT_LOADS)))
-    monkeypatch.setattr(characterise.immunity, "flows", no_immunity_flows)
+    monkeypatch.setattr(characterise.immunity, "flows", flows or no_immunity_flows)
     characterise.characterise([name], TYP, ChargeRunner(), "", tmp_path, log=lambda line: None,
-                              noise_tables=False, **options)
+                              noise_tables=flows is not None, **options)
     report = json.loads((tmp_path / f"checks/{name}.json").read_text())
     record = json.loads((tmp_path / f"cells/{name}.json").read_text())
     return report["arcs"]["pad-p2c"], record
@@ -268,15 +270,9 @@ def test_the_added_loads_lie_below_the_kit_loads_and_the_noise_tables_keep_the_k
         given.update(immunity_loads)
         return {}
 
-    monkeypatch.setitem(HEIGHTS, "sg13g2_IOPadIn", 1 * PS)
-    fake_cells(monkeypatch, cell_definition,
-               lambda cell, pin, corner, netlist, label, loads: Deck(label, "", ["charge_rise", "charge_fall"]))
-    monkeypatch.setattr(characterise, "kit_grid", lambda kit_lib, name, arc: (list(KIT_SLEWS), list(KIT_LOADS)))
-    monkeypatch.setattr(characterise.immunity, "flows", recorded)
-    characterise.characterise(["sg13g2_IOPadIn"], TYP, ChargeRunner(), "", tmp_path, log=lambda line: None)
+    arc, _ = receiver_run(monkeypatch, tmp_path, flows=recorded)
     assert given == {"sg13g2_IOPadIn": KIT_LOADS}
-    arcs = json.loads((tmp_path / "checks/sg13g2_IOPadIn.json").read_text())["arcs"]
-    assert arcs["pad-p2c"]["loads"][:3] == [*RECEIVER_LOADS, KIT_LOADS[0]]
+    assert arc["loads"][:3] == [*RECEIVER_LOADS, KIT_LOADS[0]]
 
 
 def test_unknown_grid_is_refused(monkeypatch, tmp_path):
@@ -312,14 +308,7 @@ def test_noise_comment_gives_the_floor_in_nanoseconds(monkeypatch, tmp_path):
                 {(floor, loads[0]): Found(2.5, 2.49, 2.51, 8, 8)}, 4e-3, "target", 8)
         return {}
 
-    monkeypatch.setitem(HEIGHTS, "sg13g2_IOPadIn", 1 * PS)
-    fake_cells(monkeypatch, cell_definition,
-               lambda cell, pin, corner, netlist, label, loads: Deck(label, "", ["charge_rise", "charge_fall"]))
-    monkeypatch.setattr(characterise, "kit_grid", lambda kit_lib, name, arc: (list(KIT_SLEWS), list(KIT_LOADS)))
-    monkeypatch.setattr(characterise.immunity, "flows", found_tables)
-    characterise.characterise(["sg13g2_IOPadIn"], TYP, ChargeRunner(), "", tmp_path, log=lambda line: None,
-                              grid="reduced")
-    record = json.loads((tmp_path / "cells/sg13g2_IOPadIn.json").read_text())
+    _, record = receiver_run(monkeypatch, tmp_path, flows=found_tables, grid="reduced")
     assert [comment for comment in record["comment"] if comment.startswith("noise")] == [
         f"noise_immunity_{side} starts at {width} ns, the narrowest width that a full-swing pulse on pad flips "
         "at every load" for side, width in (("low", "0.123"), ("high", "4.56"))]

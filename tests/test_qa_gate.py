@@ -29,52 +29,8 @@ NS, PS, PF, FF = 1e-9, 1e-12, 1e-12, 1e-15
 TYP = Corner("typ", "tt", 1.2, 3.3, 25.0, "sg13g2_io_typ_1p2V_3p3V_25C")
 IN = "sg13g2_IOPadIn"
 
-# Corners that all differ, rows on index_1
-INDEX_1 = [1.0, 2.0, 4.0]
-INDEX_2 = [10.0, 20.0, 40.0]
-TABLE = [[1.0, 2.0, 3.0], [4.0, 5.0, 7.0], [6.0, 11.0, 13.0]]
-
 
 # OpenSTA's lookup
-
-def test_lookup_inside_the_index_is_the_interpolation():
-    for point in ((3.0, 25.0), (1.5, 10.0), (1.0, 15.0), (4.0, 40.0)):
-        assert measure.lookup(INDEX_1, INDEX_2, TABLE, *point) == close(measure.interpolate(INDEX_1, INDEX_2, TABLE,
-                                                                                              *point))
-
-
-@pytest.mark.parametrize("x, y, expected", [
-    # last slew interval, below the load index: u = 0.5, v = (4 - 10) / 10 = -0.6 on corners 4, 6, 5, 11
-    (3.0, 4.0, 0.5 * 1.6 * 4 + 0.5 * 1.6 * 6 + 0.5 * -0.6 * 5 + 0.5 * -0.6 * 11),
-    # below the slew index: u = -0.5, v = 0.2 on corners 1, 4, 2, 5
-    (0.5, 12.0, 1.5 * 0.8 * 1 + -0.5 * 0.8 * 4 + 1.5 * 0.2 * 2 + -0.5 * 0.2 * 5),
-    # past both ends: u = v = 1.5 on corners 5, 11, 7, 13
-    (5.0, 50.0, 0.25 * 5 + 1.5 * -0.5 * 11 + -0.5 * 1.5 * 7 + 2.25 * 13),
-])
-def test_lookup_beyond_the_index_goes_on_along_the_edge_interval(x, y, expected):
-    assert measure.lookup(INDEX_1, INDEX_2, TABLE, x, y) == close(expected)
-    with pytest.raises(measure.MeasureError, match="outside"):
-        measure.interpolate(INDEX_1, INDEX_2, TABLE, x, y)
-
-
-def test_lookup_hand_values():
-    assert measure.lookup(INDEX_1, INDEX_2, TABLE, 3.0, 4.0) == close(3.2)
-    assert measure.lookup(INDEX_1, INDEX_2, TABLE, 0.5, 12.0) == close(-0.3)
-    assert measure.lookup(INDEX_1, INDEX_2, TABLE, 5.0, 50.0) == close(17.0)
-
-
-@pytest.mark.parametrize("x, y", [(float("nan"), 15.0), (1.5, float("inf"))])
-def test_lookup_refuses_a_point_that_is_no_number(x, y):
-    with pytest.raises(measure.MeasureError, match="no point"):
-        measure.lookup(INDEX_1, INDEX_2, TABLE, x, y)
-
-
-def test_lookup_refuses_a_garbled_table():
-    with pytest.raises(measure.MeasureError, match="shape"):
-        measure.lookup(INDEX_1, INDEX_2, TABLE[:2], 0.5, 5.0)
-    with pytest.raises(measure.MeasureError, match="index_2 must rise"):
-        measure.lookup(INDEX_1, [10.0, 10.0, 40.0], TABLE, 0.5, 5.0)
-
 
 def sta_values(points):
     """OpenSTA's cell_rise of the lookup test library at each (slew ns, load pF)."""

@@ -50,6 +50,45 @@ def test_an_index_whose_first_two_values_do_not_rise_is_refused(second):
         measure.interpolate(INDEX_1, [10 * value for value in start], TABLE, 3.0, 30.0)
 
 
+def test_lookup_inside_the_index_is_the_interpolation():
+    for point in ((3.0, 25.0), (1.5, 10.0), (1.0, 15.0), (4.0, 40.0)):
+        assert measure.lookup(INDEX_1, INDEX_2, TABLE, *point) == close(measure.interpolate(INDEX_1, INDEX_2, TABLE,
+                                                                                              *point))
+
+
+@pytest.mark.parametrize("x, y, expected", [
+    # last slew interval, below the load index: u = 0.5, v = (4 - 10) / 10 = -0.6 on corners 4, 6, 5, 11
+    (3.0, 4.0, 0.5 * 1.6 * 4 + 0.5 * 1.6 * 6 + 0.5 * -0.6 * 5 + 0.5 * -0.6 * 11),
+    # below the slew index: u = -0.5, v = 0.2 on corners 1, 4, 2, 5
+    (0.5, 12.0, 1.5 * 0.8 * 1 + -0.5 * 0.8 * 4 + 1.5 * 0.2 * 2 + -0.5 * 0.2 * 5),
+    # past both ends: u = v = 1.5 on corners 5, 11, 7, 13
+    (5.0, 50.0, 0.25 * 5 + 1.5 * -0.5 * 11 + -0.5 * 1.5 * 7 + 2.25 * 13),
+])
+def test_lookup_beyond_the_index_goes_on_along_the_edge_interval(x, y, expected):
+    assert measure.lookup(INDEX_1, INDEX_2, TABLE, x, y) == close(expected)
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.interpolate(INDEX_1, INDEX_2, TABLE, x, y)
+
+
+def test_lookup_hand_values():
+    assert measure.lookup(INDEX_1, INDEX_2, TABLE, 3.0, 4.0) == close(3.2)
+    assert measure.lookup(INDEX_1, INDEX_2, TABLE, 0.5, 12.0) == close(-0.3)
+    assert measure.lookup(INDEX_1, INDEX_2, TABLE, 5.0, 50.0) == close(17.0)
+
+
+@pytest.mark.parametrize("x, y", [(float("nan"), 15.0), (1.5, float("inf"))])
+def test_lookup_refuses_a_point_that_is_no_number(x, y):
+    with pytest.raises(measure.MeasureError, match="no point"):
+        measure.lookup(INDEX_1, INDEX_2, TABLE, x, y)
+
+
+def test_lookup_refuses_a_garbled_table():
+    with pytest.raises(measure.MeasureError, match="shape"):
+        measure.lookup(INDEX_1, INDEX_2, TABLE[:2], 0.5, 5.0)
+    with pytest.raises(measure.MeasureError, match="index_2 must rise"):
+        measure.lookup(INDEX_1, [10.0, 10.0, 40.0], TABLE, 0.5, 5.0)
+
+
 def test_bound_is_five_percent_or_two_picoseconds():
     assert measure.bound(40e-12) == close(2e-12)
     assert measure.bound(100e-12) == close(5e-12)
