@@ -109,7 +109,7 @@ def test_a_gate_with_another_input_or_no_such_pin_is_refused():
 
 
 def gate(rise=2.3 * FF, fall=4.1 * FF):
-    return Gate("gate_buf", "A", "gate_stdcell", {"rise": rise, "fall": fall}, subcircuits(SPICE, ["gate_buf"]),
+    return Gate("gate_buf", "A", {"rise": rise, "fall": fall}, subcircuits(SPICE, ["gate_buf"]),
                 ("gate_x", "p2c", "vdd", "vss"))
 
 

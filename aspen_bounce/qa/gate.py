@@ -27,7 +27,6 @@ CORNER_TOLERANCE = 1e-6
 class Gate:
     name: str
     pin: str
-    library: str
     capacitance: dict
     subcircuit: str
     nodes: tuple
@@ -123,7 +122,7 @@ def read_gate(setting, corner, spice_text=None):
     except SpiceError as error:
         raise QAError(f"{setting['gate']}: {error}") from None
     nodes = gate_nodes(subcircuit_ports(spice_text, setting["gate"]), library, setting["gate"], setting["pin"])
-    return Gate(setting["gate"], setting["pin"], name, capacitance, block, nodes)
+    return Gate(setting["gate"], setting["pin"], capacitance, block, nodes)
 
 
 # The row
