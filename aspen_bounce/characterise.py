@@ -170,12 +170,16 @@ def characterise(names, corner, runner, netlist_text, out_dir, log=print, grid="
             if arc is benches.receiving_arc(cell):
                 immunity_loads[cell.name] = kit_loads
 
+    # The pin capacitance benches load each output with the least load of its kit index. With p2c at the
+    # receiver's added 0.001 pF, the transient operating point of InOut16mA's c2p and c2p_en benches at sf
+    # failed with "timestep too small", its pad released.
     capacitance_decks = []
     for cell in cells:
         for pin in cell.pins:
             if pin.direction != "input" and not pin.three_state:
                 continue
-            loads = {other.name: min(job.loads[0] for job in jobs if job.cell is cell and job.arc.pin == other.name)
+            loads = {other.name: min(min(set(job.loads) - set(job.arc.added_loads))
+                                     for job in jobs if job.cell is cell and job.arc.pin == other.name)
                      for other in cell.pins if other.direction in ("output", "inout") and other is not pin}
             capacitance_decks.append((cell, pin, benches.capacitance_deck(
                 cell, pin.name, corner, netlist_text, f"capacitance/{corner.name}/{cell.name}/{pin.name}", loads)))

@@ -213,12 +213,16 @@ KIT_SLEWS = [0.01 * NS, 0.05 * NS, 0.1 * NS, 0.2 * NS, 0.48 * NS, 1.2 * NS, 3.0 
 KIT_LOADS = [0.024 * PF, 0.048 * PF, 0.096 * PF, 0.144 * PF, 0.192 * PF, 0.24 * PF]
 
 
-def receiver_run(monkeypatch, tmp_path, name="sg13g2_IOPadIn", flows=None, **options):
+def receiver_run(monkeypatch, tmp_path, name="sg13g2_IOPadIn", flows=None, capacitance_loads=None, **options):
     """One receiving cell on the test grid; without flows it has no noise tables, and with them the noise
-    flows are those flows."""
+    flows are those flows. capacitance_loads, a dict, gains the output loads of each pin's capacitance bench."""
+    def capacitance_deck(cell, pin, corner, netlist, label, loads):
+        if capacitance_loads is not None:
+            capacitance_loads[pin] = loads
+        return Deck(label, "", ["charge_rise", "charge_fall"])
+
     monkeypatch.setitem(HEIGHTS, name, 1 * PS)
-    fake_cells(monkeypatch, cell_definition,
-               lambda cell, pin, corner, netlist, label, loads: Deck(label, "", ["charge_rise", "charge_fall"]))
+    fake_cells(monkeypatch, cell_definition, capacitance_deck)
     monkeypatch.setattr(characterise, "kit_grid", lambda kit_lib, name, arc: (list(KIT_SLEWS), list(KIT_LOADS)))
     monkeypatch.setattr(characterise.immunity, "flows", flows or no_immunity_flows)
     characterise.characterise([name], TYP, ChargeRunner(), "", tmp_path, log=lambda line: None,
@@ -273,6 +277,15 @@ def test_the_added_loads_lie_below_the_kit_loads_and_the_noise_tables_keep_the_k
     arc, _ = receiver_run(monkeypatch, tmp_path, flows=recorded)
     assert given == {"sg13g2_IOPadIn": KIT_LOADS}
     assert arc["loads"][:3] == [*RECEIVER_LOADS, KIT_LOADS[0]]
+
+
+@pytest.mark.parametrize("grid", ["full", "reduced"])
+def test_capacitance_benches_load_p2c_with_the_kit_least_load(monkeypatch, tmp_path, grid):
+    loads = {}
+    receiver_run(monkeypatch, tmp_path, name="sg13g2_IOPadInOut30mA", capacitance_loads=loads, grid=grid)
+    assert sorted(loads) == ["c2p", "c2p_en", "pad"]
+    assert all(found["p2c"] == KIT_LOADS[0] for found in loads.values())
+    assert loads["c2p"]["pad"] == KIT_LOADS[0]
 
 
 def test_unknown_grid_is_refused(monkeypatch, tmp_path):

@@ -102,7 +102,6 @@ def test_tables_follow_index_1_and_units_convert(tmp_path):
     assert table.at(0.2 * NS, 2.5 * PF) == close(2.75 * NS, rel=1e-12)
     assert table.at(0.3 * NS, 1 * PF) == close(3 * NS, rel=1e-12)
     assert library.capacitance(INOUT, "pad") == close(0.2 * PF, rel=1e-12)
-    assert library.smallest_load(INOUT, "p2c") == close(0.02 * PF, rel=1e-12)
 
     femto = edited(tmp_path, 'time_unit : "1ns";\n  capacitive_load_unit (1, pf);',
                    'time_unit : "1ps";\n  capacitive_load_unit (1, ff);')
@@ -262,6 +261,15 @@ PAD_ROWS = ("pad capacitance", "bidirectional input", "disable arcs", "enable ar
 def pad_rows(path, runner, out_dir):
     found = {outcome.name: outcome for outcome in run_checks(path, TYP, POINTS, NETLIST, runner, out_dir=out_dir)}
     return [found[name] for name in PAD_ROWS]
+
+
+def test_the_pad_capacitance_bench_loads_p2c_with_the_kit_least_load(tmp_path):
+    # The test library's p2c tables start at 0.02 pF, the kit's at 0.024 pF
+    runner = CannedRunner(exact)
+    pad_rows(PADS, runner, tmp_path)
+    decks = {deck.name.split("/")[-1]: deck.text for deck in runner.decks if "/capacitance/" in deck.name}
+    assert "Cload_p2c p2c 0 2.4e-14" in decks[INOUT]
+    assert "Cload_p2c" not in decks[TRI]
 
 
 def test_checks_on_exact_values_pass(tmp_path):

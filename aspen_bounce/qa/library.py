@@ -222,14 +222,3 @@ class Library:
             raise QAError(f"{self.path}: {where}: height {min(flat):.4g} V is not positive")
         rows = [flat[row * len(loads):(row + 1) * len(loads)] for row in range(len(widths))]
         return Table(widths, loads, rows)
-
-    def smallest_load(self, cell, pin):
-        loads = []
-        for timing in self.pin(cell, pin).get_groups("timing"):
-            for table in TABLES:
-                for group in timing.get_groups(table):
-                    where = f"{cell} pin {pin} {table}"
-                    loads += _numbers(self._one(group, "index_2", where), f"{where} index_2")
-        if not loads:
-            raise QAError(f"{self.path}: {cell} pin {pin} has no timing table to take a load from")
-        return min(loads) * self.farad

@@ -2,7 +2,8 @@
 three-state logic. Each has its decks, what it reads from their runs, and its check."""
 
 from .. import benches, measure
-from ..cells import DISABLE_SETTLE, TABLES, cell as cell_definition, driver_sum
+from ..cells import DISABLE_SETTLE, TABLES, cell as cell_definition, driver_sum, kit_grid
+from ..config import header_path
 from ..spice import Deck, render, subcircuits
 from .entries import CAPACITANCE_PERCENT, LEVEL, LOGIC_PERCENT, Entry, arc_entries
 from .library import NS, PF, QAError
@@ -255,6 +256,11 @@ def _point_label(slew, load):
     return f"{slew / NS:.4g}ns_{load / PF:.4g}pF"
 
 
+def kit_load(cell, corner):
+    """The least p2c load of the kit's index, which the characteriser's capacitance benches put on p2c."""
+    return _rounded(kit_grid(header_path(corner), cell.name, benches.receiving_arc(cell))[1][0])
+
+
 def capacitance_cells(library, configured):
     return _selected(library, configured, lambda name: library.three_state_or_inout(name, "pad"))
 
@@ -265,7 +271,7 @@ def check_capacitance(library, setting, corner, netlist_text, runner):
     for name in cells:
         cell = cell_definition(name)
         written.append(library.capacitance(name, "pad"))
-        loads = {"p2c": library.smallest_load(name, "p2c")} if "p2c" in cell.ports else {}
+        loads = {"p2c": kit_load(cell, corner)} if "p2c" in cell.ports else {}
         decks.append(capacitance_deck(cell, corner, netlist_text, loads, f"qa/{corner.name}/capacitance/{name}"))
     results = runner.run(decks, label=f"{corner.name} qa capacitance")
     return [capacitance_entry(name, value, small_signal_capacitance(values, deck.name))
