@@ -634,8 +634,9 @@ the command exit non-zero, and CI stops there.
 
 The kit median is pooled as signoff's reference check pools it, over every delay and slew entry
 of the corner, and its per-table medians are listed beside it in the summary without a bound.
-The pad-to-p2c cell_rise tables stand apart there (about 78% at typ), because the kit floors
-those entries near 83 ps where our receiver's delay goes negative at large slews. A corner whose
+The pad-to-p2c cell_rise tables stand apart there (98.3% at typ in reports/qa_typ.md), because the
+kit floors those entries near 83 ps where our receiver's delay goes negative at large slews. Entries
+at the receiver's added loads lie below the kit's index and are left out of the kit median. A corner whose
 pooled median misses is left out of the written library and listed in signoff/pending with its
 median until it passes. `make qa` also draws histograms of the kit errors and of the
 unseen-point errors into build/report and copies the summary there with the command, commit
