@@ -77,7 +77,7 @@ RECEIVER_SLEWS = (0.36e-9, 0.9e-9)
 # p2c usually drives one or a few core gates (sg13g2_buf_1's A pin is 0.0021 to 0.0026 pF at the kit's
 # corners), a tenth of the kit's least load of 0.024 pF, and the receiver's delay is not linear in load
 # down there, so OpenSTA's extrapolation from the first two kit loads overstated the rise delay into one
-# gate by 4 to 9 ps. The added loads put one gate and a few inside the index.
+# gate by up to 10.7 ps. The added loads put one gate and a few inside the index.
 RECEIVER_LOADS = (0.001e-12, 0.006e-12)
 
 # Three-state pads: c2p_en high drives the pad. Each arc names the level every other input

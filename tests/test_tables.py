@@ -33,11 +33,16 @@ def test_interpolation_outside_the_table_fails(x, y):
         measure.interpolate(INDEX_1, INDEX_2, TABLE, x, y)
 
 
-def test_interpolation_rejects_a_garbled_table():
+# lookup refuses a garbled table beyond its index too, where it would go on along an edge interval
+@pytest.mark.parametrize("read, x, y", [(measure.interpolate, 1.5, 15.0), (measure.lookup, 1.5, 15.0),
+                                        (measure.lookup, 0.5, 5.0)])
+def test_a_garbled_table_is_refused(read, x, y):
     with pytest.raises(measure.MeasureError, match="shape"):
-        measure.interpolate(INDEX_1, INDEX_2, TABLE[:2], 1.5, 15.0)
-    with pytest.raises(measure.MeasureError, match="rise"):
-        measure.interpolate([1.0, 1.0, 4.0], INDEX_2, TABLE, 1.5, 15.0)
+        read(INDEX_1, INDEX_2, TABLE[:2], x, y)
+    with pytest.raises(measure.MeasureError, match="index_1 must rise"):
+        read([1.0, 1.0, 4.0], INDEX_2, TABLE, x, y)
+    with pytest.raises(measure.MeasureError, match="index_2 must rise"):
+        read(INDEX_1, [10.0, 10.0, 40.0], TABLE, x, y)
 
 
 @pytest.mark.parametrize("second", [2.0, 1.999])
@@ -81,12 +86,6 @@ def test_lookup_refuses_a_point_that_is_no_number(x, y):
     with pytest.raises(measure.MeasureError, match="no point"):
         measure.lookup(INDEX_1, INDEX_2, TABLE, x, y)
 
-
-def test_lookup_refuses_a_garbled_table():
-    with pytest.raises(measure.MeasureError, match="shape"):
-        measure.lookup(INDEX_1, INDEX_2, TABLE[:2], 0.5, 5.0)
-    with pytest.raises(measure.MeasureError, match="index_2 must rise"):
-        measure.lookup(INDEX_1, [10.0, 10.0, 40.0], TABLE, 0.5, 5.0)
 
 
 def test_bound_is_five_percent_or_two_picoseconds():

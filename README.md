@@ -157,8 +157,9 @@ because the receiver switches well below the pad's 50% point and its rise delay 
 between 0.48 and 1.2 ns. It also gains loads at 0.001 and 0.006 pF below the kit's least load of
 0.024 pF, because p2c usually drives one or a few core gates (sg13g2_buf_1's A pin is 0.0021 to
 0.0026 pF at the kit's corners) and the receiver's rise delay is not linear in load there. Read
-from the kit's loads alone, OpenSTA's extrapolation overstated the rise delay into one gate by 4
-to 9 ps. The noise tables keep the kit's loads. After the grid is simulated, the midpoint of every interval is
+from the kit's loads alone, OpenSTA's extrapolation overstated the rise delay into one gate by up
+to 10.7 ps (IOPadIn at slow and 1.0 ns). The noise tables keep the kit's loads. After the grid is
+simulated, the midpoint of every interval is
 simulated along both axes. Where linear interpolation misses ngspice there by more than half of
 the arc bound (5% or 2 ps, whichever is larger), the interval is split. This repeats for up to
 three rounds, and a last round only checks. An arc whose worst midpoint still misses the full
@@ -679,7 +680,12 @@ sg13g2_stdcell Liberty of the corner ([core_gate] in config/qa.toml). The row re
 whose nominal voltage or temperature is not the corner's, and a gate with an input other than the
 one on p2c. At typ the gate's A pin is 0.00229 pF rising and 0.00223 pF falling. The skewed corners
 take typ's Liberty, whose voltage and temperature they share. Its entries say where the gate's
-load lies below the table's load index. tests/test_qa_gate.py holds the row's deck against one
+load lies below the table's load index. Most of its error is in the transitions: p2c's edges into
+the transistor-level gate are up to 5 ps slower than the tables give at the gate's Liberty
+capacitance, so the gate loads p2c more than that capacitance says. In make qa and make qa-full at
+6e97bd5 the worst entry of every corner is a transition, at 0.63 to 0.88 of the bound (0.88 at fs),
+and cell_rise reaches at most 0.19.
+tests/test_qa_gate.py holds the row's deck against one
 written apart (tests/cases/qa/core_gate_check_typ.sp) and its reading of a table against OpenSTA's
 report_dcalc inside and beyond the index.
 
