@@ -346,6 +346,12 @@ named in reports/damping_typ.md.
      - medium
      - Loads at 0.001 and 0.006 pF added
      - make qa's one core gate row; ``tests/faults/receiver_kit_loads.patch``
+   * - 24
+     - The glitch was called the largest excursion from the rail
+     - Out30mA, PGA2, N = 32, typ: 677.5 mV below vddio, then 815.9 mV above
+     - low
+     - Named as the excursion toward the other rail
+     - The ssn report's Pushout paragraph; README
 
 Second review
 -------------

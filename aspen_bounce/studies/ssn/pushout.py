@@ -187,7 +187,7 @@ def quiet_delay(values, bench, corner, where):
 
 
 def glitch(values, bench, corner, where):
-    """Largest excursion of a held quiet output's board node from its rail while the group switches."""
+    """Largest excursion of a held quiet output's board node toward the other rail while the group switches."""
     rail = corner.vddio if bench.held == "high" else 0.0
     _settled(values, rail, corner, where)
     times, wave = values["time"], values["quiet"]

@@ -508,9 +508,10 @@ def pushout_lines(record):
              "period of the group's bounce (one period of its die node peak where the group shows no free ring), "
              "in the same direction as the group's edge and in the opposite one; "
              "each column gives its largest pushout in size over both of its edges and every offset, with the "
-             "edge and the offset from the group's c2p edge where it lies. The glitches are the largest "
-             "excursions of the quiet output's board node from its rail while it is held low or high and the "
-             "group switches either way, which is what a pad that does not toggle shows.", "",
+             "edge and the offset from the group's c2p edge where it lies. Each glitch is the largest excursion "
+             "of the quiet output's board node toward the other rail (above 0 V while held low, below vddio "
+             "while held high) while the group switches either way, which is what a pad that does not toggle "
+             "shows; the overshoot beyond the rail is not reported.", "",
              "| package | cell | N | switching rise (ps) | switching fall (ps) | quiet same direction (ps, edge, "
              "offset ns) | quiet opposite direction (ps, edge, offset ns) | glitch held low (mV) | glitch held "
              "high (mV) |", "|---|---|---|---|---|---|---|---|---|"]

@@ -393,9 +393,11 @@ has settled (its characterisation settle time after the quiet edge, with the ste
 A run whose quiet output is not back within 2% of its rail by then, which happens with large
 groups in PGA1 and DIP, is made once more with the study's 80 ns gap as its tail, and one that has
 still not settled fails the study. The report gives, for each direction, the largest pushout in size over both of the
-quiet output's edges and every offset, with its sign, edge and offset, and the largest glitch at
-the quiet output's board node while it is held low and held high, which is what a ring
-oscillator readout sees on a pad that does not toggle.
+quiet output's edges and every offset, with its sign, edge and offset, and the glitch while the
+quiet output is held low and held high: the largest excursion of the quiet output's board node
+toward the other rail (above 0 V while held low, below vddio while held high), which is what a
+ring oscillator readout sees on a pad that does not toggle. The overshoot beyond the rail is not
+reported.
 
 The study also sets its bench as the design review's case 3 deck (one Out30mA in DIP, no core
 decoupling, the step bounded at that deck's 2 ps) and must give that deck's +69 ps rising and

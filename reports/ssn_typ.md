@@ -468,7 +468,7 @@ Vn = a + b - sqrt((a + b)^2 - a^2) with a = Vin - Vt and b = T / (n k L), fitted
 
 ## Pushout
 
-Pushout is the delay from c2p (50% between the die rails) to the board node (50% of vddio) with the package, less the same delay of one driver through the same signal path and load on ideal supplies. So the library's c2p-to-pad delay, plus the signal path's delay, plus the pushout is the delay at the board, and N = 1 has a pushout of its own. The switching output is one driver of the group. The quiet output is one more driver on the same die rails, launched at offsets spread over one ringing period of the group's bounce (one period of its die node peak where the group shows no free ring), in the same direction as the group's edge and in the opposite one; each column gives its largest pushout in size over both of its edges and every offset, with the edge and the offset from the group's c2p edge where it lies. The glitches are the largest excursions of the quiet output's board node from its rail while it is held low or high and the group switches either way, which is what a pad that does not toggle shows.
+Pushout is the delay from c2p (50% between the die rails) to the board node (50% of vddio) with the package, less the same delay of one driver through the same signal path and load on ideal supplies. So the library's c2p-to-pad delay, plus the signal path's delay, plus the pushout is the delay at the board, and N = 1 has a pushout of its own. The switching output is one driver of the group. The quiet output is one more driver on the same die rails, launched at offsets spread over one ringing period of the group's bounce (one period of its die node peak where the group shows no free ring), in the same direction as the group's edge and in the opposite one; each column gives its largest pushout in size over both of its edges and every offset, with the edge and the offset from the group's c2p edge where it lies. Each glitch is the largest excursion of the quiet output's board node toward the other rail (above 0 V while held low, below vddio while held high) while the group switches either way, which is what a pad that does not toggle shows; the overshoot beyond the rail is not reported.
 
 | package | cell | N | switching rise (ps) | switching fall (ps) | quiet same direction (ps, edge, offset ns) | quiet opposite direction (ps, edge, offset ns) | glitch held low (mV) | glitch held high (mV) |
 |---|---|---|---|---|---|---|---|---|
